@@ -1,0 +1,9 @@
+"""Rimtas: sizing, layout and sign-off of a relaxation-oscillator temperature sensor on IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class RimtasError(Exception):
+    """An error that the command line reports in one line, with a non-zero exit."""

@@ -1,0 +1,44 @@
+import argparse
+import sys
+
+from . import RimtasError
+
+
+def verb_render(args):
+    from .render import render_all
+    for path in render_all():
+        print(f"rendered {path}")
+
+
+def verb_draw(args):
+    from .layout import draw_all
+    for path in draw_all(cells=args.cells or None):
+        print(f"drew {path}")
+
+
+def verb_bench(args):
+    from .benches import run_bench
+    run_bench(args.name, args.rest)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rimtas",
+                                     description="Size, draw and sign off the Rimtas temperature sensor.")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    verbs.add_parser("render", help="render cell netlists from design/tsense.toml into build/spice")
+    draw = verbs.add_parser("draw", help="draw cell layouts into build/gds")
+    draw.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
+    bench.add_argument("name", help="bench name, such as bias")
+    bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
+    args = parser.parse_args(argv)
+    try:
+        {"render": verb_render, "draw": verb_draw, "bench": verb_bench}[args.verb](args)
+    except RimtasError as error:
+        print(f"rimtas: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+import importlib
+
+from .. import RimtasError
+
+BENCHES = ("bias",)
+
+
+def run_bench(name, argv):
+    if name not in BENCHES:
+        raise RimtasError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
+    module = importlib.import_module(f".{name}", __name__)
+    module.main(argv)

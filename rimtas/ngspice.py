@@ -1,0 +1,115 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, RimtasError
+from .spec import KIT, kit_path
+
+TEMPLATES = ROOT / "templates"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+ERROR = re.compile(r"(^|\s)(error|fatal)\b|failed!|no such vector|singular matrix|"
+                   r"timestep too small|could not find", re.IGNORECASE)
+
+# ngspice corner libraries of the kit
+MOS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+PASSIVE_LIB = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+class NgspiceError(RimtasError):
+    pass
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def render(template, **context):
+    try:
+        return environment().get_template(template).render(**context)
+    except jinja2.TemplateNotFound:
+        raise RimtasError(f"template {TEMPLATES / template} not found") from None
+    except jinja2.UndefinedError as error:
+        raise RimtasError(f"template {template}: {error}") from None
+
+
+def model_header(process="tt", res="typ", cap="typ", kit=KIT):
+    if kit != KIT:
+        kit_path(kit)
+        raise RimtasError(f"kit '{kit}' has no model set in rimtas")
+    kit_path(kit)
+    if process not in MOS_LIB:
+        raise RimtasError(f"unknown MOS corner '{process}'")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVE_LIB:
+            raise RimtasError(f"unknown {name} corner '{value}'")
+    return "\n".join([
+        f".lib cornerMOSlv.lib {MOS_LIB[process]}",
+        f".lib cornerRES.lib res_{res}",
+        f".lib cornerCAP.lib cap_{cap}",
+        ""])
+
+
+def prepare(folder, kit=KIT):
+    """Make a run folder with the kit's .spiceinit beside the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_path(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def run_env(kit=KIT):
+    env = dict(os.environ)
+    env["PDK"] = kit
+    env["PDK_ROOT"] = str(kit_path(kit).parent)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def run(deck, folder, expect=(), may_fail=(), timeout=1800, kit=KIT):
+    """Run one batch ngspice deck in its own folder and return its 'name = value' figures.
+
+    deck is the deck's text; it is written to folder/deck.sp. Any ngspice
+    error, a non-zero exit or a missing figure of expect raises with the deck's path.
+    """
+    folder = prepare(folder, kit)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=run_env(kit),
+                                capture_output=True, text=True, timeout=timeout,
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{path}: ngspice did not finish in {timeout} s") from None
+    log = result.stdout + "\n" + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines()
+                if ERROR.search(line) and not any(name in line for name in may_fail)]
+    if result.returncode != 0:
+        problems.insert(0, f"exit code {result.returncode}")
+    if problems:
+        raise NgspiceError(f"{path}: ngspice failed: " + "; ".join(problems[:5]))
+    figures = parse_figures(result.stdout)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise NgspiceError(f"{path}: no figure printed for {', '.join(missing)}")
+    return figures

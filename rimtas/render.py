@@ -1,0 +1,26 @@
+from pathlib import Path
+
+from . import ROOT
+from .ngspice import render
+from .spec import design_point
+
+BUILD = ROOT / "build"
+CELLS = {"tsense_bias": "tsense_bias.spice.j2"}
+
+
+def cell_netlist(cell, design=None, **overrides):
+    design = design or design_point()
+    bias = dict(design["tsense_bias"])
+    bias.update(overrides)
+    return render(CELLS[cell], bias=bias)
+
+
+def render_all(out=BUILD / "spice", design=None):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in CELLS:
+        path = out / f"{cell}.spice"
+        path.write_text(cell_netlist(cell, design))
+        written.append(path)
+    return written
