@@ -1,0 +1,27 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := signoff/tsense.toml
+
+.PHONY: all render draw signoff test pytest clean
+
+all: signoff
+
+render:
+	$(PYTHON) -m rimtas render
+
+draw: render
+	$(PYTHON) -m rimtas draw
+
+signoff: draw
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pytest: render
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+
+clean:
+	rm -rf build
