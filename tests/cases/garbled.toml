@@ -1,0 +1,2 @@
+[tsense_bias
+pair_ratio = 8

@@ -1,0 +1,42 @@
+import pytest
+
+from rimtas import ngspice
+from rimtas.spec import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_figure_printed(tmp_path):
+    figures = ngspice.run((CASES / "divider.sp").read_text(), tmp_path, expect=["vmid"])
+    assert figures["vmid"] == pytest.approx(0.5, rel=1e-6)
+    assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_missing_figure_raises(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="no figure printed for vout"):
+        ngspice.run((CASES / "divider.sp").read_text(), tmp_path, expect=["vout"])
+
+
+def test_failed_run_names_deck(tmp_path):
+    with pytest.raises(ngspice.NgspiceError) as error:
+        ngspice.run((CASES / "bad_deck.sp").read_text(), tmp_path)
+    assert str(tmp_path / "deck.sp") in str(error.value)
+
+
+def test_failed_measure_raises(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="failed"):
+        ngspice.run((CASES / "failed_measure.sp").read_text(), tmp_path)
+
+
+def test_failed_measure_allowed(tmp_path):
+    ngspice.run((CASES / "failed_measure.sp").read_text(), tmp_path, may_fail=["t_cross"])
+
+
+def test_parse_figures_skips_text():
+    figures = ngspice.parse_figures("vref = 2.55e-01\nCircuit: * title\nibias = 1e-7 at= 3e-4\n")
+    assert figures == {"vref": 0.255, "ibias": 1e-7}
+
+
+def test_unknown_corner():
+    with pytest.raises(ngspice.RimtasError, match="unknown MOS corner"):
+        ngspice.model_header(process="xx")
