@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan of the sensor was read for failures of ordinary operation, of limits and mode changes, and of budgets. The first eight findings below come from that review. Findings 9 to 13 come from a second reading of the plan and the specification, where nothing had been simulated. Each entry gives the failing case, its severity, what was changed (or why nothing was), and the test or run that now covers it. Where the part that carries the test is not built yet, the entry says so, and the rule is kept in that part's row of signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The starving_widened fault shortens every pulse about four times, which leaves about 0.33 °C of bow after calibration. That is under the 0.5 °C error limit, so the fault is not caught on the error row.
+     - high
+     - The entry on the error row stays and is a listed miss with this analysis. A second entry, starving_trim, plants the same patch on the trim_null row, where W_p(0)/4 lies below the null at every corner. The curvature is never raised to make the error row catch it.
+     - Not built yet. The faults check on starving_widened and starving_trim, with tsense_pulse and the trim bench.
+   * - 2
+     - With the PTAT pair ratio at 1 the PTAT loop carries only start-up current, I_BIAS clamps to zero and V_C never trips, so a period measure fails and the bench crashes, which signoff counts as no catch.
+     - high
+     - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up, which a loop with a ratio of 1 reaches at picoampere currents.
+     - The bias_ratio_one row of the bias bench (a rendered copy of tsense_bias with a ratio of 1, I_BIAS under 1 nA at every corner). The ptat_ratio_one fault and the zero-count case of the conversion figures are not built yet and come with tsense_core.
+   * - 3
+     - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
+     - high
+     - The pulse generator gets a starving reference of its own, set so that W_p is flat within 0.05 %/K at every corner and code. The model carries T_d(T) with a fitted slope before the expansion.
+     - Not built yet. The pulse bench of the characterise step and the trim_null and model_trim rows, with tsense_pulse.
+   * - 4
+     - An input-AND-delayed-input one-shot ends its pulse when the comparator falls, about W_p/30 after it starts, for every code, and C is left partly charged.
+     - high
+     - The comparator's rising edge sets a latch, the latch drives the reset switch and the chain, and the chain's end clears it. Finding 12 changes the set to a level.
+     - Not built yet. The pulse bench with a 20 ns input pulse, with tsense_pulse.
+   * - 5
+     - A diode device with its own 100 nA beside the V_REF mix doubles the current in R3 and V_REF, which halves the ideal frequency and gives about 0.14 °C/LSB at the slow corner.
+     - medium
+     - The V_REF mix of tsense_bias leaves the cell at port IREF, biases the comparator's diode device and returns through port VREF into R3 as one branch. No other current reaches R3.
+     - The ports of tsense_bias (the bias bench ties IREF to VREF). The resolution row at the slow corner comes with tsense_core and the conversion bench.
+   * - 6
+     - Leakage doubles about every 10 K and leaves about 0.1 °C of error per nA after calibration and the null. A start-up budget of 10 nA at 27 °C gives 1.2 to 1.9 °C of error.
+     - medium
+     - Every leakage into the PTAT loop, the I_BIAS node and V_C is held under 1 nA at the fast corner and 50 °C. The start-up injection devices are long and in series with the EN device, and the EN switches are long.
+     - The bias_leakage row of the bias bench, on the extracted tsense_bias at every corner and 50 °C. The leakage of the reset switch into V_C comes with tsense_core.
+   * - 7
+     - With rppd (+170 ppm/K) the ΔT² coefficient of I_BIAS is already negative, the same sign as the reset-delay term, so no code crosses zero and trim_null fails at every corner.
+     - medium
+     - The resistors are rhigh. The sizing holds a hard constraint on the sign of the ΔT² coefficient at the end codes, written with the sign of finding 13.
+     - Not built yet. A pytest case of the constraint with rppd coefficients comes with the model, and the trim_null row with the trim bench.
+   * - 8
+     - The counter needs at least 28 flip-flops, and the stock ORFS ring makes its die about 9,600 µm², so the tsense box is about 19,000 µm² against the 10,000 µm² of the first budget. The area model fails model_area if it follows the old table.
+     - medium
+     - The area model reads the counter's DIEAREA from its ORFS run. A ring-less grid for the counter, placed against the core, is the way to the smaller box.
+     - Not built yet. The model_area row, with the area model and tsense_counter.
+   * - 9
+     - EN powers only the bias and oscillator. A conversion that starts while EN is low, or spans a rise or fall of EN, counts OSC for part of the window and still raises VALID. Half a window reads about 60 °C low.
+     - high
+     - EN is synchronised into the REFCLK domain. While it is low, VALID is cleared and the window held in reset, and after it rises the first window opens only after a stated settling time.
+     - Not built yet. The counter's own bench with EN toggled mid-window, with tsense_counter. The rule is in the counter's pending row.
+   * - 10
+     - The latch is set by the comparator's rising edge. If the edge arrives while the chain's end still holds clear, for instance after a rise of EN in which the starving reference settles later than I_BIAS, the edge is lost, V_C stays above V_REF and the oscillator stops until EN or VDD is cycled.
+     - high
+     - The latch is set by level: whenever the comparator output is high and the chain has recovered, a pulse starts, so a V_C left above V_REF is always reset.
+     - Not built yet. An EN start-up of tsense_core with a late starving reference, with tsense_pulse and tsense_core. The rule is in the pulse generator's pending row.
+   * - 11
+     - No bench starts the sensor from EN or from the 1 ms ramp, although start-up from both ramps and on every rise of EN is required. A CTAT loop that stays off after EN rises leaves I_BIAS near 200 nA, and every row still passes.
+     - high
+     - tsense_bias is started from a 1 µs and a 1 ms VDD ramp and from a rising EN at every corner, at 20 and 50 °C, and I_BIAS must reach 95 % of its settled value in each case. The same cases on the extracted tsense_core, held to the conversion bench's f_osc, come with the core.
+     - The bias_startup row of the bias bench for tsense_bias. The start-up bench of tsense_core is not built yet and is named in the core's pending row.
+   * - 12
+     - COUNT has no result register. With 2 REFCLK cycles between windows the result stands for about 61 µs in every 7.87 ms, so a host that reads 1 ms after VALID gets about 400 instead of about 3,125. Holding the count until RST_N instead stops the sensor after one conversion.
+     - high
+     - A 14-bit result register drives COUNT and is loaded once the counter is stable. Conversions run continuously and VALID marks each new result. The area budget gains about 700 µm².
+     - Not built yet. The counter's own bench, reading COUNT late in the next window, with tsense_counter. The rule is in the counter's pending row.
+   * - 13
+     - W_p falls with the code, so code 0 gives the longest pulse and the most negative ΔT² coefficient of f_osc. The plan's constraint asks for a positive coefficient at code 0 and a negative one at code 7, so the optimiser would reject every design that can null the curvature.
+     - high
+     - The constraint is negative at code 0 and positive at code 7 at every corner, and a higher TRIM code shortens the pulse. With equation 6 and I_BIAS(T) = I_0(1 + K_B1·ΔT + K_B2·ΔT²), the ΔT² coefficient of f_osc has the sign of K_B2 − T_d·I_0·K_B1²/(C·V_REF + I_0·T_d), which falls as T_d grows. At 0.75 pF, 255 mV, 100 nA and K_B1 = 1.1 %/K, a K_B2 that nulls at 0.40 µs leaves the coefficient negative at 0.64 µs and positive at 0.27 µs.
+     - Not built yet. A pytest case of the constraint's sign comes with the model, and the rule is in the pending rows of the optimiser and the pulse generator.
