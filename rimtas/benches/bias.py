@@ -1,0 +1,419 @@
+import argparse
+import concurrent.futures
+import datetime
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ROOT, RimtasError
+from .. import ngspice
+from ..render import cell_netlist
+from ..spec import corners
+
+CELL = "tsense_bias"
+PROBE_CELL = "tsense_bias_probe"
+RATIO_ONE_CELL = "tsense_bias_ratio_one"
+
+TEMPERATURES = (20, 35, 50)
+START_TEMPERATURES = (20, 50)
+LEAK_TEMPERATURE = 50
+RATIO_ONE_TEMPERATURE = 50
+
+# TIMING (s)
+RAMP_FAST = 1e-6
+RAMP_SLOW = 1e-3
+EN_AT = 100e-6
+EN_EDGE = 100e-9
+WINDOW = 200e-6          # each start case ends this long after its event
+END_SPAN = 10e-6         # and is read as the mean over its last END_SPAN
+STOP = 1.3e-3
+SETTLE_FROM = 1.2e-3
+EARLY_FROM, EARLY_TO = 0.9e-3, 1.0e-3
+STEP = 0.5e-6            # also the largest time step, to resolve a 100 kHz loop oscillation
+
+# BENCH LOADS
+IBIAS_VOLTAGE = 0.3      # near V_C while the oscillator charges
+DIODE = "w=1u l=2u"      # stand-in for the comparator's diode device
+
+CASES = {                # name: (unit, end of its event)
+    "ramp1u": ("s", RAMP_FAST),
+    "ramp1m": ("m", RAMP_SLOW),
+    "en": ("e", EN_AT + EN_EDGE),
+}
+
+# Off devices are found by connection, because extraction renumbers them.
+OFF_GATES = ("su", "en")
+LEAK_GROUPS = {"pp": "ptat", "ng": "ptat", "pb": "bias", "pc": "ctat"}
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
+RESISTORS = ("rhigh", "rppd", "rsil")
+
+
+# NETLIST READING
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    words: list
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s(?:\$|;)", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RimtasError(f"continuation line without a card: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_element(line):
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind in "xm":
+        positional = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            positional.append(word)
+        if len(positional) < 2:
+            raise RimtasError(f"cannot read the element {line!r}")
+        return Element(words[0], [node.lower() for node in positional[:-1]], positional[-1].lower(), words)
+    if kind in "rcvil" and len(words) >= 4:
+        return Element(words[0], [node.lower() for node in words[1:3]], "", words)
+    return Element(words[0], [], "", words)
+
+
+def read_subckt(text, cell=CELL):
+    """Ports and elements of one .subckt; raises when it is absent or unterminated."""
+    ports, elements = None, []
+    for line in logical_lines(text):
+        words = line.split()
+        card = words[0].lower()
+        if card == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and card == ".ends":
+            return ports, elements
+        elif ports is not None and not card.startswith("."):
+            elements.append(parse_element(line))
+    if ports is None:
+        raise RimtasError(f"no .subckt {cell} in the netlist")
+    raise RimtasError(f".subckt {cell} has no .ends")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.lower())
+    if not match:
+        raise RimtasError(f"not a SPICE number: {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9, "t": 1e12}.get(match.group(2), 1)
+    return float(match.group(1)) * scale
+
+
+def base_net(net):
+    """A net of an rc extraction is split into pieces NET__n."""
+    return re.sub(r"__\w*$", "", net.lower())
+
+
+def net_classes(elements):
+    """Map each net to a class that joins the pieces and wires of one schematic net."""
+    parent = {}
+
+    def find(net):
+        net = base_net(net)
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for element in elements:
+        if element.name[0].lower() == "r" and not element.model and len(element.words) >= 4:
+            if spice_number(element.words[3]) < 1e6:
+                parent[find(element.nodes[0])] = find(element.nodes[1])
+    return find
+
+
+def resistor_chain(elements, top, bottom="vss"):
+    """The kit resistor segments in series from net top to net bottom, in order."""
+    find = net_classes(elements)
+    edges = [(element, find(element.nodes[0]), find(element.nodes[1]))
+             for element in elements if element.model in RESISTORS]
+    here, end, chain, used = find(top), find(bottom), [], set()
+    while here != end:
+        steps = [edge for edge in edges if edge[0].name not in used and here in edge[1:] and edge[1] != edge[2]]
+        if len(steps) != 1:
+            raise RimtasError(f"the resistor string from {top} to {bottom} is not one chain "
+                              f"({len(steps)} segments leave net {here})")
+        element, first, second = steps[0]
+        used.add(element.name)
+        chain.append(element)
+        here = second if first == here else first
+    if not chain:
+        raise RimtasError(f"no resistor between {top} and {bottom}")
+    return chain
+
+
+def replica_lines(chain, name):
+    """A copy of the chain with its own nets and its bulk on ground."""
+    lines = []
+    for index, element in enumerate(chain):
+        bottom = "0" if index == len(chain) - 1 else f"{name}_{index + 1}"
+        rest = element.words[len(element.nodes) + 2:]
+        lines.append(" ".join([f"X{name}_{index}", f"{name}_{index}", bottom, "0", element.model, *rest]))
+    return lines
+
+
+def rename_subckt(text, old, new):
+    text, count = re.subn(rf"(?im)^(\.subckt\s+){re.escape(old)}(?=\s)", rf"\g<1>{new}", text)
+    if count != 1:
+        raise RimtasError(f"expected one .subckt {old}, found {count}")
+    return re.sub(rf"(?im)^(\.ends)(\s+{re.escape(old)})?\s*$", rf"\1 {new}", text)
+
+
+def probe_netlist(text, cell=CELL, name=PROBE_CELL):
+    """A copy of the cell with a 0 V ammeter at every off-device terminal on a watched net.
+
+    Returns the copy and {ammeter index: leak group}.
+    """
+    ports, elements = read_subckt(text, cell)
+    lines, groups = [f".subckt {name} {' '.join(ports)}"], {}
+    for element in elements:
+        if MOS.fullmatch(element.model) and base_net(element.nodes[1]) in OFF_GATES:
+            words = list(element.words)
+            for position in (0, 2):
+                net = element.nodes[position]
+                if base_net(net) in LEAK_GROUPS:
+                    index = len(groups)
+                    groups[index] = LEAK_GROUPS[base_net(net)]
+                    words[position + 1] = f"leak{index}"
+                    lines.append(f"Vleak{index} {net} leak{index} 0")
+            lines.append(" ".join(words))
+        else:
+            lines.append(" ".join(element.words))
+    lines.append(f".ends {name}")
+    for group in ("ptat", "bias"):
+        if group not in groups.values():
+            raise RimtasError(f"no start-up or EN device touches the {group} nets of {cell}")
+    return "\n".join(lines) + "\n", groups
+
+
+# FIGURES
+
+def _get(measured, name, where):
+    if name not in measured:
+        raise RimtasError(f"{where}: ngspice printed no value for {name}")
+    return measured[name]
+
+
+def figures(results, leak_groups):
+    """Figures from the measured values of each temperature's deck, {temperature: {name: value}}."""
+    out = {}
+    settled = {temp: _get(results.get(temp, {}), "ibias", f"{temp} degC") for temp in TEMPERATURES}
+
+    # start-up
+    percents, times = {}, {}
+    for temp in START_TEMPERATURES:
+        measured = results[temp]
+        for case, (_, event_end) in CASES.items():
+            end = _get(measured, f"end_{case}", f"{temp} degC")
+            percents[f"{case}_{temp}"] = 100 * end / settled[temp]
+            crossed = measured.get(f"t90_{case}")
+            if crossed is not None:
+                times[f"{case}_{temp}"] = 1e6 * (crossed - event_end)
+    out["startup_worst_pct"] = min(percents.values())
+    if times:
+        out["startup_time_us"] = max(times.values())
+
+    # operating point
+    out["ibias_min_na"] = 1e9 * min(settled.values())
+
+    # leakage
+    measured = results[LEAK_TEMPERATURE]
+    leaks = {group: 0.0 for group in sorted(set(leak_groups.values()))}
+    for index, group in leak_groups.items():
+        leaks[group] += abs(_get(measured, f"leak{index}", f"{LEAK_TEMPERATURE} degC"))
+    if "ptat" not in leaks or "bias" not in leaks:
+        raise RimtasError("the leakage groups ptat and bias are both needed")
+    out["leak_max_na"] = 1e9 * max(leaks["ptat"], leaks["bias"])
+
+    # pair ratio one
+    measured = results[RATIO_ONE_TEMPERATURE]
+    out["ratio_one_ibias_na"] = 1e9 * _get(measured, "one_ibias", f"{RATIO_ONE_TEMPERATURE} degC")
+    out["ratio_one_iptat_na"] = 1e9 * _get(measured, "one_iptat", f"{RATIO_ONE_TEMPERATURE} degC")
+
+    # table
+    for quantity, name, scale in (("iptat", "iptat_na", 1e9), ("ictat", "ictat_na", 1e9), ("ibias", "ibias_na", 1e9),
+                                  ("vref", "vref_mv", 1e3), ("iref", "iref_na", 1e9)):
+        for temp in TEMPERATURES:
+            out[f"{name}_{temp}"] = scale * _get(results[temp], quantity, f"{temp} degC")
+
+    # record
+    for key, value in percents.items():
+        out[f"startup_pct_{key}"] = value
+    for key, value in times.items():
+        out[f"startup_us_{key}"] = value
+    for group, value in leaks.items():
+        out[f"leak_{group}_na"] = 1e9 * value
+    out["ripple_pct"] = max(100 * _get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in TEMPERATURES)
+    out["settle_drift_pct"] = max(abs(100 * (_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1))
+                                  for temp in TEMPERATURES)
+    return out
+
+
+# DECKS
+
+@dataclass
+class Unit:
+    name: str
+    title: str
+    cell: str
+    ramp: float
+    en_at: float = None
+    replicas: tuple = ()
+
+
+def replica(unit, net, chain):
+    name = f"rep_{unit}_{'r1' if net == 'r1' else 'r2'}"
+    return {"name": name, "net": net, "lines": replica_lines(chain, name)}
+
+
+def deck(temp, corner, header, netlist, dut_chains, probe=None, ratio_one=None):
+    """Text of the deck at one temperature; probe and ratio_one are (path, chains)."""
+    units = [Unit("s", "settled, 1 us VDD ramp", CELL, RAMP_FAST,
+                  replicas=(replica("s", "r1", dut_chains["r1"]), replica("s", "g3", dut_chains["g3"])))]
+    cases = []
+    extra = []
+    if temp in START_TEMPERATURES:
+        units += [Unit("m", "1 ms VDD ramp", CELL, RAMP_SLOW), Unit("e", "EN rising", CELL, RAMP_FAST, EN_AT)]
+        cases = [{"name": case, "unit": unit, "end": event_end + WINDOW} for case, (unit, event_end) in CASES.items()]
+    ammeters = []
+    if probe:
+        extra.append(probe[0])
+        units.append(Unit("p", "off-device currents", PROBE_CELL, RAMP_FAST))
+        ammeters = sorted(probe[1])
+    if ratio_one:
+        extra.append(ratio_one[0])
+        units.append(Unit("r", "pair ratio one", RATIO_ONE_CELL, RAMP_FAST,
+                          replicas=(replica("r", "r1", ratio_one[1]["r1"]),)))
+    return ngspice.render("bench_bias_start.sp.j2", temp=temp, corner=corner, header=header, netlist=netlist,
+                          extra_netlists=extra, ibias_voltage=IBIAS_VOLTAGE, diode=DIODE, en_edge=EN_EDGE,
+                          units=units, cases=cases, ammeters=ammeters, ratio_one=bool(ratio_one),
+                          step=STEP, stop=STOP, end_span=END_SPAN, settle_from=SETTLE_FROM, early_from=EARLY_FROM, early_to=EARLY_TO)
+
+
+# RUNNING
+
+@dataclass
+class Setup:
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    kind: str
+
+
+def signoff_setup():
+    names = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("corner", "dir", "header", "netlist")}
+    missing = [f"SIGNOFF_{key.upper()}" for key, value in names.items() if not value]
+    if missing:
+        raise RimtasError(f"{', '.join(missing)} not set")
+    for key in ("header", "netlist"):
+        if not Path(names[key]).is_file():
+            raise RimtasError(f"SIGNOFF_{key.upper()}: {names[key]} not found")
+    return Setup(names["corner"], Path(names["header"]).resolve(), Path(names["netlist"]).resolve(),
+                 Path(names["dir"]).resolve(), "signoff")
+
+
+def local_setup(args):
+    table = corners()
+    if args.corner not in table:
+        raise RimtasError(f"unknown corner '{args.corner}' (known: {', '.join(table)})")
+    corner = table[args.corner]
+    if args.netlist:
+        netlist, kind = Path(args.netlist), "given"
+    elif args.schematic:
+        netlist, kind = ROOT / "build" / "spice" / f"{CELL}.spice", "schematic"
+    else:
+        netlist, kind = ROOT / "build" / "extracted" / f"{CELL}.spice", "extracted"
+    if not netlist.is_file():
+        hint = "run 'python3 -m rimtas render'" if kind == "schematic" else "extract the layout or give --schematic"
+        raise RimtasError(f"{netlist} not found ({hint})")
+    folder = ROOT / "build" / "bench" / "bias" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"))
+                      + f".option seed=1\n.temp {corner.get('temp', 27)}\n.param vdd={corner['vdd']}\n")
+    return Setup(args.corner, header, netlist.resolve(), folder, kind)
+
+
+def run_decks(setup, jobs):
+    text = setup.netlist.read_text()
+    ports, elements = read_subckt(text)
+    if [port.lower() for port in ports] != ["vdd", "vss", "en", "ibias", "iref", "vref"]:
+        raise RimtasError(f"{setup.netlist}: ports of {CELL} are {' '.join(ports)}")
+    dut_chains = {net: resistor_chain(elements, net) for net in ("r1", "g3")}
+
+    probe_text, leak_groups = probe_netlist(text)
+    probe_path = setup.folder / f"{PROBE_CELL}.spice"
+    probe_path.write_text(probe_text)
+
+    one_text = rename_subckt(cell_netlist(CELL, pair_ratio=1), CELL, RATIO_ONE_CELL)
+    one_path = setup.folder / f"{RATIO_ONE_CELL}.spice"
+    one_path.write_text(one_text)
+    one_chains = {"r1": resistor_chain(read_subckt(one_text, RATIO_ONE_CELL)[1], "r1")}
+
+    decks = {}
+    for temp in TEMPERATURES:
+        decks[temp] = deck(temp, setup.corner, setup.header, setup.netlist, dut_chains,
+                           probe=(probe_path, leak_groups) if temp == LEAK_TEMPERATURE else None,
+                           ratio_one=(one_path, one_chains) if temp == RATIO_ONE_TEMPERATURE else None)
+
+    def one(temp):
+        started = time.monotonic()
+        expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref"]
+        if temp in START_TEMPERATURES:
+            expect += [f"end_{case}" for case in CASES]
+        measured = ngspice.run(decks[temp], setup.folder / f"t{temp}", expect=expect,
+                               may_fail=[f"t90_{case}" for case in CASES])
+        print(f"bias: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s", file=sys.stderr)
+        return temp, measured
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(pool.map(one, sorted(TEMPERATURES, key=lambda temp: -len(decks[temp]))))
+    for temp in START_TEMPERATURES:
+        for case in CASES:
+            if f"t90_{case}" not in results[temp]:
+                print(f"bias: {setup.corner} {temp} degC, case {case} never reached 90 % of I_BIAS", file=sys.stderr)
+    return figures(results, leak_groups)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m rimtas bench bias",
+                                     description="Start-up, operating point and leakage of tsense_bias.")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/tsense.limits.toml (default tt)")
+    parser.add_argument("--schematic", action="store_true", help="simulate build/spice/tsense_bias.spice")
+    parser.add_argument("--netlist", help="simulate this netlist of tsense_bias")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    args = parser.parse_args(argv)
+    setup = signoff_setup() if "SIGNOFF_DIR" in os.environ else local_setup(args)
+    started = time.monotonic()
+    values = figures_text(run_decks(setup, max(1, min(args.jobs, 3))))
+    print(values, end="")
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    (setup.folder / "figures.txt").write_text(
+        f"* corner {setup.corner}, {setup.kind} netlist {setup.netlist}, run {stamp}, "
+        f"{time.monotonic() - started:.0f} s\n" + values)
+
+
+def figures_text(values):
+    return "".join(f"{name} = {value:.6g}\n" for name, value in values.items())
