@@ -1,0 +1,37 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import RimtasError
+
+PSD, NSD, EXTBLOCK, POLYRES = (14, 0), (7, 0), (111, 0), (128, 0)
+
+
+def mend(source, target, top):
+    """Add what Magic leaves out of its GDS for the kit's deck and LVS."""
+    source, target = Path(source), Path(target)
+    if not source.is_file():
+        raise RimtasError(f"Magic wrote no {source}")
+    layout = db.Layout()
+    try:
+        layout.read(str(source))
+    except RuntimeError as error:
+        raise RimtasError(f"cannot read {source} ({error})") from None
+    if layout.cell(top) is None:
+        raise RimtasError(f"{source} has no cell {top}")
+    polyres, psd = layout.find_layer(*POLYRES), layout.find_layer(*PSD)
+    nsd, extblock = layout.layer(*NSD), layout.layer(*EXTBLOCK)
+    mended = 0
+    for cell in layout.each_cell():
+        if polyres is None or cell.shapes(polyres).is_empty():
+            continue
+        # Magic writes rhigh without nSD and EXTBlock; the kit's PCell draws both over its pSD.
+        cover = db.Region(cell.shapes(psd)).merged() if psd is not None else db.Region()
+        if cover.is_empty():
+            raise RimtasError(f"{source}: resistor cell {cell.name} has no pSD to cover")
+        cell.shapes(nsd).insert(cover)
+        cell.shapes(extblock).insert(cover)
+        mended += 1
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return mended

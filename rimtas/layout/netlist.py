@@ -1,0 +1,124 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import RimtasError
+
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RESISTOR_MODELS = {"rhigh": "rhigh"}
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
+SEGMENT = re.compile(r"^(R\d+)_(\d+)$")
+
+
+@dataclass
+class Device:
+    name: str            # instance name without the leading X
+    kind: str            # nmos, pmos or rhigh
+    nets: dict
+    w: int               # nm
+    l: int               # nm
+
+    @property
+    def group(self):
+        return self.name.rsplit("_", 1)[0]
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def by_group(self, group):
+        return [device for device in self.devices if device.group == group]
+
+
+def to_nm(text, where):
+    match = NUMBER.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise RimtasError(f"{where}: cannot read the size '{text}'")
+    metres = float(match.group(1)) * SCALE[match.group(2).lower()]
+    return round(metres * 1e9)
+
+
+def _joined(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _device(words, where):
+    name = words[0][1:]
+    params = {}
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            positional.append(word)
+    if not positional:
+        raise RimtasError(f"{where}: instance {words[0]} has no model")
+    model, nets = positional[-1], positional[:-1]
+    for key in ("w", "l"):
+        if key not in params:
+            raise RimtasError(f"{where}: instance {words[0]} has no {key}=")
+    if "m" in params and params["m"] not in ("1", "1.0"):
+        raise RimtasError(f"{where}: instance {words[0]} has m={params['m']}; unit devices must be separate instances")
+    w, l = to_nm(params["w"], where), to_nm(params["l"], where)
+    if model in MOS_MODELS:
+        if len(nets) != 4:
+            raise RimtasError(f"{where}: {words[0]} needs four nets (d g s b), not {len(nets)}")
+        return Device(name, MOS_MODELS[model], dict(zip("dgsb", nets)), w, l)
+    if model in RESISTOR_MODELS:
+        if len(nets) != 3:
+            raise RimtasError(f"{where}: {words[0]} needs three nets (a b body), not {len(nets)}")
+        if not SEGMENT.match(name):
+            raise RimtasError(f"{where}: resistor {words[0]} is not named RN_K")
+        return Device(name, RESISTOR_MODELS[model], dict(zip(("a", "b", "body"), nets)), w, l)
+    raise RimtasError(f"{where}: instance {words[0]} uses model '{model}', which the layout writer cannot draw")
+
+
+def read_cell(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise RimtasError(f"{path}: netlist not found (run 'python3 -m rimtas render' first)")
+    found = None
+    where = str(path)
+    for line in _joined(path.read_text(errors="replace")):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise RimtasError(f"{where}: .subckt without a name")
+            if words[1] == cell:
+                found = Cell(cell, words[2:])
+            continue
+        if head == ".ends":
+            if found is not None:
+                break
+            continue
+        if found is None:
+            continue
+        if head.startswith("x"):
+            found.devices.append(_device(words, where))
+        elif head.startswith("."):
+            continue
+        else:
+            raise RimtasError(f"{where}: cannot draw the element '{words[0]}'")
+    else:
+        if found is not None:
+            raise RimtasError(f"{path}: .subckt {cell} has no .ends")
+    if found is None:
+        raise RimtasError(f"{path}: no .subckt {cell}")
+    if not found.devices:
+        raise RimtasError(f"{path}: .subckt {cell} holds no devices")
+    return found
