@@ -4,7 +4,7 @@ from .. import ROOT, RimtasError
 from ..spec import design_point
 from .bias import CELL as BIAS_CELL, BiasLayout
 from .magic import magic_binary, run_magic
-from .mend import mend
+from .mend import mend_gds
 from .netlist import read_cell
 from .probe import probe
 
@@ -29,7 +29,7 @@ def draw_bias(netlist=None, design=None, build=BUILD):
     run_magic(layout.draw(raw), folder, BIAS_CELL)
 
     target = build / "gds" / f"{BIAS_CELL}.gds"
-    count = mend(folder / raw, target, BIAS_CELL)
+    count = mend_gds(folder / raw, target, BIAS_CELL)
     print(f"layout: added nSD and EXTBlock to {count} rhigh cell(s)")
     return target
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,8 @@ from ..spec import kit_path
 DONE = "RIMTAS-MAGIC-DONE"
 FAILED = "RIMTAS-MAGIC-ERROR"
 TIMEOUT = 600
+# Magic reports these without raising a Tcl error, so the catch in the script misses them.
+COMPLAINT = re.compile(r"^(Unrecognized|Unknown|Usage:|Error|Bad |Cannot|Can't|Couldn't|No such)", re.IGNORECASE)
 
 
 def magic_binary():
@@ -54,6 +57,9 @@ def run_magic(body, folder, name):
     for line in output.splitlines():
         if line.startswith(FAILED):
             raise RimtasError(f"Magic failed on {script}: {line[len(FAILED) + 2:]}")
+    complaints = [line for line in output.splitlines() if COMPLAINT.match(line)]
+    if complaints:
+        raise RimtasError(f"Magic failed on {script}: {complaints[0]}")
     if DONE not in output:
         tail = " | ".join(output.strip().splitlines()[-3:])
         raise RimtasError(f"Magic stopped before the end of {script} (exit {run.returncode}): {tail}")

@@ -7,7 +7,7 @@ from .. import RimtasError
 PSD, NSD, EXTBLOCK, POLYRES = (14, 0), (7, 0), (111, 0), (128, 0)
 
 
-def mend(source, target, top):
+def mend_gds(source, target, top):
     """Add what Magic leaves out of its GDS for the kit's deck and LVS."""
     source, target = Path(source), Path(target)
     if not source.is_file():

@@ -1,0 +1,128 @@
+import shutil
+
+import klayout.db as db
+import pytest
+
+from rimtas import RimtasError
+from rimtas.layout import array, draw_bias, magic, mend, netlist
+from rimtas.render import cell_netlist
+
+COUNTS = {"R1": 6, "R2": 14, "R3": 21}
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+
+
+@pytest.fixture
+def bias_netlist(tmp_path):
+    path = tmp_path / "spice" / "tsense_bias.spice"
+    path.parent.mkdir()
+    path.write_text(cell_netlist("tsense_bias"))
+    return path
+
+
+# RESISTOR ARRAY
+
+def test_strap_count():
+    found = array.straps(COUNTS, dummies=1)
+    assert len(found) == sum(count - 1 for count in COUNTS.values())
+    assert sum(strap.resistor == "R2" for strap in found) == 13
+
+
+def test_straps_alternate_sides():
+    sides = [strap.side for strap in array.straps({"R1": 5}, dummies=0)]
+    assert sides == ["bottom", "top", "bottom", "top"]
+
+
+def test_single_segment_has_no_strap():
+    assert array.straps({"R1": 1}, dummies=2) == []
+
+
+def test_array_slots():
+    slots = array.interleave(COUNTS, dummies=2)
+    assert len(slots) == sum(COUNTS.values()) + 4
+    assert all(slot.resistor == array.DUMMY for slot in slots[:2] + slots[-2:])
+    for name, count in COUNTS.items():
+        assert sorted(slot.index for slot in slots if slot.resistor == name) == list(range(count))
+
+
+def test_straps_join_neighbours_in_string():
+    slots = array.interleave(COUNTS, dummies=1)
+    for strap in array.straps(COUNTS, dummies=1):
+        ends = {slots[strap.left], slots[strap.right]}
+        assert ends == {array.Segment(strap.resistor, strap.index), array.Segment(strap.resistor, strap.index + 1)}
+
+
+# NETLIST
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(RimtasError, match="netlist not found"):
+        netlist.read_cell(tmp_path / "absent.spice", "tsense_bias")
+
+
+def test_garbled_netlist(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt tsense_bias VDD VSS\nXM1_0 ng ng VSS VSS sg13_lv_nmos w=one l=2u\n.ends\n")
+    with pytest.raises(RimtasError, match="cannot read the size"):
+        netlist.read_cell(path, "tsense_bias")
+
+
+def test_netlist_without_cell(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text("* nothing here\n.subckt other A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(RimtasError, match="no .subckt tsense_bias"):
+        netlist.read_cell(path, "tsense_bias")
+
+
+def test_unknown_model(bias_netlist):
+    bias_netlist.write_text(bias_netlist.read_text().replace("rhigh", "rppd", 1))
+    with pytest.raises(RimtasError, match="model 'rppd'"):
+        netlist.read_cell(bias_netlist, "tsense_bias")
+
+
+def test_rendered_netlist_reads(bias_netlist):
+    cell = netlist.read_cell(bias_netlist, "tsense_bias")
+    assert cell.ports == ["VDD", "VSS", "EN", "IBIAS", "IREF", "VREF"]
+    assert {device.kind for device in cell.devices} == {"nmos", "pmos", "rhigh"}
+
+
+# TOOLS
+
+def test_magic_missing(monkeypatch, bias_netlist):
+    monkeypatch.setattr(magic.shutil, "which", lambda name: None)
+    with pytest.raises(RimtasError, match="magic is not on PATH"):
+        draw_bias(netlist=bias_netlist, build=bias_netlist.parent.parent)
+
+
+def test_magic_missing_from_path(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RimtasError, match="magic is not on PATH"):
+        magic.magic_binary()
+
+
+@needs_magic
+def test_magic_error_is_reported(tmp_path):
+    with pytest.raises(RimtasError, match="Magic failed"):
+        magic.run_magic("paint nosuchlayer", tmp_path, "broken")
+
+
+def test_missing_magic_output(tmp_path):
+    with pytest.raises(RimtasError, match="Magic wrote no"):
+        mend.mend_gds(tmp_path / "absent.gds", tmp_path / "out.gds", "tsense_bias")
+
+
+# WHOLE CELL
+
+@needs_magic
+def test_draw_bias(bias_netlist):
+    build = bias_netlist.parent.parent
+    path = draw_bias(netlist=bias_netlist, build=build)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("tsense_bias")
+    assert top is not None
+    labels = {shape.text_string for shape in top.shapes(layout.layer(10, 25)).each() if shape.is_text()}
+    assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF"}
+    resistors = layout.layer(128, 0)
+    blocked = db.Region(top.begin_shapes_rec(layout.layer(111, 0)))
+    bodies = db.Region(top.begin_shapes_rec(resistors))
+    assert not bodies.is_empty()
+    assert (bodies - blocked).is_empty()
