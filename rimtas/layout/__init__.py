@@ -29,7 +29,7 @@ def draw_bias(netlist=None, design=None, build=BUILD):
     run_magic(layout.draw(raw), folder, BIAS_CELL)
 
     target = build / "gds" / f"{BIAS_CELL}.gds"
-    count = mend_gds(folder / raw, target, BIAS_CELL)
+    count = mend_gds(folder / raw, target, BIAS_CELL, layout.implants())
     print(f"layout: added nSD and EXTBlock to {count} rhigh cell(s)")
     return target
 

@@ -13,20 +13,23 @@ PORTS = ("VDD", "VSS", "EN", "IBIAS", "IREF", "VREF")
 GROUND, SUPPLY = "VSS", "VDD"
 
 # PLACEMENT RULES (nm)
-COLUMN = 480            # stub pitch: 200 wire and 210 space, with margin
-DEVICE_GAP = 250        # between the footprints of neighbouring transistors
-RESISTOR_SPACE = 480    # between the SalBlock of neighbouring strips, as the kit's generator uses
+COLUMN = 420            # stub pitch: 200 wire and 210 space
+DEVICE_GAP = 220        # Activ, poly and Metal1 of neighbouring transistors
+POLY_SPACE = 180
+METAL1_SPACE = 180
 PAD_DROP = 600          # Metal2 and Metal3 pads of a via stack reach this far towards the channel
-CLEAR = 250             # Metal3 pad or trunk to the next one
+CLEAR = 300             # a trunk to the Metal2 and Metal3 pads of a via stack above it
 VIA_HALF = 100
 SD_PATCH = 370          # Metal1 under a source or drain via, enough for the least Metal1 area
 RING_GAP = 700          # inner edge of the guard ring to the nearest device
+CHANNEL_GAP = 400       # a tier's outline to the nearest trunk centre
+SPINE_PITCH = 420
 RING_DIFF = 360
 RING_METAL = 300
 CONTACT = 160
 NTAP_GAP = 400          # PMOS pSD to the n-tap diffusion
 NWELL_MARGIN = 400
-SPINE_GAP = 600
+SPINE_GAP = 600         # right edge of the tiers to the first spine
 
 
 @dataclass
@@ -115,24 +118,85 @@ def _mos_pins(shape, side):
     return pins
 
 
-def _place_row(devices, shapes, side, x, edge):
-    """Place transistors left to right; edge is the row's bottom (side top) or top (side bottom)."""
-    placed = []
+@dataclass
+class Tier:
+    """One row of transistors or the resistor array, drawn from y = 0 and later moved up as a whole."""
+    name: str
+    items: list = field(default_factory=list)    # Placed
+    down: list = field(default_factory=list)     # (net, x, via y) into the channel below
+    up: list = field(default_factory=list)       # (net, x, via y) into the channel above
+    patches: list = field(default_factory=list)  # Metal1
+    body: Box = None
+    implant: Box = None                          # pSD that fills the gaps of a PMOS row
+    well: Box = None
+    y: int = 0
+
+    def moved(self, dy):
+        self.y += dy
+        for item in self.items:
+            item.y += dy
+            item.footprint = item.footprint.moved(0, dy)
+        self.down = [(net, x, via + dy) for net, x, via in self.down]
+        self.up = [(net, x, via + dy) for net, x, via in self.up]
+        self.patches = [patch.moved(0, dy) for patch in self.patches]
+        self.body = self.body.moved(0, dy)
+        if self.implant:
+            self.implant = self.implant.moved(0, dy)
+            self.well = self.well.moved(0, dy)
+
+
+def _row(name, devices, shapes, side):
+    """Transistors left to right, gate contacts towards the channel they face (side top or bottom)."""
+    tier = Tier(name)
+    previous = None
     for device in devices:
         variant = Variant(device.kind, device.w, device.l, side)
         shape = shapes[variant]
         relative = _mos_pins(shape, side)
-        footprint = shape.body
-        for _, column, _, patch in relative:
-            footprint = footprint.union(patch).union(Box(column - COLUMN // 2, footprint.y0, column + COLUMN // 2, footprint.y1))
-        dx = x - footprint.x0
-        dy = edge - shape.body.y0 if side == "top" else edge - shape.body.y1
-        item = Placed(device.name, variant, dx, dy, footprint=footprint.moved(dx, dy))
-        for terminal, column, via, patch in relative:
-            item.pins.append((device.nets[terminal], column + dx, via + dy, patch.moved(dx, dy)))
-        placed.append(item)
-        x = item.footprint.x1 + DEVICE_GAP
-    return placed
+        solid = shape.activ.union(shape.pins["G"]).union(shape.pins["D"]).union(shape.pins["S"])
+        for *_, patch in relative:
+            solid = solid.union(patch)
+        columns = [column for _, column, _, _ in relative]
+        if previous is None:
+            dx = -min(solid.x0, *(column - COLUMN // 2 for column in columns))
+        else:
+            last_solid, last_columns = previous
+            dx = max([last_solid.x1 + DEVICE_GAP - solid.x0] +
+                     [last + COLUMN - column for last in last_columns for column in columns])
+        dy = -shape.body.y0 if side == "top" else -shape.body.y1
+        item = Placed(device.name, variant, dx, dy, footprint=shape.body.union(solid).moved(dx, dy))
+        pins = [(device.nets[terminal], column + dx, via + dy) for terminal, column, via, _ in relative]
+        if side == "top":
+            tier.up += pins
+        else:
+            tier.down += pins
+        tier.patches += [patch.moved(dx, dy) for *_, patch in relative]
+        tier.items.append(item)
+        previous = (solid.moved(dx, dy), [column + dx for column in columns])
+    tier.body = tier.items[0].footprint
+    for item in tier.items[1:]:
+        tier.body = tier.body.union(item.footprint)
+    if devices[0].kind == "pmos":
+        tier.implant = tier.body
+        tier.well = tier.body
+        for item in tier.items:
+            tier.well = tier.well.union(shapes[item.variant].nwell.moved(item.x, item.y))
+    return tier
+
+
+def split_rows(devices, widths, limit, keep=()):
+    """Cut a device sequence into rows no wider than limit; the devices in keep stay in one row."""
+    rows, current, width = [], [], 0
+    for device in devices:
+        together = device.name in keep and current and current[-1].name in keep
+        if current and not together and width + widths[device.name] > limit:
+            rows.append(current)
+            current, width = [], 0
+        current.append(device)
+        width += widths[device.name]
+    if current:
+        rows.append(current)
+    return rows
 
 
 class BiasLayout:
@@ -145,8 +209,9 @@ class BiasLayout:
         self.counts = {name: len(chain) for name, chain in self.chains.items()}
         self.slots = interleave(self.counts, dummies)
         self.straps = straps(self.counts, dummies)
-        self.nmos = _pair_row(cell) + [device for device in cell.devices
-                                       if device.kind == "nmos" and device.group not in ("M1", "M2")]
+        self.pair = _pair_row(cell)
+        self.nmos = self.pair + [device for device in cell.devices
+                                 if device.kind == "nmos" and device.group not in ("M1", "M2")]
         self.pmos = [device for device in cell.devices if device.kind == "pmos"]
         self.canvas = Canvas(CELL)
 
@@ -168,84 +233,106 @@ class BiasLayout:
             return device.nets["a"], device.nets["b"]
         return device.nets["b"], device.nets["a"]
 
+    def array_tier(self):
+        tier = Tier("array")
+        head = self.resistor.pins["R2"]
+        body = self.resistor.body
+        # Neighbouring strips share their SalBlock, implants and EXTBlock, so poly and the end
+        # contacts' Metal1 set the pitch rather than the generator's own array spacing.
+        self.slot_pitch = max(self.resistor.variant.w + POLY_SPACE, max(head.width, 2 * END) + METAL1_SPACE, COLUMN)
+        bottom, top = head.center[1], self.resistor.pins["R1"].center[1]
+        for slot, segment in enumerate(self.slots):
+            x = slot * self.slot_pitch + head.center[0] - body.x0
+            name = f"RD_{segment.index}" if segment.resistor == DUMMY else f"{segment.resistor}_{segment.index}"
+            placed = Placed(name, self.resistor.variant, x - head.center[0], -bottom)
+            placed.footprint = body.moved(placed.x, placed.y)
+            tier.items.append(placed)
+            up, down = self.head_nets(segment)
+            tier.up.append((up, x, top - bottom))
+            tier.down.append((down, x, 0))
+            tier.patches += [Box.around(x, 0, END, END), Box.around(x, top - bottom, END, END)]
+        tier.body = tier.items[0].footprint.union(tier.items[-1].footprint)
+        return tier
+
     # FLOORPLAN
     def plan(self, shapes):
         self.shapes = shapes
-        self.nrow = _place_row(self.nmos, shapes, "top", 0, 0)
-        self.prow_relative = _place_row(self.pmos, shapes, "bottom", 0, 0)
         self.resistor = shapes[Variant("rhigh", *next((d.w, d.l) for c in self.chains.values() for d in c))]
-        body = self.resistor.body
-        self.slot_pitch = body.width + RESISTOR_SPACE
-        self.slot_x = [index * self.slot_pitch + (self.resistor.pins["R2"].center[0] - body.x0)
-                       for index in range(len(self.slots))]
-        right = max([item.footprint.x1 for item in self.nrow + self.prow_relative] +
-                    [self.slot_x[-1] + body.x1 - self.resistor.pins["R2"].center[0]])
-        nwell_right = max(item.footprint.x1 for item in self.prow_relative) + NWELL_MARGIN
-        self.spine_x0 = max(right, nwell_right) + SPINE_GAP
+        array = self.array_tier()
+        pair = _row("pair", self.pair, shapes, "top")
+        limit = max(array.body.width, pair.body.width)
+        widths = {}
+        for devices, side in ((self.nmos, "top"), (self.pmos, "bottom")):
+            for device in devices:
+                widths[device.name] = _row("one", [device], shapes, side).body.width + DEVICE_GAP
+        keep = {device.name for device in self.pair}
+        nrows = split_rows(self.nmos, widths, limit, keep)
+        prows = split_rows(self.pmos, widths, limit)
+        # The pair row sits next to the array; the other NMOS rows go below it.
+        self.tiers = [_row(f"nmos{index}", devices, shapes, "top") for index, devices in enumerate(reversed(nrows))]
+        self.tiers.append(array)
+        self.tiers += [_row(f"pmos{index}", devices, shapes, "bottom") for index, devices in enumerate(prows)]
+        self.channels = [Channel(f"channel{index}") for index in range(len(self.tiers) - 1)]
+        for index, tier in enumerate(self.tiers):
+            if index > 0:
+                self.channels[index - 1].pins += [Pin(net, x, y, "high", tier.name) for net, x, y in tier.down]
+            if index < len(self.channels):
+                self.channels[index].pins += [Pin(net, x, y, "low", tier.name) for net, x, y in tier.up]
+        for channel in self.channels:
+            stray = [pin for pin in channel.pins if pin.net in self.strap_nets() and pin.name != "array"]
+            if stray:
+                raise RimtasError(f"{CELL}: the series node {stray[0].net} is also wired to a transistor")
 
-        # channels and spines
-        self.upper, self.lower = Channel("upper"), Channel("lower")
-        for slot, segment in enumerate(self.slots):
-            top, bottom = self.head_nets(segment)
-            self.upper.pins.append(Pin(top, self.slot_x[slot], 0, "low", f"slot{slot}"))
-            self.lower.pins.append(Pin(bottom, self.slot_x[slot], 0, "high", f"slot{slot}"))
-        for item in self.nrow:
-            for net, column, via, _ in item.pins:
-                self.lower.pins.append(Pin(net, column, via, "low", item.name))
-        for item in self.prow_relative:
-            for net, column, via, _ in item.pins:
-                self.upper.pins.append(Pin(net, column, via, "high", item.name))
-        both = self.upper.nets() & self.lower.nets()
-        spined = sorted(both | {GROUND, SUPPLY}, key=lambda net: (net != SUPPLY, net == GROUND, net))
-        self.spines = {net: self.spine_x0 + index * COLUMN for index, net in enumerate(spined)}
-        self.upper.assign({net: x for net, x in self.spines.items() if net in self.upper.nets()})
-        self.lower.assign({net: x for net, x in self.spines.items() if net in self.lower.nets()})
-        strap_nets = {self.strap_net(strap) for strap in self.straps}
-        for net in strap_nets:
-            if any(pin.net == net for pin in self.lower.pins + self.upper.pins if not pin.name.startswith("slot")):
-                raise RimtasError(f"{CELL}: the series node {net} is also wired to a transistor")
+        # spines
+        right = max(tier.body.x1 for tier in self.tiers)
+        counted = {}
+        for channel in self.channels:
+            for net in channel.nets():
+                counted[net] = counted.get(net, 0) + 1
+        spined = sorted({net for net, count in counted.items() if count > 1} | {GROUND, SUPPLY},
+                        key=lambda net: (net != SUPPLY, net == GROUND, net))
+        self.spines = {net: right + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spined)}
+        for channel in self.channels:
+            channel.assign({net: x for net, x in self.spines.items() if net in channel.nets()})
 
         # heights from the bottom up
-        row_top = max(item.footprint.y1 for item in self.nrow)
-        lowest_vias = max(pin.y for pin in self.lower.pins if pin.side == "low")
-        self.lower.y0 = max(row_top + 300, lowest_vias + 400)
-        lower_top = self.lower.y0 + (self.lower.tracks - 1) * TRACK
-        self.bottom_head = lower_top + WIRE // 2 + CLEAR + PAD_DROP
-        self.array_y = self.bottom_head - self.resistor.pins["R2"].center[1]
-        self.top_head = self.array_y + self.resistor.pins["R1"].center[1]
-        self.upper.y0 = max(self.top_head, self.array_y + body.y1) + 400
-        upper_top = self.upper.y0 + (self.upper.tracks - 1) * TRACK
-        reach = -min(via for item in self.prow_relative for _, _, via, _ in item.pins)
-        self.prow_top = upper_top + WIRE // 2 + CLEAR + PAD_DROP + reach
-        self.prow = []
-        for item in self.prow_relative:
-            moved = Placed(item.name, item.variant, item.x, item.y + self.prow_top,
-                           footprint=item.footprint.moved(0, self.prow_top))
-            moved.pins = [(net, column, via + self.prow_top, patch.moved(0, self.prow_top))
-                          for net, column, via, patch in item.pins]
-            self.prow.append(moved)
-        for pin in self.upper.pins:
-            pin.y = self.top_head if pin.side == "low" else pin.y + self.prow_top
-        for pin in self.lower.pins:
-            if pin.side == "high":
-                pin.y = self.bottom_head
+        self.tiers[0].moved(-self.tiers[0].body.y0)
+        for index, channel in enumerate(self.channels):
+            below, above = self.tiers[index], self.tiers[index + 1]
+            ys = iter(y for _, _, y in below.up)
+            for pin in channel.pins:
+                if pin.side == "low":
+                    pin.y = next(ys)
+            lows = [pin.y for pin in channel.pins if pin.side == "low"]
+            channel.y0 = max([below.body.y1 + CHANNEL_GAP] + [y + 400 for y in lows])
+            top = channel.y0 + (max(channel.tracks, 1) - 1) * TRACK
+            lift = top + CHANNEL_GAP - above.body.y0
+            if above.down:
+                lift = max(lift, top + WIRE // 2 + CLEAR + PAD_DROP - min(y for _, _, y in above.down))
+            above.moved(lift)
+            ys = iter(y for _, _, y in above.down)
+            for pin in channel.pins:
+                if pin.side == "high":
+                    pin.y = next(ys)
 
         # n-tap, n-well and guard ring
-        pmos_left = min(item.footprint.x0 for item in self.prow)
-        pmos_right = max(item.footprint.x1 for item in self.prow)
-        self.ntap = Box(pmos_left, self.prow_top + NTAP_GAP, pmos_right, self.prow_top + NTAP_GAP + RING_DIFF)
-        wells = [self.ntap.grown(NWELL_MARGIN)]
-        for item in self.prow:
-            nwell = self.shapes[item.variant].nwell
-            if nwell:
-                wells.append(nwell.moved(item.x, item.y))
-        self.nwell = wells[0]
-        for box in wells[1:]:
-            self.nwell = self.nwell.union(box)
-        left = min([self.nwell.x0] + [item.footprint.x0 for item in self.nrow + self.prow] +
-                   [self.slot_x[0] + body.x0 - self.resistor.pins["R2"].center[0]])
-        self.inner = Box(left - RING_GAP, min(item.footprint.y0 for item in self.nrow) - RING_GAP,
+        prows = [tier for tier in self.tiers if tier.implant]
+        top_row = self.tiers[-1]
+        self.ntap = Box(top_row.body.x0, top_row.implant.y1 + NTAP_GAP, top_row.body.x1,
+                        top_row.implant.y1 + NTAP_GAP + RING_DIFF)
+        self.nwell = self.ntap.grown(NWELL_MARGIN)
+        for tier in prows:
+            self.nwell = self.nwell.union(tier.well)
+        left = min([self.nwell.x0] + [tier.body.x0 for tier in self.tiers])
+        self.inner = Box(left - RING_GAP, self.tiers[0].body.y0 - RING_GAP,
                          max(self.spines.values()) + WIRE // 2 + RING_GAP, self.nwell.y1 + RING_GAP)
+
+    def strap_nets(self):
+        return {self.strap_net(strap) for strap in self.straps}
+
+    def strap_channel(self, strap):
+        array = next(index for index, tier in enumerate(self.tiers) if tier.name == "array")
+        return self.channels[array - 1] if strap.side == "bottom" else self.channels[array]
 
     def strap_net(self, strap):
         return self.chains[strap.resistor][strap.index].nets["b"]
@@ -259,20 +346,13 @@ class BiasLayout:
             paints[layer].append(Box.around(x, y, VIA_HALF, VIA_HALF))
 
         canvas.comment("DEVICES")
-        for item in self.nrow + self.prow:
-            canvas.gencell(item.variant.generator, item.name, item.x, item.y, item.variant.parameters(ports=False))
-            for _, _, _, patch in item.pins:
-                paints["m1"].append(patch)
-        strip = self.resistor
-        for slot, segment in enumerate(self.slots):
-            name = f"RD_{segment.index}" if segment.resistor == DUMMY else f"{segment.resistor}_{segment.index}"
-            x = self.slot_x[slot] - strip.pins["R2"].center[0]
-            canvas.gencell(strip.variant.generator, name, x, self.array_y, strip.variant.parameters(ports=False))
-            for head in (self.top_head, self.bottom_head):
-                paints["m1"].append(Box.around(self.slot_x[slot], head, END, END))
+        for tier in self.tiers:
+            for item in tier.items:
+                canvas.gencell(item.variant.generator, item.name, item.x, item.y, item.variant.parameters(ports=False))
+            paints["m1"] += tier.patches
 
         # stubs and pads
-        for channel in (self.upper, self.lower):
+        for channel in self.channels:
             for pin in channel.pins:
                 trunk = channel.trunks.get(pin.net)
                 track = channel.track_y(pin.net) if trunk else None
@@ -291,8 +371,8 @@ class BiasLayout:
                     via("via3", pin.x, track)
 
         # trunks other than straps
-        strap_nets = {self.strap_net(strap) for strap in self.straps}
-        for channel in (self.upper, self.lower):
+        strap_nets = self.strap_nets()
+        for channel in self.channels:
             for net, trunk in channel.trunks.items():
                 if net not in strap_nets:
                     y = channel.track_y(net)
@@ -302,7 +382,7 @@ class BiasLayout:
         ring_bottom = self.inner.y0 - RING_DIFF // 2
         ntap_y = self.ntap.center[1]
         for net, x in self.spines.items():
-            ys = [channel.track_y(net) for channel in (self.upper, self.lower) if net in channel.trunks]
+            ys = [channel.track_y(net) for channel in self.channels if net in channel.trunks]
             if net == GROUND:
                 ys.append(ring_bottom)
                 via("via1", x, ring_bottom)
@@ -310,7 +390,7 @@ class BiasLayout:
                 ys.append(ntap_y)
                 via("via1", x, ntap_y)
                 paints["m1"].append(Box(self.ntap.x0, ntap_y - RING_METAL // 2, x + END, ntap_y + RING_METAL // 2))
-            for channel in (self.upper, self.lower):
+            for channel in self.channels:
                 if net in channel.trunks:
                     via("via2", x, channel.track_y(net))
             paints["m2"].append(Box(x - 100, min(ys) - END, x + 100, max(ys) + END))
@@ -348,9 +428,13 @@ class BiasLayout:
         canvas.save(gds_name)
         return canvas.tcl()
 
+    def implants(self):
+        """pSD boxes (nm) that the GDS needs over each PMOS row."""
+        return [tier.implant for tier in self.tiers if tier.implant]
+
     def draw_straps(self):
         for strap in self.straps:
-            channel = self.lower if strap.side == "bottom" else self.upper
+            channel = self.strap_channel(strap)
             net = self.strap_net(strap)
             trunk, y = channel.trunks[net], channel.track_y(net)
             self.canvas.paint("m3", Box(trunk.x0 - END, y - 100, trunk.x1 + END, y + 100))
@@ -358,9 +442,9 @@ class BiasLayout:
     def port_point(self, port):
         if port in self.spines:
             x = self.spines[port]
-            ys = [channel.track_y(port) for channel in (self.upper, self.lower) if port in channel.trunks]
+            ys = [channel.track_y(port) for channel in self.channels if port in channel.trunks]
             return x, min(ys) + TRACK // 2 if ys else self.ntap.center[1]
-        for channel in (self.upper, self.lower):
+        for channel in self.channels:
             for pin in channel.pins:
                 if pin.net == port:
                     return pin.x, pin.y

@@ -7,8 +7,8 @@ from .. import RimtasError
 PSD, NSD, EXTBLOCK, POLYRES = (14, 0), (7, 0), (111, 0), (128, 0)
 
 
-def mend_gds(source, target, top):
-    """Add what Magic leaves out of its GDS for the kit's deck and LVS."""
+def mend_gds(source, target, top, implants=()):
+    """Add what Magic leaves out of its GDS for the kit's deck and LVS; implants are pSD boxes in nm."""
     source, target = Path(source), Path(target)
     if not source.is_file():
         raise RimtasError(f"Magic wrote no {source}")
@@ -32,6 +32,10 @@ def mend_gds(source, target, top):
         cell.shapes(nsd).insert(cover)
         cell.shapes(extblock).insert(cover)
         mended += 1
+    # One pSD box over each PMOS row fills the notches between the devices' own pSD (pSD.b).
+    top_cell, psd_layer = layout.cell(top), layout.layer(*PSD)
+    for box in implants:
+        top_cell.shapes(psd_layer).insert(db.DBox(box.x0 / 1000, box.y0 / 1000, box.x1 / 1000, box.y1 / 1000))
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
     return mended
