@@ -268,8 +268,8 @@ class BiasLayout:
         keep = {device.name for device in self.pair}
         nrows = split_rows(self.nmos, widths, limit, keep)
         prows = split_rows(self.pmos, widths, limit)
-        # The pair row sits next to the array; the other NMOS rows go below it.
-        self.tiers = [_row(f"nmos{index}", devices, shapes, "top") for index, devices in enumerate(reversed(nrows))]
+        # The pair row, the widest, sits at the bottom, where no spine has to pass it.
+        self.tiers = [_row(f"nmos{index}", devices, shapes, "top") for index, devices in enumerate(nrows)]
         self.tiers.append(array)
         self.tiers += [_row(f"pmos{index}", devices, shapes, "bottom") for index, devices in enumerate(prows)]
         self.channels = [Channel(f"channel{index}") for index in range(len(self.tiers) - 1)]
@@ -283,17 +283,29 @@ class BiasLayout:
             if stray:
                 raise RimtasError(f"{CELL}: the series node {stray[0].net} is also wired to a transistor")
 
-        # spines
-        right = max(tier.body.x1 for tier in self.tiers)
+        # spines and the sides of the guard ring
+        if not self.tiers[-1].well:
+            raise RimtasError(f"{CELL}: the netlist holds no PMOS, so the n-tap row has no place")
+        crossed = max(tier.body.x1 for tier in self.tiers[1:])
         counted = {}
         for channel in self.channels:
             for net in channel.nets():
                 counted[net] = counted.get(net, 0) + 1
-        spined = sorted({net for net, count in counted.items() if count > 1} | {GROUND, SUPPLY},
-                        key=lambda net: (net != SUPPLY, net == GROUND, net))
-        self.spines = {net: right + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spined)}
+        spined = sorted((net for net, count in counted.items() if (count > 1 or net == SUPPLY) and net != GROUND),
+                        key=lambda net: (net != SUPPLY, net))
+        self.spines = {net: crossed + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spined)}
+        wells = [tier.well for tier in self.tiers if tier.well]
+        top_row = self.tiers[-1]
+        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] + [top_row.body.x0 - NWELL_MARGIN])
+        right = max([tier.body.x1 for tier in self.tiers] + [well.x1 for well in wells] +
+                    [top_row.body.x1 + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
+        self.ring_x = (left - RING_GAP - RING_DIFF // 2, right + RING_GAP + RING_DIFF // 2)
         for channel in self.channels:
-            channel.assign({net: x for net, x in self.spines.items() if net in channel.nets()})
+            ends = {net: x for net, x in self.spines.items() if net in channel.nets()}
+            if GROUND in channel.nets():
+                # Every ground trunk runs on to the ring's right side, so the ground needs no spine.
+                ends[GROUND] = self.ring_x[1]
+            channel.assign(ends)
 
         # heights from the bottom up
         self.tiers[0].moved(-self.tiers[0].body.y0)
@@ -317,15 +329,13 @@ class BiasLayout:
 
         # n-tap, n-well and guard ring
         prows = [tier for tier in self.tiers if tier.implant]
-        top_row = self.tiers[-1]
         self.ntap = Box(top_row.body.x0, top_row.implant.y1 + NTAP_GAP, top_row.body.x1,
                         top_row.implant.y1 + NTAP_GAP + RING_DIFF)
         self.nwell = self.ntap.grown(NWELL_MARGIN)
         for tier in prows:
             self.nwell = self.nwell.union(tier.well)
-        left = min([self.nwell.x0] + [tier.body.x0 for tier in self.tiers])
-        self.inner = Box(left - RING_GAP, self.tiers[0].body.y0 - RING_GAP,
-                         max(self.spines.values()) + WIRE // 2 + RING_GAP, self.nwell.y1 + RING_GAP)
+        self.inner = Box(self.ring_x[0] + RING_DIFF // 2, self.tiers[0].body.y0 - RING_GAP,
+                         self.ring_x[1] - RING_DIFF // 2, self.nwell.y1 + RING_GAP)
 
     def strap_nets(self):
         return {self.strap_net(strap) for strap in self.straps}
@@ -378,22 +388,28 @@ class BiasLayout:
                     y = channel.track_y(net)
                     paints["m3"].append(Box(trunk.x0 - END, y - 100, trunk.x1 + END, y + 100))
 
-        # spines
-        ring_bottom = self.inner.y0 - RING_DIFF // 2
+        # spines on Metal4, and the ground trunks down onto the ring
         ntap_y = self.ntap.center[1]
         for net, x in self.spines.items():
             ys = [channel.track_y(net) for channel in self.channels if net in channel.trunks]
-            if net == GROUND:
-                ys.append(ring_bottom)
-                via("via1", x, ring_bottom)
             if net == SUPPLY:
                 ys.append(ntap_y)
-                via("via1", x, ntap_y)
+                for layer in ("via1", "via2", "via3"):
+                    via(layer, x, ntap_y)
+                for layer in ("m2", "m3"):
+                    paints[layer].append(Box(x - PAD_DROP, ntap_y - 100, x + END, ntap_y + 100))
                 paints["m1"].append(Box(self.ntap.x0, ntap_y - RING_METAL // 2, x + END, ntap_y + RING_METAL // 2))
-            for channel in self.channels:
-                if net in channel.trunks:
-                    via("via2", x, channel.track_y(net))
-            paints["m2"].append(Box(x - 100, min(ys) - END, x + 100, max(ys) + END))
+            for y in ys:
+                if y != ntap_y:
+                    via("via3", x, y)
+            paints["m4"].append(Box(x - 100, min(ys) - END, x + 100, max(ys) + END))
+        ring_right = self.ring_x[1]
+        for channel in self.channels:
+            if GROUND in channel.trunks:
+                y = channel.track_y(GROUND)
+                via("via2", ring_right, y)
+                via("via1", ring_right, y)
+                paints["m2"].append(Box(ring_right - 100, y - END, ring_right + 100, y + PAD_DROP))
 
         # n-tap and n-well
         paints["nwell"].append(self.nwell)
@@ -440,10 +456,6 @@ class BiasLayout:
             self.canvas.paint("m3", Box(trunk.x0 - END, y - 100, trunk.x1 + END, y + 100))
 
     def port_point(self, port):
-        if port in self.spines:
-            x = self.spines[port]
-            ys = [channel.track_y(port) for channel in self.channels if port in channel.trunks]
-            return x, min(ys) + TRACK // 2 if ys else self.ntap.center[1]
         for channel in self.channels:
             for pin in channel.pins:
                 if pin.net == port:

@@ -4,7 +4,7 @@ WIRE = 200          # nm, width of stubs, trunks and spines
 VIA = 200           # nm, a Magic via with its 5 nm border round the 190 nm cut
 END = 145           # nm from a via's centre to the end of the wire over it (95 + 50 endcap)
 SPACE = 210         # nm, Metal2 to Metal5 spacing
-TRACK = 440         # nm between trunk centres
+TRACK = 420         # nm between trunk centres
 MIN_TRUNK = 500     # nm between end vias, so that a trunk has the kit's least Metal3 area
 
 
