@@ -21,14 +21,14 @@ PAD_DROP = 600          # Metal2 and Metal3 pads of a via stack reach this far t
 CLEAR = 300             # a trunk to the Metal2 and Metal3 pads of a via stack above it
 VIA_HALF = 100
 SD_PATCH = 370          # Metal1 under a source or drain via, enough for the least Metal1 area
-RING_GAP = 700          # inner edge of the guard ring to the nearest device
-CHANNEL_GAP = 400       # a tier's outline to the nearest trunk centre
+RING_GAP = 500          # inner edge of the guard ring to the nearest device
+CHANNEL_GAP = 300       # a tier's outline to the nearest trunk centre
 SPINE_PITCH = 420
 RING_DIFF = 360
 RING_METAL = 300
 CONTACT = 160
 NTAP_GAP = 400          # PMOS pSD to the n-tap diffusion
-NWELL_MARGIN = 400
+NWELL_MARGIN = 300
 SPINE_GAP = 600         # right edge of the tiers to the first spine
 
 
@@ -368,7 +368,9 @@ class BiasLayout:
                 track = channel.track_y(pin.net) if trunk else None
                 via("via1", pin.x, pin.y)
                 if pin.side == "low":
-                    paints["m2"].append(Box(pin.x - 100, pin.y - END, pin.x + 100, (track if trunk else pin.y + PAD_DROP) + END))
+                    top = (track if trunk else pin.y + PAD_DROP) + END
+                    # A short stub reaches down over its own device to keep the least Metal2 area.
+                    paints["m2"].append(Box(pin.x - 100, min(pin.y - END, top - PAD_DROP - END), pin.x + 100, top))
                     if trunk:
                         via("via2", pin.x, track)
                     continue
