@@ -295,10 +295,12 @@ class BiasLayout:
                         key=lambda net: (net != SUPPLY, net))
         self.spines = {net: crossed + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spined)}
         wells = [tier.well for tier in self.tiers if tier.well]
-        top_row = self.tiers[-1]
-        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] + [top_row.body.x0 - NWELL_MARGIN])
+        # The n-tap spans every PMOS row, so that no P+ Activ ends up far from it (LU.a).
+        self.ntap_span = (min(tier.body.x0 for tier in self.tiers if tier.well),
+                          max(tier.body.x1 for tier in self.tiers if tier.well))
+        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] + [self.ntap_span[0] - NWELL_MARGIN])
         right = max([tier.body.x1 for tier in self.tiers] + [well.x1 for well in wells] +
-                    [top_row.body.x1 + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
+                    [self.ntap_span[1] + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
         self.ring_x = (left - RING_GAP - RING_DIFF // 2, right + RING_GAP + RING_DIFF // 2)
         for channel in self.channels:
             ends = {net: x for net, x in self.spines.items() if net in channel.nets()}
@@ -329,7 +331,8 @@ class BiasLayout:
 
         # n-tap, n-well and guard ring
         prows = [tier for tier in self.tiers if tier.implant]
-        self.ntap = Box(top_row.body.x0, top_row.implant.y1 + NTAP_GAP, top_row.body.x1,
+        top_row = self.tiers[-1]
+        self.ntap = Box(self.ntap_span[0], top_row.implant.y1 + NTAP_GAP, self.ntap_span[1],
                         top_row.implant.y1 + NTAP_GAP + RING_DIFF)
         self.nwell = self.ntap.grown(NWELL_MARGIN)
         for tier in prows:
