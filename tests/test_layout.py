@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from rimtas import RimtasError
-from rimtas.layout import array, draw_bias, magic, mend, netlist
+from rimtas.layout import array, bias, draw_bias, magic, netlist
+from rimtas.layout.mend import mend_gds
 from rimtas.render import cell_netlist
 
 COUNTS = {"R1": 6, "R2": 14, "R3": 21}
@@ -106,7 +107,7 @@ def test_magic_error_is_reported(tmp_path):
 
 def test_missing_magic_output(tmp_path):
     with pytest.raises(RimtasError, match="Magic wrote no"):
-        mend.mend_gds(tmp_path / "absent.gds", tmp_path / "out.gds", "tsense_bias")
+        mend_gds(tmp_path / "absent.gds", tmp_path / "out.gds", "tsense_bias")
 
 
 # WHOLE CELL
@@ -126,3 +127,13 @@ def test_draw_bias(bias_netlist):
     bodies = db.Region(top.begin_shapes_rec(resistors))
     assert not bodies.is_empty()
     assert (bodies - blocked).is_empty()
+
+
+def test_rows_keep_the_pair_together():
+    class Unit:
+        def __init__(self, name):
+            self.name = name
+    devices = [Unit(name) for name in ("MD_0", "M2_0", "M1_0", "M2_1", "MD_1", "M3_0", "M4_0")]
+    widths = {device.name: 3 for device in devices}
+    rows = bias.split_rows(devices, widths, limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
+    assert [[device.name for device in row] for row in rows] == [["MD_0", "M2_0", "M1_0", "M2_1", "MD_1"], ["M3_0", "M4_0"]]

@@ -2,11 +2,11 @@ import re
 from dataclasses import dataclass, field
 
 from .. import RimtasError
-from .array import DUMMY, Segment, interleave, segment_sides, straps
+from .array import DUMMY, interleave, segment_sides, straps
 from .canvas import Box, Canvas
 from .channel import END, TRACK, WIRE, Channel, Pin
 from .netlist import Device
-from .probe import Variant, probe
+from .probe import Variant
 
 CELL = "tsense_bias"
 PORTS = ("VDD", "VSS", "EN", "IBIAS", "IREF", "VREF")
@@ -38,7 +38,6 @@ class Placed:
     variant: Variant
     x: int                  # where gencell puts the device
     y: int
-    pins: list = field(default_factory=list)     # (net, column x, via y, Metal1 patch)
     footprint: Box = None
 
 
@@ -129,10 +128,8 @@ class Tier:
     body: Box = None
     implant: Box = None                          # pSD that fills the gaps of a PMOS row
     well: Box = None
-    y: int = 0
 
     def moved(self, dy):
-        self.y += dy
         for item in self.items:
             item.y += dy
             item.footprint = item.footprint.moved(0, dy)
