@@ -58,6 +58,9 @@ meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold rise=1
 {%- for index in ammeters %}
 meas tran leak{{ index }} avg i(v.xp.vleak{{ index }}) from={{ settle_from }} to={{ stop }}
 {%- endfor %}
+meas tran g3_before avg v(xp.g3) from={{ kick_at - 50e-6 }} to={{ kick_at }}
+meas tran g3_peak max v(xp.g3) from={{ kick_at }} to={{ kick_at + 200e-6 }}
+meas tran g3_after avg v(xp.g3) from={{ settle_from - 100e-6 }} to={{ settle_from }}
 {%- endif %}
 {%- if ratio_one %}
 

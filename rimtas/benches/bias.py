@@ -33,6 +33,8 @@ STOP = 1.3e-3
 SETTLE_FROM = 1.2e-3
 EARLY_FROM, EARLY_TO = 0.9e-3, 1.0e-3
 STEP = 0.5e-6            # also the largest time step, to resolve a 100 kHz loop oscillation
+KICK_AT = 0.8e-3         # current step into d3 of the probe copy, settled again before SETTLE_FROM
+KICK = 2e-9
 
 # BENCH LOADS
 IBIAS_VOLTAGE = 0.3      # near V_C while the oscillator charges
@@ -181,7 +183,8 @@ def rename_subckt(text, old, new):
 
 
 def probe_netlist(text, cell=CELL, name=PROBE_CELL):
-    """A copy of the cell with a 0 V ammeter at every off-device terminal on a watched net.
+    """A copy of the cell with a 0 V ammeter at every off-device terminal on a watched net,
+    and a current step into d3 that shows the damping of the CTAT loop.
 
     Returns the copy and {ammeter index: leak group}.
     """
@@ -200,6 +203,7 @@ def probe_netlist(text, cell=CELL, name=PROBE_CELL):
             lines.append(" ".join(words))
         else:
             lines.append(" ".join(element.words))
+    lines.append(f"Ikick VSS d3 pwl 0 0 {KICK_AT:g} 0 {KICK_AT + EN_EDGE:g} {KICK:g}")
     lines.append(f".ends {name}")
     for group in ("ptat", "bias"):
         if group not in groups.values():
@@ -265,6 +269,10 @@ def figures(results, leak_groups):
     for group, value in leaks.items():
         out[f"leak_{group}_na"] = 1e9 * value
     out["ripple_pct"] = max(100 * _get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in TEMPERATURES)
+    kick = [_get(measured, name, f"{LEAK_TEMPERATURE} degC") for name in ("g3_before", "g3_peak", "g3_after")]
+    if kick[2] <= kick[0]:
+        raise RimtasError("the current step into d3 did not raise g3")
+    out["ctat_overshoot_pct"] = 100 * (kick[1] - kick[2]) / (kick[2] - kick[0])
     out["settle_drift_pct"] = max(abs(100 * (_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1))
                                   for temp in TEMPERATURES)
     return out
@@ -308,7 +316,7 @@ def deck(temp, corner, header, netlist, dut_chains, probe=None, ratio_one=None):
     return ngspice.render("bench_bias_start.sp.j2", temp=temp, corner=corner, header=header, netlist=netlist,
                           extra_netlists=extra, ibias_voltage=IBIAS_VOLTAGE, diode=DIODE, en_edge=EN_EDGE,
                           units=units, cases=cases, ammeters=ammeters, ratio_one=bool(ratio_one),
-                          step=STEP, stop=STOP, end_span=END_SPAN, settle_from=SETTLE_FROM, early_from=EARLY_FROM, early_to=EARLY_TO)
+                          step=STEP, stop=STOP, end_span=END_SPAN, kick_at=KICK_AT, settle_from=SETTLE_FROM, early_from=EARLY_FROM, early_to=EARLY_TO)
 
 
 # RUNNING
