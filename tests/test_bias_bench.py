@@ -1,0 +1,204 @@
+import math
+import tomllib
+
+import pytest
+
+from rimtas import RimtasError, ngspice
+from rimtas.benches import bias
+from rimtas.render import cell_netlist
+from rimtas.spec import ROOT, design_point
+
+CASES = ROOT / "tests" / "cases"
+LEAK_GROUPS = {0: "ptat", 1: "ctat", 2: "ptat", 3: "bias", 4: "ctat"}
+BOLTZMANN_VOLTS = 8.617333e-5   # k/q in V/K
+
+
+def measured():
+    return {temp: ngspice.parse_figures((CASES / f"bias_t{temp}.out").read_text()) for temp in (20, 35, 50)}
+
+
+def rows():
+    with open(ROOT / "signoff" / "tsense.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {row["figure"].split(".", 1)[1]: row for row in table["spec"] if row["figure"].startswith("bias.")}
+
+
+def passes(name, value):
+    row = rows()[name]
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+# FIGURES OF A GOOD RUN
+
+def test_good_run_meets_every_row():
+    figures = bias.figures(measured(), LEAK_GROUPS)
+    for name in rows():
+        assert passes(name, figures[name]), name
+    assert figures["ibias_min_na"] == pytest.approx(108.0)
+    assert figures["leak_max_na"] == pytest.approx(0.023)
+    assert figures["startup_time_us"] == pytest.approx(0.14)
+    assert figures["ctat_overshoot_pct"] == pytest.approx(10.0)
+    assert figures["vref_mv_35"] == pytest.approx(255.2)
+
+
+# JUST PAST EACH LIMIT
+
+def test_startup_just_short():
+    values = measured()
+    values[50]["end_en"] = 0.949 * values[50]["ibias"]
+    figure = bias.figures(values, LEAK_GROUPS)["startup_worst_pct"]
+    assert figure == pytest.approx(94.9)
+    assert not passes("startup_worst_pct", figure)
+
+
+def test_ibias_just_low():
+    values = measured()
+    values[35]["ibias"] = 29.9e-9
+    figure = bias.figures(values, LEAK_GROUPS)["ibias_min_na"]
+    assert figure == pytest.approx(29.9)
+    assert not passes("ibias_min_na", figure)
+
+
+def test_leak_just_high():
+    values = measured()
+    values[50]["leak3"] = -1.01e-9
+    figure = bias.figures(values, LEAK_GROUPS)["leak_max_na"]
+    assert figure == pytest.approx(1.01)
+    assert not passes("leak_max_na", figure)
+
+
+def test_ratio_one_just_high():
+    values = measured()
+    values[50]["one_ibias"] = 1.01e-9
+    figure = bias.figures(values, LEAK_GROUPS)["ratio_one_ibias_na"]
+    assert figure == pytest.approx(1.01)
+    assert not passes("ratio_one_ibias_na", figure)
+
+
+# WORST, LEAST AND GREATEST IN BOTH ORDERS
+
+@pytest.mark.parametrize("low, high", [(20, 50), (50, 20)])
+def test_startup_takes_the_lowest(low, high):
+    values = measured()
+    values[low]["end_ramp1m"] = 0.5 * values[low]["ibias"]
+    values[high]["end_en"] = 0.8 * values[high]["ibias"]
+    assert bias.figures(values, LEAK_GROUPS)["startup_worst_pct"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("low, high", [(20, 50), (50, 20)])
+def test_ibias_takes_the_least(low, high):
+    values = measured()
+    values[low]["ibias"], values[high]["ibias"] = 40e-9, 45e-9
+    for case in bias.CASES:
+        values[low][f"end_{case}"], values[high][f"end_{case}"] = 40e-9, 45e-9
+    assert bias.figures(values, LEAK_GROUPS)["ibias_min_na"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("ptat, pb", [(0.5e-9, 0.2e-9), (0.2e-9, 0.5e-9)])
+def test_leak_takes_the_greatest(ptat, pb):
+    values = measured()
+    values[50].update(leak0=ptat, leak2=0.0, leak3=pb, leak1=2e-9)
+    figures = bias.figures(values, LEAK_GROUPS)
+    assert figures["leak_max_na"] == pytest.approx(0.5)
+    assert figures["leak_ctat_na"] == pytest.approx(2.0001)
+
+
+# MISSING INPUTS
+
+@pytest.mark.parametrize("temp, name", [(20, "end_ramp1m"), (35, "ibias"), (50, "leak3"), (50, "one_ibias")])
+def test_missing_value_raises(temp, name):
+    values = measured()
+    del values[temp][name]
+    with pytest.raises(RimtasError, match=name):
+        bias.figures(values, LEAK_GROUPS)
+
+
+def test_failed_crossing_leaves_no_time():
+    values = measured()
+    del values[50]["t90_en"]
+    figures = bias.figures(values, LEAK_GROUPS)
+    assert "startup_us_en_50" not in figures
+    assert figures["startup_time_us"] == pytest.approx(0.14)
+
+
+def test_missing_signoff_netlist_raises(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(RimtasError, match="SIGNOFF_NETLIST"):
+        bias.main([])
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(RimtasError, match="SIGNOFF_NETLIST"):
+        bias.main([])
+
+
+# EXTRACTED NETLIST
+
+def test_extracted_devices_found_by_connection():
+    text = (CASES / "bias_extracted.spice").read_text()
+    probe, groups = bias.probe_netlist(text)
+    assert groups == {0: "ptat", 1: "ctat", 2: "ptat", 3: "bias"}
+    assert "Vleak0 pp__1 leak0 0" in probe
+    assert "X12 VDD EN leak3 VDD sg13_lv_pmos" in probe
+    assert probe.startswith(".subckt tsense_bias_probe VDD VSS EN IBIAS IREF VREF")
+
+
+def test_extracted_resistor_chains():
+    ports, elements = bias.read_subckt((CASES / "bias_extracted.spice").read_text())
+    assert [element.name for element in bias.resistor_chain(elements, "r1")] == ["X3", "X4"]
+    assert [element.name for element in bias.resistor_chain(elements, "g3")] == ["X6", "X7"]
+    lines = bias.replica_lines(bias.resistor_chain(elements, "r1"), "rep")
+    assert lines == ["Xrep_0 rep_0 rep_1 0 rhigh w=0.5u l=40u", "Xrep_1 rep_1 0 0 rhigh w=0.5u l=40u"]
+
+
+def test_netlist_without_cell_raises():
+    with pytest.raises(RimtasError, match="no .subckt tsense_bias"):
+        bias.read_subckt((CASES / "divider.sp").read_text())
+
+
+# PTAT CORE AGAINST THE HAND VALUE
+
+def test_ptat_core_against_kt_ln_n(tmp_path):
+    """V(r1) is the PTAT voltage ΔV_GS; the hand value is kT/q·ln N across R1.
+
+    PSP gives more than kT/q·ln N: the drain of M2 sits 0.6 V above that of M1,
+    and DIBL raises its current about 1.45 times, which alone adds ln 1.45 / ln 8,
+    about 18 %. Moderate inversion adds some more. The bound 1.05 to 1.6 holds
+    that and still fails a factor of 2 either way.
+    """
+    design = design_point()["tsense_bias"]
+    resistor = design["resistor"]
+    (tmp_path / "cell.spice").write_text(cell_netlist("tsense_bias"))
+    chain = bias.resistor_chain(bias.read_subckt(cell_netlist("tsense_bias"))[1], "r1")
+    deck = "\n".join([
+        "* PTAT core operating point",
+        ngspice.model_header("tt"),
+        ".include cell.spice",
+        "vdd vdd 0 1.2",
+        "vib ibias 0 0.3",
+        "vir iref vref 0",
+        "xdut vdd 0 vdd ibias iref vref tsense_bias",
+        "brep rep_top 0 v=v(xdut.r1)",
+        "vrep rep_top rep_0 0",
+        *bias.replica_lines(chain, "rep"),
+        ".control",
+        "set num_threads=1",
+        "option temp=27",
+        "op",
+        "let delta_vgs = v(xdut.r1)",
+        "let iptat = i(vrep)",
+        "print delta_vgs iptat",
+        ".endc",
+        ".end", ""])
+    figures = ngspice.run(deck, tmp_path, expect=["delta_vgs", "iptat"])
+    delta_vgs, iptat = figures["delta_vgs"], figures["iptat"]
+
+    # rhigh sheet 1360 ohm/sq over w - 0.08 um of effective width
+    r1_hand = resistor["r1_segments"] * 1360 * resistor["segment_l"] / (resistor["w"] - 0.08)
+    assert delta_vgs / iptat == pytest.approx(r1_hand, rel=0.05)
+
+    hand = BOLTZMANN_VOLTS * 300.15 * math.log(design["pair_ratio"]) / r1_hand
+    assert 1.05 < iptat / hand < 1.6
