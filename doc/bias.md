@@ -1,0 +1,85 @@
+# tsense_bias
+
+## Circuit
+
+tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair M1 and M2 (8 units to 1) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink 2·I_PTAT, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Two PTAT units and one CTAT unit source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
+
+The start-up node su is pulled up by leakage of MSP. While su is high, MSI and MSJ pull the mirror gates pp and pc low through MSE. Once both loops conduct, the stack MSA and MSB pulls su to ground. EN low pulls pp, pc and pb to VDD.
+
+| port | function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| EN | high runs the bias, low powers it down |
+| IBIAS | I_BIAS, sourced into the comparator and C |
+| IREF | V_REF mix, sourced into the comparator's diode device |
+| VREF | return of the V_REF mix into R3 |
+
+## Design point
+
+The sizes are in design/tsense.toml. These are the changes from the first hand values, and why they were made:
+
+- R1 went from 6 to 8 segments. The lv NMOS has a strong DIBL even at L = 2 µm, so each MNS unit (drain at pb, about 0.8 V) sinks about 1.5 times the current of M1 (drain at 0.2 V). I_BIAS is then about 3.06·I_PTAT − I_CTAT, and I_PTAT is set near 70 nA to put I_BIAS near 100 nA at 27 °C.
+- The V_REF mix went from one PTAT and one CTAT unit to two and one. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. R3 went from 21 to 16 segments for 255 mV.
+- The start-up injectors MSI and MSJ went from W = 0.3 µm, L = 2 µm to the minimum of 0.15 µm by 0.13 µm. Because of the halo implant, a long lv NMOS leaks more than a short one. At ff and 50 °C with 0.85 V on the drain, the off current is 1.1 nA at 0.3/2 and 0.1 nA at 0.15/0.13.
+
+R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs about 3.5 PTAT units per CTAT unit in V_REF (more current) and leaves less margin on the ratio-one row. The resistors add up to 38 segments of 40 µm (40 with the dummies), where the first point had 41.
+
+## Testbench
+
+`python3 -m rimtas bench bias` runs three decks (templates/bench_bias_start.sp.j2), one at each of 20, 35 and 50 °C, with at most three ngspice runs at once. Every instance of the cell starts from a VDD ramp or an EN edge. IBIAS is held at 0.3 V, near V_C while C charges, and IREF feeds VREF through a diode-connected sg13_lv_nmos of 1 µm by 2 µm as a stand-in for the comparator. Gear integration is used because the trapezoidal rule left a ±56 nA ringing in the IBIAS ammeter after the EN edge.
+
+- The settled values are the mean over 1.2 to 1.3 ms after a 1 µs ramp. I_PTAT and I_CTAT are the currents into copies of the cell's own R1 and R2 strings, which are traced in the netlist from r1 and g3 to VSS and driven with V(r1) and V(g3).
+- The start cases are a 1 µs ramp, a 1 ms ramp, and EN rising 100 µs after a 1 µs ramp. Each is read as the mean over the last 10 µs of the 200 µs after its event, at 20 and 50 °C.
+- The leakage is read at 50 °C in a copy of the netlist where every device with its gate on su or EN and a terminal on pp, ng, pb or pc has a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb.
+- The same copy gets a 2 nA step into d3 at 0.8 ms, and ctat_overshoot_pct records the overshoot of V(g3).
+- The ratio-one copy is rendered from the design point with pair_ratio = 1 and runs at 50 °C.
+
+Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it, `--corner` and `--schematic` (or `--netlist`) select the corner and netlist, and the run folder is build/bench/bias/CORNER.
+
+## Results
+
+The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 0fc9cae. The runs were made on 2026-12-23 at 04:24 UTC and took 13 to 14 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| startup_worst_pct | ≥ 95 % | 100 | 100 | 100 |
+| ibias_min_na | ≥ 30 nA | 108.1 | 59.4 | 184.8 |
+| leak_max_na | ≤ 1 nA | 0.013 | 0.0009 | 0.130 |
+| ratio_one_ibias_na | ≤ 1 nA | 0.015 | 0.0025 | 0.47 |
+| ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
+| startup_time_us | | −0.02 | 1.8 | −0.03 |
+| ctat_overshoot_pct | | 5.3 | 5.4 | 4.8 |
+
+The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V.
+
+| corner | T (°C) | I_PTAT (nA) | I_CTAT (nA) | I_BIAS (nA) | V_REF (mV) | I_REF (nA) |
+|---|---|---|---|---|---|---|
+| tt | 20 | 68.4 | 101.6 | 108.1 | 255.2 | 120.9 |
+| tt | 35 | 74.8 | 97.3 | 131.6 | 255.3 | 125.2 |
+| tt | 50 | 81.6 | 92.2 | 157.2 | 255.0 | 129.5 |
+| slow | 20 | 53.0 | 98.3 | 59.4 | 271.9 | 103.1 |
+| slow | 35 | 57.9 | 95.6 | 76.9 | 271.9 | 106.7 |
+| slow | 50 | 63.2 | 92.4 | 96.0 | 271.8 | 110.4 |
+| fast | 20 | 94.3 | 109.9 | 184.8 | 241.1 | 152.1 |
+| fast | 35 | 103.1 | 102.9 | 218.0 | 241.1 | 157.5 |
+| fast | 50 | 112.5 | 94.4 | 254.4 | 240.8 | 162.9 |
+
+I_BIAS at 27 °C and tt is 119 nA from the fit below. V_REF moves by under 0.3 mV over 20 to 50 °C at every corner. Its level follows V_GS of M3 over the corners (241 to 272 mV).
+
+With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near ground (5.5 mV at fast and 50 °C), so the start-up is off. M2 has its drain near 1 V and M1 near 0.2 V. DIBL of M2 and the channel-length modulation of MP1 then act as an effective ratio of about 1.9 at fast and 50 °C (18 mV across R1). I_BIAS still clamps, because the PTAT sink at pb stays below I_CTAT, and what is left (0.47 nA at fast) is the conduction of MPB and MPO while MPS is in triode. An oscillator fed with 0.47 nA would still run at about 2.5 kHz with 0.75 pF and 255 mV.
+
+## Stability
+
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a copy of the 50 °C deck at 20 and 50 °C and each corner with a 2 nA step into d3 and 20 ns time steps. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
+
+## Curvature of I_BIAS
+
+We fit I_BIAS(T) = I_35·(1 + K_B1·ΔT + K_B2·ΔT²) with ΔT = T − 35 °C through the three settled points at each corner. The bow is the distance at 35 °C between I_BIAS and the line through 20 and 50 °C, divided by the slope of that line.
+
+| corner | I_35 (nA) | K_B1 (%/K) | second-order coefficient (pA/K²) | K_B2 (ppm/K²) | bow (°C) |
+|---|---|---|---|---|---|
+| tt | 131.6 | 1.24 | 4.7 | 36 | 0.65 |
+| slow | 76.9 | 1.59 | 3.6 | 46 | 0.66 |
+| fast | 218.0 | 1.06 | 7.3 | 34 | 0.71 |
+
+The bow is 0.65 to 0.71 °C, well above the 0.43 to 0.48 °C that the plan estimated from equations 2 to 4. I_PTAT alone bows by 0.53 °C at tt (0.23 nA at 35 °C against 0.44 nA/K), close to the 0.52 °C of the plan's PSP probe of the PTAT core. The rest comes from I_CTAT, which lies 0.42 nA above its own line at 35 °C. Subtracting it adds to the upward bend of I_BIAS, and the PTAT copy weighs about 3.06 in place of 2, which adds more. The curvature has the sign that the reset delay cancels, but there is about 1.4 times more of it than the plan assumed, so the null pulse width and the trim range of tsense_pulse must be set from these values. Note also that the bow of I_BIAS alone is above the 0.5 °C error limit, so the error row may well catch the starving_widened fault.
