@@ -113,6 +113,15 @@ def test_missing_value_raises(temp, name):
         bias.figures(values, LEAK_GROUPS)
 
 
+def test_dead_bias_gives_failing_figures():
+    values = measured()
+    for temp in (20, 35, 50):
+        values[temp].update(ibias=0.0, ibias_early=0.0, end_ramp1u=0.0, end_ramp1m=0.0, end_en=0.0)
+    figures = bias.figures(values, LEAK_GROUPS)
+    assert figures["startup_worst_pct"] == 0
+    assert not passes("ibias_min_na", figures["ibias_min_na"])
+
+
 def test_failed_crossing_leaves_no_time():
     values = measured()
     del values[50]["t90_en"]

@@ -219,18 +219,24 @@ def _get(measured, name, where):
     return measured[name]
 
 
+def _deck(results, temp):
+    if temp not in results:
+        raise RimtasError(f"no results of the {temp} degC deck")
+    return results[temp]
+
+
 def figures(results, leak_groups):
     """Figures from the measured values of each temperature's deck, {temperature: {name: value}}."""
     out = {}
-    settled = {temp: _get(results.get(temp, {}), "ibias", f"{temp} degC") for temp in TEMPERATURES}
+    settled = {temp: _get(_deck(results, temp), "ibias", f"{temp} degC") for temp in TEMPERATURES}
 
     # start-up
     percents, times = {}, {}
     for temp in START_TEMPERATURES:
-        measured = results[temp]
+        measured = _deck(results, temp)
         for case, (_, event_end) in CASES.items():
             end = _get(measured, f"end_{case}", f"{temp} degC")
-            percents[f"{case}_{temp}"] = 100 * end / settled[temp]
+            percents[f"{case}_{temp}"] = 100 * end / settled[temp] if settled[temp] > 0 else 0.0
             crossed = measured.get(f"t90_{case}")
             if crossed is not None:
                 times[f"{case}_{temp}"] = 1e6 * (crossed - event_end)
@@ -242,7 +248,7 @@ def figures(results, leak_groups):
     out["ibias_min_na"] = 1e9 * min(settled.values())
 
     # leakage
-    measured = results[LEAK_TEMPERATURE]
+    measured = _deck(results, LEAK_TEMPERATURE)
     leaks = {group: 0.0 for group in sorted(set(leak_groups.values()))}
     for index, group in leak_groups.items():
         leaks[group] += abs(_get(measured, f"leak{index}", f"{LEAK_TEMPERATURE} degC"))
@@ -251,7 +257,7 @@ def figures(results, leak_groups):
     out["leak_max_na"] = 1e9 * max(leaks["ptat"], leaks["bias"])
 
     # pair ratio one
-    measured = results[RATIO_ONE_TEMPERATURE]
+    measured = _deck(results, RATIO_ONE_TEMPERATURE)
     out["ratio_one_ibias_na"] = 1e9 * _get(measured, "one_ibias", f"{RATIO_ONE_TEMPERATURE} degC")
     out["ratio_one_iptat_na"] = 1e9 * _get(measured, "one_iptat", f"{RATIO_ONE_TEMPERATURE} degC")
 
@@ -268,13 +274,15 @@ def figures(results, leak_groups):
         out[f"startup_us_{key}"] = value
     for group, value in leaks.items():
         out[f"leak_{group}_na"] = 1e9 * value
-    out["ripple_pct"] = max(100 * _get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in TEMPERATURES)
-    kick = [_get(measured, name, f"{LEAK_TEMPERATURE} degC") for name in ("g3_before", "g3_peak", "g3_after")]
-    if kick[2] <= kick[0]:
-        raise RimtasError("the current step into d3 did not raise g3")
-    out["ctat_overshoot_pct"] = 100 * (kick[1] - kick[2]) / (kick[2] - kick[0])
-    out["settle_drift_pct"] = max(abs(100 * (_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1))
-                                  for temp in TEMPERATURES)
+    before, peak, after = (_get(_deck(results, LEAK_TEMPERATURE), name, f"{LEAK_TEMPERATURE} degC")
+                           for name in ("g3_before", "g3_peak", "g3_after"))
+    if after > before:
+        out["ctat_overshoot_pct"] = 100 * (peak - after) / (after - before)
+    ripple = [_get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in TEMPERATURES if settled[temp] > 0]
+    drift = [_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1 for temp in TEMPERATURES if settled[temp] > 0]
+    if ripple:
+        out["ripple_pct"] = 100 * max(ripple)
+        out["settle_drift_pct"] = 100 * max(map(abs, drift))
     return out
 
 
@@ -316,7 +324,8 @@ def deck(temp, corner, header, netlist, dut_chains, probe=None, ratio_one=None):
     return ngspice.render("bench_bias_start.sp.j2", temp=temp, corner=corner, header=header, netlist=netlist,
                           extra_netlists=extra, ibias_voltage=IBIAS_VOLTAGE, diode=DIODE, en_edge=EN_EDGE,
                           units=units, cases=cases, ammeters=ammeters, ratio_one=bool(ratio_one),
-                          step=STEP, stop=STOP, end_span=END_SPAN, kick_at=KICK_AT, settle_from=SETTLE_FROM, early_from=EARLY_FROM, early_to=EARLY_TO)
+                          step=STEP, stop=STOP, end_span=END_SPAN, kick_at=KICK_AT, settle_from=SETTLE_FROM,
+                          early_from=EARLY_FROM, early_to=EARLY_TO)
 
 
 # RUNNING
