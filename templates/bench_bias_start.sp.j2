@@ -13,7 +13,7 @@ vibias ibias_bus 0 {{ ibias_voltage }}
 * {{ unit.title|upper }}
 vdd_{{ n }} vdd_{{ n }} 0 pwl 0 0 {{ unit.ramp }} {vdd}
 {%- if unit.en_at is not none %}
-ven_{{ n }} en_{{ n }} 0 pwl 0 0 {{ unit.en_at }} 0 {{ unit.en_at + en_edge }} {vdd}
+ven_{{ n }} en_{{ n }} 0 pwl 0 0 {{ unit.en_at }} 0 {{ '%.6g'|format(unit.en_at + en_edge) }} {vdd}
 {%- else %}
 ven_{{ n }} en_{{ n }} vdd_{{ n }} 0
 {%- endif %}
@@ -48,7 +48,7 @@ meas tran iref avg i(vir_s) from={{ settle_from }} to={{ stop }}
 * START-UP CASES
 let threshold = 0.9*ibias
 {%- for case in cases %}
-meas tran end_{{ case.name }} avg i(vib_{{ case.unit }}) from={{ case.end - end_span }} to={{ case.end }}
+meas tran end_{{ case.name }} avg i(vib_{{ case.unit }}) from={{ '%.6g'|format(case.end - end_span) }} to={{ '%.6g'|format(case.end) }}
 meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold rise=1
 {%- endfor %}
 {%- endif %}
@@ -58,9 +58,9 @@ meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold rise=1
 {%- for index in ammeters %}
 meas tran leak{{ index }} avg i(v.xp.vleak{{ index }}) from={{ settle_from }} to={{ stop }}
 {%- endfor %}
-meas tran g3_before avg v(xp.g3) from={{ kick_at - 50e-6 }} to={{ kick_at }}
-meas tran g3_peak max v(xp.g3) from={{ kick_at }} to={{ kick_at + 200e-6 }}
-meas tran g3_after avg v(xp.g3) from={{ settle_from - 100e-6 }} to={{ settle_from }}
+meas tran g3_before avg v(xp.g3) from={{ '%.6g'|format(kick_at - 50e-6) }} to={{ kick_at }}
+meas tran g3_peak max v(xp.g3) from={{ kick_at }} to={{ '%.6g'|format(kick_at + 200e-6) }}
+meas tran g3_after avg v(xp.g3) from={{ '%.6g'|format(settle_from - 100e-6) }} to={{ settle_from }}
 {%- endif %}
 {%- if ratio_one %}
 
