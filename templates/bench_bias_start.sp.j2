@@ -43,6 +43,7 @@ meas tran iptat avg i(vrep_s_r1) from={{ settle_from }} to={{ stop }}
 meas tran ictat avg i(vrep_s_r2) from={{ settle_from }} to={{ stop }}
 meas tran vref avg v(vref_s) from={{ settle_from }} to={{ stop }}
 meas tran iref avg i(vir_s) from={{ settle_from }} to={{ stop }}
+meas tran idd avg i(vdd_s) from={{ settle_from }} to={{ stop }}
 {%- if cases %}
 
 * START-UP CASES

@@ -274,6 +274,8 @@ def figures(results, leak_groups):
         out[f"startup_us_{key}"] = value
     for group, value in leaks.items():
         out[f"leak_{group}_na"] = 1e9 * value
+    for temp in TEMPERATURES:
+        out[f"idd_na_{temp}"] = -1e9 * _get(results[temp], "idd", f"{temp} degC")
     before, peak, after = (_get(_deck(results, LEAK_TEMPERATURE), name, f"{LEAK_TEMPERATURE} degC")
                            for name in ("g3_before", "g3_peak", "g3_after"))
     if after > before:
@@ -397,7 +399,7 @@ def run_decks(setup, jobs):
 
     def one(temp):
         started = time.monotonic()
-        expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref"]
+        expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref", "idd"]
         if temp in START_TEMPERATURES:
             expect += [f"end_{case}" for case in CASES]
         measured = ngspice.run(decks[temp], setup.folder / f"t{temp}", expect=expect,
