@@ -38,7 +38,7 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 0fc9cae. The runs were made on 2026-12-23 at 04:24 UTC and took 13 to 14 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
+The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit ea3788a. The runs were made on 2026-12-23 at 04:28 UTC and took 12 to 14 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -49,8 +49,9 @@ The results below come from `python3 -m rimtas bench bias --corner CORNER --sche
 | ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
 | startup_time_us | | −0.02 | 1.8 | −0.03 |
 | ctat_overshoot_pct | | 5.3 | 5.4 | 4.8 |
+| idd_na_35 | | 831 | 664 | 1111 |
 
-The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V.
+The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
 
 | corner | T (°C) | I_PTAT (nA) | I_CTAT (nA) | I_BIAS (nA) | V_REF (mV) | I_REF (nA) |
 |---|---|---|---|---|---|---|
