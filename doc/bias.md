@@ -71,7 +71,7 @@ With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near gr
 
 ## Stability
 
-The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a copy of the 50 °C deck at 20 and 50 °C and each corner with a 2 nA step into d3 and 20 ns time steps. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a one-off deck (not kept in the repository) on the schematic of the same design point on 2026-12-23. It starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
 
 ## Curvature of I_BIAS
 
