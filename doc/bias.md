@@ -2,7 +2,7 @@
 
 ## Circuit
 
-tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair M1 and M2 (8 units to 1) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink 2·I_PTAT, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Two PTAT units and one CTAT unit source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
+tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair M1 and M2 (8 units to 1) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink 2·I_PTAT, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Four PTAT units and two CTAT units source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
 
 The start-up node su is pulled up by leakage of MSP. While su is high, MSI and MSJ pull the mirror gates pp and pc low through MSE. Once both loops conduct, the stack MSA and MSB pulls su to ground. EN low pulls pp, pc and pb to VDD.
 
@@ -19,10 +19,10 @@ The start-up node su is pulled up by leakage of MSP. While su is high, MSI and M
 The sizes are in design/tsense.toml. These are the changes from the first hand values, and why they were made:
 
 - R1 went from 6 to 8 segments. The lv NMOS has a strong DIBL even at L = 2 µm, so each MNS unit (drain at pb, about 0.8 V) sinks about 1.5 times the current of M1 (drain at 0.2 V). I_BIAS is then about 3.06·I_PTAT − I_CTAT, and I_PTAT is set near 70 nA to put I_BIAS near 100 nA at 27 °C.
-- The V_REF mix went from one PTAT and one CTAT unit to two and one. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. R3 went from 21 to 16 segments for 255 mV.
+- The V_REF mix went from one PTAT and one CTAT unit to four and two. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. Doubling the mix to 4:2 halves R3, so R3 went from 21 to 8 segments for 255 mV. That costs 125 nA of supply current at tt, and the comparator's diode device is biased with 250 nA in place of about 100 nA. With 2:1 and 16 segments V_REF is the same.
 - The start-up injectors MSI and MSJ went from W = 0.3 µm, L = 2 µm to the minimum of 0.15 µm by 0.13 µm. Because of the halo implant, a long lv NMOS leaks more than a short one. At ff and 50 °C with 0.85 V on the drain, the off current is 1.1 nA at 0.3/2 and 0.1 nA at 0.15/0.13.
 
-R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs about 3.5 PTAT units per CTAT unit in V_REF (more current) and leaves less margin on the ratio-one row. The resistors add up to 38 segments of 40 µm (40 with the dummies), where the first point had 41.
+R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs about 3.5 PTAT units per CTAT unit in V_REF (more current) and leaves less margin on the ratio-one row. The resistors add up to 30 segments of 40 µm (32 with the dummies), where the first point had 41.
 
 ## Testbench
 
@@ -38,32 +38,32 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit ea3788a. The runs were made on 2026-12-23 at 04:28 UTC and took 12 to 14 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
+The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 31e9a3e. The runs were made on 2026-12-23 at 04:37 and 04:38 UTC and took 11 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| startup_worst_pct | ≥ 95 % | 100 | 100 | 100 |
+| startup_worst_pct | ≥ 95 % | 100.0 | 100.0 | 100.0 |
 | ibias_min_na | ≥ 30 nA | 108.1 | 59.4 | 184.8 |
 | leak_max_na | ≤ 1 nA | 0.013 | 0.0009 | 0.130 |
 | ratio_one_ibias_na | ≤ 1 nA | 0.015 | 0.0025 | 0.47 |
 | ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
-| startup_time_us | | −0.02 | 1.8 | −0.03 |
-| ctat_overshoot_pct | | 5.3 | 5.4 | 4.8 |
-| idd_na_35 | | 831 | 664 | 1111 |
+| startup_time_us | | −0.01 | 2.2 | −0.03 |
+| ctat_overshoot_pct | | 5.1 | 5.3 | 4.5 |
+| idd_na_35 | | 956 | 771 | 1268 |
 
 The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
 
 | corner | T (°C) | I_PTAT (nA) | I_CTAT (nA) | I_BIAS (nA) | V_REF (mV) | I_REF (nA) |
 |---|---|---|---|---|---|---|
-| tt | 20 | 68.4 | 101.6 | 108.1 | 255.2 | 120.9 |
-| tt | 35 | 74.8 | 97.3 | 131.6 | 255.3 | 125.2 |
-| tt | 50 | 81.6 | 92.2 | 157.2 | 255.0 | 129.5 |
-| slow | 20 | 53.0 | 98.3 | 59.4 | 271.9 | 103.1 |
-| slow | 35 | 57.9 | 95.6 | 76.9 | 271.9 | 106.7 |
-| slow | 50 | 63.2 | 92.4 | 96.0 | 271.8 | 110.4 |
-| fast | 20 | 94.3 | 109.9 | 184.8 | 241.1 | 152.1 |
-| fast | 35 | 103.1 | 102.9 | 218.0 | 241.1 | 157.5 |
-| fast | 50 | 112.5 | 94.4 | 254.4 | 240.8 | 162.9 |
+| tt | 20 | 68.4 | 101.6 | 108.1 | 255.0 | 241.6 |
+| tt | 35 | 74.8 | 97.3 | 131.6 | 255.1 | 250.1 |
+| tt | 50 | 81.6 | 92.2 | 157.2 | 254.8 | 258.7 |
+| slow | 20 | 53.0 | 98.3 | 59.4 | 271.7 | 206.0 |
+| slow | 35 | 57.9 | 95.6 | 76.9 | 271.7 | 213.3 |
+| slow | 50 | 63.2 | 92.4 | 96.0 | 271.6 | 220.7 |
+| fast | 20 | 94.3 | 109.9 | 184.8 | 240.9 | 304.0 |
+| fast | 35 | 103.1 | 102.9 | 218.0 | 240.9 | 314.8 |
+| fast | 50 | 112.5 | 94.4 | 254.4 | 240.7 | 325.5 |
 
 I_BIAS at 27 °C and tt is 119 nA from the fit below. V_REF moves by under 0.3 mV over 20 to 50 °C at every corner. Its level follows V_GS of M3 over the corners (241 to 272 mV).
 
@@ -71,7 +71,7 @@ With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near gr
 
 ## Stability
 
-The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a one-off deck (not kept in the repository) on the schematic of the same design point on 2026-12-23. It starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a one-off deck (not kept in the repository) on 2026-12-23, on the schematic of the design point before the V_REF mix was doubled. Its CTAT loop differs only by one MRC gate less on pc, and the bench's own step gives about the same overshoot on both. It starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
 
 ## Curvature of I_BIAS
 
