@@ -35,6 +35,7 @@ EARLY_FROM, EARLY_TO = 0.9e-3, 1.0e-3
 STEP = 0.5e-6            # also the largest time step, to resolve a 100 kHz loop oscillation
 KICK_AT = 0.8e-3         # current step into d3 of the probe copy, settled again before SETTLE_FROM
 KICK = 2e-9
+KICK_STEP, KICK_STEPS = 25e-9, 40  # PWL corners that hold the time step fine while the loop answers
 
 # BENCH LOADS
 IBIAS_VOLTAGE = 0.3      # near V_C while the oscillator charges
@@ -203,7 +204,8 @@ def probe_netlist(text, cell=CELL, name=PROBE_CELL):
             lines.append(" ".join(words))
         else:
             lines.append(" ".join(element.words))
-    lines.append(f"Ikick VSS d3 pwl 0 0 {KICK_AT:g} 0 {KICK_AT + EN_EDGE:g} {KICK:g}")
+    lines.append(f"Ikick VSS d3 pwl 0 0 {KICK_AT:g} 0 " + " ".join(f"{KICK_AT + step * KICK_STEP:.6g} {KICK:g}"
+                                                                 for step in range(1, KICK_STEPS + 1)))
     lines.append(f".ends {name}")
     for group in ("ptat", "bias"):
         if group not in groups.values():
@@ -367,7 +369,7 @@ def local_setup(args):
     if not netlist.is_file():
         hint = "run 'python3 -m rimtas render'" if kind == "schematic" else "extract the layout or give --schematic"
         raise RimtasError(f"{netlist} not found ({hint})")
-    folder = ROOT / "build" / "bench" / "bias" / args.corner
+    folder = ROOT / "build" / "bench" / "bias" / args.corner / kind
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"))
