@@ -2,7 +2,7 @@
 
 ## Circuit
 
-tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair M1 and M2 (8 units to 1) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink 2·I_PTAT, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Four PTAT units and two CTAT units source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
+tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair of M1 (one unit) and M2 (eight units) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink the PTAT copy, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Four PTAT units and two CTAT units source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
 
 The start-up node su is pulled up by leakage of MSP. While su is high, MSI and MSJ pull the mirror gates pp and pc low through MSE. Once both loops conduct, the stack MSA and MSB pulls su to ground. EN low pulls pp, pc and pb to VDD.
 
@@ -22,7 +22,7 @@ The sizes are in design/tsense.toml. These are the changes from the first hand v
 - The V_REF mix went from one PTAT and one CTAT unit to four and two. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. Doubling the mix to 4:2 halves R3, so R3 went from 21 to 8 segments for 255 mV. That costs 125 nA of supply current at tt, and the comparator's diode device is biased with 250 nA in place of about 100 nA. With 2:1 and 16 segments V_REF is the same.
 - The start-up injectors MSI and MSJ went from W = 0.3 µm, L = 2 µm to the minimum of 0.15 µm by 0.13 µm. Because of the halo implant, a long lv NMOS leaks more than a short one. At ff and 50 °C with 0.85 V on the drain, the off current is 1.1 nA at 0.3/2 and 0.1 nA at 0.15/0.13.
 
-R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs about 3.5 PTAT units per CTAT unit in V_REF (more current) and leaves less margin on the ratio-one row. The resistors add up to 30 segments of 40 µm (32 with the dummies), where the first point had 41.
+R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs a larger PTAT share in V_REF, and a larger corner spread, which leaves less I_BIAS at the slow corner where V_GS of M3 is largest. The resistors add up to 30 segments of 40 µm (32 with the dummies), where the first point had 41.
 
 ## Testbench
 
@@ -30,15 +30,17 @@ R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would 
 
 - The settled values are the mean over 1.2 to 1.3 ms after a 1 µs ramp. I_PTAT and I_CTAT are the currents into copies of the cell's own R1 and R2 strings, which are traced in the netlist from r1 and g3 to VSS and driven with V(r1) and V(g3).
 - The start cases are a 1 µs ramp, a 1 ms ramp, and EN rising 100 µs after a 1 µs ramp. Each is read as the mean over the last 10 µs of the 200 µs after its event, at 20 and 50 °C.
-- The leakage is read at 50 °C in a copy of the netlist where every device with its gate on su or EN and a terminal on pp, ng, pb or pc has a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb.
+- The leakage is read at 50 °C in a copy of the netlist where every device with its gate on su or EN and a terminal on pp, ng, pb or pc has a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb. The sum into pc is recorded as leak_ctat_na.
 - The same copy gets a 2 nA step into d3 at 0.8 ms, and ctat_overshoot_pct records the overshoot of V(g3).
 - The ratio-one copy is rendered from the design point with pair_ratio = 1 and runs at 50 °C.
 
-Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it, `--corner` and `--schematic` (or `--netlist`) select the corner and netlist, and the run folder is build/bench/bias/CORNER.
+Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it, `--corner` and `--schematic` (or `--netlist`) select the corner and netlist, and the run folder is build/bench/bias/CORNER/KIND (schematic, extracted or given).
 
 ## Results
 
-The results below come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 31e9a3e. The runs were made on 2026-12-23 at 04:37 and 04:38 UTC and took 11 s per corner. They are schematic results. The extracted netlist in build/extracted was drawn from the earlier design point and has not been redrawn yet. On that netlist and its own point the bench gave I_BIAS within 0.01 % of the schematic.
+The table values come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 31e9a3e with the bench of commit a9f2f12. The runs were made on 2026-12-23 between 04:51 and 04:52 UTC and took 10 to 14 s per corner. They are schematic results.
+
+The extracted netlist in build/extracted still holds the earlier design point (R1, R2 and R3 of 6, 14 and 21 segments). On that netlist the bench gave I_BIAS within 0.01 % of the schematic of the same point. For the present point we drew the layout with rimtas/layout of commit a9f2f12 into build/scratch/lay and extracted it with `signoff extract` (C parasitics) into build/scratch/extracted. The same bench on that netlist (`--netlist build/scratch/extracted/tsense_bias.spice`, 2026-12-23, 04:51 to 04:53 UTC) gave every value of the table below within 0.01 %, so only the rows are listed for both.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -47,11 +49,13 @@ The results below come from `python3 -m rimtas bench bias --corner CORNER --sche
 | leak_max_na | ≤ 1 nA | 0.013 | 0.0009 | 0.130 |
 | ratio_one_ibias_na | ≤ 1 nA | 0.015 | 0.0025 | 0.47 |
 | ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
-| startup_time_us | | −0.01 | 2.2 | −0.03 |
-| ctat_overshoot_pct | | 5.1 | 5.3 | 4.5 |
+| startup_time_us, schematic | | −0.01 | 2.2 | −0.03 |
+| startup_time_us, extracted | | 1.0 | 10.1 | −0.01 |
+| ctat_overshoot_pct, schematic | | 0.3 | 0.9 | 0.0 |
+| ctat_overshoot_pct, extracted | | 2.8 | 4.8 | 0.4 |
 | idd_na_35 | | 956 | 771 | 1268 |
 
-The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
+The four limited rows agree between the two netlists to the digits shown. The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
 
 | corner | T (°C) | I_PTAT (nA) | I_CTAT (nA) | I_BIAS (nA) | V_REF (mV) | I_REF (nA) |
 |---|---|---|---|---|---|---|
@@ -71,11 +75,13 @@ With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near gr
 
 ## Stability
 
-The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). To check what MC does, we ran a one-off deck (not kept in the repository) on 2026-12-23, on the schematic of the design point before the V_REF mix was doubled. Its CTAT loop differs only by one MRC gate less on pc, and the bench's own step gives about the same overshoot on both. It starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner.
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). After the 2 nA step into d3, the overshoot of V(g3) is at most 0.9 % on the schematic and 4.8 % on the extracted netlist (slow corner), whose wiring capacitance slows the loop. At slow and 50 °C on the extracted netlist V(g3) settles within about 0.5 µs.
+
+To check what MC does, we ran a one-off deck (not kept in the repository) on 2026-12-23, on the schematic of the design point before the V_REF mix was doubled. Its CTAT loop differs only by one MRC gate less on pc. The deck starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner. Four units brought the extracted overshoot at slow from 11 % to 8 % in a coarser version of the bench step, which was not worth 8 µm² more.
 
 ## Curvature of I_BIAS
 
-We fit I_BIAS(T) = I_35·(1 + K_B1·ΔT + K_B2·ΔT²) with ΔT = T − 35 °C through the three settled points at each corner. The bow is the distance at 35 °C between I_BIAS and the line through 20 and 50 °C, divided by the slope of that line.
+We fit I_BIAS(T) = I_35·(1 + K_B1·ΔT + K_B2·ΔT²) with ΔT = T − 35 °C through the three settled points of the table at each corner. The bow is the distance at 35 °C between I_BIAS and the line through 20 and 50 °C, divided by the slope of that line.
 
 | corner | I_35 (nA) | K_B1 (%/K) | second-order coefficient (pA/K²) | K_B2 (ppm/K²) | bow (°C) |
 |---|---|---|---|---|---|
@@ -83,4 +89,4 @@ We fit I_BIAS(T) = I_35·(1 + K_B1·ΔT + K_B2·ΔT²) with ΔT = T − 35 °C t
 | slow | 76.9 | 1.59 | 3.6 | 46 | 0.66 |
 | fast | 218.0 | 1.06 | 7.3 | 34 | 0.71 |
 
-The bow is 0.65 to 0.71 °C, well above the 0.43 to 0.48 °C that the plan estimated from equations 2 to 4. I_PTAT alone bows by 0.53 °C at tt (0.23 nA at 35 °C against 0.44 nA/K), close to the 0.52 °C of the plan's PSP probe of the PTAT core. The rest comes from I_CTAT, which lies 0.42 nA above its own line at 35 °C. Subtracting it adds to the upward bend of I_BIAS, and the PTAT copy weighs about 3.06 in place of 2, which adds more. The curvature has the sign that the reset delay cancels, but there is about 1.4 times more of it than the plan assumed, so the null pulse width and the trim range of tsense_pulse must be set from these values. Note also that the bow of I_BIAS alone is above the 0.5 °C error limit, so the error row may well catch the starving_widened fault.
+The bow is 0.65 to 0.71 °C, well above the 0.43 to 0.48 °C that the plan estimated from equations 2 to 4. I_PTAT alone bows by 0.53 °C at tt (0.23 nA at 35 °C against 0.44 nA/K), close to the 0.52 °C of the plan's PSP probe of the PTAT core. The rest comes from I_CTAT, which lies 0.42 nA above its own line at 35 °C. Subtracting it adds to the upward bend of I_BIAS, and the PTAT copy weighs 3.0 to 3.1 in place of 2, which adds more. The curvature has the sign that the reset delay cancels, but there is about 1.4 times more of it than the plan assumed, so the null pulse width and the trim range of tsense_pulse must be set from these values. Note also that the bow of I_BIAS alone is above the 0.5 °C error limit, so the error row may well catch the starving_widened fault.
