@@ -210,3 +210,42 @@ def test_ptat_core_against_kt_ln_n(tmp_path):
 
     hand = BOLTZMANN_VOLTS * 300.15 * math.log(design["pair_ratio"]) / r1_hand
     assert 1.05 < iptat / hand < 1.6
+
+
+# LEAKAGE AGAINST THE DEVICES' OWN CHANNEL CURRENT
+
+def test_leakage_against_device_currents(tmp_path):
+    """The ammeters of the probe copy against PSP's own drain current of each off device.
+
+    The schematic keeps the instance names, so the channel current ids of MSI,
+    MEP and MEB can be read from the devices themselves in the same run. The
+    ammeter also carries junction leakage, which is why the bound is 25 %.
+    """
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(cell_netlist("tsense_bias"))
+    probe_text, groups = bias.probe_netlist(netlist.read_text())
+    probe = tmp_path / "probe.spice"
+    probe.write_text(probe_text)
+    header = tmp_path / "header.spice"
+    header.write_text(ngspice.model_header("ff", "bcs", "bcs") + ".temp 27\n.param vdd=1.2\n")
+    chains = {net: bias.resistor_chain(bias.read_subckt(netlist.read_text())[1], net) for net in ("r1", "g3")}
+    deck = bias.deck(bias.LEAK_TEMPERATURE, "fast", header, netlist, chains, probe=(probe, groups))
+
+    devices = {"msi": "ptat", "mep": "ptat", "meb": "bias"}
+    probes = [f"@n.xp.x{name}_0.nsg13_lv_{'nmos' if name == 'msi' else 'pmos'}[ids]" for name in devices]
+    window = f"from={bias.SETTLE_FROM} to={bias.STOP}"
+    extra = [f"meas tran ids_{name} avg {vector} {window}" for name, vector in zip(devices, probes)]
+    deck = deck.replace("set num_threads=1", "set num_threads=1\nsave all " + " ".join(probes), 1)
+    deck = deck.replace(".endc", "\n".join(extra) + "\n.endc", 1)
+    measured = ngspice.run(deck, tmp_path / "run", expect=[f"ids_{name}" for name in devices])
+
+    ammeters = {"ptat": 0.0, "bias": 0.0}
+    for index, group in groups.items():
+        if group in ammeters:
+            ammeters[group] += abs(measured[f"leak{index}"])
+    channels = {"ptat": 0.0, "bias": 0.0}
+    for name, group in devices.items():
+        channels[group] += abs(measured[f"ids_{name}"])
+    for group in ammeters:
+        assert channels[group] > 0
+        assert ammeters[group] == pytest.approx(channels[group], rel=0.25)

@@ -38,9 +38,7 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The table values come from `python3 -m rimtas bench bias --corner CORNER --schematic` on build/spice/tsense_bias.spice, rendered from the design point of commit 31e9a3e with the bench of commit a9f2f12. The runs were made on 2026-12-23 between 04:51 and 04:52 UTC and took 10 to 14 s per corner. They are schematic results.
-
-The extracted netlist in build/extracted still holds the earlier design point (R1, R2 and R3 of 6, 14 and 21 segments). On that netlist the bench gave I_BIAS within 0.01 % of the schematic of the same point. For the present point we drew the layout with rimtas/layout of commit a9f2f12 into build/scratch/lay and extracted it with `signoff extract` (C parasitics) into build/scratch/extracted. The same bench on that netlist (`--netlist build/scratch/extracted/tsense_bias.spice`, 2026-12-23, 04:51 to 04:53 UTC) gave every value of the table below within 0.01 %, so only the rows are listed for both.
+The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point and bench of commit 2089849 and run on 2026-12-23 at 05:00 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
