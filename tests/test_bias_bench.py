@@ -43,36 +43,18 @@ def test_good_run_meets_every_row():
 
 # JUST PAST EACH LIMIT
 
-def test_startup_just_short():
+@pytest.mark.parametrize("temp, name, value, figure, expected", [
+    (50, "end_en", lambda values: 0.949 * values[50]["ibias"], "startup_worst_pct", 94.9),
+    (35, "ibias", lambda values: 29.9e-9, "ibias_min_na", 29.9),
+    (50, "leak3", lambda values: -1.01e-9, "leak_max_na", 1.01),
+    (50, "one_ibias", lambda values: 1.01e-9, "ratio_one_ibias_na", 1.01),
+])
+def test_just_past_limit(temp, name, value, figure, expected):
     values = measured()
-    values[50]["end_en"] = 0.949 * values[50]["ibias"]
-    figure = bias.figures(values, LEAK_GROUPS)["startup_worst_pct"]
-    assert figure == pytest.approx(94.9)
-    assert not passes("startup_worst_pct", figure)
-
-
-def test_ibias_just_low():
-    values = measured()
-    values[35]["ibias"] = 29.9e-9
-    figure = bias.figures(values, LEAK_GROUPS)["ibias_min_na"]
-    assert figure == pytest.approx(29.9)
-    assert not passes("ibias_min_na", figure)
-
-
-def test_leak_just_high():
-    values = measured()
-    values[50]["leak3"] = -1.01e-9
-    figure = bias.figures(values, LEAK_GROUPS)["leak_max_na"]
-    assert figure == pytest.approx(1.01)
-    assert not passes("leak_max_na", figure)
-
-
-def test_ratio_one_just_high():
-    values = measured()
-    values[50]["one_ibias"] = 1.01e-9
-    figure = bias.figures(values, LEAK_GROUPS)["ratio_one_ibias_na"]
-    assert figure == pytest.approx(1.01)
-    assert not passes("ratio_one_ibias_na", figure)
+    values[temp][name] = value(values)
+    result = bias.figures(values, LEAK_GROUPS)[figure]
+    assert result == pytest.approx(expected)
+    assert not passes(figure, result)
 
 
 # WORST, LEAST AND GREATEST IN BOTH ORDERS
