@@ -16,6 +16,13 @@ def verb_draw(args):
         print(f"drew {path}")
 
 
+def verb_picture(args):
+    from .layout import DRAWERS
+    from .layout.picture import picture
+    for cell in args.cells or DRAWERS:
+        print(f"pictured {picture(cell)}")
+
+
 def verb_bench(args):
     from .benches import run_bench
     run_bench(args.name, args.rest)
@@ -28,12 +35,15 @@ def main(argv=None):
     verbs.add_parser("render", help="render cell netlists from design/tsense.toml into build/spice")
     draw = verbs.add_parser("draw", help="draw cell layouts into build/gds")
     draw.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    shot = verbs.add_parser("picture", help="write doc/img/CELL.png from build/gds/CELL.gds")
+    shot.add_argument("cells", nargs="*", help="cells to picture (default: all)")
     bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
     bench.add_argument("name", help="bench name, such as bias")
     bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
     args = parser.parse_args(argv)
     try:
-        {"render": verb_render, "draw": verb_draw, "bench": verb_bench}[args.verb](args)
+        {"render": verb_render, "draw": verb_draw, "picture": verb_picture,
+         "bench": verb_bench}[args.verb](args)
     except RimtasError as error:
         print(f"rimtas: {error}", file=sys.stderr)
         return 2

@@ -25,3 +25,11 @@ def test_render_writes_netlist():
     assert netlist.startswith("* tsense_bias")
     assert ".subckt tsense_bias VDD VSS EN IBIAS IREF VREF" in netlist
     assert " m=" not in netlist
+
+
+def test_picture_without_layout_is_clear(tmp_path):
+    from rimtas import RimtasError
+    from rimtas.layout.picture import picture
+    import pytest
+    with pytest.raises(RimtasError, match="not found"):
+        picture("tsense_bias", gds=tmp_path / "absent.gds", out=tmp_path / "cell.png")

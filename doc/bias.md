@@ -38,7 +38,7 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point and bench of commit 2089849 and run on 2026-12-23 at 05:00 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
+The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point and bench of commit 2089849 and run on 2026-12-23 at 04:58 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
