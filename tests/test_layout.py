@@ -135,5 +135,5 @@ def test_rows_keep_the_pair_together():
             self.name = name
     devices = [Unit(name) for name in ("MD_0", "M2_0", "M1_0", "M2_1", "MD_1", "M3_0", "M4_0")]
     widths = {device.name: 3 for device in devices}
-    rows = bias.split_rows(devices, widths, limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
+    rows = bias.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
     assert [[device.name for device in row] for row in rows] == [["MD_0", "M2_0", "M1_0", "M2_1", "MD_1"], ["M3_0", "M4_0"]]

@@ -19,6 +19,7 @@ POLY_SPACE = 180
 METAL1_SPACE = 180
 PAD_DROP = 600          # Metal2 and Metal3 pads of a via stack reach this far towards the channel
 CLEAR = 300             # a trunk to the Metal2 and Metal3 pads of a via stack above it
+PASS_CLEAR = 500        # a device via to the nearest track of a channel that it does not reach
 VIA_HALF = 100
 SD_PATCH = 370          # Metal1 under a source or drain via, enough for the least Metal1 area
 RING_GAP = 500          # inner edge of the guard ring to the nearest device
@@ -92,6 +93,8 @@ def _pair_row(cell):
 
 def _mos_pins(shape, side):
     """Pins of one transistor: (terminal, column x, via y, Metal1 patch), relative to its placement point."""
+    if shape.variant.turned:
+        return _turned_pins(shape, side)
     pins = []
     columns = []
     for terminal, label in (("d", "D"), ("s", "S")):
@@ -115,6 +118,57 @@ def _mos_pins(shape, side):
         via, patch = pad.y1 - 105, Box(min(pad.x0, x - END), pad.y1 - 210, max(pad.x1, x + END), pad.y1)
     pins.append(("g", x, via, patch))
     return pins
+
+
+def _turned_pins(shape, side):
+    """Pins of a turned transistor, whose drain and source stripes run across and whose gate pad stands at one end.
+
+    The source takes the column next to the gate and the drain the one beyond it. None when the stripes
+    are too short for two columns.
+    """
+    pad, drain, source = shape.pins["G"], shape.pins["D"], shape.pins["S"]
+    low = max(drain.x0, source.x0) + END
+    high = min(drain.x1, source.x1) - END
+    # The gate patch grows outwards only, so that it keeps the generator's own space to the stripes.
+    if pad.x0 >= high:
+        gate, patch_x = pad.x0 + 105, (pad.x0, pad.x0 + 210)
+        near = min(high, gate - COLUMN)
+        far = near - COLUMN
+        fits = far >= low
+    else:
+        gate, patch_x = pad.x1 - 105, (pad.x1 - 210, pad.x1)
+        near = max(low, gate + COLUMN)
+        far = near + COLUMN
+        fits = far <= high
+    if not fits:
+        return None
+    via = pad.y1 - END if side == "top" else pad.y0 + END
+    pins = [("s", near, source.center[1], Box(near - END, source.y0, near + END, source.y1)),
+            ("d", far, drain.center[1], Box(far - END, drain.y0, far + END, drain.y1)),
+            ("g", gate, via, Box(patch_x[0], via - END, patch_x[1], via + END))]
+    return pins
+
+
+def _solid(shape, pins):
+    """Activ, gate poly and Metal1 of one transistor, which set its distance to the next one in the row."""
+    solid = shape.activ.union(shape.poly).union(shape.pins["G"]).union(shape.pins["D"]).union(shape.pins["S"])
+    for *_, patch in pins:
+        solid = solid.union(patch)
+    return solid
+
+
+def choose_variant(device, shapes, side):
+    """The plain or the turned drawing of a transistor, whichever is narrower with room for its pins."""
+    plain = Variant(device.kind, device.w, device.l, side)
+    turned = Variant(device.kind, device.w, device.l, side, turned=True)
+    if turned not in shapes:
+        return plain
+    pins = _mos_pins(shapes[turned], side)
+    if pins is None:
+        return plain
+    if _solid(shapes[turned], pins).width < _solid(shapes[plain], _mos_pins(shapes[plain], side)).width:
+        return turned
+    return plain
 
 
 @dataclass
@@ -147,12 +201,10 @@ def _row(name, devices, shapes, side):
     tier = Tier(name)
     previous = None
     for device in devices:
-        variant = Variant(device.kind, device.w, device.l, side)
+        variant = choose_variant(device, shapes, side)
         shape = shapes[variant]
         relative = _mos_pins(shape, side)
-        solid = shape.activ.union(shape.pins["G"]).union(shape.pins["D"]).union(shape.pins["S"])
-        for *_, patch in relative:
-            solid = solid.union(patch)
+        solid = _solid(shape, relative)
         columns = [column for _, column, _, _ in relative]
         if previous is None:
             dx = -min(solid.x0, *(column - COLUMN // 2 for column in columns))
@@ -181,18 +233,25 @@ def _row(name, devices, shapes, side):
     return tier
 
 
-def split_rows(devices, widths, limit, keep=()):
-    """Cut a device sequence into rows no wider than limit; the devices in keep stay in one row."""
-    rows, current, width = [], [], 0
+def split_rows(devices, width, limit, keep=()):
+    """Rows no wider than limit as width(row) finds them, each device in the first row with room for it.
+
+    The devices in keep are placed as one block, in their own order.
+    """
+    blocks = []
     for device in devices:
-        together = device.name in keep and current and current[-1].name in keep
-        if current and not together and width + widths[device.name] > limit:
-            rows.append(current)
-            current, width = [], 0
-        current.append(device)
-        width += widths[device.name]
-    if current:
-        rows.append(current)
+        if blocks and device.name in keep and blocks[-1][-1].name in keep:
+            blocks[-1].append(device)
+        else:
+            blocks.append([device])
+    rows = []
+    for block in blocks:
+        for row in rows:
+            if width(row + block) <= limit:
+                row += block
+                break
+        else:
+            rows.append(list(block))
     return rows
 
 
@@ -214,8 +273,10 @@ class BiasLayout:
 
     # PROBE
     def variants(self):
-        found = {Variant(device.kind, device.w, device.l, "top") for device in self.nmos}
-        found |= {Variant(device.kind, device.w, device.l, "bottom") for device in self.pmos}
+        found = set()
+        for devices, side in ((self.nmos, "top"), (self.pmos, "bottom")):
+            for device in devices:
+                found |= {Variant(device.kind, device.w, device.l, side, turned) for turned in (False, True)}
         segment = self.chains[next(iter(self.chains))][0]
         found.add(Variant("rhigh", segment.w, segment.l))
         return found
@@ -258,13 +319,9 @@ class BiasLayout:
         array = self.array_tier()
         pair = _row("pair", self.pair, shapes, "top")
         limit = max(array.body.width, pair.body.width)
-        widths = {}
-        for devices, side in ((self.nmos, "top"), (self.pmos, "bottom")):
-            for device in devices:
-                widths[device.name] = _row("one", [device], shapes, side).body.width + DEVICE_GAP
         keep = {device.name for device in self.pair}
-        nrows = split_rows(self.nmos, widths, limit, keep)
-        prows = split_rows(self.pmos, widths, limit)
+        nrows = split_rows(self.nmos, lambda row: _row("trial", row, shapes, "top").body.width, limit, keep)
+        prows = split_rows(self.pmos, lambda row: _row("trial", row, shapes, "bottom").well.width, limit)
         # The pair row, the widest, sits at the bottom, where no spine has to pass it.
         self.tiers = [_row(f"nmos{index}", devices, shapes, "top") for index, devices in enumerate(nrows)]
         self.tiers.append(array)
@@ -315,11 +372,16 @@ class BiasLayout:
                 if pin.side == "low":
                     pin.y = next(ys)
             lows = [pin.y for pin in channel.pins if pin.side == "low"]
-            channel.y0 = max([below.body.y1 + CHANNEL_GAP] + [y + 400 for y in lows])
+            # A turned device has vias near both edges of its row, so vias that lead away from
+            # this channel still keep their stacks clear of its tracks.
+            channel.y0 = max([below.body.y1 + CHANNEL_GAP] + [y + 400 for y in lows] +
+                             [y + PASS_CLEAR for _, _, y in below.down])
             top = channel.y0 + (max(channel.tracks, 1) - 1) * TRACK
             lift = top + CHANNEL_GAP - above.body.y0
             if above.down:
                 lift = max(lift, top + WIRE // 2 + CLEAR + PAD_DROP - min(y for _, _, y in above.down))
+            if above.up:
+                lift = max(lift, top + PASS_CLEAR - min(y for _, _, y in above.up))
             above.moved(lift)
             ys = iter(y for _, _, y in above.down)
             for pin in channel.pins:
@@ -358,7 +420,8 @@ class BiasLayout:
         canvas.comment("DEVICES")
         for tier in self.tiers:
             for item in tier.items:
-                canvas.gencell(item.variant.generator, item.name, item.x, item.y, item.variant.parameters(ports=False))
+                canvas.gencell(item.variant.generator, item.name, item.x, item.y, item.variant.parameters(ports=False),
+                               turned=item.variant.turned)
             paints["m1"] += tier.patches
 
         # stubs and pads

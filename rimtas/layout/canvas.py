@@ -64,11 +64,14 @@ class Canvas:
         self.box(box)
         self.lines.append(f"paint {layer}")
 
-    def gencell(self, generator, instance, x, y, parameters):
+    def gencell(self, generator, instance, x, y, parameters, turned=False):
         self.box(Box(x, y, x, y))
         words = " ".join(f"{key} {value}" for key, value in parameters.items())
         self.lines.append(f"magic::gencell sg13g2::{generator} {instance} {words}")
         self.lines.append(f"select cell {instance}")
+        if turned:
+            # Magic turns the selection clockwise about its lower-left corner, which stays at the box.
+            self.lines.append("rotate 90")
         self.lines.append(f'puts "PLACED {instance} [box values]"')
         self.lines.append("select clear")
 

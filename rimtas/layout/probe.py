@@ -17,6 +17,7 @@ class Variant:
     w: int
     l: int
     gate: str = ""       # top or bottom, the side of the gate contact
+    turned: bool = False # rotated by 90 degrees after gencell, so that the channel runs across the row
 
     @property
     def generator(self):
@@ -38,6 +39,7 @@ class Shape:
     variant: Variant
     pins: dict = field(default_factory=dict)     # label: Metal1 box under it
     activ: Box = None
+    poly: Box = None
     body: Box = None                             # every layer that must keep its distance
     nwell: Box = None
 
@@ -74,6 +76,8 @@ def _measure(layout, top, variant, origin_x):
     shape.body = _box(body.bbox().to_dtype(layout.dbu)).moved(-origin_x, 0)
     if not region[ACTIV].is_empty():
         shape.activ = _box(region[ACTIV].bbox().to_dtype(layout.dbu)).moved(-origin_x, 0)
+    if not region[GATPOLY].is_empty():
+        shape.poly = _box(region[GATPOLY].bbox().to_dtype(layout.dbu)).moved(-origin_x, 0)
     if not region[NWELL].is_empty():
         shape.nwell = _box(region[NWELL].bbox().to_dtype(layout.dbu)).moved(-origin_x, 0)
     return shape
@@ -81,10 +85,11 @@ def _measure(layout, top, variant, origin_x):
 
 def probe(variants, folder):
     """Draw each variant once with its port labels and read back where its pins are."""
-    variants = sorted(set(variants), key=lambda v: (v.kind, v.w, v.l, v.gate))
+    variants = sorted(set(variants), key=lambda v: (v.kind, v.w, v.l, v.gate, v.turned))
     canvas = Canvas("probe")
     for index, variant in enumerate(variants):
-        canvas.gencell(variant.generator, f"probe{index}", index * PITCH, 0, variant.parameters(ports=True))
+        canvas.gencell(variant.generator, f"probe{index}", index * PITCH, 0, variant.parameters(ports=True),
+                       turned=variant.turned)
     canvas.save("probe.gds")
     run_magic(canvas.tcl(), folder, "probe")
     gds = folder / "probe.gds"
