@@ -137,3 +137,18 @@ def test_rows_keep_the_pair_together():
     widths = {device.name: 3 for device in devices}
     rows = bias.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
     assert [[device.name for device in row] for row in rows] == [["MD_0", "M2_0", "M1_0", "M2_1", "MD_1"], ["M3_0", "M4_0"]]
+
+
+def test_spines_go_to_the_nearer_strip():
+    spans = {"ng": [(0, 4000), (500, 3000)], "pc": [(15000, 20000)], "pp": [(0, 20000)]}
+    assert bias.nearer_sides(spans, low=0, high=20000) == {"ng": "left", "pc": "right", "pp": "right"}
+
+
+def test_rows_fill_earlier_rows_first():
+    class Unit:
+        def __init__(self, name):
+            self.name = name
+    devices = [Unit(name) for name in ("A", "B", "C", "D")]
+    widths = {"A": 6, "B": 5, "C": 3, "D": 4}
+    rows = bias.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9)
+    assert [[device.name for device in row] for row in rows] == [["A", "C"], ["B", "D"]]

@@ -255,6 +255,16 @@ def split_rows(devices, width, limit, keep=()):
     return rows
 
 
+def nearer_sides(spans, low, high):
+    """Left or right for each net, whichever strip its trunks reach with less wire; spans holds (x0, x1) per channel."""
+    sides = {}
+    for net, pieces in spans.items():
+        leftward = sum(x1 - low for _, x1 in pieces)
+        rightward = sum(high - x0 for x0, _ in pieces)
+        sides[net] = "left" if leftward < rightward else "right"
+    return sides
+
+
 class BiasLayout:
     def __init__(self, cell, dummies, folder):
         self.cell = cell
@@ -340,27 +350,36 @@ class BiasLayout:
         # spines and the sides of the guard ring
         if not self.tiers[-1].well:
             raise RimtasError(f"{CELL}: the netlist holds no PMOS, so the n-tap row has no place")
-        crossed = max(tier.body.x1 for tier in self.tiers[1:])
-        counted = {}
+        crossed = (min(tier.body.x0 for tier in self.tiers[1:]), max(tier.body.x1 for tier in self.tiers[1:]))
+        spans = {}
         for channel in self.channels:
             for net in channel.nets():
-                counted[net] = counted.get(net, 0) + 1
-        spined = sorted((net for net, count in counted.items() if (count > 1 or net == SUPPLY) and net != GROUND),
+                xs = [pin.x for pin in channel.pins if pin.net == net]
+                spans.setdefault(net, []).append((min(xs), max(xs)))
+        spined = sorted((net for net, pieces in spans.items() if (len(pieces) > 1 or net == SUPPLY) and net != GROUND),
                         key=lambda net: (net != SUPPLY, net))
-        self.spines = {net: crossed + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spined)}
+        # Trunks of one channel all overlap where they meet their strip, so the spines are shared
+        # between a strip on each side to keep the channels shallow.
+        sides = nearer_sides(spans, *crossed)
+        self.spines = {}
+        for side, start, step in (("left", crossed[0] - SPINE_GAP, -SPINE_PITCH), ("right", crossed[1] + SPINE_GAP, SPINE_PITCH)):
+            nets = [net for net in spined if sides[net] == side]
+            self.spines.update({net: start + index * step for index, net in enumerate(nets)})
+        self.ground_side = sides.get(GROUND, "right")
         wells = [tier.well for tier in self.tiers if tier.well]
         # The n-tap spans every PMOS row, so that no P+ Activ ends up far from it (LU.a).
         self.ntap_span = (min(tier.body.x0 for tier in self.tiers if tier.well),
                           max(tier.body.x1 for tier in self.tiers if tier.well))
-        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] + [self.ntap_span[0] - NWELL_MARGIN])
+        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] +
+                   [self.ntap_span[0] - NWELL_MARGIN] + [x - WIRE // 2 for x in self.spines.values()])
         right = max([tier.body.x1 for tier in self.tiers] + [well.x1 for well in wells] +
                     [self.ntap_span[1] + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
         self.ring_x = (left - RING_GAP - RING_DIFF // 2, right + RING_GAP + RING_DIFF // 2)
         for channel in self.channels:
             ends = {net: x for net, x in self.spines.items() if net in channel.nets()}
             if GROUND in channel.nets():
-                # Every ground trunk runs on to the ring's right side, so the ground needs no spine.
-                ends[GROUND] = self.ring_x[1]
+                # Every ground trunk runs on to one side of the ring, so the ground needs no spine.
+                ends[GROUND] = self.ground_x()
             channel.assign(ends)
 
         # heights from the bottom up
@@ -398,6 +417,9 @@ class BiasLayout:
             self.nwell = self.nwell.union(tier.well)
         self.inner = Box(self.ring_x[0] + RING_DIFF // 2, self.tiers[0].body.y0 - RING_GAP,
                          self.ring_x[1] - RING_DIFF // 2, self.nwell.y1 + RING_GAP)
+
+    def ground_x(self):
+        return self.ring_x[0] if self.ground_side == "left" else self.ring_x[1]
 
     def strap_nets(self):
         return {self.strap_net(strap) for strap in self.straps}
@@ -461,20 +483,23 @@ class BiasLayout:
                 ys.append(ntap_y)
                 for layer in ("via1", "via2", "via3"):
                     via(layer, x, ntap_y)
+                inward = 1 if x < self.ntap.x0 else -1
                 for layer in ("m2", "m3"):
-                    paints[layer].append(Box(x - PAD_DROP, ntap_y - 100, x + END, ntap_y + 100))
-                paints["m1"].append(Box(self.ntap.x0, ntap_y - RING_METAL // 2, x + END, ntap_y + RING_METAL // 2))
+                    paints[layer].append(Box(min(x - inward * END, x + inward * PAD_DROP), ntap_y - 100,
+                                             max(x - inward * END, x + inward * PAD_DROP), ntap_y + 100))
+                paints["m1"].append(Box(min(self.ntap.x0, x - END), ntap_y - RING_METAL // 2,
+                                        max(self.ntap.x1, x + END), ntap_y + RING_METAL // 2))
             for y in ys:
                 if y != ntap_y:
                     via("via3", x, y)
             paints["m4"].append(Box(x - 100, min(ys) - END, x + 100, max(ys) + END))
-        ring_right = self.ring_x[1]
+        ring_side = self.ground_x()
         for channel in self.channels:
             if GROUND in channel.trunks:
                 y = channel.track_y(GROUND)
-                via("via2", ring_right, y)
-                via("via1", ring_right, y)
-                paints["m2"].append(Box(ring_right - 100, y - END, ring_right + 100, y + PAD_DROP))
+                via("via2", ring_side, y)
+                via("via1", ring_side, y)
+                paints["m2"].append(Box(ring_side - 100, y - END, ring_side + 100, y + PAD_DROP))
 
         # n-tap and n-well
         paints["nwell"].append(self.nwell)
