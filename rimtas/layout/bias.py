@@ -361,26 +361,23 @@ class BiasLayout:
         # Trunks of one channel all overlap where they meet their strip, so the spines are shared
         # between a strip on each side to keep the channels shallow.
         sides = nearer_sides(spans, *crossed)
-        self.spines = {}
-        for side, start, step in (("left", crossed[0] - SPINE_GAP, -SPINE_PITCH), ("right", crossed[1] + SPINE_GAP, SPINE_PITCH)):
-            nets = [net for net in spined if sides[net] == side]
-            self.spines.update({net: start + index * step for index, net in enumerate(nets)})
-        self.ground_side = sides.get(GROUND, "right")
         wells = [tier.well for tier in self.tiers if tier.well]
         # The n-tap spans every PMOS row, so that no P+ Activ ends up far from it (LU.a).
         self.ntap_span = (min(tier.body.x0 for tier in self.tiers if tier.well),
                           max(tier.body.x1 for tier in self.tiers if tier.well))
-        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] +
-                   [self.ntap_span[0] - NWELL_MARGIN] + [x - WIRE // 2 for x in self.spines.values()])
-        right = max([tier.body.x1 for tier in self.tiers] + [well.x1 for well in wells] +
-                    [self.ntap_span[1] + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
-        self.ring_x = (left - RING_GAP - RING_DIFF // 2, right + RING_GAP + RING_DIFF // 2)
-        for channel in self.channels:
-            ends = {net: x for net, x in self.spines.items() if net in channel.nets()}
-            if GROUND in channel.nets():
-                # Every ground trunk runs on to one side of the ring, so the ground needs no spine.
-                ends[GROUND] = self.ground_x()
-            channel.assign(ends)
+        best = self.route(sides, spined, crossed, wells)
+        # One net at a time moves to the other strip while that makes the channels shallower.
+        improved = True
+        while improved:
+            improved = False
+            for net in [*spined, GROUND]:
+                if net not in sides:
+                    continue
+                trial = dict(sides, **{net: "left" if sides[net] == "right" else "right"})
+                tracks = self.route(trial, spined, crossed, wells)
+                if tracks < best:
+                    sides, best, improved = trial, tracks, True
+        self.route(sides, spined, crossed, wells)
 
         # heights from the bottom up
         self.tiers[0].moved(-self.tiers[0].body.y0)
@@ -417,6 +414,26 @@ class BiasLayout:
             self.nwell = self.nwell.union(tier.well)
         self.inner = Box(self.ring_x[0] + RING_DIFF // 2, self.tiers[0].body.y0 - RING_GAP,
                          self.ring_x[1] - RING_DIFF // 2, self.nwell.y1 + RING_GAP)
+
+    def route(self, sides, spined, crossed, wells):
+        """Spines and ring sides for one choice of strips, and the tracks that the channels then need."""
+        self.spines = {}
+        for side, start, step in (("left", crossed[0] - SPINE_GAP, -SPINE_PITCH), ("right", crossed[1] + SPINE_GAP, SPINE_PITCH)):
+            nets = [net for net in spined if sides[net] == side]
+            self.spines.update({net: start + index * step for index, net in enumerate(nets)})
+        self.ground_side = sides.get(GROUND, "right")
+        left = min([tier.body.x0 for tier in self.tiers] + [well.x0 for well in wells] +
+                   [self.ntap_span[0] - NWELL_MARGIN] + [x - WIRE // 2 for x in self.spines.values()])
+        right = max([tier.body.x1 for tier in self.tiers] + [well.x1 for well in wells] +
+                    [self.ntap_span[1] + NWELL_MARGIN] + [x + WIRE // 2 for x in self.spines.values()])
+        self.ring_x = (left - RING_GAP - RING_DIFF // 2, right + RING_GAP + RING_DIFF // 2)
+        for channel in self.channels:
+            ends = {net: x for net, x in self.spines.items() if net in channel.nets()}
+            if GROUND in channel.nets():
+                # Every ground trunk runs on to one side of the ring, so the ground needs no spine.
+                ends[GROUND] = self.ground_x()
+            channel.assign(ends)
+        return sum(max(channel.tracks, 1) for channel in self.channels), self.ring_x[1] - self.ring_x[0]
 
     def ground_x(self):
         return self.ring_x[0] if self.ground_side == "left" else self.ring_x[1]
