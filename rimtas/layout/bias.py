@@ -416,7 +416,7 @@ class BiasLayout:
                          self.ring_x[1] - RING_DIFF // 2, self.nwell.y1 + RING_GAP)
 
     def route(self, sides, spined, crossed, wells):
-        """Spines and ring sides for one choice of strips, and the tracks that the channels then need."""
+        """Spines and ring sides for one choice of strips; returns the channel tracks and the ring width."""
         self.spines = {}
         for side, start, step in (("left", crossed[0] - SPINE_GAP, -SPINE_PITCH), ("right", crossed[1] + SPINE_GAP, SPINE_PITCH)):
             nets = [net for net in spined if sides[net] == side]
