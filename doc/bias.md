@@ -38,7 +38,7 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point and bench of commit 2089849 and run on 2026-12-23 at 04:58 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
+The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point, bench and layout writer of commit 917c1a0 and run on 2026-12-23 at 05:18 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -48,9 +48,9 @@ The tables below come from `signoff run signoff/tsense.toml` on the extracted ts
 | ratio_one_ibias_na | ≤ 1 nA | 0.015 | 0.0025 | 0.47 |
 | ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
 | startup_time_us, schematic | | −0.01 | 2.2 | −0.03 |
-| startup_time_us, extracted | | 1.0 | 10.1 | −0.01 |
+| startup_time_us, extracted | | 0.03 | 0.07 | −0.01 |
 | ctat_overshoot_pct, schematic | | 0.3 | 0.9 | 0.0 |
-| ctat_overshoot_pct, extracted | | 2.8 | 4.8 | 0.4 |
+| ctat_overshoot_pct, extracted | | 2.0 | 3.8 | 0.2 |
 | idd_na_35 | | 956 | 771 | 1268 |
 
 The four limited rows agree between the two netlists to the digits shown. The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
@@ -71,9 +71,17 @@ I_BIAS at 27 °C and tt is 119 nA from the fit below. V_REF moves by under 0.3 m
 
 With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near ground (5.5 mV at fast and 50 °C), so the start-up is off. M2 has its drain near 1 V and M1 near 0.2 V. DIBL of M2 and the channel-length modulation of MP1 then act as an effective ratio of about 1.9 at fast and 50 °C (18 mV across R1). I_BIAS still clamps, because the PTAT sink at pb stays below I_CTAT, and what is left (0.47 nA at fast) is the conduction of MPB and MPO while MPS is in triode. An oscillator fed with 0.47 nA would still run at about 2.5 kHz with 0.75 pF and 255 mV.
 
+## Layout
+
+The cell is 1959.9 µm² (signoff figure tsense_bias.area_um2 of the same run). The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
+
+![tsense_bias](img/tsense_bias.png)
+
+The picture is written by `python3 -m rimtas picture` from build/gds/tsense_bias.gds.
+
 ## Stability
 
-The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). After the 2 nA step into d3, the overshoot of V(g3) is at most 0.9 % on the schematic and 4.8 % on the extracted netlist (slow corner), whose wiring capacitance slows the loop. At slow and 50 °C on the extracted netlist V(g3) settles within about 0.5 µs.
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). After the 2 nA step into d3, the overshoot of V(g3) is at most 0.9 % on the schematic and 3.8 % on the extracted netlist (slow corner), whose wiring capacitance slows the loop.
 
 To check what MC does, we ran a one-off deck (not kept in the repository) on 2026-12-23, on the schematic of the design point before the V_REF mix was doubled. Its CTAT loop differs only by one MRC gate less on pc. The deck starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner. Four units brought the extracted overshoot at slow from 11 % to 8 % in a coarser version of the bench step, which was not worth 8 µm² more.
 
