@@ -10,7 +10,7 @@ KIT = "ihp-sg13g2"
 
 # DEVICES EACH CELL NEEDS
 BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "su_pullup", "su_sense",
-                "su_inject", "su_enable", "en_switch")
+                "su_inject", "su_enable", "en_switch", "branch_switch")
 BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units",
                  "subtract_ptat_units", "subtract_ctat_units")
 RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")

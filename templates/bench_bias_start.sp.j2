@@ -32,7 +32,7 @@ v{{ replica.name }} {{ replica.name }}_top {{ replica.name }}_0 0
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear
+option temp={{ temp }} method=gear reltol=1e-4
 tran {{ step }} {{ stop }} 0 {{ step }}
 
 * SETTLED OPERATING POINT
@@ -52,6 +52,7 @@ let threshold = 0.9*ibias
 meas tran end_{{ case.name }} avg i(vib_{{ case.unit }}) from={{ '%.6g'|format(case.end - end_span) }} to={{ '%.6g'|format(case.end) }}
 meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold rise=1
 {%- endfor %}
+meas tran idd_off avg i(vdd_e) from={{ '%.6g'|format(en_at / 2) }} to={{ en_at }}
 {%- endif %}
 {%- if ammeters %}
 

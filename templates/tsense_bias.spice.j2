@@ -16,21 +16,21 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 
 * PTAT CORE
 {{- units("M1", 1, "ng", "ng", "VSS", "VSS", d.nunit) }}
-{{- units("M2", bias.pair_ratio, "pp", "ng", "r1", "VSS", d.nunit) }}
+{{- units("M2", bias.pair_ratio, "pd2", "ng", "r1", "VSS", d.nunit) }}
 {{- units("MP1", 2, "ng", "pp", "VDD", "VDD", d.punit) }}
 {{- units("MP2", 2, "pp", "pp", "VDD", "VDD", d.punit) }}
 {{- rstring("R1", bias.resistor.r1_segments, "r1", "VSS", bias.resistor) }}
 
 * CTAT LOOP
 {{- units("M3", 1, "d3", "g3", "VSS", "VSS", d.m3) }}
-{{- units("M4", 1, "pc", "d3", "g3", "VSS", d.m4) }}
+{{- units("M4", 1, "pd4", "d3", "g3", "VSS", d.m4) }}
 {{- units("MP3", 2, "d3", "pc", "VDD", "VDD", d.punit) }}
 {{- units("MP4", 2, "pc", "pc", "VDD", "VDD", d.punit) }}
 {{- units("MC", d.ccomp.units, "VSS", "d3", "VSS", "VSS", d.ccomp) }}
 {{- rstring("R2", bias.resistor.r2_segments, "g3", "VSS", bias.resistor) }}
 
 * SUBTRACTION AND OUTPUT MIRROR
-{{- units("MNS", bias.subtract_ptat_units, "pb", "ng", "VSS", "VSS", d.nunit) }}
+{{- units("MNS", bias.subtract_ptat_units, "pds", "ng", "VSS", "VSS", d.nunit) }}
 {{- units("MPS", bias.subtract_ctat_units, "pb", "pc", "VDD", "VDD", d.punit) }}
 {{- units("MPB", 1, "pb", "pb", "VDD", "VDD", d.punit) }}
 {{- units("MPO", 1, "IBIAS", "pb", "VDD", "VDD", d.punit) }}
@@ -52,4 +52,7 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {{- units("MEP", 1, "pp", "EN", "VDD", "VDD", d.en_switch) }}
 {{- units("MEC", 1, "pc", "EN", "VDD", "VDD", d.en_switch) }}
 {{- units("MEB", 1, "pb", "EN", "VDD", "VDD", d.en_switch) }}
+{{- units("MBP", 1, "pp", "EN", "pd2", "VSS", d.branch_switch) }}
+{{- units("MBC", 1, "pc", "EN", "pd4", "VSS", d.branch_switch) }}
+{{- units("MBS", 1, "pb", "EN", "pds", "VSS", d.branch_switch) }}
 .ends tsense_bias

@@ -39,6 +39,7 @@ def test_good_run_meets_every_row():
     assert figures["startup_time_us"] == pytest.approx(0.14)
     assert figures["ctat_overshoot_pct"] == pytest.approx(10.0)
     assert figures["vref_mv_35"] == pytest.approx(255.2)
+    assert figures["idd_off_na_50"] == pytest.approx(0.31)
 
 
 # JUST PAST EACH LIMIT

@@ -48,7 +48,7 @@ CASES = {                # name: (unit, end of its event)
 }
 
 # Off devices are found by connection, because extraction renumbers them.
-OFF_GATES = ("su", "en")
+OFF_GATES = {"nmos": ("su",), "pmos": ("en",)}  # gates that hold each kind off while the loops run
 LEAK_GROUPS = {"pp": "ptat", "ng": "ptat", "pb": "bias", "pc": "ctat"}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 RESISTORS = ("rhigh", "rppd", "rsil")
@@ -192,7 +192,7 @@ def probe_netlist(text, cell=CELL, name=PROBE_CELL):
     ports, elements = read_subckt(text, cell)
     lines, groups = [f".subckt {name} {' '.join(ports)}"], {}
     for element in elements:
-        if MOS.fullmatch(element.model) and base_net(element.nodes[1]) in OFF_GATES:
+        if MOS.fullmatch(element.model) and base_net(element.nodes[1]) in OFF_GATES[element.model[-4:]]:
             words = list(element.words)
             for position in (0, 2):
                 net = element.nodes[position]
@@ -278,6 +278,8 @@ def figures(results, leak_groups):
         out[f"leak_{group}_na"] = 1e9 * value
     for temp in TEMPERATURES:
         out[f"idd_na_{temp}"] = -1e9 * _get(results[temp], "idd", f"{temp} degC")
+    for temp in START_TEMPERATURES:
+        out[f"idd_off_na_{temp}"] = -1e9 * _get(results[temp], "idd_off", f"{temp} degC")
     before, peak, after = (_get(_deck(results, LEAK_TEMPERATURE), name, f"{LEAK_TEMPERATURE} degC")
                            for name in ("g3_before", "g3_peak", "g3_after"))
     if after > before:
@@ -328,7 +330,7 @@ def deck(temp, corner, header, netlist, dut_chains, probe=None, ratio_one=None):
     return ngspice.render("bench_bias_start.sp.j2", temp=temp, corner=corner, header=header, netlist=netlist,
                           extra_netlists=extra, ibias_voltage=IBIAS_VOLTAGE, diode=DIODE, en_edge=EN_EDGE,
                           units=units, cases=cases, ammeters=ammeters, ratio_one=bool(ratio_one),
-                          step=STEP, stop=STOP, end_span=END_SPAN, kick_at=KICK_AT, settle_from=SETTLE_FROM,
+                          en_at=EN_AT, step=STEP, stop=STOP, end_span=END_SPAN, kick_at=KICK_AT, settle_from=SETTLE_FROM,
                           early_from=EARLY_FROM, early_to=EARLY_TO)
 
 
@@ -403,7 +405,7 @@ def run_decks(setup, jobs):
         started = time.monotonic()
         expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref", "idd"]
         if temp in START_TEMPERATURES:
-            expect += [f"end_{case}" for case in CASES]
+            expect += [f"end_{case}" for case in CASES] + ["idd_off"]
         measured = ngspice.run(decks[temp], setup.folder / f"t{temp}", expect=expect,
                                may_fail=[f"t90_{case}" for case in CASES])
         print(f"bias: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s", file=sys.stderr)

@@ -23,6 +23,7 @@ PASS_CLEAR = 500        # a device via to the nearest track of a channel that it
 VIA_HALF = 100
 SD_PATCH = 370          # Metal1 under a source or drain via, enough for the least Metal1 area
 RING_GAP = 500          # inner edge of the guard ring to the nearest device
+ROW_WIDENINGS = (0, 1000, 2000, 3000, 4000)  # trial row limits beyond the array width
 CHANNEL_GAP = 300       # a tier's outline to the nearest trunk centre
 SPINE_PITCH = 420
 RING_DIFF = 360
@@ -324,11 +325,20 @@ class BiasLayout:
 
     # FLOORPLAN
     def plan(self, shapes):
+        # A row a little wider than the array can save a whole row and its channel, so the
+        # floorplan is tried at a few row limits and the smallest ring is kept.
+        areas = {}
+        for widening in ROW_WIDENINGS:
+            self.plan_rows(shapes, widening)
+            areas[widening] = self.inner.width * self.inner.height
+        self.plan_rows(shapes, min(areas, key=lambda widening: (areas[widening], widening)))
+
+    def plan_rows(self, shapes, widening):
         self.shapes = shapes
         self.resistor = shapes[Variant("rhigh", *next((d.w, d.l) for c in self.chains.values() for d in c))]
         array = self.array_tier()
         pair = _row("pair", self.pair, shapes, "top")
-        limit = max(array.body.width, pair.body.width)
+        limit = max(array.body.width, pair.body.width) + widening
         keep = {device.name for device in self.pair}
         nrows = split_rows(self.nmos, lambda row: _row("trial", row, shapes, "top").body.width, limit, keep)
         prows = split_rows(self.pmos, lambda row: _row("trial", row, shapes, "bottom").well.width, limit)
