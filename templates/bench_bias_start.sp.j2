@@ -32,7 +32,7 @@ v{{ replica.name }} {{ replica.name }}_top {{ replica.name }}_0 0
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4
+option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e14
 tran {{ step }} {{ stop }} 0 {{ step }}
 
 * SETTLED OPERATING POINT
