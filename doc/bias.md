@@ -4,7 +4,7 @@
 
 tsense_bias makes the charging current I_BIAS of the oscillator and the reference V_REF. A subthreshold pair of M1 (one unit) and M2 (eight units) with R1 under M2 and a PMOS mirror forms the PTAT loop, so ΔV_GS drops across R1. In the CTAT loop the follower M4 puts V_GS of M3 across R2, and the MOS capacitor MC on d3 damps that loop. At node pb two NMOS copies of M1 sink the PTAT copy, two PMOS copies of the CTAT loop source I_CTAT, and the diode MPB carries the difference. MPO mirrors it out of port IBIAS. Four PTAT units and two CTAT units source the V_REF mix out of IREF. That current passes the comparator's diode device and returns through VREF into R3.
 
-The start-up node su is pulled up by leakage of MSP. While su is high, MSI and MSJ pull the mirror gates pp and pc low through MSE. Once both loops conduct, the stack MSA and MSB pulls su to ground. EN low pulls pp, pc and pb to VDD.
+The start-up node su is pulled up by leakage of MSP. While su is high, MSI and MSJ pull the mirror gates pp and pc low through MSE. Once both loops conduct, the stack MSA and MSB pulls su to ground. EN low pulls pp, pc and pb to VDD and opens the NMOS branches of M2, M4 and MNS with the series switches MBP, MBC and MBS in their drains.
 
 | port | function |
 |---|---|
@@ -18,62 +18,66 @@ The start-up node su is pulled up by leakage of MSP. While su is high, MSI and M
 
 The sizes are in design/tsense.toml. These are the changes from the first hand values, and why they were made:
 
-- R1 went from 6 to 8 segments. The lv NMOS has a strong DIBL even at L = 2 µm, so each MNS unit (drain at pb, about 0.8 V) sinks about 1.5 times the current of M1 (drain at 0.2 V). I_BIAS is then about 3.06·I_PTAT − I_CTAT, and I_PTAT is set near 70 nA to put I_BIAS near 100 nA at 27 °C.
-- The V_REF mix went from one PTAT and one CTAT unit to four and two. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. Doubling the mix to 4:2 halves R3, so R3 went from 21 to 8 segments for 255 mV. That costs 125 nA of supply current at tt, and the comparator's diode device is biased with 250 nA in place of about 100 nA. With 2:1 and 16 segments V_REF is the same.
+- R1 went from 6 to 8 segments. The lv NMOS has a strong DIBL even at L = 2 µm, so each MNS unit (drain near 0.7 V behind MBS) sinks about 1.44 times the current of M1 (drain at 0.2 V) at tt and 35 °C, 1.37 to 1.49 times over the corners. I_BIAS is then about 2.9·I_PTAT − I_CTAT, and I_PTAT near 70 nA puts I_BIAS at 99 nA at 27 °C.
+- The V_REF mix went from one PTAT and one CTAT unit to four and two. Near 35 °C, V(g3) falls by about 0.55 %/K and V(r1) rises by about 0.35 %/K. With I_CTAT/I_PTAT near 1.3 the weights 2:1 therefore make V_REF flat at 35 °C. Doubling the mix to 4:2 halves R3, so R3 went from 21 to 8 segments for about 250 mV. That costs 125 nA of supply current at tt, and the comparator's diode device is biased with 250 nA in place of about 100 nA. With 2:1 and 16 segments V_REF is the same.
+- The branch switches MBP, MBC and MBS (0.3 µm by 0.13 µm, gate on EN) were added. Without them, EN low holds the drains of M2, M4 and MNS at VDD through the EN switches, and their off current flowed from VDD: 7.4 nA at tt and 24.9 nA at fast and 50 °C (schematic runs of the bench on 2026-12-23 at 05:23 UTC). With the switches it is 0.49 nA and 2.9 nA. MBS also lowers the drain of MNS from 0.82 V to 0.69 V (tt, 35 °C), which took its weight from 1.53 to 1.44 times M1 and I_BIAS at 35 °C from 132 nA to 112 nA. The switches cost about 170 µm² of layout.
 - The start-up injectors MSI and MSJ went from W = 0.3 µm, L = 2 µm to the minimum of 0.15 µm by 0.13 µm. Because of the halo implant, a long lv NMOS leaks more than a short one. At ff and 50 °C with 0.85 V on the drain, the off current is 1.1 nA at 0.3/2 and 0.1 nA at 0.15/0.13.
 
 R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs a larger PTAT share in V_REF, and a larger corner spread, which leaves less I_BIAS at the slow corner where V_GS of M3 is largest. The resistors add up to 30 segments of 40 µm (32 with the dummies), where the first point had 41.
 
 ## Testbench
 
-`python3 -m rimtas bench bias` runs three decks (templates/bench_bias_start.sp.j2), one at each of 20, 35 and 50 °C, with at most three ngspice runs at once. Every instance of the cell starts from a VDD ramp or an EN edge. IBIAS is held at 0.3 V, near V_C while C charges, and IREF feeds VREF through a diode-connected sg13_lv_nmos of 1 µm by 2 µm as a stand-in for the comparator. Gear integration is used because the trapezoidal rule left a ±56 nA ringing in the IBIAS ammeter after the EN edge.
+`python3 -m rimtas bench bias` runs three decks (templates/bench_bias_start.sp.j2), one at each of 20, 35 and 50 °C, with at most three ngspice runs at once. Every instance of the cell starts from a VDD ramp or an EN edge. IBIAS is held at 0.3 V, near V_C while C charges, and IREF feeds VREF through a diode-connected sg13_lv_nmos of 1 µm by 2 µm as a stand-in for the comparator. Gear integration is used because the trapezoidal rule left a ±56 nA ringing in the IBIAS ammeter after the EN edge. The decks also run at reltol 1e-4 with rshunt 1e14. At the default reltol, ngspice stopped with a time step too small on node se during the 1 µs ramp at slow and 50 °C on the extracted netlist, and without rshunt the IREF node, which floats while EN is low, stopped it at the EN edge at tt and 50 °C. 1e14 Ω adds about 0.01 pA per node, three decades below the smallest leakage that the bench reports.
 
 - The settled values are the mean over 1.2 to 1.3 ms after a 1 µs ramp. I_PTAT and I_CTAT are the currents into copies of the cell's own R1 and R2 strings, which are traced in the netlist from r1 and g3 to VSS and driven with V(r1) and V(g3).
 - The start cases are a 1 µs ramp, a 1 ms ramp, and EN rising 100 µs after a 1 µs ramp. Each is read as the mean over the last 10 µs of the 200 µs after its event, at 20 and 50 °C.
 - The leakage is read at 50 °C in a copy of the netlist where every device with its gate on su or EN and a terminal on pp, ng, pb or pc has a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb. The sum into pc is recorded as leak_ctat_na.
 - The same copy gets a 2 nA step into d3 at 0.8 ms, and ctat_overshoot_pct records the overshoot of V(g3).
 - The ratio-one copy is rendered from the design point with pair_ratio = 1 and runs at 50 °C.
+- The power-down current idd_off_na is the mean supply current of the EN unit over the 50 µs before EN rises, at 20 and 50 °C.
 
 Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it, `--corner` and `--schematic` (or `--netlist`) select the corner and netlist, and the run folder is build/bench/bias/CORNER/KIND (schematic, extracted or given).
 
 ## Results
 
-The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point, bench and layout writer of commit 917c1a0 and run on 2026-12-23 at 05:18 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 04:51 to 04:52 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time and the overshoot differ between the two netlists, and both are listed.
+The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point, bench and layout writer of commit e0db3eb and run on 2026-12-23 at 05:39 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 05:37 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time, the overshoot and the power-down current differ between the two netlists, and both are listed.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | startup_worst_pct | ≥ 95 % | 100.0 | 100.0 | 100.0 |
-| ibias_min_na | ≥ 30 nA | 108.1 | 59.4 | 184.8 |
+| ibias_min_na | ≥ 30 nA | 88.9 | 40.8 | 163.6 |
 | leak_max_na | ≤ 1 nA | 0.013 | 0.0009 | 0.130 |
-| ratio_one_ibias_na | ≤ 1 nA | 0.015 | 0.0025 | 0.47 |
-| ratio_one_iptat_na | | 17.0 | 12.7 | 24.6 |
-| startup_time_us, schematic | | −0.01 | 2.2 | −0.03 |
-| startup_time_us, extracted | | 0.03 | 0.07 | −0.01 |
-| ctat_overshoot_pct, schematic | | 0.3 | 0.9 | 0.0 |
-| ctat_overshoot_pct, extracted | | 2.0 | 3.8 | 0.2 |
-| idd_na_35 | | 956 | 771 | 1268 |
+| ratio_one_ibias_na | ≤ 1 nA | 0.010 | 0.0020 | 0.095 |
+| ratio_one_iptat_na | | 15.1 | 10.7 | 22.4 |
+| startup_time_us, schematic | | −0.02 | 0.39 | −0.03 |
+| startup_time_us, extracted | | 0.76 | 9.3 | −0.02 |
+| ctat_overshoot_pct, schematic | | 0.3 | 0.8 | 0.0 |
+| ctat_overshoot_pct, extracted | | 1.7 | 3.2 | 0.1 |
+| idd_na_35 | | 907 | 723 | 1214 |
+| idd_off_na_50, schematic | | 0.50 | 0.085 | 2.89 |
+| idd_off_na_50, extracted | | 0.49 | 0.078 | 2.88 |
 
-The four limited rows agree between the two netlists to the digits shown. The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
+The start-up time is counted from the end of each ramp or the EN edge, so a negative value means that I_BIAS passed 90 % before VDD reached 1.2 V. The supply current of the cell includes I_BIAS and the V_REF mix.
 
 | corner | T (°C) | I_PTAT (nA) | I_CTAT (nA) | I_BIAS (nA) | V_REF (mV) | I_REF (nA) |
 |---|---|---|---|---|---|---|
-| tt | 20 | 68.4 | 101.6 | 108.1 | 255.0 | 241.6 |
-| tt | 35 | 74.8 | 97.3 | 131.6 | 255.1 | 250.1 |
-| tt | 50 | 81.6 | 92.2 | 157.2 | 254.8 | 258.7 |
-| slow | 20 | 53.0 | 98.3 | 59.4 | 271.7 | 206.0 |
-| slow | 35 | 57.9 | 95.6 | 76.9 | 271.7 | 213.3 |
-| slow | 50 | 63.2 | 92.4 | 96.0 | 271.6 | 220.7 |
-| fast | 20 | 94.3 | 109.9 | 184.8 | 240.9 | 304.0 |
-| fast | 35 | 103.1 | 102.9 | 218.0 | 240.9 | 314.8 |
-| fast | 50 | 112.5 | 94.4 | 254.4 | 240.7 | 325.5 |
+| tt | 20 | 66.3 | 101.6 | 88.9 | 250.4 | 237.2 |
+| tt | 35 | 72.5 | 97.2 | 111.7 | 250.2 | 245.4 |
+| tt | 50 | 79.1 | 92.1 | 136.7 | 249.8 | 253.6 |
+| slow | 20 | 50.9 | 98.3 | 40.8 | 266.2 | 201.8 |
+| slow | 35 | 55.7 | 95.6 | 57.6 | 266.0 | 208.8 |
+| slow | 50 | 60.8 | 92.3 | 75.9 | 265.7 | 215.9 |
+| fast | 20 | 91.8 | 109.8 | 163.6 | 236.8 | 298.9 |
+| fast | 35 | 100.4 | 102.8 | 196.3 | 236.7 | 309.3 |
+| fast | 50 | 109.6 | 94.3 | 232.3 | 236.3 | 319.6 |
 
-I_BIAS at 27 °C and tt is 119 nA from the fit below. V_REF moves by under 0.3 mV over 20 to 50 °C at every corner. Its level follows V_GS of M3 over the corners (241 to 272 mV).
+I_BIAS at 27 °C and tt is 99 nA from the fit below. V_REF moves by under 0.6 mV over 20 to 50 °C at every corner, with a slope of about −19 µV/K at 35 °C at tt, so a slightly larger PTAT share would flatten it further. Its level follows V_GS of M3 over the corners (237 to 266 mV).
 
-With a ratio of 1 the PTAT loop still carries 13 to 25 nA while su stays near ground (5.5 mV at fast and 50 °C), so the start-up is off. M2 has its drain near 1 V and M1 near 0.2 V. DIBL of M2 and the channel-length modulation of MP1 then act as an effective ratio of about 1.9 at fast and 50 °C (18 mV across R1). I_BIAS still clamps, because the PTAT sink at pb stays below I_CTAT, and what is left (0.47 nA at fast) is the conduction of MPB and MPO while MPS is in triode. An oscillator fed with 0.47 nA would still run at about 2.5 kHz with 0.75 pF and 255 mV.
+With a ratio of 1 the PTAT loop still carries 11 to 22 nA while su stays near ground, so the start-up is off. M2 has its drain well above that of M1, and DIBL of M2 and the channel-length modulation of MP1 then act as an effective ratio above 1. I_BIAS still clamps, because the PTAT sink at pb stays below I_CTAT, and what is left (0.095 nA at fast) is the conduction of MPB and MPO while MPS is in triode.
 
 ## Layout
 
-The cell is 1959.9 µm² (signoff figure tsense_bias.area_um2 of the same run). The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
+The cell is 2129.2 µm² (signoff figure tsense_bias.area_um2 of the same run). The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
 
 ![tsense_bias](img/tsense_bias.png)
 
@@ -81,7 +85,7 @@ The picture is written by `python3 -m rimtas picture` from build/gds/tsense_bias
 
 ## Stability
 
-The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). After the 2 nA step into d3, the overshoot of V(g3) is at most 0.9 % on the schematic and 3.8 % on the extracted netlist (slow corner), whose wiring capacitance slows the loop.
+The bench shows no oscillation at any corner (the peak-to-peak of I_BIAS over the settled window is under 1e-4 %). After the 2 nA step into d3, the overshoot of V(g3) is at most 0.8 % on the schematic and 3.2 % on the extracted netlist (slow corner), whose wiring capacitance slows the loop.
 
 To check what MC does, we ran a one-off deck (not kept in the repository) on 2026-12-23, on the schematic of the design point before the V_REF mix was doubled. Its CTAT loop differs only by one MRC gate less on pc. The deck starts one instance from a 1 µs ramp, steps 2 nA into d3 at 300 µs and uses 20 ns time steps, at each corner and at 20 and 50 °C. The overshoot of V(g3) was 0 to 3 % with MC as drawn, 0 to 2 % with an ideal 100 fF, 5 to 12 % with one MC unit and 7 to 15 % with no MC. At these sizes the loop does not oscillate without MC, but it has less damping. The two units keep it near the ideal capacitor at every corner. Four units brought the extracted overshoot at slow from 11 % to 8 % in a coarser version of the bench step, which was not worth 8 µm² more.
 
@@ -91,8 +95,8 @@ We fit I_BIAS(T) = I_35·(1 + K_B1·ΔT + K_B2·ΔT²) with ΔT = T − 35 °C t
 
 | corner | I_35 (nA) | K_B1 (%/K) | second-order coefficient (pA/K²) | K_B2 (ppm/K²) | bow (°C) |
 |---|---|---|---|---|---|
-| tt | 131.6 | 1.24 | 4.7 | 36 | 0.65 |
-| slow | 76.9 | 1.59 | 3.6 | 46 | 0.66 |
-| fast | 218.0 | 1.06 | 7.3 | 34 | 0.71 |
+| tt | 111.7 | 1.43 | 4.8 | 43 | 0.67 |
+| slow | 57.6 | 2.03 | 3.6 | 62 | 0.69 |
+| fast | 196.3 | 1.17 | 7.4 | 38 | 0.73 |
 
-The bow is 0.65 to 0.71 °C, well above the 0.43 to 0.48 °C that the plan estimated from equations 2 to 4. I_PTAT alone bows by 0.53 °C at tt (0.23 nA at 35 °C against 0.44 nA/K), close to the 0.52 °C of the plan's PSP probe of the PTAT core. The rest comes from I_CTAT, which lies 0.42 nA above its own line at 35 °C. Subtracting it adds to the upward bend of I_BIAS, and the PTAT copy weighs 3.0 to 3.1 in place of 2, which adds more. The curvature has the sign that the reset delay cancels, but there is about 1.4 times more of it than the plan assumed, so the null pulse width and the trim range of tsense_pulse must be set from these values. Note also that the bow of I_BIAS alone is above the 0.5 °C error limit, so the error row may well catch the starving_widened fault.
+At tt the bow is 1.07 nA against a slope of 1.60 nA/K, which gives 0.67 °C. The bow is 0.67 to 0.73 °C over the corners, well above the 0.43 to 0.48 °C that the plan estimated from equations 2 to 4. I_PTAT alone bows by 0.53 °C at tt (0.23 nA at 35 °C against 0.43 nA/K), close to the 0.52 °C of the plan's PSP probe of the PTAT core. The rest comes from I_CTAT, which lies 0.42 nA above its own line at 35 °C. Subtracting it adds to the upward bend of I_BIAS, and the PTAT copy weighs about 2.9 in place of 2, which adds more. The curvature has the sign that the reset delay cancels, but there is about 1.4 times more of it than the plan assumed, so the null pulse width and the trim range of tsense_pulse must be set from these values. Note also that the bow of I_BIAS alone is above the 0.5 °C error limit, so the error row may well catch the starving_widened fault.
