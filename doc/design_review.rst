@@ -16,11 +16,11 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - The starving_widened fault shortens every pulse about four times, which leaves about 0.33 °C of bow after calibration. That is under the 0.5 °C error limit, so the fault is not caught on the error row.
      - high
      - The entry on the error row stays and is a listed miss with this analysis. A second entry, starving_trim, plants the same patch on the trim_null row, where W_p(0)/4 lies below the null at every corner. The curvature is never raised to make the error row catch it.
-     - Not built yet. The faults check on starving_widened and starving_trim, with tsense_pulse and the trim bench. The bias bench now gives a bow of I_BIAS alone of 0.65 to 0.71 °C (bias note, section Curvature of I_BIAS), above the 0.5 °C limit, so the error row may catch the fault after all. starving_trim stays the catch that does not depend on it.
+     - Not built yet. The faults check on starving_widened and starving_trim, with tsense_pulse and the trim bench. The bias bench now gives a bow of I_BIAS alone of 0.67 to 0.73 °C (bias note, section Curvature of I_BIAS), above the 0.5 °C limit, so the error row may catch the fault after all. starving_trim stays the catch that does not depend on it.
    * - 2
      - With the PTAT pair ratio at 1 the PTAT loop carries only start-up current, I_BIAS clamps to zero and V_C never trips, so a period measure fails and the bench crashes, which signoff counts as no catch.
      - high
-     - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up. Note that with a ratio of 1 the loop still carries 13 to 25 nA of its own, because DIBL of M2 and channel-length modulation of MP1 act as an effective ratio of about 1.9, but the 2-unit PTAT sink then stays below I_CTAT and I_BIAS clamps (0.47 nA at the fast corner, against a 1 nA row).
+     - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up. Note that with a ratio of 1 the loop still carries 11 to 22 nA of its own, because DIBL of M2 and channel-length modulation of MP1 act as an effective ratio above 1, but the 2-unit PTAT sink then stays below I_CTAT and I_BIAS clamps (0.095 nA at the fast corner, against a 1 nA row).
      - The bias_ratio_one row of the bias bench (a rendered copy of tsense_bias with a ratio of 1, I_BIAS under 1 nA at every corner). The ptat_ratio_one fault and the zero-count case of the conversion figures are not built yet and come with tsense_core.
    * - 3
      - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
