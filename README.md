@@ -31,6 +31,7 @@ The Python packages are numpy, scipy, sympy, jinja2 and pytest, all served as na
 | --- | --- |
 | `python -m rimtas render` | writes build/spice/CELL.spice from templates/ and design/tsense.toml |
 | `python -m rimtas draw` | writes build/gds/CELL.gds |
+| `python -m rimtas picture` | writes doc/img/CELL.png from build/gds/CELL.gds |
 | `python -m rimtas bench bias --corner tt --schematic` | runs the bias bench on the schematic, as signoff runs it on the extracted cell |
 
 ## Layout of the repository
