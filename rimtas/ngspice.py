@@ -83,7 +83,7 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, expect=(), may_fail=(), timeout=1800, kit=KIT):
+def run(deck, folder, expect=(), may_fail=(), kit=KIT):
     """Run one batch ngspice deck in its own folder and return its 'name = value' figures.
 
     deck is the deck's text; it is written to folder/deck.sp. Any ngspice
@@ -94,12 +94,8 @@ def run(deck, folder, expect=(), may_fail=(), timeout=1800, kit=KIT):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=run_env(kit),
-                                capture_output=True, text=True, timeout=timeout,
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{path}: ngspice did not finish in {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=run_env(kit),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + "\n" + result.stderr
     (folder / "ngspice.log").write_text(log)
     problems = [line.strip() for line in log.splitlines()

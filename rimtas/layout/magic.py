@@ -8,7 +8,6 @@ from ..spec import kit_path
 
 DONE = "RIMTAS-MAGIC-DONE"
 FAILED = "RIMTAS-MAGIC-ERROR"
-TIMEOUT = 600
 # Magic reports these without raising a Tcl error, so the catch in the script misses them.
 COMPLAINT = re.compile(r"^(Unrecognized|Unknown|Usage:|Error|Bad |Cannot|Can't|Couldn't|No such)", re.IGNORECASE)
 
@@ -47,9 +46,7 @@ def run_magic(body, folder, name):
     command = [binary, "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name]
     try:
         run = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RimtasError(f"Magic ran over {TIMEOUT} s on {script}") from None
+                             text=True, errors="replace")
     except OSError as error:
         raise RimtasError(f"cannot start Magic ({error})") from None
     output = run.stdout + run.stderr
