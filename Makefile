@@ -6,7 +6,11 @@ CONFIGS := signoff/tsense.toml
 
 all: signoff
 
-render:
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p build && touch $@
+
+render: build/requirements.stamp
 	$(PYTHON) -m rimtas render
 
 draw: render

@@ -11,7 +11,7 @@ On a fresh machine of this kind (Debian with the open PDKs and the EDA tools ins
     make          # render, draw and sign off from the committed design point
     make test     # pytest, then signoff run on every configuration
 
-`.ci/run` installs the Python packages of requirements.txt, checks that every tool below is on PATH and runs `make test`.
+Both install the Python packages of requirements.txt with pip on their first run. `.ci/run` also checks that every tool below is on PATH, then runs `make test` and prints signoff/pending.
 
 | tool | used for |
 | --- | --- |
