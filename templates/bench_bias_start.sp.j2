@@ -47,10 +47,11 @@ meas tran idd avg i(vdd_s) from={{ settle_from }} to={{ stop }}
 {%- if cases %}
 
 * START-UP CASES
-let threshold = 0.9*ibias
 {%- for case in cases %}
 meas tran end_{{ case.name }} avg i(vib_{{ case.unit }}) from={{ '%.6g'|format(case.end - end_span) }} to={{ '%.6g'|format(case.end) }}
-meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold rise=1
+meas tran final_{{ case.name }} avg i(vib_{{ case.unit }}) from={{ settle_from }} to={{ stop }}
+let threshold_{{ case.name }} = 0.9*final_{{ case.name }}
+meas tran t90_{{ case.name }} when i(vib_{{ case.unit }})=$&threshold_{{ case.name }} rise=1
 {%- endfor %}
 meas tran idd_off avg i(vdd_e) from={{ '%.6g'|format(en_at / 2) }} to={{ en_at }}
 {%- endif %}

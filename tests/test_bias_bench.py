@@ -68,6 +68,15 @@ def test_startup_takes_the_lowest(low, high):
     assert bias.figures(values, LEAK_GROUPS)["startup_worst_pct"] == pytest.approx(50)
 
 
+def test_startup_held_to_its_own_instance():
+    """Under mismatch the EN instance may settle lower than the reference instance."""
+    values = measured()
+    values[50]["final_en"] = values[50]["end_en"] = 0.7 * values[50]["ibias"]
+    assert bias.figures(values, LEAK_GROUPS)["startup_pct_en_50"] == pytest.approx(100)
+    values[50]["end_en"] = 0.94 * values[50]["final_en"]
+    assert bias.figures(values, LEAK_GROUPS)["startup_worst_pct"] == pytest.approx(94)
+
+
 @pytest.mark.parametrize("low, high", [(20, 50), (50, 20)])
 def test_ibias_takes_the_least(low, high):
     values = measured()
@@ -88,7 +97,7 @@ def test_leak_takes_the_greatest(ptat, pb):
 
 # MISSING INPUTS
 
-@pytest.mark.parametrize("temp, name", [(20, "end_ramp1m"), (35, "ibias"), (50, "leak3"), (50, "one_ibias")])
+@pytest.mark.parametrize("temp, name", [(20, "end_ramp1m"), (50, "final_en"), (35, "ibias"), (50, "leak3"), (50, "one_ibias")])
 def test_missing_value_raises(temp, name):
     values = measured()
     del values[temp][name]

@@ -237,8 +237,10 @@ def figures(results, leak_groups):
     for temp in START_TEMPERATURES:
         measured = _deck(results, temp)
         for case, (_, event_end) in CASES.items():
+            # Every instance of a deck draws its own mismatch, so each case is held to its own settled value.
             end = _get(measured, f"end_{case}", f"{temp} degC")
-            percents[f"{case}_{temp}"] = 100 * end / settled[temp] if settled[temp] > 0 else 0.0
+            final = _get(measured, f"final_{case}", f"{temp} degC")
+            percents[f"{case}_{temp}"] = 100 * end / final if final > 0 else 0.0
             crossed = measured.get(f"t90_{case}")
             if crossed is not None:
                 times[f"{case}_{temp}"] = 1e6 * (crossed - event_end)
@@ -405,7 +407,7 @@ def run_decks(setup, jobs):
         started = time.monotonic()
         expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref", "idd"]
         if temp in START_TEMPERATURES:
-            expect += [f"end_{case}" for case in CASES] + ["idd_off"]
+            expect += [f"{name}_{case}" for case in CASES for name in ("end", "final")] + ["idd_off"]
         measured = ngspice.run(decks[temp], setup.folder / f"t{temp}", expect=expect,
                                may_fail=[f"t90_{case}" for case in CASES])
         print(f"bias: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s", file=sys.stderr)
