@@ -75,6 +75,23 @@ I_BIAS at 27 °C and tt is 99 nA from the fit below. V_REF moves by under 0.6 mV
 
 With a ratio of 1 the PTAT loop still carries 11 to 22 nA while su stays near ground, so the start-up is off. M2 has its drain well above that of M1, and DIBL of M2 and the channel-length modulation of MP1 then act as an effective ratio above 1. I_BIAS still clamps, because the PTAT sink at pb stays below I_CTAT, and what is left (0.095 nA at fast) is the conduction of MPB and MPO while MPS is in triode.
 
+## Mismatch
+
+No row of the bias bench is judged on mismatch samples. To see what the later sizing has to work with, we ran `signoff sim signoff/tsense.toml bias --samples 30` on the extracted cell at tt (commit a1e8918, 2026-12-23, finished at 05:57 UTC, runs in build/signoff/tsense.sim.bias). Every instance in a deck draws its own mismatch, so each start-up case is held to the settled value of its own instance.
+
+| figure | least | greatest | sigma |
+|---|---|---|---|
+| startup_worst_pct | 100 | 100 | 0 |
+| I_PTAT at 35 °C (nA) | 66.2 | 76.5 | 2.6 |
+| I_CTAT at 35 °C (nA) | 91.8 | 98.8 | 1.8 |
+| I_BIAS at 20 °C (nA) | 46.9 | 130.6 | 22.1 |
+| I_BIAS at 35 °C (nA) | 67.4 | 154.3 | 22.9 |
+| V_REF at 35 °C (mV) | 227.7 | 265.5 | 9.6 |
+| leak_max_na | 0.006 | 0.038 | 0.007 |
+| ratio_one_ibias_na | 0.006 | 7.8 | 1.4 |
+
+The spread of I_BIAS (sigma about 20 % of its value) is much larger than that of I_PTAT and I_CTAT (3.6 % and 1.8 %). The difference of about 2.9·I_PTAT and I_CTAT magnifies the mismatch of the subthreshold mirror units (1 µm by 2 µm), mainly between M1 and the MNS copies. Calibration removes the offset and gain of each sample, but I_BIAS also sets the compression of the reset delay, so the curvature null of a corner does not hold on every sample at this spread. The sizing must therefore weigh the area of the mirror units against the error_mc row. With a ratio of 1, some samples leave up to 7.8 nA of I_BIAS, so the ptat_ratio_one fault must be judged with that in mind.
+
 ## Layout
 
 The cell is 2129.2 µm² (signoff figure tsense_bias.area_um2 of the same run). The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
