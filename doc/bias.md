@@ -40,7 +40,7 @@ Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it
 
 ## Results
 
-The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point, bench and layout writer of commit e0db3eb and run on 2026-12-23 at 05:39 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 05:37 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time, the overshoot and the power-down current differ between the two netlists, and both are listed.
+The tables below come from `signoff run signoff/tsense.toml` on the extracted tsense_bias, drawn and extracted from the design point, bench and layout writer of commit a0845a6 and run on 2026-12-23 at 05:58 UTC (the bench's own logs are build/signoff/tsense/spec/bias/CORNER/command.log). The same bench on the schematic (`python3 -m rimtas bench bias --corner CORNER --schematic`, same commit, 05:59 UTC) gave every value of the second table and the four limited rows to the digits shown. Only the start-up time, the overshoot and the power-down current differ between the two netlists, and both are listed.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
