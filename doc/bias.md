@@ -30,8 +30,8 @@ R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would 
 `python3 -m rimtas bench bias` runs three decks (templates/bench_bias_start.sp.j2), one at each of 20, 35 and 50 °C, with at most three ngspice runs at once. Every instance of the cell starts from a VDD ramp or an EN edge. IBIAS is held at 0.3 V, near V_C while C charges, and IREF feeds VREF through a diode-connected sg13_lv_nmos of 1 µm by 2 µm as a stand-in for the comparator. Gear integration is used because the trapezoidal rule left a ±56 nA ringing in the IBIAS ammeter after the EN edge. The decks also run at reltol 1e-4 with rshunt 1e14. At the default reltol, ngspice stopped with a time step too small on node se during the 1 µs ramp at slow and 50 °C on the extracted netlist, and without rshunt the IREF node, which floats while EN is low, stopped it at the EN edge at tt and 50 °C. 1e14 Ω adds about 0.01 pA per node, three decades below the smallest leakage that the bench reports.
 
 - The settled values are the mean over 1.2 to 1.3 ms after a 1 µs ramp. I_PTAT and I_CTAT are the currents into copies of the cell's own R1 and R2 strings, which are traced in the netlist from r1 and g3 to VSS and driven with V(r1) and V(g3).
-- The start cases are a 1 µs ramp, a 1 ms ramp, and EN rising 100 µs after a 1 µs ramp. Each is read as the mean over the last 10 µs of the 200 µs after its event, at 20 and 50 °C.
-- The leakage is read at 50 °C in a copy of the netlist where every device with its gate on su or EN and a terminal on pp, ng, pb or pc has a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb. The sum into pc is recorded as leak_ctat_na.
+- The start cases are a 1 µs ramp, a 1 ms ramp, and EN rising 100 µs after a 1 µs ramp. Each is read as the mean over the last 10 µs of the 200 µs after its event, at 20 and 50 °C, against the settled mean of the same instance over 1.2 to 1.3 ms.
+- The leakage is read at 50 °C in a copy of the netlist where every device that is off while the loops run (an NMOS with its gate on su, a PMOS with its gate on EN) and has a terminal on pp, ng, pb or pc gets a 0 V ammeter in series with that terminal. The devices are found by connection because extraction renumbers them. leak_max_na is the larger of the sums into the PTAT loop (pp and ng) and into pb. The sum into pc is recorded as leak_ctat_na.
 - The same copy gets a 2 nA step into d3 at 0.8 ms, and ctat_overshoot_pct records the overshoot of V(g3).
 - The ratio-one copy is rendered from the design point with pair_ratio = 1 and runs at 50 °C.
 - The power-down current idd_off_na is the mean supply current of the EN unit over the 50 µs before EN rises, at 20 and 50 °C.
