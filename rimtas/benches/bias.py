@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .. import ROOT, RimtasError
 from .. import ngspice
+from ..netlist import spice_number, subckt
 from ..render import cell_netlist
 from ..spec import corners
 
@@ -64,21 +65,6 @@ class Element:
     words: list
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s(?:\$|;)", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise RimtasError(f"continuation line without a card: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def parse_element(line):
     words = line.split()
     kind = words[0][0].lower()
@@ -98,28 +84,8 @@ def parse_element(line):
 
 def read_subckt(text, cell=CELL):
     """Ports and elements of one .subckt; raises when it is absent or unterminated."""
-    ports, elements = None, []
-    for line in logical_lines(text):
-        words = line.split()
-        card = words[0].lower()
-        if card == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is not None and card == ".ends":
-            return ports, elements
-        elif ports is not None and not card.startswith("."):
-            elements.append(parse_element(line))
-    if ports is None:
-        raise RimtasError(f"no .subckt {cell} in the netlist")
-    raise RimtasError(f".subckt {cell} has no .ends")
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.lower())
-    if not match:
-        raise RimtasError(f"not a SPICE number: {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9, "t": 1e12}.get(match.group(2), 1)
-    return float(match.group(1)) * scale
+    ports, body = subckt(text, cell)
+    return ports, [parse_element(line) for line in body if not line.startswith(".")]
 
 
 def base_net(net):

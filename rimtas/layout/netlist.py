@@ -3,12 +3,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import RimtasError
+from ..netlist import spice_number, subckt
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_MODELS = {"rhigh": "rhigh"}
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
 SEGMENT = re.compile(r"^(R\d+)_(\d+)$")
+SIZE = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[unmpUNMP]?")
 
 
 @dataclass
@@ -35,24 +35,9 @@ class Cell:
 
 
 def to_nm(text, where):
-    match = NUMBER.match(text)
-    if not match or match.group(2).lower() not in SCALE:
+    if not SIZE.fullmatch(text):
         raise RimtasError(f"{where}: cannot read the size '{text}'")
-    metres = float(match.group(1)) * SCALE[match.group(2).lower()]
-    return round(metres * 1e9)
-
-
-def _joined(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    return round(spice_number(text) * 1e9)
 
 
 def _device(words, where):
@@ -91,34 +76,19 @@ def read_cell(path, cell):
     path = Path(path)
     if not path.is_file():
         raise RimtasError(f"{path}: netlist not found (run 'python3 -m rimtas render' first)")
-    found = None
     where = str(path)
-    for line in _joined(path.read_text(errors="replace")):
+    try:
+        ports, body = subckt(path.read_text(errors="replace"), cell)
+    except RimtasError as error:
+        raise RimtasError(f"{path}: {error}") from None
+    found = Cell(cell, ports)
+    for line in body:
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise RimtasError(f"{where}: .subckt without a name")
-            if words[1] == cell:
-                found = Cell(cell, words[2:])
-            continue
-        if head == ".ends":
-            if found is not None:
-                break
-            continue
-        if found is None:
-            continue
         if head.startswith("x"):
             found.devices.append(_device(words, where))
-        elif head.startswith("."):
-            continue
-        else:
+        elif not head.startswith("."):
             raise RimtasError(f"{where}: cannot draw the element '{words[0]}'")
-    else:
-        if found is not None:
-            raise RimtasError(f"{path}: .subckt {cell} has no .ends")
-    if found is None:
-        raise RimtasError(f"{path}: no .subckt {cell}")
     if not found.devices:
         raise RimtasError(f"{path}: .subckt {cell} holds no devices")
     return found
