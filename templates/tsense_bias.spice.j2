@@ -12,7 +12,7 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {%- endfor %}
 {%- endmacro %}
 {%- set d = bias.device %}
-.subckt tsense_bias VDD VSS EN IBIAS IREF VREF
+.subckt tsense_bias VDD VSS EN IBIAS IREF VREF ICTAT
 
 * PTAT CORE
 {{- units("M1", 1, "ng", "ng", "VSS", "VSS", d.nunit) }}
@@ -34,6 +34,9 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {{- units("MPS", bias.subtract_ctat_units, "pb", "pc", "VDD", "VDD", d.punit) }}
 {{- units("MPB", 1, "pb", "pb", "VDD", "VDD", d.punit) }}
 {{- units("MPO", 1, "IBIAS", "pb", "VDD", "VDD", d.punit) }}
+
+* STARVING REFERENCE COPY
+{{- units("MPT", bias.starve_ctat_units, "ICTAT", "pc", "VDD", "VDD", d.punit) }}
 
 * V_REF BRANCH
 {{- units("MRP", bias.iref_ptat_units, "IREF", "pp", "VDD", "VDD", d.punit) }}

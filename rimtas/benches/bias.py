@@ -350,7 +350,7 @@ def local_setup(args):
 def run_decks(setup, jobs):
     text = setup.netlist.read_text()
     ports, elements = read_subckt(text)
-    if [port.lower() for port in ports] != ["vdd", "vss", "en", "ibias", "iref", "vref"]:
+    if [port.lower() for port in ports] != ["vdd", "vss", "en", "ibias", "iref", "vref", "ictat"]:
         raise RimtasError(f"{setup.netlist}: ports of {CELL} are {' '.join(ports)}")
     dut_chains = {net: resistor_chain(elements, net) for net in ("r1", "g3")}
 
