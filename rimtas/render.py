@@ -5,14 +5,14 @@ from .ngspice import render
 from .spec import design_point
 
 BUILD = ROOT / "build"
-CELLS = {"tsense_bias": "tsense_bias.spice.j2"}
+CELLS = {"tsense_bias": "tsense_bias.spice.j2", "tsense_comparator": "tsense_comparator.spice.j2"}
 
 
 def cell_netlist(cell, design=None, **overrides):
     design = design or design_point()
-    bias = dict(design["tsense_bias"])
-    bias.update(overrides)
-    return render(CELLS[cell], bias=bias)
+    table = dict(design[cell])
+    table.update(overrides)
+    return render(CELLS[cell], bias=table, cell=table)
 
 
 def render_all(out=BUILD / "spice", design=None):

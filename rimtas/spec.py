@@ -12,8 +12,12 @@ KIT = "ihp-sg13g2"
 BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "su_pullup", "su_sense",
                 "su_inject", "su_enable", "en_switch", "branch_switch")
 BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units",
-                 "subtract_ptat_units", "subtract_ctat_units")
+                 "subtract_ptat_units", "subtract_ctat_units", "starve_ctat_units")
+COMPARATOR_DEVICES = ("unit", "limit", "first_p", "first_n", "out_p", "out_n")
+COMPARATOR_INTEGERS = ("common_gate_units", "diode_units", "first_n_stack")
 RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")
+
+CELL_TABLES = {"tsense_comparator": (COMPARATOR_INTEGERS, COMPARATOR_DEVICES)}
 
 # Smallest drawn sizes in the kit (um)
 MOS_LMIN = 0.13
@@ -46,6 +50,30 @@ def _number(table, key, where, integer=False, minimum=None):
     return value
 
 
+def check_devices(devices, names, where):
+    for name in names:
+        if name not in devices:
+            raise RimtasError(f"{where}: device '{name}' is missing")
+        device = devices[name]
+        label = f"{where} device {name}"
+        if device.get("type") not in ("nmos", "pmos"):
+            raise RimtasError(f"{label}: type must be nmos or pmos, not {device.get('type')!r}")
+        _number(device, "w", label, minimum=MOS_WMIN)
+        _number(device, "l", label, minimum=MOS_LMIN)
+        device.setdefault("units", 1)
+        _number(device, "units", label, integer=True, minimum=1)
+    unknown = set(devices) - set(names)
+    if unknown:
+        raise RimtasError(f"{where}: unknown devices {sorted(unknown)}")
+
+
+def check_cell(table, integers, devices, where):
+    for key in integers:
+        _number(table, key, where, integer=True, minimum=1)
+    check_devices(table.get("device", {}), devices, where)
+    return table
+
+
 def check_bias(bias, where):
     for key in BIAS_INTEGERS:
         _number(bias, key, where, integer=True, minimum=1)
@@ -57,21 +85,7 @@ def check_bias(bias, where):
     for key in RESISTOR_INTEGERS:
         _number(resistor, key, f"{where} resistor", integer=True,
                 minimum=0 if key == "dummies" else 1)
-    devices = bias.get("device", {})
-    for name in BIAS_DEVICES:
-        if name not in devices:
-            raise RimtasError(f"{where}: device '{name}' is missing")
-        device = devices[name]
-        label = f"{where} device {name}"
-        if device.get("type") not in ("nmos", "pmos"):
-            raise RimtasError(f"{label}: type must be nmos or pmos, not {device.get('type')!r}")
-        _number(device, "w", label, minimum=MOS_WMIN)
-        _number(device, "l", label, minimum=MOS_LMIN)
-        device.setdefault("units", 1)
-        _number(device, "units", label, integer=True, minimum=1)
-    unknown = set(devices) - set(BIAS_DEVICES)
-    if unknown:
-        raise RimtasError(f"{where}: unknown devices {sorted(unknown)}")
+    check_devices(bias.get("device", {}), BIAS_DEVICES, where)
     return bias
 
 
@@ -80,6 +94,10 @@ def design_point(path=DESIGN):
     if "tsense_bias" not in design:
         raise RimtasError(f"{path}: table [tsense_bias] is missing")
     check_bias(design["tsense_bias"], f"{path} [tsense_bias]")
+    for cell, (integers, devices) in CELL_TABLES.items():
+        if cell not in design:
+            raise RimtasError(f"{path}: table [{cell}] is missing")
+        check_cell(design[cell], integers, devices, f"{path} [{cell}]")
     return design
 
 

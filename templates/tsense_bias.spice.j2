@@ -1,4 +1,4 @@
-* tsense_bias: PTAT and CTAT bias generator with V_REF branch
+* tsense_bias
 * Rendered by rimtas from design/tsense.toml; edit the template, not this file.
 {%- macro mos(name, d, g, s, b, dev) %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ dev.type }} w={{ dev.w }}u l={{ dev.l }}u
