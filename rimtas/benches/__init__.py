@@ -2,7 +2,7 @@ import importlib
 
 from .. import RimtasError
 
-BENCHES = ("bias",)
+BENCHES = ("bias", "comparator")
 
 
 def run_bench(name, argv):

@@ -1,0 +1,139 @@
+import argparse
+import concurrent.futures
+import sys
+import time
+from dataclasses import dataclass
+
+from .. import ROOT, RimtasError
+from .. import ngspice
+from .common import add_local_options, need, publish, setup_for
+
+CELL = "tsense_comparator"
+BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
+TEMPERATURES = (20, 35, 50)
+REFERENCE_TEMPERATURE = 35
+
+# OSCILLATOR STAND-INS
+CAPACITANCE = 0.75e-12   # C of tsense_core
+RESET_WIDTH = 0.5e-6     # reset pulse of the supply-current run
+LATCH_DELAY = 50e-9      # from the comparator edge to the reset switch
+DIODE = "w=1u l=2u"      # the bias bench's stand-in for the comparator diode, and the pulse input
+IBIAS_VOLTAGE = 0.3
+LOAD_P, LOAD_N = "w=0.3u l=0.13u", "w=0.15u l=0.13u"  # the pulse generator's input gate
+
+# TIMING (s)
+RAMP = 1e-6
+START = 20e-6            # the bias has settled by then, and V_C is released
+SETTLE_SPAN = 2e-6
+FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
+FORCED_TOP = 0.4
+KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
+STEP = 2e-9
+CHARGE_STOP = 44e-6
+
+UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
+              ("b", "forced", "V_C forced through the trip point"),
+              ("r", "reference", "bias cell loaded as on the bias bench"))
+
+
+@dataclass
+class Unit:
+    name: str
+    kind: str
+    title: str
+
+
+def deck(kind, temp, setup, period=None):
+    if kind == "edge":
+        units = [Unit(*unit) for unit in UNITS_EDGE]
+        stop = CHARGE_STOP
+    elif kind == "period":
+        if not period or period <= RESET_WIDTH:
+            raise RimtasError(f"period {period} s is no longer than the reset pulse")
+        units = [Unit("p", "period", "periodic reset at the operating rate")]
+        stop = START + 3 * period
+    else:
+        raise RimtasError(f"unknown comparator deck '{kind}'")
+    return ngspice.render("bench_comparator.sp.j2", kind=kind, temp=temp, corner=setup.corner, header=setup.header,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=START,
+                          settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
+                          capacitance=CAPACITANCE, reset_width=RESET_WIDTH, period=period, diode=DIODE,
+                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, step=STEP, stop=stop)
+
+
+def operating_period(edge):
+    """Charge time to the comparator edge, the latch delay and the reset pulse."""
+    charge = edge["tout_a"] - START
+    if charge <= 0:
+        raise RimtasError(f"the comparator edge comes {charge} s after V_C is released")
+    return charge + LATCH_DELAY + RESET_WIDTH
+
+
+# FIGURES
+
+EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "vref_b", "ibias_b", "trip_b", "vref_r")
+PERIOD_NAMES = ("idd_p",)
+
+
+def figures(results):
+    """results: {temp: measures of the edge and period decks} -> printed figures."""
+    missing = [temp for temp in TEMPERATURES if temp not in results]
+    if missing:
+        raise RimtasError(f"comparator: no run at {', '.join(map(str, missing))} degC")
+    values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
+    for temp in TEMPERATURES:
+        measured = results[temp]
+        vref, ibias, tvref, tout, vcout, vref_forced, ibias_forced, trip, vref_bench = \
+            need(measured, EDGE_NAMES, f"comparator {temp} degC")
+        (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
+        if ibias <= 0 or ibias_forced <= 0:
+            raise RimtasError(f"comparator {temp} degC: I_BIAS is {ibias:.3g} A, the bias cell has not started")
+        delay = tout - tvref
+        offsets[temp] = (trip - vref_forced) * 1e3
+        shifts[temp] = abs(vref - vref_bench) * 1e3
+        delays[temp] = delay * 1e9
+        currents[temp] = -idd * 1e9
+        values[f"ibias_na_{temp}"] = ibias * 1e9
+        values[f"vref_mv_{temp}"] = vref * 1e3
+        values[f"vref_bench_mv_{temp}"] = vref_bench * 1e3
+        values[f"delay_ns_{temp}"] = delays[temp]
+        values[f"delay_trip_ns_{temp}"] = (delay + CAPACITANCE * (vref - trip) / ibias) * 1e9
+        values[f"vc_at_edge_mv_{temp}"] = vcout * 1e3
+        values[f"trip_offset_mv_{temp}"] = offsets[temp]
+        values[f"idd_na_{temp}"] = currents[temp]
+    values["trip_shift_mv_k"] = (offsets[TEMPERATURES[-1]] - offsets[TEMPERATURES[0]]) / (TEMPERATURES[-1] - TEMPERATURES[0])
+    values["trip_offset_abs_mv"] = abs(offsets[REFERENCE_TEMPERATURE])
+    values["vref_shift_mv"] = max(shifts.values())
+    values["delay_max_ns"] = max(delays.values())
+    values["idd_max_na"] = max(currents.values())
+    return values
+
+
+# RUNNING
+
+def run_decks(setup, jobs):
+    if not BIAS_NETLIST.is_file():
+        raise RimtasError(f"{BIAS_NETLIST} not found (run 'python3 -m rimtas render')")
+
+    def one(temp):
+        started = time.monotonic()
+        edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
+        period = operating_period(edge)
+        timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}", expect=PERIOD_NAMES)
+        print(f"comparator: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s, "
+              f"period {period * 1e6:.2f} us", file=sys.stderr)
+        return temp, {**edge, **timed}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(pool.map(one, TEMPERATURES))
+    return figures(results)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m rimtas bench comparator",
+                                     description="Delay, trip point, V_REF loading and supply current of tsense_comparator.")
+    add_local_options(parser, CELL)
+    args = parser.parse_args(argv)
+    setup = setup_for("comparator", CELL, args)
+    started = time.monotonic()
+    publish(setup, run_decks(setup, max(1, min(args.jobs, 3))), started)
