@@ -23,7 +23,7 @@ xloadn_{{ n }} load_{{ n }} out_{{ n }} 0 0 sg13_lv_nmos {{ load_n }}
 vvc_{{ n }} vc_{{ n }} 0 pwl 0 0 {{ start }} 0 {{ '%.6g'|format(start + forced_span) }} {{ forced_top }}
 {%- else %}
 vcap_{{ n }} vc_{{ n }} cap_{{ n }} 0
-c_{{ n }} cap_{{ n }} 0 {{ capacitance }}
+xc_{{ n }} cap_{{ n }} 0 cap_cmim w={{ cap_side }}u l={{ cap_side }}u
 s_{{ n }} vc_{{ n }} 0 reset_{{ n }} 0 reset_switch
 {%- if unit.kind == "charge" %}
 vreset_{{ n }} reset_{{ n }} 0 pwl 0 1 {{ start }} 1 {{ '%.6g'|format(start + 1e-9) }} 0
@@ -47,6 +47,8 @@ meas tran ibias_{{ n }} avg i(vcap_{{ n }}) from={{ '%.6g'|format(start + 0.2e-6
 meas tran tvref_{{ n }} when v(vc_{{ n }})=vref_{{ n }} rise=1 from={{ start }}
 meas tran tout_{{ n }} when v(out_{{ n }})=half rise=1 from={{ start }}
 meas tran vcout_{{ n }} find v(vc_{{ n }}) at=tout_{{ n }}
+meas tran tlow_{{ n }} when v(vc_{{ n }})={{ slope_from }} rise=1 from={{ start }}
+meas tran thigh_{{ n }} when v(vc_{{ n }})={{ slope_to }} rise=1 from={{ start }}
 {%- elif unit.kind == "forced" %}
 meas tran ibias_{{ n }} avg i(vvc_{{ n }}) from={{ '%.6g'|format(start + forced_span * 0.1) }} to={{ '%.6g'|format(start + forced_span * 0.2) }}
 let knee_{{ n }} = {{ knee }}*ibias_{{ n }}

@@ -14,7 +14,8 @@ TEMPERATURES = (20, 35, 50)
 REFERENCE_TEMPERATURE = 35
 
 # OSCILLATOR STAND-INS
-CAPACITANCE = 0.75e-12   # C of tsense_core
+CAP_SIDE = 22.3         # um, a cap_cmim square of 0.75 pF at cap_typ, as C of tsense_core
+SLOPE_FROM, SLOPE_TO = 0.1, 0.2  # V_C span over which C is read from the charging slope
 RESET_WIDTH = 0.5e-6     # reset pulse of the supply-current run
 LATCH_DELAY = 50e-9      # from the comparator edge to the reset switch
 DIODE = "w=1u l=2u"      # the bias bench's stand-in for the comparator diode, and the pulse input
@@ -57,7 +58,7 @@ def deck(kind, temp, setup, period=None):
     return ngspice.render("bench_comparator.sp.j2", kind=kind, temp=temp, corner=setup.corner, header=setup.header,
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=START,
                           settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
-                          capacitance=CAPACITANCE, reset_width=RESET_WIDTH, period=period, diode=DIODE,
+                          cap_side=CAP_SIDE, slope_from=SLOPE_FROM, slope_to=SLOPE_TO, reset_width=RESET_WIDTH, period=period, diode=DIODE,
                           ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, step=STEP, stop=stop)
 
 
@@ -71,7 +72,8 @@ def operating_period(edge):
 
 # FIGURES
 
-EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "vref_b", "ibias_b", "trip_b", "vref_r")
+EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "thigh_a",
+              "vref_b", "ibias_b", "trip_b", "vref_r")
 PERIOD_NAMES = ("idd_p",)
 
 
@@ -83,11 +85,14 @@ def figures(results):
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
     for temp in TEMPERATURES:
         measured = results[temp]
-        vref, ibias, tvref, tout, vcout, vref_forced, ibias_forced, trip, vref_bench = \
+        vref, ibias, tvref, tout, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
         if ibias <= 0 or ibias_forced <= 0:
             raise RimtasError(f"comparator {temp} degC: I_BIAS is {ibias:.3g} A, the bias cell has not started")
+        if thigh <= tlow:
+            raise RimtasError(f"comparator {temp} degC: V_C reached {SLOPE_TO} V no later than {SLOPE_FROM} V")
+        capacitance = ibias * (thigh - tlow) / (SLOPE_TO - SLOPE_FROM)
         delay = tout - tvref
         offsets[temp] = (trip - vref_forced) * 1e3
         shifts[temp] = abs(vref - vref_bench) * 1e3
@@ -97,7 +102,8 @@ def figures(results):
         values[f"vref_mv_{temp}"] = vref * 1e3
         values[f"vref_bench_mv_{temp}"] = vref_bench * 1e3
         values[f"delay_ns_{temp}"] = delays[temp]
-        values[f"delay_trip_ns_{temp}"] = (delay + CAPACITANCE * (vref - trip) / ibias) * 1e9
+        values[f"cap_pf_{temp}"] = capacitance * 1e12
+        values[f"delay_trip_ns_{temp}"] = (delay + capacitance * (vref - trip) / ibias) * 1e9
         values[f"vc_at_edge_mv_{temp}"] = vcout * 1e3
         values[f"trip_offset_mv_{temp}"] = offsets[temp]
         values[f"idd_na_{temp}"] = currents[temp]
