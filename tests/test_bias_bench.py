@@ -181,7 +181,7 @@ def test_ptat_core_against_kt_ln_n(tmp_path):
         "vdd vdd 0 1.2",
         "vib ibias 0 0.3",
         "vir iref vref 0",
-        "xdut vdd 0 vdd ibias iref vref tsense_bias",
+        "xdut vdd 0 vdd ibias iref vref 0 tsense_bias",
         "vrep rep_0 0 0.075",
         *bias.replica_lines(chain, "rep"),
         ".control",

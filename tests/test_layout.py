@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from rimtas import RimtasError
-from rimtas.layout import array, bias, draw_bias, magic, netlist
+from rimtas.layout import array, draw_bias, floorplan, magic, netlist, rows
 from rimtas.layout.mend import mend_gds
 from rimtas.render import cell_netlist
 
@@ -81,7 +81,7 @@ def test_unknown_model(bias_netlist):
 
 def test_rendered_netlist_reads(bias_netlist):
     cell = netlist.read_cell(bias_netlist, "tsense_bias")
-    assert cell.ports == ["VDD", "VSS", "EN", "IBIAS", "IREF", "VREF"]
+    assert cell.ports == ["VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ICTAT"]
     assert {device.kind for device in cell.devices} == {"nmos", "pmos", "rhigh"}
 
 
@@ -121,7 +121,7 @@ def test_draw_bias(bias_netlist):
     top = layout.cell("tsense_bias")
     assert top is not None
     labels = {shape.text_string for shape in top.shapes(layout.layer(10, 25)).each() if shape.is_text()}
-    assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF"}
+    assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ICTAT"}
     resistors = layout.layer(128, 0)
     blocked = db.Region(top.begin_shapes_rec(layout.layer(111, 0)))
     bodies = db.Region(top.begin_shapes_rec(resistors))
@@ -135,13 +135,13 @@ def test_rows_keep_the_pair_together():
             self.name = name
     devices = [Unit(name) for name in ("MD_0", "M2_0", "M1_0", "M2_1", "MD_1", "M3_0", "M4_0")]
     widths = {device.name: 3 for device in devices}
-    rows = bias.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
-    assert [[device.name for device in row] for row in rows] == [["MD_0", "M2_0", "M1_0", "M2_1", "MD_1"], ["M3_0", "M4_0"]]
+    found = rows.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9, keep={"MD_0", "M2_0", "M1_0", "M2_1", "MD_1"})
+    assert [[device.name for device in row] for row in found] == [["MD_0", "M2_0", "M1_0", "M2_1", "MD_1"], ["M3_0", "M4_0"]]
 
 
 def test_spines_go_to_the_nearer_strip():
     spans = {"ng": [(0, 4000), (500, 3000)], "pc": [(15000, 20000)], "pp": [(0, 20000)]}
-    assert bias.nearer_sides(spans, low=0, high=20000) == {"ng": "left", "pc": "right", "pp": "right"}
+    assert floorplan.nearer_sides(spans, low=0, high=20000) == {"ng": "left", "pc": "right", "pp": "right"}
 
 
 def test_rows_fill_earlier_rows_first():
@@ -150,5 +150,5 @@ def test_rows_fill_earlier_rows_first():
             self.name = name
     devices = [Unit(name) for name in ("A", "B", "C", "D")]
     widths = {"A": 6, "B": 5, "C": 3, "D": 4}
-    rows = bias.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9)
-    assert [[device.name for device in row] for row in rows] == [["A", "C"], ["B", "D"]]
+    found = rows.split_rows(devices, lambda row: sum(widths[device.name] for device in row), limit=9)
+    assert [[device.name for device in row] for row in found] == [["A", "C"], ["B", "D"]]

@@ -2,13 +2,33 @@ from pathlib import Path
 
 from .. import ROOT, RimtasError
 from ..spec import design_point
-from .bias import CELL as BIAS_CELL, BiasLayout
+from .bias import CELL as BIAS_CELL, bias_floorplan
 from .magic import magic_binary, run_magic
 from .mend import mend_gds
 from .netlist import read_cell
 from .probe import probe
 
 BUILD = ROOT / "build"
+
+
+def draw_layout(floorplan, build=BUILD):
+    """Probe the devices of a floorplan, draw it in Magic and write build/gds/CELL.gds."""
+    build = Path(build)
+    name = floorplan.name
+    folder = build / "layout" / name
+    magic_binary()
+    print(f"layout: probing {len(floorplan.variants())} device shapes in Magic")
+    floorplan.plan(probe(floorplan.variants(), folder))
+
+    print(f"layout: drawing {name} in Magic")
+    raw = f"{name}.magic.gds"
+    run_magic(floorplan.draw(raw), folder, name)
+
+    target = build / "gds" / f"{name}.gds"
+    count = mend_gds(folder / raw, target, name, floorplan.implants())
+    if count:
+        print(f"layout: added nSD and EXTBlock to {count} rhigh cell(s)")
+    return target
 
 
 def draw_bias(netlist=None, design=None, build=BUILD):
@@ -18,20 +38,7 @@ def draw_bias(netlist=None, design=None, build=BUILD):
     cell = read_cell(netlist, BIAS_CELL)
     design = design or design_point()
     dummies = design["tsense_bias"]["resistor"]["dummies"]
-    folder = build / "layout" / BIAS_CELL
-    layout = BiasLayout(cell, dummies, folder)
-
-    print(f"layout: probing {len(layout.variants())} device shapes in Magic")
-    layout.plan(probe(layout.variants(), folder))
-
-    print(f"layout: drawing {BIAS_CELL} in Magic")
-    raw = f"{BIAS_CELL}.magic.gds"
-    run_magic(layout.draw(raw), folder, BIAS_CELL)
-
-    target = build / "gds" / f"{BIAS_CELL}.gds"
-    count = mend_gds(folder / raw, target, BIAS_CELL, layout.implants())
-    print(f"layout: added nSD and EXTBlock to {count} rhigh cell(s)")
-    return target
+    return draw_layout(bias_floorplan(cell, dummies), build)
 
 
 DRAWERS = {BIAS_CELL: draw_bias}

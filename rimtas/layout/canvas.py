@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-GRID = 5    # nm, Magic's internal grid for this kit
+from .rules import GRID
 
 
 def snap(value):
@@ -74,6 +74,18 @@ class Canvas:
             self.lines.append("rotate 90")
         self.lines.append(f'puts "PLACED {instance} [box values]"')
         self.lines.append("select clear")
+
+    def instance(self, cell, instance, x, y):
+        """Place a drawn cell, read beforehand with read_gds, with its lower-left corner at x, y."""
+        self.box(Box(x, y, x, y))
+        self.lines.append(f"getcell {cell}")
+        self.lines.append(f"identify {instance}")
+        self.lines.append(f'puts "PLACED {instance} [box values]"')
+        self.lines.append("select clear")
+
+    def read_gds(self, path):
+        """Read a cell that Rimtas wrote before; readonly keeps the implants that the GDS was mended with."""
+        self.lines[2:2] = ["gds readonly true", f"gds read {path}", f"load {self.name}"]
 
     def port(self, name, layer, x, y, index):
         self.box(Box(x, y, x, y))

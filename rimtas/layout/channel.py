@@ -1,11 +1,6 @@
 from dataclasses import dataclass, field
 
-WIRE = 200          # nm, width of stubs, trunks and spines
-VIA = 200           # nm, a Magic via with its 5 nm border round the 190 nm cut
-END = 145           # nm from a via's centre to the end of the wire over it (95 + 50 endcap)
-SPACE = 210         # nm, Metal2 to Metal5 spacing
-TRACK = 420         # nm between trunk centres
-MIN_TRUNK = 500     # nm between end vias, so that a trunk has the kit's least Metal3 area
+from .rules import END, MIN_TRUNK, MN_B, TRACK
 
 
 @dataclass
@@ -14,7 +9,8 @@ class Pin:
     x: int
     y: int                       # the via at the device
     side: str                    # low or high: the side of the channel it comes from
-    name: str = ""
+    name: str = ""               # the tier it comes from
+    layer: str = "m1"            # Magic layer of the pin, under the via of its stub
 
 
 @dataclass
@@ -52,7 +48,7 @@ class Channel:
         self.trunks = {}
         for x0, x1, net in wanted:
             for track, end in enumerate(ends):
-                if end + 2 * END + SPACE <= x0:
+                if end + 2 * END + MN_B <= x0:
                     ends[track] = x1
                     break
             else:

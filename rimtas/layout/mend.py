@@ -3,8 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import RimtasError
-
-PSD, NSD, EXTBLOCK, POLYRES = (14, 0), (7, 0), (111, 0), (128, 0)
+from .rules import EXTBLOCK, NSD, POLYRES, PSD
 
 
 def mend_gds(source, target, top, implants=()):

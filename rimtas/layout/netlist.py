@@ -7,6 +7,7 @@ from ..netlist import spice_number, subckt
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_MODELS = {"rhigh": "rhigh"}
+CAPACITOR_MODELS = {"cap_cmim": "cmim"}
 SEGMENT = re.compile(r"^(R\d+)_(\d+)$")
 SIZE = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[unmpUNMP]?")
 
@@ -14,8 +15,8 @@ SIZE = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[unmpUNMP]?")
 @dataclass
 class Device:
     name: str            # instance name without the leading X
-    kind: str            # nmos, pmos or rhigh
-    nets: dict
+    kind: str            # nmos, pmos, rhigh or cmim
+    nets: dict           # d g s b, a b body, or top bottom
     w: int               # nm
     l: int               # nm
 
@@ -69,6 +70,10 @@ def _device(words, where):
         if not SEGMENT.match(name):
             raise RimtasError(f"{where}: resistor {words[0]} is not named RN_K")
         return Device(name, RESISTOR_MODELS[model], dict(zip(("a", "b", "body"), nets)), w, l)
+    if model in CAPACITOR_MODELS:
+        if len(nets) != 2:
+            raise RimtasError(f"{where}: {words[0]} needs two nets (top bottom), not {len(nets)}")
+        return Device(name, CAPACITOR_MODELS[model], dict(zip(("top", "bottom"), nets)), w, l)
     raise RimtasError(f"{where}: instance {words[0]} uses model '{model}', which the layout writer cannot draw")
 
 
