@@ -94,7 +94,7 @@ The spread of I_BIAS (sigma about 20 % of its value) is much larger than that of
 
 ## Layout
 
-The cell is 2129.2 µm² (signoff figure tsense_bias.area_um2 of the same run). The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
+The cell is 2087.4 µm² (signoff figure tsense_bias.area_um2 of the same run), with the ICTAT copy MPT in the PMOS rows. The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
 
 ![tsense_bias](img/tsense_bias.png)
 
