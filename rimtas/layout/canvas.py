@@ -76,9 +76,12 @@ class Canvas:
         self.lines.append("select clear")
 
     def instance(self, cell, instance, x, y):
-        """Place a drawn cell, read beforehand with read_gds, with its lower-left corner at x, y."""
+        """Place a drawn cell, read beforehand with read_gds, with its own origin at x, y."""
+        x, y = snap(x), snap(y)
         self.box(Box(x, y, x, y))
-        self.lines.append(f"getcell {cell}")
+        # Without reference points getcell puts Magic's own bounding box at the box, and that
+        # box is not the GDS outline.
+        self.lines.append(f"getcell {cell} child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
         self.lines.append(f'puts "PLACED {instance} [box values]"')
         self.lines.append("select clear")

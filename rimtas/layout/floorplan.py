@@ -149,6 +149,9 @@ class Floorplan:
                 self.channels[index - 1].pins += [Pin(net, x, y, "high", tier.name, tier.metal) for net, x, y in tier.down]
             if index < len(self.channels):
                 self.channels[index].pins += [Pin(net, x, y, "low", tier.name, tier.metal) for net, x, y in tier.up]
+        if self.tiers[0].down or self.tiers[-1].up:
+            raise RimtasError(f"{self.name}: the {'bottom' if self.tiers[0].down else 'top'} row has pins "
+                              "towards a side with no channel")
         for band in self.bands:
             band.check(self)
 
@@ -377,8 +380,15 @@ class Floorplan:
         return [tier.implant for tier in self.tiers if tier.implant]
 
     def port_point(self, port):
-        for channel in self.channels:
-            for pin in channel.pins:
-                if pin.net == port:
-                    return pin.x, pin.y
-        raise RimtasError(f"{self.name}: port {port} reaches no device")
+        """A stub of the port's net, where possible one with nothing on Metal2 between it and the cell's edge.
+
+        Those are the pins of the bottom row into the channel above it and of the top row into the
+        channel below, so that a cell that places this one can lead its pins out on Metal2.
+        """
+        pins = [pin for channel in self.channels for pin in channel.pins if pin.net == port]
+        if not pins:
+            raise RimtasError(f"{self.name}: port {port} reaches no device")
+        edge = [pin for pin in pins if (pin.name, pin.side) in
+                ((self.tiers[0].name, "low"), (self.tiers[-1].name, "high"))]
+        pin = (edge or pins)[0]
+        return pin.x, pin.y

@@ -15,10 +15,11 @@ SIZE = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?[unmpUNMP]?")
 @dataclass
 class Device:
     name: str            # instance name without the leading X
-    kind: str            # nmos, pmos, rhigh or cmim
-    nets: dict           # d g s b, a b body, or top bottom
+    kind: str            # nmos, pmos, rhigh, cmim or cell
+    nets: dict           # d g s b, a b body, top bottom, or the drawn cell's ports
     w: int               # nm
     l: int               # nm
+    cell: str = ""       # for kind cell: the drawn cell of the project that is placed
 
     @property
     def group(self):
@@ -41,7 +42,7 @@ def to_nm(text, where):
     return round(spice_number(text) * 1e9)
 
 
-def _device(words, where):
+def _device(words, where, cells=None):
     name = words[0][1:]
     params = {}
     positional = []
@@ -54,6 +55,11 @@ def _device(words, where):
     if not positional:
         raise RimtasError(f"{where}: instance {words[0]} has no model")
     model, nets = positional[-1], positional[:-1]
+    if cells and model in cells:
+        ports = cells[model]
+        if len(nets) != len(ports):
+            raise RimtasError(f"{where}: {words[0]} gives {len(nets)} nets to {model}, which has {len(ports)} ports")
+        return Device(name, "cell", dict(zip(ports, nets)), 0, 0, model)
     for key in ("w", "l"):
         if key not in params:
             raise RimtasError(f"{where}: instance {words[0]} has no {key}=")
@@ -77,7 +83,8 @@ def _device(words, where):
     raise RimtasError(f"{where}: instance {words[0]} uses model '{model}', which the layout writer cannot draw")
 
 
-def read_cell(path, cell):
+def read_cell(path, cell, drawn=()):
+    """The devices of one .subckt; drawn names cells of the project, defined in the same file, that it places."""
     path = Path(path)
     if not path.is_file():
         raise RimtasError(f"{path}: netlist not found (run 'python3 -m rimtas render' first)")
@@ -86,12 +93,18 @@ def read_cell(path, cell):
         ports, body = subckt(path.read_text(errors="replace"), cell)
     except RimtasError as error:
         raise RimtasError(f"{path}: {error}") from None
+    cells = {}
+    for name in drawn:
+        try:
+            cells[name] = subckt(path.read_text(errors="replace"), name)[0]
+        except RimtasError as error:
+            raise RimtasError(f"{path}: {error}") from None
     found = Cell(cell, ports)
     for line in body:
         words = line.split()
         head = words[0].lower()
         if head.startswith("x"):
-            found.devices.append(_device(words, where))
+            found.devices.append(_device(words, where, cells))
         elif not head.startswith("."):
             raise RimtasError(f"{where}: cannot draw the element '{words[0]}'")
     if not found.devices:
