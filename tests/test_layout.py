@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from rimtas import RimtasError
-from rimtas.layout import array, draw_bias, floorplan, magic, netlist, rows
+from rimtas.layout import array, draw_bias, floorplan, magic, netlist, rows, rules
 from rimtas.layout.mend import mend_gds
 from rimtas.render import cell_netlist
 
@@ -120,10 +120,10 @@ def test_draw_bias(bias_netlist):
     layout.read(str(path))
     top = layout.cell("tsense_bias")
     assert top is not None
-    labels = {shape.text_string for shape in top.shapes(layout.layer(10, 25)).each() if shape.is_text()}
+    labels = {shape.text_string for shape in top.shapes(layout.layer(rules.METALS["m2"][0], rules.TEXT)).each() if shape.is_text()}
     assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ICTAT"}
-    resistors = layout.layer(128, 0)
-    blocked = db.Region(top.begin_shapes_rec(layout.layer(111, 0)))
+    resistors = layout.layer(*rules.POLYRES)
+    blocked = db.Region(top.begin_shapes_rec(layout.layer(*rules.EXTBLOCK)))
     bodies = db.Region(top.begin_shapes_rec(resistors))
     assert not bodies.is_empty()
     assert (bodies - blocked).is_empty()

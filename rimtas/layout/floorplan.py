@@ -133,8 +133,7 @@ class Floorplan:
         for limit in self.limits(shapes):
             self.plan_rows(shapes, limit)
             areas[limit] = self.inner.width * self.inner.height
-        self.limit = min(areas, key=lambda limit: (areas[limit], limit))
-        self.plan_rows(shapes, self.limit)
+        self.plan_rows(shapes, min(areas, key=lambda limit: (areas[limit], limit)))
 
     def plan_rows(self, shapes, limit):
         self.tiers = []

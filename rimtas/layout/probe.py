@@ -83,7 +83,7 @@ def labelled_pins(layout, cell, window=None):
     return found
 
 
-def _measure(layout, top, variant, origin_x):
+def measure(layout, top, variant, origin_x):
     window = db.DBox(origin_x / 1000 - 1, -1000, (origin_x + variant.span) / 1000 - 1, 1000)
     region = {}
     for spec in (ACTIV, GATPOLY, METAL1, PSD, NWELL, SALBLOCK, MIM, METALS["m5"], METALS["m6"]):
@@ -136,4 +136,4 @@ def probe(variants, folder):
     top = layout.cell("probe")
     if top is None:
         raise RimtasError(f"{gds} has no cell 'probe'")
-    return {variant: _measure(layout, top, variant, origin) for variant, origin in zip(variants, origins)}
+    return {variant: measure(layout, top, variant, origin) for variant, origin in zip(variants, origins)}

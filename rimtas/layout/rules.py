@@ -28,9 +28,7 @@ GRID = 5                         # manufacturing grid, also Magic's internal gri
 ACT_B = 210                      # Act.b Activ space
 GAT_B = 180                      # Gat.b GatPoly space
 CNT_A = 160                      # Cnt.a Cont width
-PSD_B = 310                      # pSD.b pSD space
 PSD_D = 180                      # pSD.d pSD space to unrelated N+Activ
-NW_C = 310                       # NW.c NWell enclosure of P+Activ
 NW_E = 240                       # NW.e NWell enclosure of the NWell tie
 M1_B = 180                       # M1.b Metal1 space
 M1_D = 90_000                    # M1.d Metal1 area
@@ -40,7 +38,6 @@ VN_C1 = 50                       # V1.c1 to V3.c1 endcap enclosure
 MN_A = 200                       # M2.a to M5.a width
 MN_B = 210                       # M2.b to M5.b space
 MN_D = 144_000                   # M2.d to M5.d area
-LU_A = 20_000                    # LU.a P+Activ in NWell to an NWell tie
 
 # DEVICE ROWS
 COLUMN = 420                     # stub pitch: an Mn.a wire and an Mn.b space, rounded up
