@@ -1,0 +1,257 @@
+import tomllib
+
+import pytest
+
+from rimtas import RimtasError, ngspice
+from rimtas.benches import comparator
+from rimtas.benches.common import Setup
+from rimtas.render import render_all
+from rimtas.spec import ROOT, corners, design_point
+
+START = comparator.START
+TVREF = 21.875e-6
+
+
+def measures(delay=75e-9, offset=-2.5e-3, loading=0.2e-3, idd=15e-9):
+    """One temperature of the edge and period decks: 100 nA into 0.75 pF, V_REF of 250 mV."""
+    return {"vref_a": 0.25, "ibias_a": 100e-9, "tvref_a": TVREF, "tout_a": TVREF + delay, "vcout_a": 0.2575,
+            "tlow_a": 20.75e-6, "thigh_a": 21.5e-6, "vref_b": 0.2502, "ibias_b": 104e-9, "trip_b": 0.2502 + offset,
+            "vref_r": 0.25 - loading, "idd_p": -idd}
+
+
+def results(changes=None):
+    changes = changes or {}
+    return {temp: measures(**changes.get(temp, {})) for temp in comparator.TEMPERATURES}
+
+
+def signoff_row(name):
+    with open(ROOT / "signoff" / "tsense.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    if name not in rows:
+        pytest.fail(f"signoff/tsense.toml has no [[spec]] row named '{name}'")
+    return rows[name]
+
+
+# FIGURES BY HAND
+
+def test_figures_at_35_degc():
+    values = comparator.figures(results({20: {"offset": 3e-3}, 50: {"offset": -6e-3}}))
+    assert values["delay_ns_35"] == pytest.approx(75)
+    assert values["cap_pf_35"] == pytest.approx(0.75)
+    assert values["delay_trip_ns_35"] == pytest.approx(75 + 0.75e-12 * (0.25 - 0.2477) / 100e-9 * 1e9)
+    assert values["trip_offset_mv_35"] == pytest.approx(-2.5)
+    assert values["trip_shift_mv_k"] == pytest.approx((-6 - 3) / 30)
+    assert values["trip_offset_abs_mv"] == pytest.approx(2.5)
+    assert values["vref_shift_mv"] == pytest.approx(0.2)
+    assert values["idd_na_35"] == pytest.approx(15)
+    assert values["idd_max_na"] == pytest.approx(15)
+    assert values["ibias_na_35"] == pytest.approx(100)
+
+
+def test_operating_period():
+    edge = measures()
+    assert comparator.operating_period(edge) == pytest.approx(edge["tout_a"] - START + 50e-9 + 0.5e-6)
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 4e-3])
+def test_trip_offset_sign(offset):
+    values = comparator.figures(results({35: {"offset": offset}}))
+    assert values["trip_offset_mv_35"] == pytest.approx(offset * 1e3)
+    assert values["trip_offset_abs_mv"] == pytest.approx(4)
+
+
+# WORST OF THE THREE TEMPERATURES, IN BOTH ORDERS
+
+@pytest.mark.parametrize("high, low", [(20, 50), (50, 20)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vref_shift_takes_the_largest(high, low, sign):
+    values = comparator.figures(results({high: {"loading": sign * 1.5e-3}, low: {"loading": 0.5e-3}}))
+    assert values["vref_shift_mv"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("high, low", [(20, 50), (50, 20)])
+def test_delay_takes_the_largest(high, low):
+    values = comparator.figures(results({high: {"delay": 140e-9}, low: {"delay": 30e-9}}))
+    assert values["delay_max_ns"] == pytest.approx(140)
+
+
+@pytest.mark.parametrize("high, low", [(20, 50), (50, 20)])
+def test_supply_current_takes_the_largest(high, low):
+    values = comparator.figures(results({high: {"idd": 20e-9}, low: {"idd": 14e-9}}))
+    assert values["idd_max_na"] == pytest.approx(20)
+
+
+# JUST PAST EACH LIMIT
+
+LIMIT_CASES = {
+    "comparator_vref": ("vref_shift_mv", lambda value: {50: {"loading": value * 1e-3}}),
+    "comparator_offset": ("trip_offset_abs_mv", lambda value: {35: {"offset": -value * 1e-3}}),
+    "comparator_current": ("idd_max_na", lambda value: {50: {"idd": value * 1e-9}}),
+}
+
+
+@pytest.mark.parametrize("name", LIMIT_CASES)
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_just_past_limit(name, share, passes):
+    figure, changes = LIMIT_CASES[name]
+    row = signoff_row(name)
+    assert row["figure"] == f"comparator.{figure}"
+    value = comparator.figures(results(changes(share * row["max"])))[figure]
+    assert value == pytest.approx(share * row["max"])
+    assert (value <= row["max"]) is passes
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("temp", comparator.TEMPERATURES)
+def test_missing_temperature_raises(temp):
+    values = results()
+    del values[temp]
+    with pytest.raises(RimtasError, match=f"{temp} degC"):
+        comparator.figures(values)
+
+
+@pytest.mark.parametrize("name", comparator.EDGE_NAMES + comparator.PERIOD_NAMES)
+def test_missing_measure_raises(name):
+    values = results()
+    del values[35][name]
+    with pytest.raises(RimtasError, match=name):
+        comparator.figures(values)
+
+
+@pytest.mark.parametrize("name", ["ibias_a", "ibias_b"])
+@pytest.mark.parametrize("current", [0.0, -1e-9])
+def test_dead_bias_raises(name, current):
+    values = results()
+    values[20][name] = current
+    with pytest.raises(RimtasError, match="has not started"):
+        comparator.figures(values)
+
+
+@pytest.mark.xfail(strict=True, reason="figures() quotes ibias_a in the message when ibias_b is the dead one")
+def test_dead_forced_bias_quoted():
+    values = results()
+    values[20]["ibias_b"] = -1e-9
+    with pytest.raises(RimtasError, match="I_BIAS is -1e-09 A"):
+        comparator.figures(values)
+
+
+def test_reversed_slope_raises():
+    values = results()
+    values[50]["thigh_a"] = values[50]["tlow_a"]
+    with pytest.raises(RimtasError, match="no later than"):
+        comparator.figures(values)
+
+
+@pytest.mark.parametrize("tout", [START, START - 1e-9])
+def test_edge_before_release_raises(tout):
+    with pytest.raises(RimtasError, match="after V_C is released"):
+        comparator.operating_period({**measures(), "tout_a": tout})
+
+
+# DECKS
+
+def test_decks_render(tmp_path):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    edge = comparator.deck("edge", 35, setup)
+    assert f'.include "{setup.header}"' in edge and "option temp=35" in edge
+    for unit in ("a", "b", "r"):
+        assert f"xbias_{unit} vdd 0 vdd ibias_{unit} iref_{unit} vref_{unit}" in edge
+    assert "xdut_a vddc_a 0 vc_a ibias_a" in edge and "xdut_b vddc_b 0 vc_b ibias_b" in edge
+    assert "vvc_b vc_b 0 pwl 0 0 2e-05 0 4e-05 0.4" in edge
+    assert "s_a vc_a 0 reset_a 0 reset_switch" in edge and ".model reset_switch sw" in edge
+    for name in comparator.EDGE_NAMES:
+        assert f"meas tran {name} " in edge, name
+
+    period = comparator.operating_period(measures())
+    timed = comparator.deck("period", 35, setup, period)
+    assert "xdut_p vddc_p 0 vc_p ibias_p" in timed
+    assert "s_p vc_p 0 reset_p 0 reset_switch" in timed
+    assert f"vreset_p reset_p 0 pulse 1 0 2e-05 1n 1n 2e-06 {period:.6g}" in timed
+    assert "meas tran idd_p avg i(vdc_p)" in timed
+
+
+@pytest.mark.parametrize("period", [None, comparator.RESET_WIDTH])
+def test_period_no_longer_than_reset_raises(tmp_path, period):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    with pytest.raises(RimtasError, match="reset pulse"):
+        comparator.deck("period", 35, setup, period)
+
+
+# DELAY AGAINST IDEAL BIAS SOURCES
+
+def ideal_deck(header, netlist, ibias, iref, vref, capacitance, vdd):
+    """Unit a of the edge deck with tsense_bias replaced by ideal sources and R3 by a resistor.
+
+    Every measure ends in _ideal because ngspice replaces a node's vector
+    by a measure of the same name.
+    """
+    hold = f"from={START - comparator.SETTLE_SPAN:.6g} to={START}"
+    return "\n".join([
+        "* tsense_comparator delay with ideal bias sources",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        ".model reset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e16",
+        f"vdd vdd 0 pwl 0 0 {comparator.RAMP} {{vdd}}",
+        f"bbias vdd ibias i={ibias:.6g}*tanh((v(vdd)-v(ibias))/0.05)",
+        f"bref vdd iref i={iref:.6g}*tanh((v(vdd)-v(iref))/0.05)",
+        "vr3 vref r3 0",
+        f"r3 r3 0 {vref / iref:.6g}",
+        "vdc vddc vdd 0",
+        "xdut vddc 0 vc ibias iref vref out tsense_comparator",
+        f"xloadp load out vdd vdd sg13_lv_pmos {comparator.LOAD_P}",
+        f"xloadn load out 0 0 sg13_lv_nmos {comparator.LOAD_N}",
+        "vcap vc cap 0",
+        f"c cap 0 {capacitance:.6g}",
+        "s vc 0 reset 0 reset_switch",
+        f"vreset reset 0 pwl 0 1 {START} 1 {START + 1e-9:.6g} 0",
+        ".control",
+        "set num_threads=1",
+        "option temp=35 method=gear reltol=1e-4 rshunt=1e14",
+        f"tran {comparator.STEP} {START + 4e-6:.6g} 0 {comparator.STEP}",
+        f"meas tran vref_ideal avg v(vref) {hold}",
+        f"meas tran iref_ideal avg i(vr3) {hold}",
+        f"meas tran tvref_ideal when v(vc)=vref_ideal rise=1 from={START}",
+        f"meas tran tout_ideal when v(out)={vdd / 2} rise=1 from={START}",
+        ".endc",
+        ".end", ""])
+
+
+def test_delay_against_ideal_sources(tmp_path, monkeypatch):
+    """Delay from V_C crossing V_REF to OUT crossing VDD/2, with tsense_bias and with ideal sources.
+
+    The edge deck has no probe on IREF, so I_REF is read from the channel
+    current of the MD diode units. 25 % still fails a factor of 2 or an edge
+    taken from the wrong crossing.
+    """
+    spice = tmp_path / "spice"
+    render_all(spice)
+    monkeypatch.setattr(comparator, "BIAS_NETLIST", spice / "tsense_bias.spice")
+    vdd = corners()["tt"]["vdd"]
+    header = tmp_path / "header.spice"
+    header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
+    setup = Setup("tt", header, spice / "tsense_comparator.spice", tmp_path, "schematic")
+
+    # bench deck with tsense_bias
+    units = range(design_point()["tsense_comparator"]["diode_units"])
+    probes = [f"@n.xdut_a.xmd_{index}.nsg13_lv_nmos[ids]" for index in units]
+    hold = f"from={START - comparator.SETTLE_SPAN:.6g} to={START}"
+    extra = [f"meas tran iref{index}_a avg {probe} {hold}" for index, probe in zip(units, probes)]
+    deck = comparator.deck("edge", 35, setup)
+    deck = deck.replace("set num_threads=1", "set num_threads=1\nsave all " + " ".join(probes), 1)
+    deck = deck.replace(".endc", "\n".join(extra) + "\n.endc", 1)
+    edge = ngspice.run(deck, tmp_path / "bias", expect=comparator.EDGE_NAMES + tuple(f"iref{index}_a" for index in units))
+    iref = sum(edge[f"iref{index}_a"] for index in units)
+    capacitance = edge["ibias_a"] * (edge["thigh_a"] - edge["tlow_a"]) / (comparator.SLOPE_TO - comparator.SLOPE_FROM)
+    delay_bias = edge["tout_a"] - edge["tvref_a"]
+
+    # same unit with ideal sources
+    deck = ideal_deck(header, setup.netlist, edge["ibias_a"], iref, edge["vref_a"], capacitance, vdd)
+    ideal = ngspice.run(deck, tmp_path / "ideal", expect=("vref_ideal", "iref_ideal", "tvref_ideal", "tout_ideal"))
+    delay_ideal = ideal["tout_ideal"] - ideal["tvref_ideal"]
+    print(f"delay at tt, 35 degC: {delay_bias * 1e9:.1f} ns with tsense_bias, {delay_ideal * 1e9:.1f} ns with ideal sources")
+
+    assert iref == pytest.approx(245e-9, rel=0.15)   # the bias bench reads 245 nA
+    assert ideal["iref_ideal"] == pytest.approx(iref, rel=0.01)
+    assert ideal["vref_ideal"] == pytest.approx(edge["vref_a"], rel=0.01)
+    assert delay_ideal == pytest.approx(delay_bias, rel=0.25)
