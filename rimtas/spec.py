@@ -12,7 +12,7 @@ KIT = "ihp-sg13g2"
 BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "su_pullup", "su_sense",
                 "su_inject", "su_enable", "en_switch", "branch_switch")
 BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units",
-                 "subtract_ptat_units", "subtract_ctat_units", "starve_ctat_units")
+                 "subtract_ptat_units", "subtract_ctat_units", "starve_ctat_units", "starve_ptat_units")
 COMPARATOR_DEVICES = ("unit", "limit", "first_p", "first_n", "out_p", "out_n")
 COMPARATOR_INTEGERS = ("common_gate_units", "diode_units", "first_n_stack")
 RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")

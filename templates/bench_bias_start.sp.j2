@@ -20,9 +20,9 @@ ven_{{ n }} en_{{ n }} vdd_{{ n }} 0
 vib_{{ n }} ibias_{{ n }} ibias_bus 0
 vir_{{ n }} iref_{{ n }} diode_{{ n }} 0
 xdiode_{{ n }} diode_{{ n }} diode_{{ n }} vref_{{ n }} 0 sg13_lv_nmos {{ diode }}
-vic_{{ n }} ictat_{{ n }} starve_{{ n }} 0
+vis_{{ n }} istarve_{{ n }} starve_{{ n }} 0
 xstarve_{{ n }} starve_{{ n }} starve_{{ n }} 0 0 sg13_lv_nmos {{ diode }}
-x{{ n }} vdd_{{ n }} 0 en_{{ n }} ibias_{{ n }} iref_{{ n }} vref_{{ n }} ictat_{{ n }} {{ unit.cell }}
+x{{ n }} vdd_{{ n }} 0 en_{{ n }} ibias_{{ n }} iref_{{ n }} vref_{{ n }} istarve_{{ n }} {{ unit.cell }}
 {%- for replica in unit.replicas %}
 b{{ replica.name }} {{ replica.name }}_top 0 v=v(x{{ n }}.{{ replica.net }})
 v{{ replica.name }} {{ replica.name }}_top {{ replica.name }}_0 0
@@ -34,7 +34,7 @@ v{{ replica.name }} {{ replica.name }}_top {{ replica.name }}_0 0
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e14
+option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
 tran {{ step }} {{ stop }} 0 {{ step }}
 
 * SETTLED OPERATING POINT
@@ -45,7 +45,7 @@ meas tran iptat avg i(vrep_s_r1) from={{ settle_from }} to={{ stop }}
 meas tran ictat avg i(vrep_s_r2) from={{ settle_from }} to={{ stop }}
 meas tran vref avg v(vref_s) from={{ settle_from }} to={{ stop }}
 meas tran iref avg i(vir_s) from={{ settle_from }} to={{ stop }}
-meas tran ictat_copy avg i(vic_s) from={{ settle_from }} to={{ stop }}
+meas tran istarve avg i(vis_s) from={{ settle_from }} to={{ stop }}
 meas tran idd avg i(vdd_s) from={{ settle_from }} to={{ stop }}
 {%- if cases %}
 

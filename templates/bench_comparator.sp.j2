@@ -9,8 +9,8 @@ vdd vdd 0 pwl 0 0 {{ ramp }} {vdd}
 {%- set n = unit.name %}
 
 * {{ unit.title|upper }}
-xbias_{{ n }} vdd 0 vdd ibias_{{ n }} iref_{{ n }} vref_{{ n }} ictat_{{ n }} tsense_bias
-xstarve_{{ n }} ictat_{{ n }} ictat_{{ n }} 0 0 sg13_lv_nmos {{ diode }}
+xbias_{{ n }} vdd 0 vdd ibias_{{ n }} iref_{{ n }} vref_{{ n }} istarve_{{ n }} tsense_bias
+xstarve_{{ n }} istarve_{{ n }} istarve_{{ n }} 0 0 sg13_lv_nmos {{ diode }}
 {%- if unit.kind == "reference" %}
 vib_{{ n }} ibias_{{ n }} 0 {{ ibias_voltage }}
 xdiode_{{ n }} iref_{{ n }} iref_{{ n }} vref_{{ n }} 0 sg13_lv_nmos {{ diode }}
@@ -36,7 +36,7 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e14
+option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
 tran {{ step }} {{ stop }} 0 {{ step }}
 let half = {vdd}/2
 {%- for unit in units %}

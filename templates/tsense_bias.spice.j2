@@ -12,7 +12,7 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {%- endfor %}
 {%- endmacro %}
 {%- set d = bias.device %}
-.subckt tsense_bias VDD VSS EN IBIAS IREF VREF ICTAT
+.subckt tsense_bias VDD VSS EN IBIAS IREF VREF ISTARVE
 
 * PTAT CORE
 {{- units("M1", 1, "ng", "ng", "VSS", "VSS", d.nunit) }}
@@ -36,7 +36,8 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {{- units("MPO", 1, "IBIAS", "pb", "VDD", "VDD", d.punit) }}
 
 * STARVING REFERENCE COPY
-{{- units("MPT", bias.starve_ctat_units, "ICTAT", "pc", "VDD", "VDD", d.punit) }}
+{{- units("MPT", bias.starve_ctat_units, "ISTARVE", "pc", "VDD", "VDD", d.punit) }}
+{{- units("MPU", bias.starve_ptat_units, "ISTARVE", "pp", "VDD", "VDD", d.punit) }}
 
 * V_REF BRANCH
 {{- units("MRP", bias.iref_ptat_units, "IREF", "pp", "VDD", "VDD", d.punit) }}

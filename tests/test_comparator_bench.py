@@ -128,11 +128,10 @@ def test_dead_bias_raises(name, current):
         comparator.figures(values)
 
 
-@pytest.mark.xfail(strict=True, reason="figures() quotes ibias_a in the message when ibias_b is the dead one")
 def test_dead_forced_bias_quoted():
     values = results()
     values[20]["ibias_b"] = -1e-9
-    with pytest.raises(RimtasError, match="I_BIAS is -1e-09 A"):
+    with pytest.raises(RimtasError, match="forced unit is -1e-09 A"):
         comparator.figures(values)
 
 

@@ -81,7 +81,7 @@ def test_unknown_model(bias_netlist):
 
 def test_rendered_netlist_reads(bias_netlist):
     cell = netlist.read_cell(bias_netlist, "tsense_bias")
-    assert cell.ports == ["VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ICTAT"]
+    assert cell.ports == ["VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ISTARVE"]
     assert {device.kind for device in cell.devices} == {"nmos", "pmos", "rhigh"}
 
 
@@ -121,7 +121,7 @@ def test_draw_bias(bias_netlist):
     top = layout.cell("tsense_bias")
     assert top is not None
     labels = {shape.text_string for shape in top.shapes(layout.layer(rules.METALS["m2"][0], rules.TEXT)).each() if shape.is_text()}
-    assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ICTAT"}
+    assert labels >= {"VDD", "VSS", "EN", "IBIAS", "IREF", "VREF", "ISTARVE"}
     resistors = layout.layer(*rules.POLYRES)
     blocked = db.Region(top.begin_shapes_rec(layout.layer(*rules.EXTBLOCK)))
     bodies = db.Region(top.begin_shapes_rec(resistors))

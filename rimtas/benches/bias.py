@@ -233,7 +233,8 @@ def figures(results, leak_groups):
 
     # table
     for quantity, name, scale in (("iptat", "iptat_na", 1e9), ("ictat", "ictat_na", 1e9), ("ibias", "ibias_na", 1e9),
-                                  ("vref", "vref_mv", 1e3), ("iref", "iref_na", 1e9)):
+                                  ("vref", "vref_mv", 1e3), ("iref", "iref_na", 1e9),
+                                  ("istarve", "istarve_na", 1e9)):
         for temp in TEMPERATURES:
             out[f"{name}_{temp}"] = scale * _get(results[temp], quantity, f"{temp} degC")
 
@@ -350,7 +351,7 @@ def local_setup(args):
 def run_decks(setup, jobs):
     text = setup.netlist.read_text()
     ports, elements = read_subckt(text)
-    if [port.lower() for port in ports] != ["vdd", "vss", "en", "ibias", "iref", "vref", "ictat"]:
+    if [port.lower() for port in ports] != ["vdd", "vss", "en", "ibias", "iref", "vref", "istarve"]:
         raise RimtasError(f"{setup.netlist}: ports of {CELL} are {' '.join(ports)}")
     dut_chains = {net: resistor_chain(elements, net) for net in ("r1", "g3")}
 
@@ -371,7 +372,7 @@ def run_decks(setup, jobs):
 
     def one(temp):
         started = time.monotonic()
-        expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref", "idd"]
+        expect = ["ibias", "ibias_early", "ibias_pp", "iptat", "ictat", "vref", "iref", "istarve", "idd"]
         if temp in START_TEMPERATURES:
             expect += [f"{name}_{case}" for case in CASES for name in ("end", "final")] + ["idd_off"]
         measured = ngspice.run(decks[temp], setup.folder / f"t{temp}", expect=expect,

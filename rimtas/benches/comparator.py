@@ -88,8 +88,10 @@ def figures(results):
         vref, ibias, tvref, tout, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
-        if ibias <= 0 or ibias_forced <= 0:
-            raise RimtasError(f"comparator {temp} degC: I_BIAS is {ibias:.3g} A, the bias cell has not started")
+        for unit, current in (("charged", ibias), ("forced", ibias_forced)):
+            if current <= 0:
+                raise RimtasError(f"comparator {temp} degC: I_BIAS of the {unit} unit is {current:.3g} A, "
+                                  "the bias cell has not started")
         if thigh <= tlow:
             raise RimtasError(f"comparator {temp} degC: V_C reached {SLOPE_TO} V no later than {SLOPE_FROM} V")
         capacitance = ibias * (thigh - tlow) / (SLOPE_TO - SLOPE_FROM)
