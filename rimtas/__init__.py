@@ -1,5 +1,3 @@
-"""Rimtas: sizing, layout and sign-off of a relaxation-oscillator temperature sensor on IHP SG13G2."""
-
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

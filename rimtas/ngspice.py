@@ -34,7 +34,7 @@ def render(template, **context):
         return environment().get_template(template).render(**context)
     except jinja2.TemplateNotFound:
         raise RimtasError(f"template {TEMPLATES / template} not found") from None
-    except jinja2.UndefinedError as error:
+    except (jinja2.UndefinedError, jinja2.TemplateSyntaxError) as error:
         raise RimtasError(f"template {template}: {error}") from None
 
 
