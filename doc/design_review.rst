@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the sensor was read for failures of ordinary operation, of limits and mode changes, and of budgets. The first eight findings below come from that review. Findings 9 to 13 come from a second reading of the plan and the specification, where nothing had been simulated. Each entry gives the failing case, its severity, what was changed (or why nothing was), and the test or run that now covers it. Where the part that carries the test is not built yet, the entry says so, and the rule is kept in that part's row of signoff/pending until it is built.
+The plan of the sensor was read for failures of ordinary operation, of limits and mode changes, and of budgets. The first eight findings below come from that review. Findings 9 to 13 come from a second reading of the plan and the specification, where nothing had been simulated. Findings 14 to 18 come from a reading of the oscillator sections after tsense_bias was built. Each entry gives the failing case, its severity, what was changed (or why nothing was), and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - high
      - The constraint is negative at code 0 and positive at code 7 at every corner, and a higher TRIM code shortens the pulse. With equation 6 and I_BIAS(T) = I_0(1 + K_B1·ΔT + K_B2·ΔT²), the ΔT² coefficient of f_osc has the sign of K_B2 − T_d·I_0·K_B1²/(C·V_REF + I_0·T_d), which falls as T_d grows. At 0.75 pF, 255 mV, 100 nA and K_B1 = 1.1 %/K, a K_B2 that nulls at 0.40 µs leaves the coefficient negative at 0.64 µs and positive at 0.27 µs.
      - Not built yet. A pytest case of the constraint's sign comes with the model, and the rule is in the pending rows of the optimiser and the pulse generator.
+   * - 14
+     - The comparator trips at V_REF − n·kT/q·ln(I_BIAS/I_REF), which falls with temperature because I_BIAS rises faster than I_REF. That adds a term K_B1 times the trip slope to the ΔT² coefficient of f_osc, and with ±10 % on C the null moves from 0.35 to 0.61 µs to about 0.4 to 1.0 µs. A pulse cell sized to the first numbers has every code's coefficient positive at the slow corner.
+     - high
+     - The comparator bench measures the trip shift and the delay on the extracted comparator with a cap_cmim of 0.75 pF, so the capacitor corner is in every figure. The pulse bench computes each code's bow at its own corner from the bias cell, the comparator edge deck and the measured W_p, so the trim range is sized from the full period model.
+     - The trip_shift_mv_k figure and the comparator_offset row of the comparator bench, and the pulse_span row of the pulse bench at every corner. The trim_null row on the extracted core comes with tsense_core.
+   * - 15
+     - A code step under 0.07 °C cannot be met. A span of 1.9 to 2.2 over codes 1 to 6 needs I_unit/I_base of 0.21 to 0.30 with binary legs, and one step then moves the error by 0.09 to 0.2 °C at the slow corner.
+     - medium
+     - The step is held to the error budget instead. The nearest code leaves half a step, and the pulse note gives the budget that the step row follows.
+     - The pulse_step row of the pulse bench at every corner. The error and error_mc rows on the extracted core come with tsense_core.
+   * - 16
+     - The CI budget left out the start-up, bias, comparator and pulse benches, so the total is about 60 minutes with no margin.
+     - medium
+     - Every bench is timed on two cores as soon as it runs on an extracted cell, and runs are cut before the total passes 45 minutes. The pulse bench feeds all eight codes from one bias copy for that reason.
+     - The CI time and the bench times in each closing note.
+   * - 17
+     - Under ptat_ratio_one the oscillator stops, N = 0 at every temperature, and the calibration line through N(20) = N(50) = 0 is 0/0, so the bench crashes or prints nan and the fault is caught by an error instead of its row.
+     - high
+     - error_c is 30 °C where N(50) ≤ N(20), and fosc_error_pct is 100 % where the oscillator has stopped, so both fail their rows as numbers.
+     - Not built yet. The figure code of the conversion bench and the ptat_ratio_one fault come with tsense_core, and the rule is in the core's pending row.
+   * - 18
+     - With one bias line shared by every stage, widening the device that sets the line four times makes W_p four times longer, and widening the stage devices makes it four times shorter. The second leaves 0.35 to 0.69 °C of error and may be missed at the fast corner, and a computation on one variant says nothing about the other.
+     - medium
+     - The patch of starving_widened names the device it widens, and its predicted error per corner is recorded before it lands. In tsense_pulse the line devices are MPL and MNL, and the stage devices are MAS, MBS, MCS and MDS.
+     - Not built yet. The starving_widened and starving_trim faults come with tsense_core.

@@ -5,7 +5,8 @@ from .ngspice import render
 from .spec import design_point
 
 BUILD = ROOT / "build"
-CELLS = {"tsense_bias": "tsense_bias.spice.j2", "tsense_comparator": "tsense_comparator.spice.j2"}
+CELLS = {"tsense_bias": "tsense_bias.spice.j2", "tsense_comparator": "tsense_comparator.spice.j2",
+         "tsense_pulse": "tsense_pulse.spice.j2"}
 
 
 def cell_netlist(cell, design=None, **overrides):

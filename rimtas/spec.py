@@ -9,7 +9,7 @@ LIMITS = ROOT / "signoff" / "tsense.limits.toml"
 KIT = "ihp-sg13g2"
 
 # DEVICES EACH CELL NEEDS
-BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "su_pullup", "su_sense",
+BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "starve_unit", "su_pullup", "su_sense",
                 "su_inject", "su_enable", "en_switch", "branch_switch")
 BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units",
                  "subtract_ptat_units", "subtract_ctat_units", "starve_ctat_units", "starve_ptat_units")
@@ -17,7 +17,11 @@ COMPARATOR_DEVICES = ("unit", "limit", "first_p", "first_n", "out_p", "out_n")
 COMPARATOR_INTEGERS = ("common_gate_units", "diode_units", "first_n_stack")
 RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")
 
-CELL_TABLES = {"tsense_comparator": (COMPARATOR_INTEGERS, COMPARATOR_DEVICES)}
+PULSE_DEVICES = ("leg", "trim_switch", "line_p", "line_n", "stage_p", "stage_n", "stage_cap",
+                 "gate_p", "gate_n", "slow_p", "slow_n", "drive_p", "drive_n")
+PULSE_INTEGERS = ("reference_units", "base_units", "stage_cap_units", "restore_units")
+CELL_TABLES = {"tsense_comparator": (COMPARATOR_INTEGERS, COMPARATOR_DEVICES),
+               "tsense_pulse": (PULSE_INTEGERS, PULSE_DEVICES)}
 
 # Smallest drawn sizes in the kit (um)
 MOS_LMIN = 0.13

@@ -36,8 +36,8 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {{- units("MPO", 1, "IBIAS", "pb", "VDD", "VDD", d.punit) }}
 
 * STARVING REFERENCE COPY
-{{- units("MPT", bias.starve_ctat_units, "ISTARVE", "pc", "VDD", "VDD", d.punit) }}
-{{- units("MPU", bias.starve_ptat_units, "ISTARVE", "pp", "VDD", "VDD", d.punit) }}
+{{- units("MPT", bias.starve_ctat_units, "ISTARVE", "pc", "VDD", "VDD", d.starve_unit) }}
+{{- units("MPU", bias.starve_ptat_units, "ISTARVE", "pp", "VDD", "VDD", d.starve_unit) }}
 
 * V_REF BRANCH
 {{- units("MRP", bias.iref_ptat_units, "IREF", "pp", "VDD", "VDD", d.punit) }}

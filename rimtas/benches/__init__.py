@@ -2,7 +2,7 @@ import importlib
 
 from .. import RimtasError
 
-BENCHES = ("bias", "comparator")
+BENCHES = ("bias", "comparator", "pulse")
 
 
 def run_bench(name, argv):

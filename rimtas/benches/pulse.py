@@ -1,0 +1,170 @@
+import argparse
+import concurrent.futures
+import math
+import sys
+import time
+from dataclasses import replace
+
+from .. import ROOT, RimtasError
+from .. import ngspice
+from ..spec import design_point
+from . import comparator
+from .common import add_local_options, need, publish, setup_for
+
+CELL = "tsense_pulse"
+BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
+COMPARATOR_NETLIST = ROOT / "build" / "spice" / "tsense_comparator.spice"
+TEMPERATURES = (20, 35, 50)
+REFERENCE_TEMPERATURE = 35
+CODES = tuple(range(8))
+SPAN_CODES = (1, 6)      # codes that must bracket the null of every corner
+
+# DRIVE AND LOADS
+DIODE = "w=1u l=2u"      # the bias bench's stand-in for the comparator diode
+IBIAS_VOLTAGE = 0.3
+SWITCH = "w=1u l=0.13u"  # gate of the reset switch of tsense_core
+
+# TIMING (s)
+RAMP = 1e-6
+PULSES = (6e-6, 8.5e-6, 11e-6, 13.5e-6)  # short input pulses, one per 2.5 us
+SHORT = 20e-9
+EDGE = 1e-9
+HELD = 16e-6             # the input is held high from here
+LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
+STEP = 5e-9
+STOP = 30e-6
+
+
+def deck(temp, setup, design=None):
+    table = (design or design_point())["tsense_pulse"]
+    leg = table["device"]["leg"]
+    return ngspice.render("bench_pulse.sp.j2", temp=temp, corner=setup.corner, header=setup.header,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, codes=CODES, ramp=RAMP,
+                          reference_units=table["reference_units"], leg=f"w={leg['w']}u l={leg['l']}u",
+                          pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
+                          diode=DIODE, switch=SWITCH, step=STEP, stop=STOP)
+
+
+# FIGURES
+
+def pulse_names(code):
+    return [f"{name}_{code}" for name in ("rs", "fs", "tin", "idd", "rh1", "fh1")]
+
+
+def bow(frequencies):
+    """Error at 35 degC after a two-point line through 20 and 50 degC, in degC; f in any unit."""
+    low, middle, high = (frequencies[temp] for temp in TEMPERATURES)
+    if high <= low:
+        raise RimtasError("f_osc does not rise from 20 to 50 degC, so there is no calibration line")
+    return ((low + high) / 2 - middle) / ((high - low) / (TEMPERATURES[-1] - TEMPERATURES[0]))
+
+
+def period(oscillator, pulse_width):
+    """One period of the oscillator: C·V_REF/I_BIAS, the comparator delay, the latch and the pulse."""
+    return (oscillator["capacitance"] * oscillator["vref"] / oscillator["ibias"]
+            + oscillator["delay"] + oscillator["latch"] + pulse_width)
+
+
+def null_code(bows):
+    """Code where the bow crosses zero, between neighbours; outside 0 to 7 where no code crosses."""
+    codes = sorted(bows)
+    for low, high in zip(codes, codes[1:]):
+        if bows[low] == 0:
+            return float(low)
+        if (bows[low] < 0) != (bows[high] < 0) or bows[high] == 0:
+            return low + bows[low] / (bows[low] - bows[high])
+    first, last = codes[0], codes[-1]
+    if bows[last] == bows[first]:
+        return math.copysign(99.0, -bows[first])
+    return first + bows[first] * (last - first) / (bows[first] - bows[last])
+
+
+def oscillator_point(edge):
+    ibias, vref, tvref, tout, tlow, thigh = need(edge, ("ibias_a", "vref_a", "tvref_a", "tout_a", "tlow_a", "thigh_a"),
+                                                 "comparator edge deck")
+    if ibias <= 0 or thigh <= tlow:
+        raise RimtasError(f"comparator edge deck: I_BIAS {ibias:.3g} A or the charging slope is not usable")
+    capacitance = ibias * (thigh - tlow) / (comparator.SLOPE_TO - comparator.SLOPE_FROM)
+    return {"ibias": ibias, "vref": vref, "delay": tout - tvref, "capacitance": capacitance}
+
+
+def figures(results, oscillators):
+    """results: {temp: pulse deck measures}; oscillators: {temp: oscillator_point(...)}."""
+    missing = [temp for temp in TEMPERATURES if temp not in results or temp not in oscillators]
+    if missing:
+        raise RimtasError(f"pulse: no run at {', '.join(map(str, missing))} degC")
+    values, widths, shorts, currents, latches, levels = {}, {}, {}, {}, {}, {}
+    for temp in TEMPERATURES:
+        measured = results[temp]
+        for code in CODES:
+            rise, fall, start, idd, held_rise, held_fall = need(measured, pulse_names(code), f"pulse {temp} degC")
+            width, short = held_fall - held_rise, fall - rise
+            if width <= 0 or short <= 0:
+                raise RimtasError(f"pulse {temp} degC, code {code}: no pulse on RST")
+            widths[temp, code], shorts[temp, code] = width, short
+            currents[temp, code] = -idd * 1e9
+            latches[temp, code] = rise - start
+            later = [measured.get(f"rh{count}_{code}") for count in (1, 2, 3)]
+            levels[temp, code] = sum(1 for moment in later
+                                     if moment is not None and moment <= HELD + LEVEL_SPAN * width)
+            values[f"wp_ns_c{code}_{temp}"] = width * 1e9
+
+    steps = [(widths[temp, code] - widths[temp, code + 1]) / widths[temp, code] * 100
+             for temp in TEMPERATURES for code in CODES[:-1]]
+    slopes = [abs(widths[50, code] - widths[20, code]) / (30 * widths[35, code]) * 100 for code in CODES]
+    latch = max(latches.values())
+
+    bows = {}
+    for code in CODES:
+        frequencies = {}
+        for temp in TEMPERATURES:
+            point = dict(oscillators[temp], latch=latch)
+            frequencies[temp] = 1 / period(point, widths[temp, code])
+        bows[code] = bow(frequencies)
+        values[f"bow_c{code}"] = bows[code]
+    null = null_code(bows)
+    inside = min(max(int(math.floor(null)), CODES[0]), CODES[-2])
+
+    values["wp_step_min_pct"] = min(steps)
+    values["wp_tc_pct_k"] = max(slopes)
+    values["null_code"] = null
+    values["span_margin_codes"] = min(null - SPAN_CODES[0], SPAN_CODES[1] - null)
+    values["step_error_c"] = abs(bows[inside + 1] - bows[inside])
+    values["short_input_pct"] = max(abs(shorts[key] - widths[key]) / widths[key] * 100 for key in widths)
+    values["level_set_pulses"] = min(levels.values())
+    values["idd_max_na"] = max(currents.values())
+    values["latch_delay_ns"] = latch * 1e9
+    return values
+
+
+# RUNNING
+
+def run_decks(setup, jobs):
+    for path in (BIAS_NETLIST, COMPARATOR_NETLIST):
+        if not path.is_file():
+            raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
+    oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
+
+    def one(temp):
+        started = time.monotonic()
+        measured = ngspice.run(deck(temp, setup), setup.folder / f"t{temp}",
+                               expect=[name for code in CODES for name in pulse_names(code)],
+                               may_fail=[f"rh{count}_{code}" for count in (2, 3) for code in CODES])
+        edge = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
+                           expect=comparator.EDGE_NAMES)
+        print(f"pulse: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s", file=sys.stderr)
+        return temp, measured, oscillator_point(edge)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(one, TEMPERATURES))
+    return figures({temp: measured for temp, measured, _ in runs}, {temp: point for temp, _, point in runs})
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m rimtas bench pulse",
+                                     description="Pulse width per code, its slope, level set and supply current of tsense_pulse.")
+    add_local_options(parser, CELL)
+    args = parser.parse_args(argv)
+    setup = setup_for("pulse", CELL, args)
+    started = time.monotonic()
+    publish(setup, run_decks(setup, max(1, min(args.jobs, 3))), started)
