@@ -51,7 +51,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ dev.type }} w={{ dev.w }}
 * RESTORING STAGES
 {{- units("MDS", cell.restore_units, "d1", "vp", "VDD", "VDD", d.line_p) }}
 {{- mos("MDP", "n4", "n3", "d1", "VDD", d.stage_p) }}
-{{- mos("MDN", "n4", "n3", "VSS", "VSS", d.stage_n) }}
+{{- mos("MDN", "n4", "n3", "VSS", "VSS", d.recover_n) }}
 {{- mos("MEP", "ready", "n4", "VDD", "VDD", d.slow_p) }}
 {{- mos("MEN", "ready", "n4", "VSS", "VSS", d.slow_n) }}
 

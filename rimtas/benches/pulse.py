@@ -7,7 +7,6 @@ from dataclasses import replace
 
 from .. import ROOT, RimtasError
 from .. import ngspice
-from ..spec import design_point
 from . import comparator
 from .common import add_local_options, need, publish, setup_for
 
@@ -31,24 +30,26 @@ SHORT = 20e-9
 EDGE = 1e-9
 HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
-STEP = 5e-9
-STOP = 30e-6
+STEP = 10e-9
+STOP = 19.5e-6           # long enough for two pulses of the held input at every corner
 
 
-def deck(temp, setup, design=None):
-    table = (design or design_point())["tsense_pulse"]
-    leg = table["device"]["leg"]
-    return ngspice.render("bench_pulse.sp.j2", temp=temp, corner=setup.corner, header=setup.header,
-                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, codes=CODES, ramp=RAMP,
-                          reference_units=table["reference_units"], leg=f"w={leg['w']}u l={leg['l']}u",
+def deck(temp, code, setup):
+    if code not in CODES:
+        raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
+    return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP,
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
                           diode=DIODE, switch=SWITCH, step=STEP, stop=STOP)
 
 
 # FIGURES
 
+PULSE_NAMES = ("rs", "fs", "tin", "idd", "rh1", "fh1")
+
+
 def pulse_names(code):
-    return [f"{name}_{code}" for name in ("rs", "fs", "tin", "idd", "rh1", "fh1")]
+    return [f"{name}_{code}" for name in PULSE_NAMES]
 
 
 def bow(frequencies):
@@ -145,19 +146,28 @@ def run_decks(setup, jobs):
             raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
     oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
 
-    def one(temp):
+    def width(job):
+        temp, code = job
         started = time.monotonic()
-        measured = ngspice.run(deck(temp, setup), setup.folder / f"t{temp}",
-                               expect=[name for code in CODES for name in pulse_names(code)],
-                               may_fail=[f"rh{count}_{code}" for count in (2, 3) for code in CODES])
-        edge = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
-                           expect=comparator.EDGE_NAMES)
-        print(f"pulse: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s", file=sys.stderr)
-        return temp, measured, oscillator_point(edge)
+        measured = ngspice.run(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}",
+                               expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+        print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
+              file=sys.stderr)
+        return temp, {f"{name}_{code}": value for name, value in measured.items()}
 
+    def edge(temp):
+        measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
+                               expect=comparator.EDGE_NAMES)
+        print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
+        return temp, oscillator_point(measured)
+
+    results = {temp: {} for temp in TEMPERATURES}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(one, TEMPERATURES))
-    return figures({temp: measured for temp, measured, _ in runs}, {temp: point for temp, _, point in runs})
+        oscillators = pool.map(edge, TEMPERATURES)
+        for temp, measured in pool.map(width, [(temp, code) for temp in TEMPERATURES for code in CODES]):
+            results[temp].update(measured)
+        oscillators = dict(oscillators)
+    return figures(results, oscillators)
 
 
 def main(argv):
