@@ -9,8 +9,8 @@ from rimtas.layout.canvas import Box, Canvas
 from rimtas.layout.channel import Channel, Pin
 from rimtas.layout.floorplan import Floorplan, Rows
 from rimtas.layout.netlist import Cell, Device
-from rimtas.layout.probe import PITCH, Variant, measure, probe_tcl
-from rimtas.layout.rows import Tier, split_rows
+from rimtas.layout.probe import PITCH, Variant, measure, probe, probe_tcl
+from rimtas.layout.rows import Tier, choose_variant, split_rows
 
 CASES = Path(__file__).parent / "cases"
 
@@ -324,6 +324,14 @@ def test_check_of_a_missing_gds(tmp_path):
 
 
 # DRAWN CASES
+
+def test_flat_rows_take_the_lower_drawing(tmp_path):
+    device = Device("M1_0", "nmos", {"d": "n1", "g": "n2", "s": "VSS", "b": "VSS"}, 1000, 2000)
+    shapes = probe({Variant("nmos", 1000, 2000, "top", turned) for turned in (False, True)}, tmp_path)
+    narrow, low = choose_variant(device, shapes, "top"), choose_variant(device, shapes, "top", flat=True)
+    assert narrow.turned and not low.turned
+    assert shapes[low].body.height < shapes[narrow].body.height
+
 
 def test_mos_rows_only_cell_is_clean(tmp_path):
     cell = netlist.read_cell(CASES / "two_inverters.spice", "two_inverters")

@@ -3,6 +3,7 @@ from pathlib import Path
 from .. import ROOT, RimtasError
 from ..spec import design_point
 from .bias import CELL as BIAS_CELL, bias_floorplan
+from .comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .magic import magic_binary, run_magic
 from .mend import mend_gds
 from .netlist import read_cell
@@ -41,7 +42,15 @@ def draw_bias(netlist=None, design=None, build=BUILD):
     return draw_layout(bias_floorplan(cell, dummies), build)
 
 
-DRAWERS = {BIAS_CELL: draw_bias}
+def draw_comparator(netlist=None, build=BUILD):
+    build = Path(build)
+    netlist = Path(netlist) if netlist else build / "spice" / f"{COMPARATOR_CELL}.spice"
+    magic_binary()
+    cell = read_cell(netlist, COMPARATOR_CELL)
+    return draw_layout(comparator_floorplan(cell), build)
+
+
+DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator}
 
 
 def draw_all(cells=None):

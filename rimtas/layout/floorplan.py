@@ -42,6 +42,7 @@ class Rows:
     devices: list
     keep: set = field(default_factory=set)
     name: str = ""
+    flat: bool = False  # each transistor in its lower drawing rather than its narrower one
 
     def __post_init__(self):
         if not self.devices:
@@ -59,14 +60,14 @@ class Rows:
                 for device in self.devices for turned in (False, True)}
 
     def least_width(self, shapes):
-        return max(row_width(block, shapes) for block in blocks(self.devices, self.keep))
+        return max(row_width(block, shapes, self.flat) for block in blocks(self.devices, self.keep))
 
     def total_width(self, shapes):
-        return row_width(self.devices, shapes)
+        return row_width(self.devices, shapes, self.flat)
 
     def tiers(self, shapes, limit):
-        rows = split_rows(self.devices, lambda row: row_width(row, shapes), limit, self.keep)
-        return [mos_row(f"{self.name}{index}", devices, shapes) for index, devices in enumerate(rows)]
+        rows = split_rows(self.devices, lambda row: row_width(row, shapes, self.flat), limit, self.keep)
+        return [mos_row(f"{self.name}{index}", devices, shapes, self.flat) for index, devices in enumerate(rows)]
 
     def check(self, floorplan):
         pass
@@ -129,12 +130,23 @@ class Floorplan:
 
     def plan(self, shapes):
         # A row a little wider than the array can save a whole row and its channel, so the
-        # floorplan is tried at a few row limits and the smallest ring is kept.
+        # floorplan is tried at a few row limits and the smallest ring is kept. Where one long
+        # device sets the width, the other rows can lie flat at no cost in width, so each limit
+        # is also tried with the transistors in their lower drawings.
         areas = {}
-        for limit in self.limits(shapes):
-            self.plan_rows(shapes, limit)
-            areas[limit] = self.inner.width * self.inner.height
-        self.plan_rows(shapes, min(areas, key=lambda limit: (areas[limit], limit)))
+        for flat in (False, True):
+            self.flatten(flat)
+            for limit in self.limits(shapes):
+                self.plan_rows(shapes, limit)
+                areas[flat, limit] = self.inner.width * self.inner.height
+        flat, limit = min(areas, key=lambda trial: (areas[trial], trial))
+        self.flatten(flat)
+        self.plan_rows(shapes, limit)
+
+    def flatten(self, flat):
+        for band in self.bands:
+            if isinstance(band, Rows):
+                band.flat = flat
 
     def plan_rows(self, shapes, limit):
         self.tiers = []

@@ -114,8 +114,8 @@ def solid(shape, pins):
     return found
 
 
-def choose_variant(device, shapes, side):
-    """The plain or the turned drawing of a transistor, whichever is narrower with room for its pins."""
+def choose_variant(device, shapes, side, flat=False):
+    """The plain or the turned drawing of a transistor with room for its pins, whichever is narrower, or lower when flat."""
     plain = Variant(device.kind, device.w, device.l, side)
     turned = Variant(device.kind, device.w, device.l, side, turned=True)
     if turned not in shapes:
@@ -123,6 +123,8 @@ def choose_variant(device, shapes, side):
     pins = mos_pins(shapes[turned], side)
     if pins is None:
         return plain
+    if flat:
+        return turned if shapes[turned].body.height < shapes[plain].body.height else plain
     if solid(shapes[turned], pins).width < solid(shapes[plain], mos_pins(shapes[plain], side)).width:
         return turned
     return plain
@@ -135,13 +137,13 @@ def facing(kind):
 
 # ROWS
 
-def mos_row(name, devices, shapes):
+def mos_row(name, devices, shapes, flat=False):
     """Transistors of one kind left to right, with their pins towards the channel they face."""
     side = facing(devices[0].kind)
     tier = Tier(name)
     previous = None
     for device in devices:
-        variant = choose_variant(device, shapes, side)
+        variant = choose_variant(device, shapes, side, flat)
         shape = shapes[variant]
         relative = mos_pins(shape, side)
         outline = solid(shape, relative)
@@ -173,9 +175,9 @@ def mos_row(name, devices, shapes):
     return tier
 
 
-def row_width(devices, shapes):
+def row_width(devices, shapes, flat=False):
     """Width of a row, with its n-well for PMOS."""
-    tier = mos_row("trial", devices, shapes)
+    tier = mos_row("trial", devices, shapes, flat)
     return tier.well.width if tier.well else tier.body.width
 
 
