@@ -45,7 +45,15 @@ def test_pair_is_kept_together(cell):
     nmos = comparator.comparator_floorplan(cell).bands[0]
     assert nmos.kind == "nmos"
     assert nmos.keep == {"MD_0", "MCG_0", "MD_1"}
-    assert names(nmos.devices)[:3] == ["MD_0", "MCG_0", "MD_1"]
+    order = names(nmos.devices)
+    start = order.index("MD_0")
+    assert order[start:start + 3] == ["MD_0", "MCG_0", "MD_1"]
+
+
+def test_inverters_sit_under_their_pmos(cell):
+    nmos, pmos = (names(band.devices) for band in comparator.comparator_floorplan(cell).bands)
+    assert nmos.index("MON_0") < nmos.index("MD_0")
+    assert pmos[-1] == "ML_0"
 
 
 def test_missing_pair(cell):
