@@ -8,6 +8,7 @@ from .magic import magic_binary, run_magic
 from .mend import mend_gds
 from .netlist import read_cell
 from .probe import probe
+from .pulse import CELL as PULSE_CELL, pulse_floorplan
 
 BUILD = ROOT / "build"
 
@@ -50,7 +51,15 @@ def draw_comparator(netlist=None, build=BUILD):
     return draw_layout(comparator_floorplan(cell), build)
 
 
-DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator}
+def draw_pulse(netlist=None, build=BUILD):
+    build = Path(build)
+    netlist = Path(netlist) if netlist else build / "spice" / f"{PULSE_CELL}.spice"
+    magic_binary()
+    cell = read_cell(netlist, PULSE_CELL)
+    return draw_layout(pulse_floorplan(cell), build)
+
+
+DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator, PULSE_CELL: draw_pulse}
 
 
 def draw_all(cells=None):
