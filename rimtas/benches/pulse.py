@@ -34,6 +34,23 @@ STEP = 10e-9
 STOP = 19.5e-6           # long enough for two pulses of the held input at every corner
 
 
+def run_width_deck(text, folder):
+    """Gear first, then trapezoidal integration where gear stops on a time step too small.
+
+    The held input makes the chain fire again within about 10 ns, and ngspice now
+    and then gives up on those edges with gear. Any other failure, or a second
+    one, is raised.
+    """
+    try:
+        return ngspice.run(text, folder, expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+    except ngspice.NgspiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"pulse: {folder.name}: time step too small with gear, rerun with trap", file=sys.stderr)
+    return ngspice.run(text.replace("method=gear", "method=trap"), folder.with_name(folder.name + "_trap"),
+                       expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+
+
 def deck(temp, code, setup):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
@@ -149,8 +166,7 @@ def run_decks(setup, jobs):
     def width(job):
         temp, code = job
         started = time.monotonic()
-        measured = ngspice.run(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}",
-                               expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+        measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
         print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
         return temp, {f"{name}_{code}": value for name, value in measured.items()}
