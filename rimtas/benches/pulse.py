@@ -31,7 +31,7 @@ EDGE = 1e-9
 HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
 STEP = 10e-9
-STOP = 19.5e-6           # long enough for two pulses of the held input at every corner
+STOP = 26e-6             # two pulses of the held input at code 0 of the extracted cell at every corner
 
 
 def run_width_deck(text, folder):

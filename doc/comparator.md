@@ -1,0 +1,33 @@
+# tsense_comparator
+
+## Circuit
+
+tsense_comparator is the current-mode comparator of the oscillator. The common-gate device MCG has its source at V_C, the top plate of C, and its gate on IREF. The diode device MD (two units of the same 1 µm by 2 µm NMOS) has its source at VREF and carries the V_REF mix of tsense_bias, which flows on through VREF into R3. No other current reaches R3, so V_REF is the bias cell's own value.
+
+I_BIAS enters at IBIAS, the drain of MCG, and flows through MCG into C while V_C is below the trip point. MCG then works in triode and IBIAS sits just above V_C. Once V_C passes V_IREF − V_GS(MCG at I_BIAS), MCG can no longer carry I_BIAS, and IBIAS rises to VDD. The trip point is therefore
+
+    V_trip = V_REF + n·kT/q·ln((I_REF/2)/I_BIAS)
+
+for one MCG unit against two MD units. At tt and 35 °C the mix is about 245 nA and I_BIAS about 110 nA, so one unit against two puts the trip near V_REF. Because I_BIAS rises faster with temperature than I_REF, the trip point falls against V_REF (finding 14).
+
+IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to the threshold of a short lv NMOS. The first inverter therefore has two NMOS devices in series, and a 0.15 µm by 20 µm PMOS (ML) limits its shoot-through while IBIAS rises. The output inverter has 0.5 µm channels, because its input edge is slowed by ML.
+
+| port | function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| VC | top plate of C, source of MCG |
+| IBIAS | I_BIAS from tsense_bias, drain of MCG |
+| IREF | V_REF mix from tsense_bias, gate and drain of MD |
+| VREF | source of MD, into R3 of tsense_bias |
+| OUT | high once V_C has passed the trip point |
+
+## Testbench
+
+`python3 -m rimtas bench comparator` runs two decks at each of 20, 35 and 50 °C (templates/bench_comparator.sp.j2). Each instance of the comparator is fed by its own copy of tsense_bias, rendered from the design point (build/spice/tsense_bias.spice), started from a 1 µs VDD ramp. V_C is released at 20 µs.
+
+- Unit a charges a cap_cmim of 22.3 µm by 22.3 µm (0.75 pF at cap_typ) from I_BIAS through the comparator, as in the oscillator. The delay runs from V_C crossing V_REF to OUT crossing VDD/2. C is read from the time V_C takes from 0.1 V to 0.2 V, so the capacitor corner is in every figure. OUT drives an inverter of the pulse generator's input size.
+- Unit b forces V_C from 0 to 0.4 V in 20 µs. The trip point is V_C where the current of the V_C source falls to 99 % of I_BIAS, which is read at 40 to 80 mV.
+- Unit r loads a second bias copy as the bias bench does (IBIAS at 0.3 V, a 1 µm by 2 µm diode in the IREF path). vref_shift_mv is the largest difference of V_REF between units a and r.
+- The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over two periods. I_BIAS and the V_REF mix do not flow from that supply.
+
+delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
