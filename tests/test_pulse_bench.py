@@ -1,0 +1,524 @@
+import re
+import tomllib
+
+import pytest
+
+from rimtas import RimtasError, ngspice
+from rimtas.benches import comparator, pulse
+from rimtas.benches.common import Setup
+from rimtas.render import render_all
+from rimtas.spec import ROOT, corners, design_point, kit_path
+
+TEMPERATURES = pulse.TEMPERATURES
+CODES = pulse.CODES
+
+# HAND-BUILT OSCILLATOR
+CAPACITANCE = 0.75e-12
+VREF = 0.255
+IBIAS = 100e-9           # at 35 degC
+IBIAS_SLOPE = 0.011      # 1/K
+IBIAS_BEND = 2.5e-5      # 1/K^2, puts the null near code 3
+DELAY = 75e-9
+TVREF = 21.875e-6
+
+# HAND-BUILT PULSES
+WIDTH = 640e-9           # code 0, and W_p falls as 5/(5 + code)
+LATCH = 30e-9
+IDD = 40e-9
+RECOVERY = 20e-9
+TIN = pulse.PULSES[0] + pulse.EDGE / 2
+
+
+def hand_width(code):
+    return WIDTH * 5 / (5 + code)
+
+
+def edge(temp, bend=IBIAS_BEND):
+    """Comparator edge deck measures with I_BIAS = I_0(1 + K_B1·ΔT + K_B2·ΔT²)."""
+    offset = temp - 35
+    ibias = IBIAS * (1 + IBIAS_SLOPE * offset + bend * offset ** 2)
+    return {"ibias_a": ibias, "vref_a": VREF, "tvref_a": TVREF, "tout_a": TVREF + DELAY,
+            "tlow_a": comparator.START + CAPACITANCE * comparator.SLOPE_FROM / ibias,
+            "thigh_a": comparator.START + CAPACITANCE * comparator.SLOPE_TO / ibias}
+
+
+def oscillators(bend=IBIAS_BEND):
+    return {temp: pulse.oscillator_point(edge(temp, bend)) for temp in TEMPERATURES}
+
+
+def results(width=None, short=None, latch=None, idd=None, held=None):
+    """Pulse deck measures at every temperature and code; each argument maps (temp, code) to a change.
+
+    held gives the rises after rh1 as a tuple of up to two times, or None for a missing rise.
+    """
+    width, short, latch, idd, held = (table or {} for table in (width, short, latch, idd, held))
+    values = {}
+    for temp in TEMPERATURES:
+        measured = {}
+        for code in CODES:
+            key = (temp, code)
+            pulse_width = width.get(key, hand_width(code))
+            rise = TIN + latch.get(key, LATCH)
+            held_rise = pulse.HELD + LATCH
+            held_fall = held_rise + pulse_width
+            later = held.get(key, (held_fall + RECOVERY, held_fall + 2 * RECOVERY + pulse_width))
+            measured.update({f"rs_{code}": rise, f"fs_{code}": rise + short.get(key, pulse_width),
+                             f"tin_{code}": TIN, f"idd_{code}": -idd.get(key, IDD),
+                             f"rh1_{code}": held_rise, f"fh1_{code}": held_fall})
+            for count, moment in zip((2, 3), later):
+                if moment is not None:
+                    measured[f"rh{count}_{code}"] = moment
+        values[temp] = measured
+    return values
+
+
+def figures(**changes):
+    return pulse.figures(results(**changes), oscillators())
+
+
+def widths_for_bows(bows):
+    """W_p at 35 degC that gives each code exactly the bow asked for, with W_p at 20 and 50 degC untouched."""
+    points = oscillators()
+    fixed = {temp: pulse.period(dict(points[temp], latch=LATCH), 0) for temp in TEMPERATURES}
+    width = {}
+    for code, target in bows.items():
+        low = 1 / (fixed[20] + hand_width(code))
+        high = 1 / (fixed[50] + hand_width(code))
+        middle = (low + high) / 2 - target * (high - low) / 30
+        width[35, code] = 1 / middle - fixed[35]
+    return width
+
+
+def linear_bows(null, slope):
+    return {code: slope * (code - null) for code in CODES}
+
+
+def pulse_rows():
+    with open(ROOT / "signoff" / "tsense.toml", "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    return {row["name"]: row for row in rows if row.get("figure", "").startswith("pulse.")}
+
+
+def signoff_row(name):
+    rows = pulse_rows()
+    if name not in rows:
+        pytest.fail(f"signoff/tsense.toml has no [[spec]] row named '{name}'")
+    return rows[name]
+
+
+def passes(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+# FIGURE CODE BY HAND
+
+def test_bow_by_hand():
+    assert pulse.bow({20: 100, 35: 130, 50: 170}) == pytest.approx(((100 + 170) / 2 - 130) / ((170 - 100) / 30))
+    assert pulse.bow({20: 100, 35: 130, 50: 170}) == pytest.approx(2.142857, rel=1e-6)
+    assert pulse.bow({20: 100, 35: 140, 50: 170}) == pytest.approx(-2.142857, rel=1e-6)
+
+
+def test_period_by_hand():
+    point = {"capacitance": 0.75e-12, "vref": 0.255, "ibias": 100e-9, "delay": 75e-9, "latch": 30e-9}
+    assert pulse.period(point, 500e-9) == pytest.approx(1.9125e-6 + 75e-9 + 30e-9 + 500e-9)
+
+
+def test_null_code_between_neighbours():
+    bows = {0: -0.5, 1: -0.1, 2: 0.2, 3: 0.4, 4: 0.6, 5: 0.8, 6: 1.0, 7: 1.2}
+    assert pulse.null_code(bows) == pytest.approx(1 + 0.1 / 0.3)
+
+
+def test_null_code_on_a_code():
+    bows = {code: 0.1 * (code - 4) for code in CODES}
+    bows[4] = 0.0
+    assert pulse.null_code(bows) == 4.0
+
+
+@pytest.mark.parametrize("bows, expected", [
+    ({code: -1 + 0.1 * code for code in CODES}, 10.0),    # every bow negative, null above code 7
+    ({code: 0.3 + 0.1 * code for code in CODES}, -3.0),   # every bow positive, null below code 0
+])
+def test_null_code_without_crossing(bows, expected):
+    assert pulse.null_code(bows) == pytest.approx(expected)
+
+
+def test_oscillator_point_by_hand():
+    point = pulse.oscillator_point(edge(35))
+    assert point["capacitance"] == pytest.approx(0.75e-12)
+    assert point["ibias"] == pytest.approx(100e-9)
+    assert point["vref"] == pytest.approx(0.255)
+    assert point["delay"] == pytest.approx(75e-9)
+
+
+def test_figures_by_hand():
+    values = figures()
+    assert values["wp_ns_c0_35"] == pytest.approx(640)
+    assert values["wp_ns_c7_50"] == pytest.approx(640 * 5 / 12)
+    assert values["wp_step_min_pct"] == pytest.approx(100 / 12)   # code 6 to 7
+    assert values["wp_tc_pct_k"] == pytest.approx(0)
+    assert values["short_input_pct"] == pytest.approx(0)
+    assert values["level_set_pulses"] == 3
+    assert values["idd_max_na"] == pytest.approx(40)
+    assert values["latch_delay_ns"] == pytest.approx(30)
+
+    null = values["null_code"]
+    inside = int(null)
+    assert values["span_margin_codes"] == pytest.approx(min(null - 1, 6 - null))
+    assert values["step_error_c"] == pytest.approx(abs(values[f"bow_c{inside + 1}"] - values[f"bow_c{inside}"]))
+
+
+def test_bow_of_one_code_by_hand():
+    frequencies = {}
+    for temp in TEMPERATURES:
+        ibias = edge(temp)["ibias_a"]
+        frequencies[temp] = 1 / (CAPACITANCE * VREF / ibias + DELAY + LATCH + hand_width(3))
+    expected = ((frequencies[20] + frequencies[50]) / 2 - frequencies[35]) / ((frequencies[50] - frequencies[20]) / 30)
+    assert figures()["bow_c3"] == pytest.approx(expected)
+
+
+def test_longer_pulse_bends_down():
+    """The bow falls as W_p grows, so code 0 is negative, code 7 positive and the null lies between."""
+    values = figures()
+    bows = [values[f"bow_c{code}"] for code in CODES]
+    assert bows[0] < 0 < bows[-1]
+    assert bows == sorted(bows)
+    assert 0 < values["null_code"] < 7
+    assert values["bow_c0"] < pulse.bow({temp: 1 / pulse.period(dict(point, latch=LATCH), WIDTH / 2)
+                                         for temp, point in oscillators().items()})
+
+
+def test_bows_by_construction():
+    values = figures(width=widths_for_bows(linear_bows(2.6, 0.15)))
+    for code in CODES:
+        assert values[f"bow_c{code}"] == pytest.approx(0.15 * (code - 2.6), abs=1e-9)
+    assert values["null_code"] == pytest.approx(2.6)
+    assert values["span_margin_codes"] == pytest.approx(1.6)
+    assert values["step_error_c"] == pytest.approx(0.15)
+    assert values["wp_step_min_pct"] > 1
+
+
+@pytest.mark.parametrize("null, margin", [(1.4, 0.4), (5.7, 0.3), (0.5, -0.5), (6.8, -0.8)])
+def test_span_margin_from_either_end(null, margin):
+    values = figures(width=widths_for_bows(linear_bows(null, 0.1)))
+    assert values["null_code"] == pytest.approx(null)
+    assert values["span_margin_codes"] == pytest.approx(margin)
+
+
+def test_lengthening_step_is_negative():
+    width = {(35, 4): hand_width(3) * 1.02}
+    values = figures(width=width)
+    assert values["wp_step_min_pct"] == pytest.approx(-2)
+    assert not passes(signoff_row("pulse_monotonic"), values["wp_step_min_pct"])
+
+
+# WORST OVER TEMPERATURES AND CODES, IN BOTH ORDERS
+
+@pytest.mark.parametrize("cold_share, hot_share", [(3, 5), (5, 3)])
+def test_step_takes_the_least(cold_share, hot_share):
+    width = {(20, 3): hand_width(2) * (1 - cold_share / 100), (50, 6): hand_width(5) * (1 - hot_share / 100)}
+    assert figures(width=width)["wp_step_min_pct"] == pytest.approx(3)
+
+
+@pytest.mark.parametrize("steep, gentle", [(2, 6), (6, 2)])
+@pytest.mark.parametrize("hot", [50, 20])
+def test_temperature_slope_takes_the_largest(steep, gentle, hot):
+    width = {(hot, steep): hand_width(steep) * 1.012, (hot, gentle): hand_width(gentle) * 0.994}
+    assert figures(width=width)["wp_tc_pct_k"] == pytest.approx(1.2 / 30)
+
+
+@pytest.mark.parametrize("large, small", [((20, 1), (50, 6)), ((50, 6), (20, 1))])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_short_input_takes_the_largest(large, small, sign):
+    short = {large: hand_width(large[1]) * (1 + sign * 0.015), small: hand_width(small[1]) * 1.005}
+    assert figures(short=short)["short_input_pct"] == pytest.approx(1.5)
+
+
+def held_rises(code, count):
+    """Rises of a held input after rh1 that give count pulses in all."""
+    held_fall = pulse.HELD + LATCH + hand_width(code)
+    second = held_fall + RECOVERY
+    third = second + RECOVERY + hand_width(code)
+    return ((None, None), (second, None), (second, third))[count - 1]
+
+
+@pytest.mark.parametrize("fewer, more", [((35, 2), (50, 5)), ((50, 5), (35, 2))])
+def test_level_set_takes_the_least(fewer, more):
+    held = {fewer: held_rises(fewer[1], 1), more: held_rises(more[1], 2)}
+    assert figures(held=held)["level_set_pulses"] == 1
+
+
+def test_level_set_counts_to_ten_widths():
+    code = 4
+    width = (pulse.HELD + LATCH + hand_width(code)) - (pulse.HELD + LATCH)
+    limit = pulse.HELD + pulse.LEVEL_SPAN * width
+    assert figures(held={(35, code): (limit, None)})["level_set_pulses"] == 2
+    assert figures(held={(35, code): (limit * (1 + 1e-9), None)})["level_set_pulses"] == 1
+    assert figures(held={(35, code): (limit - 1e-9, limit + 1e-9)})["level_set_pulses"] == 2
+
+
+def test_level_set_missing_rise_is_no_pulse():
+    assert figures(held={(20, 0): (None, None)})["level_set_pulses"] == 1
+    assert figures(held={(20, 0): (held_rises(0, 2)[0], None)})["level_set_pulses"] == 2
+
+
+@pytest.mark.parametrize("high, low", [((20, 0), (50, 7)), ((50, 7), (20, 0))])
+def test_supply_current_takes_the_largest(high, low):
+    assert figures(idd={high: 120e-9, low: 60e-9})["idd_max_na"] == pytest.approx(120)
+
+
+@pytest.mark.parametrize("slow, fast", [((20, 7), (50, 1)), ((50, 1), (20, 7))])
+def test_latch_delay_takes_the_largest(slow, fast):
+    assert figures(latch={slow: 45e-9, fast: 35e-9})["latch_delay_ns"] == pytest.approx(45)
+
+
+# JUST PAST EACH LIMIT
+
+def step_case(value):
+    return {"width": {(50, 5): hand_width(4) * (1 - value / 100)}}
+
+
+def span_case(value):
+    return {"width": widths_for_bows(linear_bows(pulse.SPAN_CODES[0] + value, 0.1))}
+
+
+def bow_step_case(value):
+    return {"width": widths_for_bows(linear_bows(3.5, value))}
+
+
+def tc_case(value):
+    return {"width": {(50, 3): hand_width(3) * (1 + 30 * value / 100)}}
+
+
+def short_case(value):
+    return {"short": {(20, 6): hand_width(6) * (1 + value / 100)}}
+
+
+def level_case(value):
+    return {"held": {(35, 7): held_rises(7, int(value))}}
+
+
+def current_case(value):
+    return {"idd": {(50, 0): value * 1e-9}}
+
+
+def relative(limit):
+    return 0.99 * limit, 1.01 * limit
+
+
+LIMIT_CASES = {
+    "wp_step_min_pct": (step_case, relative),
+    "span_margin_codes": (span_case, lambda limit: (limit - 0.01, limit + 0.01)),
+    "step_error_c": (bow_step_case, relative),
+    "wp_tc_pct_k": (tc_case, relative),
+    "short_input_pct": (short_case, relative),
+    "level_set_pulses": (level_case, lambda limit: (limit - 1, limit)),
+    "idd_max_na": (current_case, relative),
+}
+GATED = sorted(pulse_rows())
+
+
+def test_every_pulse_row_has_a_limit_case():
+    assert GATED, "signoff/tsense.toml has no pulse rows"
+    for name in GATED:
+        assert signoff_row(name)["figure"].removeprefix("pulse.") in LIMIT_CASES, name
+
+
+SAMPLES = {"wp_step_min_pct": 1.5, "span_margin_codes": 0.3, "step_error_c": 0.25, "wp_tc_pct_k": 0.03,
+           "short_input_pct": 1.5, "level_set_pulses": 2, "idd_max_na": 140}
+
+
+@pytest.mark.parametrize("figure", LIMIT_CASES)
+def test_limit_case_reaches_its_figure(figure):
+    case, _ = LIMIT_CASES[figure]
+    assert figures(**case(SAMPLES[figure]))[figure] == pytest.approx(SAMPLES[figure], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", GATED)
+@pytest.mark.parametrize("over", [False, True])
+def test_just_past_limit(name, over):
+    row = signoff_row(name)
+    figure = row["figure"].removeprefix("pulse.")
+    case, targets = LIMIT_CASES[figure]
+    limit = row["min"] if "min" in row else row["max"]
+    target = targets(limit)[over]
+    value = figures(**case(target))[figure]
+    assert value == pytest.approx(target, abs=1e-9)
+    assert passes(row, value) is (over if "min" in row else not over)
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("temp", TEMPERATURES)
+@pytest.mark.parametrize("table", ["results", "oscillators"])
+def test_missing_temperature_raises(temp, table):
+    inputs = {"results": results(), "oscillators": oscillators()}
+    del inputs[table][temp]
+    with pytest.raises(RimtasError, match=f"{temp} degC"):
+        pulse.figures(inputs["results"], inputs["oscillators"])
+
+
+@pytest.mark.parametrize("name", pulse.PULSE_NAMES)
+def test_missing_measure_raises(name):
+    values = results()
+    del values[35][f"{name}_3"]
+    with pytest.raises(RimtasError, match=f"{name}_3"):
+        pulse.figures(values, oscillators())
+
+
+@pytest.mark.parametrize("rise, fall", [("rh1", "fh1"), ("rs", "fs")])
+@pytest.mark.parametrize("gap", [0, -50e-9])
+def test_fall_before_rise_raises(rise, fall, gap):
+    values = results()
+    values[50][f"{fall}_6"] = values[50][f"{rise}_6"] + gap
+    with pytest.raises(RimtasError, match="code 6: no pulse on RST"):
+        pulse.figures(values, oscillators())
+
+
+@pytest.mark.parametrize("frequencies", [{20: 170, 35: 130, 50: 100}, {20: 130, 35: 130, 50: 130}])
+def test_bow_without_rising_frequency_raises(frequencies):
+    with pytest.raises(RimtasError, match="does not rise"):
+        pulse.bow(frequencies)
+
+
+def test_falling_bias_raises_through_figures():
+    points = oscillators(bend=0)
+    points[20], points[50] = points[50], points[20]
+    with pytest.raises(RimtasError, match="does not rise"):
+        pulse.figures(results(), points)
+
+
+@pytest.mark.parametrize("name", ["ibias_a", "vref_a", "tvref_a", "tout_a", "tlow_a", "thigh_a"])
+def test_oscillator_point_missing_measure_raises(name):
+    measured = edge(35)
+    del measured[name]
+    with pytest.raises(RimtasError, match=name):
+        pulse.oscillator_point(measured)
+
+
+@pytest.mark.parametrize("change", [{"ibias_a": 0.0}, {"ibias_a": -1e-9}, {"thigh_a": 20.5e-6, "tlow_a": 20.5e-6}])
+def test_oscillator_point_unusable_raises(change):
+    with pytest.raises(RimtasError, match="not usable"):
+        pulse.oscillator_point({**edge(35), **change})
+
+
+# DECKS
+
+def local_setup(folder):
+    return Setup("tt", folder / "header.spice", folder / "tsense_pulse.spice", folder, "schematic")
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_deck_code_outside_range_raises(tmp_path, code):
+    with pytest.raises(RimtasError, match=f"TRIM code {code} is outside 0 to 7"):
+        pulse.deck(35, code, local_setup(tmp_path))
+
+
+def test_deck_sets_trim_bits(tmp_path):
+    text = pulse.deck(35, 6, local_setup(tmp_path))
+    assert "option temp=35" in text and f'.include "{tmp_path / "header.spice"}"' in text
+    assert "vtrim0 trim0 0 0" in text
+    assert "vtrim1 trim1 0 {vdd}" in text
+    assert "vtrim2 trim2 0 {vdd}" in text
+    assert "xdut vddp 0 in istarve_dut trim0 trim1 trim2 rst tsense_pulse" in text
+    for name in pulse.PULSE_NAMES + ("istarve", "rh2", "rh3"):
+        assert f"meas tran {name} " in text, name
+
+
+# W_P AGAINST THE CHARGE OF THE STARVED STAGES
+
+# The oxide thickness is parameter TOXO of model sg13g2_lv_nmos_psp (the PSP core
+# of sg13_lv_nmos) in libs.tech/ngspice/models/sg13g2_moslv_parm.lib, which
+# sg13g2_moslv_mod.lib includes. It is scaled by sg13g2_lv_nmos_toxo, which
+# cornerMOSlv.lib sets to 1 at mos_tt.
+EPS_OX = 3.45e-11        # F/m
+MOS_MODELS = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+TOXO = re.compile(r"\.model sg13g2_lv_nmos_psp .*?\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_nmos_toxo'", re.DOTALL)
+CODE = 0
+
+
+def oxide_capacitance():
+    path = kit_path() / MOS_MODELS
+    if not path.is_file():
+        pytest.fail(f"{path} not found")
+    match = TOXO.search(path.read_text())
+    if not match:
+        pytest.fail(f"{path}: no TOXO of sg13_lv_nmos")
+    return EPS_OX / float(match.group(1))
+
+
+def gate_area(device, units=1):
+    return device["w"] * device["l"] * 1e-12 * units
+
+
+@pytest.fixture(scope="module")
+def stage_run(tmp_path_factory):
+    """One pulse deck at tt, 35 degC and code 0, with the current of one reference and one base leg unit."""
+    folder = tmp_path_factory.mktemp("pulse")
+    spice = folder / "spice"
+    render_all(spice)
+    vdd = corners()["tt"]["vdd"]
+    header = folder / "header.spice"
+    header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
+    setup = Setup("tt", header, spice / "tsense_pulse.spice", folder, "schematic")
+
+    probes = {"refunit": "@n.xdut.xmr_0.nsg13_lv_nmos[ids]", "legunit": "@n.xdut.xmlb_0.nsg13_lv_nmos[ids]"}
+    window = f"from={pulse.PULSES[0] - 1e-6:.6g} to={pulse.PULSES[0]:.6g}"
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pulse, "BIAS_NETLIST", spice / "tsense_bias.spice")
+        text = pulse.deck(35, CODE, setup)
+    text = text.replace("set num_threads=1", "set num_threads=1\nsave all " + " ".join(probes.values()), 1)
+    text = text.replace(".endc", "\n".join(f"meas tran {name} avg {probe} {window}"
+                                           for name, probe in probes.items()) + "\n.endc", 1)
+    measured = pulse.run_width_deck(text, folder / "run")
+    for name in ("istarve",) + tuple(probes):
+        if name not in measured:
+            pytest.fail(f"pulse deck printed no {name}")
+    return vdd, measured
+
+
+def stage_estimate(vdd, stage_current):
+    """Sum over n1, n2 and n3 of C_node·(VDD/2)/I_s."""
+    cell = design_point()["tsense_pulse"]
+    devices = cell["device"]
+    cap = gate_area(devices["stage_cap"], cell["stage_cap_units"])
+    loads = {"n1": (devices["stage_p"], devices["stage_n"]),     # MBP, MBN
+             "n2": (devices["stage_p"], devices["stage_n"]),     # MCP, MCN
+             "n3": (devices["stage_p"], devices["recover_n"])}   # MDP, MDN
+    cox = oxide_capacitance()
+    return sum((cap + sum(gate_area(device) for device in load)) * cox * vdd / 2 / stage_current
+               for load in loads.values())
+
+
+def design_stage_current(istarve):
+    cell = design_point()["tsense_pulse"]
+    return istarve * (cell["base_units"] + CODE) / cell["reference_units"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="tsense_pulse: the starving mirrors copy I_STARVE at much higher drain voltage than "
+                          "their diodes, so one base leg unit carries about 1.5 times one reference unit and "
+                          "W_p at code 0 is about 1.7 times shorter than the stage charge at the designed current")
+def test_width_against_stage_charge(stage_run):
+    vdd, measured = stage_run
+    width = measured["fh1"] - measured["rh1"]
+    estimate = stage_estimate(vdd, design_stage_current(measured["istarve"]))
+    print(f"W_p at tt, 35 degC, code {CODE}: {width * 1e9:.0f} ns simulated, {estimate * 1e9:.0f} ns by hand "
+          f"at I_STARVE {measured['istarve'] * 1e9:.1f} nA")
+    assert measured["istarve"] > 0
+    assert 1 / 1.6 < estimate / width < 1.6
+
+
+def test_width_against_stage_charge_with_leg_gain(stage_run):
+    """The same estimate with the measured current of a base leg unit over a reference unit.
+
+    The gain does not depend on the code, so a code read backwards or a factor of 2
+    still falls outside the bound.
+    """
+    vdd, measured = stage_run
+    width = measured["fh1"] - measured["rh1"]
+    gain = measured["legunit"] / measured["refunit"]
+    estimate = stage_estimate(vdd, design_stage_current(measured["istarve"]) * gain)
+    print(f"W_p at tt, 35 degC, code {CODE}: {width * 1e9:.0f} ns simulated, {estimate * 1e9:.0f} ns by hand "
+          f"with a leg gain of {gain:.2f}")
+    assert measured["refunit"] > 0
+    assert 1 / 1.6 < estimate / width < 1.6
