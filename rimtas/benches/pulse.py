@@ -7,6 +7,7 @@ from dataclasses import replace
 
 from .. import ROOT, RimtasError
 from .. import ngspice
+from ..spec import design_point
 from . import comparator
 from .common import add_local_options, need, publish, setup_for
 
@@ -31,7 +32,8 @@ EDGE = 1e-9
 HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
 STEP = 10e-9
-STOP = 26e-6             # two pulses of the held input at code 0 of the extracted cell at every corner
+LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, with margin
+HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
 
 
 def run_width_deck(text, folder):
@@ -51,13 +53,23 @@ def run_width_deck(text, folder):
                        expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
 
 
+def stop_time(code, design=None):
+    """End of a width deck: two pulses of the held input, and few more.
+
+    Each pulse that a held input fires is a burst of fast edges, and ngspice
+    fails on them now and then, so the run stops soon after the second.
+    """
+    base = (design or design_point())["tsense_pulse"]["base_units"]
+    return HELD + HELD_PULSES * LONGEST * base / (base + code)
+
+
 def deck(temp, code, setup):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
-                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP, stop=stop_time(code),
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
-                          diode=DIODE, switch=SWITCH, step=STEP, stop=STOP)
+                          diode=DIODE, switch=SWITCH, step=STEP)
 
 
 # FIGURES
@@ -71,6 +83,9 @@ def pulse_names(code):
 
 def bow(frequencies):
     """Error at 35 degC after a two-point line through 20 and 50 degC, in degC; f in any unit."""
+    missing = [temp for temp in TEMPERATURES if temp not in frequencies]
+    if missing:
+        raise RimtasError(f"no f_osc at {', '.join(map(str, missing))} degC")
     low, middle, high = (frequencies[temp] for temp in TEMPERATURES)
     if high <= low:
         raise RimtasError("f_osc does not rise from 20 to 50 degC, so there is no calibration line")

@@ -1,27 +1,3 @@
-"""Rows of devices with Metal3 channels between them, Metal4 spines, a ptap ring and Metal2 ports.
-
-A cell's layout module says which bands sit in which order from the bottom up, and the
-floorplan does the rest. A cell of MOS devices needs only its rows:
-
-    cell = read_cell(netlist, "tsense_comparator")
-    nmos = [device for device in cell.devices if device.kind == "nmos"]
-    pmos = [device for device in cell.devices if device.kind == "pmos"]
-    draw_layout(Floorplan(cell, [Rows(nmos), Rows(pmos)]), build)    # from rimtas.layout
-
-Bands:
-- Rows(devices, keep=()) holds transistors of one kind, split into rows no wider than the
-  row limit. The devices named in keep stay together in their own order (a common-centroid
-  pair with its dummies). NMOS rows face the channel above and PMOS rows the one below.
-  A MOS capacitor is a transistor like any other.
-- ResistorArray(cell, dummies) (array.py) holds interleaved rhigh strings and draws their straps.
-- Instance(read_drawn(gds, name), instance, nets=device.nets) (instance.py) holds a drawn cell
-  of the project, read with read_cell(..., drawn=(name,)), with a Metal2 lead from each pin.
-
-PMOS rows come last, so that one n-well and the n-tap on the supply cover them at the top.
-The floorplan tries a few row limits and keeps the smallest ring. Every port of the cell is
-labelled on Metal2 at a stub of its net, so every port must reach a device or a pin.
-"""
-
 from dataclasses import dataclass, field
 
 from .. import RimtasError
@@ -103,6 +79,30 @@ def check_supplies(cell, ground, supply):
 
 
 class Floorplan:
+    """Rows of devices with Metal3 channels between them, Metal4 spines, a ptap ring and Metal2 ports.
+
+    A cell's layout module says which bands sit in which order from the bottom up, and the
+    floorplan does the rest. A cell of MOS devices needs only its rows:
+
+        cell = read_cell(netlist, "tsense_comparator")
+        nmos = [device for device in cell.devices if device.kind == "nmos"]
+        pmos = [device for device in cell.devices if device.kind == "pmos"]
+        draw_layout(Floorplan(cell, [Rows(nmos), Rows(pmos)]), build)    # from rimtas.layout
+
+    Bands:
+    - Rows(devices, keep=()) holds transistors of one kind, split into rows no wider than the
+      row limit. The devices named in keep stay together in their own order (a common-centroid
+      pair with its dummies). NMOS rows face the channel above and PMOS rows the one below.
+      A MOS capacitor is a transistor like any other.
+    - ResistorArray(cell, dummies) (array.py) holds interleaved rhigh strings and draws their straps.
+    - Instance(read_drawn(gds, name), instance, nets=device.nets) (instance.py) holds a drawn cell
+      of the project, read with read_cell(..., drawn=(name,)), with a Metal2 lead from each pin.
+
+    PMOS rows come last, so that one n-well and the n-tap on the supply cover them at the top.
+    The floorplan tries a few row limits and keeps the smallest ring. Every port of the cell is
+    labelled on Metal2 at a stub of its net, so every port must reach a device or a pin.
+    """
+
     def __init__(self, cell, bands, ground="VSS", supply="VDD"):
         if not bands:
             raise RimtasError(f"{cell.name}: the floorplan has no bands")

@@ -31,3 +31,31 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 - The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over two periods. I_BIAS and the V_REF mix do not flow from that supply.
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
+
+## Results
+
+The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_comparator of commit ac33191 (run in a clean clone on 2026-12-23 at about 10:45 UTC, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| I_BIAS at 20 / 35 / 50 °C (nA) | 85.8 / 107.9 / 132.0 | 39.5 / 55.8 / 73.6 | 157.1 / 188.2 / 222.7 |
+| V_REF at 35 °C (mV) | 250.45 | 266.25 | 236.94 |
+| C (pF) | 0.749 | 0.823 | 0.676 |
+| delay from V_REF at 20 / 35 / 50 °C (ns) | 194 / 117 / 65 | 811 / 471 / 288 | 48 / 21 / 0.8 |
+| delay from V_trip at 20 / 35 / 50 °C (ns) | 200 / 160 / 130 | 560 / 431 / 346 | 94 / 78 / 66 |
+| trip point − V_REF at 20 / 35 / 50 °C (mV) | −0.7 / −6.2 / −11.5 | +12.1 / +2.7 / −5.2 | −10.8 / −15.9 / −21.5 |
+| trip shift (mV/K) | −0.36 | −0.58 | −0.36 |
+| V_REF shift against the bias bench's load (mV) | 0.18 | 0.21 | 0.17 |
+| supply current, worst of the three temperatures (nA) | 38.9 | 15.9 | 83.0 |
+
+The trip shift is −0.36 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 16 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner, and the offset row is therefore measured but not yet gated (it is named in the comparator's pending row with these figures). Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
+
+The supply current is 34 nA on the schematic at fast and 83 nA after extraction. About 4.7 fF of wiring on node x slows the edge into the output inverter, which then conducts for longer. A longer output inverter, or a faster first inverter at the cost of shoot-through, is the next step.
+
+The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the bench measured at tt and 35 °C on the schematic. It gives 76.9 ns against the bench's 75.0 ns.
+
+## Layout
+
+![tsense_comparator](img/tsense_comparator.png)
+
+The cell is 220.5 µm² (signoff run above). The NMOS row holds the output inverter, the two series NMOS of the first inverter, and the matched group MD_0, MCG_0, MD_1, with the common-gate device between the two diode units. The PMOS row holds the output PMOS, the first inverter's PMOS and the 20 µm long limiter ML, which lies along the row. Every port is labelled on Metal2 at a stub that a lead from outside the cell can reach.

@@ -10,7 +10,7 @@ The chain has three starved stages and a restoring stage:
 - stage D (n4) is limited by four units on vp, so its edge is about four times faster, and the 1 µm long inverter MEP/MEN makes ready. Every gate that sees a starved edge is limited in this way, so no stage conducts more than a few times the starving current while its input crosses the middle.
 - MDN, 0.15 µm by 8 µm, pulls n4 down when the chain recovers. It makes the recovery about 10 ns long, so a held input gives a train of pulses instead of sub-nanosecond glitches on RST.
 
-The starving current comes in at ISTARVE from tsense_bias, which copies one half unit of its CTAT loop and one half unit of its PTAT loop into it (about 43 nA at tt and 35 °C). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 20 diode units MR. The base leg (5 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.3 µm by 2 µm geometry, so the ratio holds at every corner. Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
+The starving current comes in at ISTARVE from tsense_bias, which copies one half unit of its CTAT loop and one half unit of its PTAT loop into it (about 43 nA at tt and 35 °C). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 20 diode units MR. The base leg (5 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.3 µm by 2 µm geometry, so that their ratio follows the corners together. Note that the legs' drains sit at vp, about 0.9 V, against 0.11 V on MR, and DIBL makes each leg unit carry about 1.5 times a reference unit at tt and 35 °C. The starving current is therefore about 1.5 times the value below (tests/test_pulse_bench.py, test_width_against_stage_charge, a listed miss). A cascode on the legs or a diode at the legs' drain voltage would remove it. Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
 
     I_s = I_STARVE · (5 + code) / 20
 
@@ -40,3 +40,40 @@ A gear run that stops on a time step too small, which happens now and then on th
 - Step: after calibration at 20 and 50 °C the error of a quadratic is largest at 35 °C and equals the bow, so one code step changes the error by the difference of neighbouring bows. We give 0.15 °C of the 0.5 °C error row to the trim, half a step, so the step around the null is held to 0.3 °C. The count quantisation (the resolution row, 0.1 °C) and mismatch take the rest.
 - Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The row is held at 0.025 %/K.
 - Current: 150 nA at one pulse per 2.5 µs, every code.
+
+## Results
+
+W_p at 35 °C in ns, from `python3 -m rimtas bench pulse --schematic` at each corner (commit 95f1554 with the stop at 19.5 µs, 2026-12-23 at about 10:10 UTC) and from `signoff run signoff/tsense.toml` on the extracted cell (commit ac33191, about 10:45 UTC, where the slow corner stopped because its code-0 pulse outlasted the run; the stop is now 26 µs).
+
+| netlist | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | slope (%/K) | null code |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | tt | 1718 | 1432 | 1228 | 1072 | 954 | 856 | 775 | 708 | −0.14 | 3.32 |
+| schematic | slow | 1931 | 1611 | 1384 | 1209 | 1078 | 968 | 878 | 802 | −0.15 | 3.34 |
+| schematic | fast | 1293 | 1079 | 924 | 807 | 716 | 643 | 582 | 531 | −0.43 | 23.6 |
+| extracted | tt | 3266 | 2722 | 2345 | 2020 | 1620 | 1453 | 1317 | 1203 | −0.15 | 8.94 |
+| extracted | fast | 2454 | 2001 | 1717 | 1499 | 1198 | 1075 | 974 | 891 | −0.42 | 9.95 |
+
+The other figures of the same runs:
+
+| figure | row | schematic tt | schematic slow | schematic fast | extracted tt | extracted fast |
+|---|---|---|---|---|---|---|
+| wp_step_min_pct | ≥ 1 % | 8.6 | 8.6 | 8.6 | 8.6 | 8.5 |
+| step_error_c | ≤ 0.3 °C | 0.055 | 0.086 | 0.044 | 0.050 | 0.034 |
+| short_input_pct | ≤ 2 % | 1.17 | 1.19 | 1.65 | 2.61 | 2.39 |
+| level_set_pulses | ≥ 2 | 2 | 2 | 3 | 2 | 2 |
+| idd_max_na | ≤ 150 nA | 147 | 110 | 206 | 233 | 280 |
+| latch_delay_ns | | 0.28 | 0.36 | 0.21 | 1.16 | 0.92 |
+
+On the schematic the codes bracket the null at tt and slow with two codes to spare, and one code step moves the error by 0.04 to 0.09 °C, well inside the 0.3 °C budget. Three things are open, and they are named in the pulse generator's pending row:
+
+- The wiring of the drawn cell nearly doubles W_p, so the null code moves to 9 to 10 on the extracted cell. The MOS capacitors on n1 to n3 (about 10 fF each) are about what the wiring adds, so the next sizing drops them and shortens the leg row.
+- W_p falls with temperature, 0.14 to 0.15 %/K at tt and slow and 0.43 %/K at fast. At fast that slope acts like a 1/I_BIAS delay, every bow is positive and no code nulls the curvature (finding 3). The stage trip point falls faster at fast than the one-to-one PTAT and CTAT mix of ISTARVE can follow. The first version fed the chain from the CTAT copy alone, and W_p then rose about 0.36 %/K at tt (schematic, code 3), so the flat mix lies between the two. A weight that is flat at every corner has not been found.
+- The two line branches carry twice the starving current, and with the wiring the cell draws 233 nA at tt and 280 nA at fast at code 7.
+
+The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py.
+
+## Layout
+
+![tsense_pulse](img/tsense_pulse.png)
+
+The cell is 1396.6 µm² (signoff run of commit ac33191). The 32 matched units (20 reference units, the base leg and the 1, 2 and 4 unit trim legs) share one row, with the legs in the middle of the reference units. That row is 92 µm long against about 38 µm for the others, so about half the cell is empty. Splitting the matched units over two rows in a common-centroid order is the way to a smaller cell.
