@@ -522,3 +522,42 @@ def test_width_against_stage_charge_with_leg_gain(stage_run):
           f"with a leg gain of {gain:.2f}")
     assert measured["refunit"] > 0
     assert 1 / 1.6 < estimate / width < 1.6
+
+
+# CUT SHORT WHERE NGSPICE GIVES UP
+
+def test_width_deck_cut_before_failed_step(monkeypatch, tmp_path):
+    texts = []
+
+    def fake_run(text, folder, expect=(), may_fail=()):
+        texts.append(text)
+        if len(texts) == 1:
+            raise ngspice.NgspiceError("deck.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 2.0e-05, "
+                                       "timestep = 1.25e-20")
+        return {"rs": 1.0}
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    assert pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run") == {"rs": 1.0}
+    assert "tran 1e-08 1.995e-05 0 1e-08" in texts[1]
+
+
+def test_width_deck_failure_before_held_input_raises(monkeypatch, tmp_path):
+    def fake_run(text, folder, expect=(), may_fail=()):
+        raise ngspice.NgspiceError(f"Timestep too small; time = {pulse.HELD / 2}, timestep = 1e-20")
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    with pytest.raises(ngspice.NgspiceError):
+        pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
+
+
+def test_width_deck_other_failure_raises(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, folder, expect=(), may_fail=()):
+        calls.append(text)
+        raise ngspice.NgspiceError("deck.sp: ngspice failed: exit code 1")
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    with pytest.raises(ngspice.NgspiceError):
+        pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
+    assert len(calls) == 1

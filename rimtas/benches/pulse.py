@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import math
+import re
 import sys
 import time
 from dataclasses import replace
@@ -36,21 +37,31 @@ LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, 
 HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
 
 
-def run_width_deck(text, folder):
-    """Gear first, then trapezoidal integration where gear stops on a time step too small.
+FAILED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+RETRIES = 3
 
-    The held input makes the chain fire again within about 10 ns, and ngspice now
-    and then gives up on those edges with gear. Any other failure, or a second
-    one, is raised.
+
+def run_width_deck(text, folder):
+    """Run a width deck, and cut it short where ngspice gives up on a time step.
+
+    Each pulse that the held input fires is a burst of fast edges, and ngspice
+    now and then stops on one of them with a time step too small. Such a deck
+    is run again up to 50 ns before the failure, up to RETRIES times, so the
+    pulses before it still count; any other failure, or one before the first
+    held pulse has ended, is raised.
     """
-    try:
-        return ngspice.run(text, folder, expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
-    except ngspice.NgspiceError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"pulse: {folder.name}: time step too small with gear, rerun with trap", file=sys.stderr)
-    return ngspice.run(text.replace("method=gear", "method=trap"), folder.with_name(folder.name + "_trap"),
-                       expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+    for attempt in range(RETRIES + 1):
+        try:
+            return ngspice.run(text, folder if attempt == 0 else folder.with_name(f"{folder.name}_cut{attempt}"),
+                               expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+        except ngspice.NgspiceError as error:
+            failed = FAILED_AT.search(str(error))
+            if not failed or attempt == RETRIES or float(failed.group(1)) <= HELD:
+                raise
+            stop = float(failed.group(1)) - 50e-9
+            print(f"pulse: {folder.name}: time step too small at {float(failed.group(1)) * 1e6:.3f} us, "
+                  f"run again up to {stop * 1e6:.3f} us", file=sys.stderr)
+            text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
 
 
 def stop_time(code, design=None):
