@@ -541,13 +541,17 @@ def test_width_deck_cut_before_failed_step(monkeypatch, tmp_path):
     assert "tran 1e-08 1.995e-05 0 1e-08" in texts[1]
 
 
-def test_width_deck_failure_before_held_input_raises(monkeypatch, tmp_path):
+def test_width_deck_failure_before_held_input_runs_trap(monkeypatch, tmp_path):
+    texts = []
+
     def fake_run(text, folder, expect=(), may_fail=()):
+        texts.append(text)
         raise ngspice.NgspiceError(f"Timestep too small; time = {pulse.HELD / 2}, timestep = 1e-20")
 
     monkeypatch.setattr(pulse.ngspice, "run", fake_run)
     with pytest.raises(ngspice.NgspiceError):
-        pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
+        pulse.run_width_deck("* deck\noption method=gear\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
+    assert len(texts) == 2 and "method=trap" in texts[1]
 
 
 def test_width_deck_other_failure_raises(monkeypatch, tmp_path):

@@ -42,26 +42,33 @@ RETRIES = 3
 
 
 def run_width_deck(text, folder):
-    """Run a width deck, and cut it short where ngspice gives up on a time step.
+    """Run a width deck, and once more where ngspice gives up on a time step.
 
-    Each pulse that the held input fires is a burst of fast edges, and ngspice
-    now and then stops on one of them with a time step too small. Such a deck
-    is run again up to 50 ns before the failure, up to RETRIES times, so the
-    pulses before it still count; any other failure, or one before the first
-    held pulse has ended, is raised.
+    ngspice now and then stops on one of the deck's fast edges with a time step
+    too small. A failure while the input is held cuts the run 50 ns before it,
+    so the pulses before it still count. A failure before the held input is
+    run again with trapezoidal integration. Any other failure, or more than
+    RETRIES of them, is raised.
     """
     for attempt in range(RETRIES + 1):
         try:
-            return ngspice.run(text, folder if attempt == 0 else folder.with_name(f"{folder.name}_cut{attempt}"),
+            return ngspice.run(text, folder if attempt == 0 else folder.with_name(f"{folder.name}_retry{attempt}"),
                                expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
         except ngspice.NgspiceError as error:
             failed = FAILED_AT.search(str(error))
-            if not failed or attempt == RETRIES or float(failed.group(1)) <= HELD:
+            if not failed or attempt == RETRIES:
                 raise
-            stop = float(failed.group(1)) - 50e-9
-            print(f"pulse: {folder.name}: time step too small at {float(failed.group(1)) * 1e6:.3f} us, "
-                  f"run again up to {stop * 1e6:.3f} us", file=sys.stderr)
-            text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
+            moment = float(failed.group(1))
+            if moment > HELD:
+                stop = moment - 50e-9
+                text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
+                change = f"run again up to {stop * 1e6:.3f} us"
+            elif "method=gear" in text:
+                text = text.replace("method=gear", "method=trap")
+                change = "run again with trap"
+            else:
+                raise
+            print(f"pulse: {folder.name}: time step too small at {moment * 1e6:.3f} us, {change}", file=sys.stderr)
 
 
 def stop_time(code, design=None):
