@@ -91,7 +91,7 @@ LIMIT_CASES = {
 
 
 # Rows measured but not yet gated; their limits stand in the comparator's pending row.
-UNGATED = {"comparator_offset": 5, "comparator_current": 50}
+UNGATED = {"comparator_offset": 5}
 
 
 def row_or_pending(name, figure):

@@ -10,7 +10,7 @@ I_BIAS enters at IBIAS, the drain of MCG, and flows through MCG into C while V_C
 
 for one MCG unit against two MD units. At tt and 35 °C the mix is about 245 nA and I_BIAS about 110 nA, so one unit against two puts the trip near V_REF. Because I_BIAS rises faster with temperature than I_REF, the trip point falls against V_REF (finding 14).
 
-IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to the threshold of a short lv NMOS. The first inverter therefore has two NMOS devices in series, and a 0.15 µm by 20 µm PMOS (ML) limits its shoot-through while IBIAS rises. The output inverter has 0.5 µm channels, because its input edge is slowed by ML.
+IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to the threshold of a short lv NMOS. The first inverter therefore has two NMOS devices in series, and a 0.15 µm by 20 µm PMOS (ML) limits its shoot-through while IBIAS rises. The output inverter has a weak PMOS and a strong NMOS, because its input edge is slowed by ML.
 
 | port | function |
 |---|---|
@@ -34,23 +34,23 @@ delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·
 
 ## Results
 
-The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_comparator of commit ac33191 (run in a clean clone on 2026-12-23 at about 10:45 UTC, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.
+The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_comparator of commit d7c43ea, whose design point and layout of the comparator are those of main (run in a working clone on 2026-12-23 at about 09:05 UTC, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| I_BIAS at 20 / 35 / 50 °C (nA) | 85.8 / 107.9 / 132.0 | 39.5 / 55.8 / 73.6 | 157.1 / 188.2 / 222.7 |
+| I_BIAS at 20 / 35 / 50 °C (nA) | 85.9 / 107.9 / 132.1 | 39.6 / 55.8 / 73.6 | 157.2 / 188.4 / 222.9 |
 | V_REF at 35 °C (mV) | 250.45 | 266.25 | 236.94 |
 | C (pF) | 0.749 | 0.823 | 0.676 |
-| delay from V_REF at 20 / 35 / 50 °C (ns) | 194 / 117 / 65 | 811 / 471 / 288 | 48 / 21 / 0.8 |
-| delay from V_trip at 20 / 35 / 50 °C (ns) | 200 / 160 / 130 | 560 / 431 / 346 | 94 / 78 / 66 |
-| trip point − V_REF at 20 / 35 / 50 °C (mV) | −0.7 / −6.2 / −11.5 | +12.1 / +2.7 / −5.2 | −10.8 / −15.9 / −21.5 |
-| trip shift (mV/K) | −0.36 | −0.58 | −0.36 |
+| delay from V_REF at 20 / 35 / 50 °C (ns) | 206 / 127 / 75 | 837 / 491 / 304 | 54 / 27 / 5 |
+| delay from V_trip at 20 / 35 / 50 °C (ns) | 209 / 168 / 139 | 578 / 445 / 358 | 101 / 85 / 71 |
+| trip point − V_REF at 20 / 35 / 50 °C (mV) | −0.3 / −5.9 / −11.3 | +12.5 / +3.1 / −4.8 | −10.8 / −16.0 / −21.8 |
+| trip shift (mV/K) | −0.37 | −0.58 | −0.37 |
 | V_REF shift against the bias bench's load (mV) | 0.18 | 0.21 | 0.17 |
-| supply current, worst of the three temperatures (nA) | 38.9 | 15.9 | 83.0 |
+| supply current at 20 / 35 / 50 °C (nA) | 15.3 / 17.8 / 20.4 | 5.9 / 7.6 / 9.3 | 31.5 / 34.9 / 38.5 |
 
-The trip shift is −0.36 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 16 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner, and the offset row is therefore measured but not yet gated (it is named in the comparator's pending row with these figures). Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
+The trip shift is −0.37 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 19 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. The offset row is therefore measured but not gated, and it is named in the comparator's pending row with these figures. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
 
-The supply current is 34 nA on the schematic at fast and 83 nA after extraction. About 4.7 fF of wiring on node x slows the edge into the output inverter, which then conducts for longer. A longer output inverter, or a faster first inverter at the cost of shoot-through, is the next step.
+The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. That took the supply current at fast to 38.5 nA.
 
 The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the bench measured at tt and 35 °C on the schematic. It gives 76.9 ns against the bench's 75.0 ns.
 
@@ -58,4 +58,4 @@ The delay check against a second deck (tests/test_comparator_bench.py, test_dela
 
 ![tsense_comparator](img/tsense_comparator.png)
 
-The cell is 220.5 µm² (signoff run above). The NMOS row holds the output inverter, the two series NMOS of the first inverter, and the matched group MD_0, MCG_0, MD_1, with the common-gate device between the two diode units. The PMOS row holds the output PMOS, the first inverter's PMOS and the 20 µm long limiter ML, which lies along the row. Every port is labelled on Metal2 at a stub that a lead from outside the cell can reach.
+The cell is 259.2 µm² (signoff run above). The NMOS row holds the output inverter, the two series NMOS of the first inverter, and the matched group MD_0, MCG_0, MD_1, with the common-gate device between the two diode units. The PMOS row holds the output PMOS, the first inverter's PMOS and the 20 µm long limiter ML, which lies along the row. Every port is labelled on Metal2 at a stub that a lead from outside the cell can reach.
