@@ -541,6 +541,21 @@ def test_width_deck_cut_before_failed_step(monkeypatch, tmp_path):
     assert "tran 1e-08 1.995e-05 0 1e-08" in texts[1]
 
 
+def test_width_deck_gear_failure_runs_trap_first(monkeypatch, tmp_path):
+    texts = []
+
+    def fake_run(text, folder, expect=(), may_fail=()):
+        texts.append(text)
+        if len(texts) < 3:
+            raise ngspice.NgspiceError("Timestep too small; time = 2.0e-05, timestep = 1e-20")
+        return {"rs": 1.0}
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    pulse.run_width_deck("* deck\noption method=gear\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
+    assert "method=trap" in texts[1] and "2.5e-05" in texts[1]
+    assert "method=trap" in texts[2] and "tran 1e-08 1.995e-05" in texts[2]
+
+
 def test_width_deck_failure_before_held_input_runs_trap(monkeypatch, tmp_path):
     texts = []
 

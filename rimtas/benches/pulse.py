@@ -42,13 +42,13 @@ RETRIES = 3
 
 
 def run_width_deck(text, folder):
-    """Run a width deck, and once more where ngspice gives up on a time step.
+    """Run a width deck again where ngspice gives up on a time step.
 
     ngspice now and then stops on one of the deck's fast edges with a time step
-    too small. A failure while the input is held cuts the run 50 ns before it,
-    so the pulses before it still count. A failure before the held input is
-    run again with trapezoidal integration. Any other failure, or more than
-    RETRIES of them, is raised.
+    too small. The deck is first run again with trapezoidal integration. A
+    failure after that, while the input is held, cuts the run 50 ns before it,
+    so the pulses before it still count. Any other failure, or more than
+    RETRIES reruns, is raised.
     """
     for attempt in range(RETRIES + 1):
         try:
@@ -59,13 +59,13 @@ def run_width_deck(text, folder):
             if not failed or attempt == RETRIES:
                 raise
             moment = float(failed.group(1))
-            if moment > HELD:
+            if "method=gear" in text:
+                text = text.replace("method=gear", "method=trap")
+                change = "run again with trap"
+            elif moment > HELD:
                 stop = moment - 50e-9
                 text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
                 change = f"run again up to {stop * 1e6:.3f} us"
-            elif "method=gear" in text:
-                text = text.replace("method=gear", "method=trap")
-                change = "run again with trap"
             else:
                 raise
             print(f"pulse: {folder.name}: time step too small at {moment * 1e6:.3f} us, {change}", file=sys.stderr)

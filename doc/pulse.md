@@ -32,7 +32,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(5 + code).
 - IN is held high from 16 µs. The first pulse gives W_p, and the rises of RST within 10 W_p (or up to the end of the run at 19.5 µs) are counted.
 - The bench also runs the comparator's charging deck at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
 
-Each pulse that the held input fires is a burst of fast edges, and ngspice now and then stops on one with a time step too small. A failure while the input is held cuts the run 50 ns before it, so the pulses before it still count. A failure before that is run again with trapezoidal integration. At most three such reruns are made, and the bench says so on its error output.
+Each pulse that the held input fires is a burst of fast edges, and ngspice now and then stops on one with a time step too small. Such a deck is first run again with trapezoidal integration. A failure after that, while the input is held, cuts the run 50 ns before it, so the pulses before it still count. At most three such reruns are made, and the bench says so on its error output.
 
 ## Budget of the rows
 
