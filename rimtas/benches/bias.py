@@ -1,18 +1,15 @@
 import argparse
 import concurrent.futures
-import datetime
-import os
 import re
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
-from .. import ROOT, RimtasError
+from .. import RimtasError
 from .. import ngspice
 from ..netlist import spice_number, subckt
 from ..render import cell_netlist
-from ..spec import corners
+from .common import add_local_options, publish, setup_for
 
 CELL = "tsense_bias"
 PROBE_CELL = "tsense_bias_probe"
@@ -305,49 +302,6 @@ def deck(temp, corner, header, netlist, dut_chains, probe=None, ratio_one=None):
 
 # RUNNING
 
-@dataclass
-class Setup:
-    corner: str
-    header: Path
-    netlist: Path
-    folder: Path
-    kind: str
-
-
-def signoff_setup():
-    names = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("corner", "dir", "header", "netlist")}
-    missing = [f"SIGNOFF_{key.upper()}" for key, value in names.items() if not value]
-    if missing:
-        raise RimtasError(f"{', '.join(missing)} not set")
-    for key in ("header", "netlist"):
-        if not Path(names[key]).is_file():
-            raise RimtasError(f"SIGNOFF_{key.upper()}: {names[key]} not found")
-    return Setup(names["corner"], Path(names["header"]).resolve(), Path(names["netlist"]).resolve(),
-                 Path(names["dir"]).resolve(), "signoff")
-
-
-def local_setup(args):
-    table = corners()
-    if args.corner not in table:
-        raise RimtasError(f"unknown corner '{args.corner}' (known: {', '.join(table)})")
-    corner = table[args.corner]
-    if args.netlist:
-        netlist, kind = Path(args.netlist), "given"
-    elif args.schematic:
-        netlist, kind = ROOT / "build" / "spice" / f"{CELL}.spice", "schematic"
-    else:
-        netlist, kind = ROOT / "build" / "extracted" / f"{CELL}.spice", "extracted"
-    if not netlist.is_file():
-        hint = "run 'python3 -m rimtas render'" if kind == "schematic" else "extract the layout or give --schematic"
-        raise RimtasError(f"{netlist} not found ({hint})")
-    folder = ROOT / "build" / "bench" / "bias" / args.corner / kind
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"))
-                      + f".option seed=1\n.temp {corner.get('temp', 27)}\n.param vdd={corner['vdd']}\n")
-    return Setup(args.corner, header, netlist.resolve(), folder, kind)
-
-
 def run_decks(setup, jobs):
     text = setup.netlist.read_text()
     ports, elements = read_subckt(text)
@@ -392,20 +346,8 @@ def run_decks(setup, jobs):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m rimtas bench bias",
                                      description="Start-up, operating point and leakage of tsense_bias.")
-    parser.add_argument("--corner", default="tt", help="corner of signoff/tsense.limits.toml (default tt)")
-    parser.add_argument("--schematic", action="store_true", help="simulate build/spice/tsense_bias.spice")
-    parser.add_argument("--netlist", help="simulate this netlist of tsense_bias")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    add_local_options(parser, CELL)
     args = parser.parse_args(argv)
-    setup = signoff_setup() if "SIGNOFF_DIR" in os.environ else local_setup(args)
+    setup = setup_for("bias", CELL, args)
     started = time.monotonic()
-    values = figures_text(run_decks(setup, max(1, min(args.jobs, 3))))
-    print(values, end="")
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    (setup.folder / "figures.txt").write_text(
-        f"* corner {setup.corner}, {setup.kind} netlist {setup.netlist}, run {stamp}, "
-        f"{time.monotonic() - started:.0f} s\n" + values)
-
-
-def figures_text(values):
-    return "".join(f"{name} = {value:.6g}\n" for name, value in values.items())
+    publish(setup, run_decks(setup, max(1, min(args.jobs, 3))), started)
