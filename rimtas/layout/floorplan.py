@@ -4,7 +4,7 @@ from .. import RimtasError
 from .canvas import Box, Canvas
 from .channel import Channel, Pin
 from .probe import Variant
-from .rows import blocks, facing, mos_row, row_width, split_rows
+from .rows import Band, blocks, facing, mos_row, row_width, split_rows
 from .rules import (CHANNEL_GAP, CLEAR, CONTACT, CONTACT_INSET, END, HALF_WIRE, LOW_CLEAR, NTAP_GAP,
                     NTAP_METAL_INSET, NWELL_MARGIN, PAD_DROP, PASS_CLEAR, RING_DIFF, RING_GAP, RING_METAL,
                     SPINE_GAP, SPINE_PITCH, TRACK, VIA_HALF, WIRE)
@@ -14,7 +14,7 @@ ROW_SPLITS = range(2, 9)                     # trial row limits of the summed ro
 
 
 @dataclass
-class Rows:
+class Rows(Band):
     devices: list
     keep: set = field(default_factory=set)
     name: str = ""
@@ -44,15 +44,6 @@ class Rows:
     def tiers(self, shapes, limit):
         rows = split_rows(self.devices, lambda row: row_width(row, shapes, self.flat), limit, self.keep)
         return [mos_row(f"{self.name}{index}", devices, shapes, self.flat) for index, devices in enumerate(rows)]
-
-    def check(self, floorplan):
-        pass
-
-    def draw(self, canvas, floorplan):
-        pass
-
-    def owned(self):
-        return set()
 
 
 def nearer_sides(spans, low, high):

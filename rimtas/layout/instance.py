@@ -6,7 +6,7 @@ import klayout.db as db
 from .. import RimtasError
 from .canvas import Box
 from .probe import labelled_pins, nm_box
-from .rows import Placed, Tier
+from .rows import Band, Placed, Tier
 from .rules import END, HALF_WIRE, METALS, MN_B
 
 
@@ -43,7 +43,7 @@ def read_drawn(gds, cell):
     return DrawnCell(cell, gds.resolve(), nm_box(top.dbbox()), pins, metal, layout.dbu)
 
 
-class Instance:
+class Instance(Band):
     """A band of the floorplan: one drawn cell of the project, with a Metal2 lead from each pin to an edge.
 
     side is the edge that the leads run to: bottom for the channel below, top for the one above,
@@ -115,12 +115,3 @@ class Instance:
             tier.wires.append(("m2", lead))
         tier.body = self.drawn.outline
         return tier
-
-    def check(self, floorplan):
-        pass
-
-    def draw(self, canvas, floorplan):
-        pass
-
-    def owned(self):
-        return set()

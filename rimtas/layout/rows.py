@@ -206,3 +206,16 @@ def blocks(devices, keep=()):
         else:
             found.append([device])
     return found
+
+
+class Band:
+    """A band of the floorplan that adds nothing to the checks, the drawing or the owned nets."""
+
+    def check(self, floorplan):
+        pass
+
+    def draw(self, canvas, floorplan):
+        pass
+
+    def owned(self):
+        return set()
