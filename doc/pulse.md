@@ -72,6 +72,20 @@ On the schematic the codes bracket the null at tt and slow with two codes to spa
 
 The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py.
 
+## Attempts on the open rows
+
+These runs were made in a working clone with `make` (render, draw and `signoff run` on the extracted cells) on 2026-12-23 between 08:20 and 09:30 UTC. None of them is the design of main, and their logs were not kept.
+
+| change from main | tt null / slope | slow null / slope | fast null / slope | current tt / slow / fast (nA) | short input |
+|---|---|---|---|---|---|
+| legs 0.15 µm by 6 µm, lines 0.5 µm by 4 µm, no stage capacitors, 12 reference units | 3.9 / 0.016 | 1.5 / 0.036 | −28.7 / 0.14 | 217 / 180 / 292 | 4.1 to 4.6 % |
+| the same with 16 reference units and a 4 µm long ready inverter | 7.3 / 0.023 | 4.1 / 0.052 | 28.8 / 0.23 | 194 / 161 / 258 | 3.5 to 4.4 % |
+| the same with 12 reference units | 4.5 / 0.019 | 1.9 / 0.038 | −44.6 / 0.14 | 216 / 180 / 287 | 3.7 to 4.4 % |
+| the same with a fast recovery device MDN | 3.7 / 0.14 | 0.7 / 0.12 | −56 / 0.10 | 177 / 149 / 234 | 4.8 to 7.4 % |
+| a switched leg bank in each NMOS-starved stage instead of the NMOS line, 3:2 CTAT to PTAT in ISTARVE | 4.9 / 0.70 | 0.5 / 0.56 | 7.8 / 0.96 | 243 / 172 / 380 | 0.6 to 12 % |
+
+Null codes are in codes and slopes in %/K. The longer legs fix the mirror: at 0.3 µm by 2 µm each unit runs at V_GS near 0.1 V, so the reference diode is not saturated while the legs are, and DIBL adds its own share. With 0.15 µm by 6 µm the slope at tt falls to about 0.02 %/K. The variant with 12 reference units brackets the null at tt and slow on the extracted cell and passes the gated rows, but without stage capacitors W_p rests on the wiring of the layout, the cell grows to 2315.5 µm², and the hand check of W_p needs the junction and wiring capacitance, so it was not taken into main. The fast corner stays out of reach with any fixed weight of the PTAT and CTAT copies, because the share of I_PTAT in ISTARVE is 43 % at tt and 49 % at fast, and that alone moves the slope of W_p by about 0.12 %/K between the corners. A reference whose temperature slope does not move with the corner, or stages whose trip point does not, is the next step.
+
 ## Layout
 
 ![tsense_pulse](img/tsense_pulse.png)
