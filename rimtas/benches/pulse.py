@@ -16,7 +16,6 @@ CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
 COMPARATOR_NETLIST = ROOT / "build" / "spice" / "tsense_comparator.spice"
 TEMPERATURES = (20, 35, 50)
-REFERENCE_TEMPERATURE = 35
 CODES = tuple(range(8))
 SPAN_CODES = (1, 6)      # codes that must bracket the null of every corner
 
