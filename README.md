@@ -33,6 +33,8 @@ The Python packages are numpy, scipy, sympy, jinja2 and pytest, all served as na
 | `python -m rimtas draw` | writes build/gds/CELL.gds |
 | `python -m rimtas picture` | writes doc/img/CELL.png from build/gds/CELL.gds |
 | `python -m rimtas bench bias --corner tt --schematic` | runs the bias bench on the schematic, as signoff runs it on the extracted cell |
+| `python -m rimtas bench comparator --corner tt --schematic` | runs the comparator bench (delay, trip point, V_REF loading, supply current) |
+| `python -m rimtas bench pulse --corner tt --schematic` | runs the pulse bench (W_p of every code at 20, 35 and 50 °C, the null code, supply current) |
 
 ## Layout of the repository
 
