@@ -17,9 +17,9 @@ COMPARATOR_DEVICES = ("unit", "limit", "first_p", "first_n", "out_p", "out_n")
 COMPARATOR_INTEGERS = ("common_gate_units", "diode_units", "first_n_stack")
 RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")
 
-PULSE_DEVICES = ("leg", "trim_switch", "line_p", "line_n", "stage_p", "stage_n", "stage_cap", "recover_n",
+PULSE_DEVICES = ("leg", "trim_switch", "line_p", "line_n", "stage_p", "stage_n", "recover_n",
                  "gate_p", "gate_n", "slow_p", "slow_n", "drive_p", "drive_n")
-PULSE_INTEGERS = ("reference_units", "base_units", "stage_cap_units", "restore_units")
+PULSE_INTEGERS = ("reference_units", "base_units", "restore_units")
 CELL_TABLES = {"tsense_comparator": (COMPARATOR_INTEGERS, COMPARATOR_DEVICES),
                "tsense_pulse": (PULSE_INTEGERS, PULSE_DEVICES)}
 

@@ -26,9 +26,9 @@ set num_threads=1
 option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
 tran {{ step }} {{ stop }} 0 {{ step }}
 let half = {vdd}/2
-meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[0] - edge) }}
-meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[0] - edge) }}
-meas tran tin when v(in)=half rise=1 from={{ '%.6g'|format(pulses[0] - edge) }}
+meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
+meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
+meas tran tin when v(in)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran idd avg i(vdp) from={{ '%.6g'|format(pulses[1]) }} to={{ '%.6g'|format(pulses[-1]) }}
 meas tran istarve avg i(vis) from={{ '%.6g'|format(pulses[0] - 1e-6) }} to={{ '%.6g'|format(pulses[0]) }}
 meas tran rh1 when v(rst)=half rise=1 from={{ '%.6g'|format(held) }}

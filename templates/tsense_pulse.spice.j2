@@ -38,15 +38,12 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ dev.type }} w={{ dev.w }}
 {{- mos("MAP", "n1", "q", "VDD", "VDD", d.stage_p) }}
 {{- mos("MAN", "n1", "q", "a1", "VSS", d.stage_n) }}
 {{- units("MAS", 1, "a1", "vn", "VSS", "VSS", d.line_n) }}
-{{- units("MAC", cell.stage_cap_units, "VSS", "n1", "VSS", "VSS", d.stage_cap) }}
 {{- units("MBS", 1, "b1", "vp", "VDD", "VDD", d.line_p) }}
 {{- mos("MBP", "n2", "n1", "b1", "VDD", d.stage_p) }}
 {{- mos("MBN", "n2", "n1", "VSS", "VSS", d.stage_n) }}
-{{- units("MBC", cell.stage_cap_units, "VSS", "n2", "VSS", "VSS", d.stage_cap) }}
 {{- mos("MCP", "n3", "n2", "VDD", "VDD", d.stage_p) }}
 {{- mos("MCN", "n3", "n2", "c1", "VSS", d.stage_n) }}
 {{- units("MCS", 1, "c1", "vn", "VSS", "VSS", d.line_n) }}
-{{- units("MCC", cell.stage_cap_units, "VSS", "n3", "VSS", "VSS", d.stage_cap) }}
 
 * RESTORING STAGES
 {{- units("MDS", cell.restore_units, "d1", "vp", "VDD", "VDD", d.line_p) }}

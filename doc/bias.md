@@ -13,7 +13,7 @@ The start-up node su is pulled up by leakage of MSP. While su is high, MSI and M
 | IBIAS | I_BIAS, sourced into the comparator and C |
 | IREF | V_REF mix, sourced into the comparator's diode device |
 | VREF | return of the V_REF mix into R3 |
-| ISTARVE | half a PMOS unit of each loop (MPT on pc, MPU on pp), the starving reference of tsense_pulse |
+| ISTARVE | two half PMOS units of the CTAT loop (MPT on pc) and one of the PTAT loop (MPU on pp), the starving reference of tsense_pulse |
 
 ## Design point
 
@@ -24,7 +24,7 @@ The sizes are in design/tsense.toml. These are the changes from the first hand v
 - The branch switches MBP, MBC and MBS (0.3 µm by 0.13 µm, gate on EN) were added. Without them, EN low holds the drains of M2, M4 and MNS at VDD through the EN switches, and their off current flowed from VDD: 7.4 nA at tt and 24.9 nA at fast and 50 °C (schematic runs of the bench on 2026-12-23 at 05:23 UTC). With the switches it is 0.49 nA and 2.9 nA. MBS also lowers the drain of MNS from 0.82 V to 0.69 V (tt, 35 °C), which took its weight from 1.53 to 1.44 times M1 and I_BIAS at 35 °C from 132 nA to 112 nA. The switches cost about 170 µm² of layout.
 - The start-up injectors MSI and MSJ went from W = 0.3 µm, L = 2 µm to the minimum of 0.15 µm by 0.13 µm. Because of the halo implant, a long lv NMOS leaks more than a short one. At ff and 50 °C with 0.85 V on the drain, the off current is 1.1 nA at 0.3/2 and 0.1 nA at 0.15/0.13.
 
-- MPT and MPU were added, 0.5 µm by 2 µm each, with their drains at ISTARVE. They copy half a unit of the CTAT loop and half a unit of the PTAT loop into the pulse generator, about 43 nA at tt and 35 °C. Their gates sit on pc and pp, which the EN switches already pull to VDD, so ISTARVE is off while EN is low. The results below were taken before they were added.
+- MPT (two devices) and MPU (one) were added, 0.5 µm by 2 µm each, with their drains at ISTARVE. They copy two half units of the CTAT loop and one half unit of the PTAT loop into the pulse generator, about 67 nA at tt and 35 °C. The weight was chosen for the slope of W_p (pulse note). Their gates sit on pc and pp, which the EN switches already pull to VDD, so ISTARVE is off while EN is low. The results below were taken before they were added.
 
 R2 stays at 14 segments and MC at two units of 2 µm by 2 µm. A wider M3 would save R2 segments, because its V_GS falls. Its V_GS then has a larger relative slope, which needs a larger PTAT share in V_REF, and a larger corner spread, which leaves less I_BIAS at the slow corner where V_GS of M3 is largest. The resistors add up to 30 segments of 40 µm (32 with the dummies), where the first point had 41.
 
@@ -97,7 +97,7 @@ The spread of I_BIAS (sigma about 20 % of its value) is much larger than that of
 
 ## Layout
 
-The cell is 2133.9 µm² (signoff figure tsense_bias.area_um2 of the run of commit ac33191, on the shared layout writer), with the starving copies MPT and MPU in the PMOS rows. The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
+The cell is 2219.7 µm² (signoff figure tsense_bias.area_um2 of the pulse note's run, on the shared layout writer), with the starving copies MPT and MPU in the PMOS rows. The resistor array of 32 rhigh strips sits in the middle, with the R1, R2 and R3 segments interleaved and one dummy strip at each end. The PTAT pair is one common-centroid row with a dummy at each end, below the array with the other NMOS devices. The PMOS devices share one n-well above it. Metal3 channels run between the rows, and Metal4 spines in a strip on each side of the array join them. A ptap ring on VSS surrounds the cell. A transistor is turned by 90° where that makes it narrower, so the array sets the width.
 
 ![tsense_bias](img/tsense_bias.png)
 

@@ -6,15 +6,15 @@ tsense_pulse makes the reset pulse of the oscillator. A latch of three NAND gate
 
 The chain has three starved stages and a restoring stage:
 
-- stage A (n1) is starved on its falling edge by MAS on the line vn, stage B (n2) on its rising edge by MBS on vp, and stage C (n3) on its falling edge by MCS on vn. Each node carries a 0.9 µm by 0.9 µm NMOS capacitor.
-- stage D (n4) is limited by four units on vp, so its edge is about four times faster, and the 1 µm long inverter MEP/MEN makes ready. Every gate that sees a starved edge is limited in this way, so no stage conducts more than a few times the starving current while its input crosses the middle.
+- stage A (n1) is starved on its falling edge by MAS on the line vn, stage B (n2) on its rising edge by MBS on vp, and stage C (n3) on its falling edge by MCS on vn. The nodes carry no capacitor of their own. Their capacitance is the next stage's gates and, in the drawn cell, the wiring, which makes W_p about twice the schematic's.
+- stage D (n4) is limited by four units on vp, so its edge is about four times faster, and the 4 µm long inverter MEP/MEN makes ready. Every gate that sees a starved edge is limited in this way, so no stage conducts more than a few times the starving current while its input crosses the middle.
 - MDN, 0.15 µm by 8 µm, pulls n4 down when the chain recovers. It makes the recovery about 10 ns long, so a held input gives a train of pulses instead of sub-nanosecond glitches on RST.
 
-The starving current comes in at ISTARVE from tsense_bias, which copies one half unit of its CTAT loop and one half unit of its PTAT loop into it (about 43 nA at tt and 35 °C). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 20 diode units MR. The base leg (5 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.3 µm by 2 µm geometry, so that their ratio follows the corners together. Note that the legs' drains sit at vp, about 0.9 V, against 0.11 V on MR, and DIBL makes each leg unit carry about 1.5 times a reference unit at tt and 35 °C. The starving current is therefore about 1.5 times the value below (tests/test_pulse_bench.py, test_width_against_stage_charge, a listed miss). A cascode on the legs or a diode at the legs' drain voltage would remove it. Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
+The starving current comes in at ISTARVE from tsense_bias, which copies two half units of its CTAT loop and one half unit of its PTAT loop into it (about 67 nA at tt and 35 °C). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 14 diode units MR. The base leg (4 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.15 µm by 6 µm geometry. The units are long so that MR runs saturated like the legs: with 0.3 µm by 2 µm units, MR sat at V_GS near 0.1 V, a leg carried about 1.5 times a reference unit, and that gain moved with the corner and the temperature. A leg now carries about 1.12 times a reference unit at tt and 35 °C (tests/test_pulse_bench.py). Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
 
-    I_s = I_STARVE · (5 + code) / 20
+    I_s = I_STARVE · (4 + code) / 14
 
-so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(5 + code).
+so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 | port | function |
 |---|---|
@@ -28,7 +28,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(5 + code).
 
 `python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. One copy of tsense_bias (build/spice/tsense_bias.spice) feeds each deck from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch.
 
-- IN gets four 20 ns pulses 2.5 µs apart from 6 µs. The first gives the short-input width. The supply current of the cell is averaged over the two periods from 8.5 to 13.5 µs.
+- IN gets four 20 ns pulses 2.5 µs apart from 6 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 8.5 to 13.5 µs.
 - IN is held high from 16 µs. The first pulse gives W_p, and the rises of RST within 10 W_p (or up to the end of the run at 19.5 µs) are counted.
 - The bench also runs the comparator's charging deck at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
 
@@ -43,51 +43,51 @@ Each pulse that the held input fires is a burst of fast edges, and ngspice now a
 
 ## Results
 
-W_p at 35 °C in ns, from `python3 -m rimtas bench pulse --schematic` at each corner (commit 95f1554 with the stop at 19.5 µs, 2026-12-23 at about 10:10 UTC) and from `signoff run signoff/tsense.toml` on the extracted cell (commit ac33191, about 10:45 UTC, where the slow corner stopped because its code-0 pulse outlasted the run; the stop is now 26 µs).
+W_p at 35 °C in ns on the extracted cell, from `signoff run signoff/tsense.toml` with the design point of main (run in a working clone on 2026-12-23 at about 09:00 UTC, bench logs build/signoff/tsense/spec/pulse/CORNER/command.log).
 
-| netlist | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | slope (%/K) | null code |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| schematic | tt | 1718 | 1432 | 1228 | 1072 | 954 | 856 | 775 | 708 | −0.14 | 3.32 |
-| schematic | slow | 1931 | 1611 | 1384 | 1209 | 1078 | 968 | 878 | 802 | −0.15 | 3.34 |
-| schematic | fast | 1293 | 1079 | 924 | 807 | 716 | 643 | 582 | 531 | −0.43 | 23.6 |
-| extracted | tt | 3266 | 2722 | 2345 | 2020 | 1620 | 1453 | 1317 | 1203 | −0.15 | 8.94 |
-| extracted | fast | 2454 | 2001 | 1717 | 1499 | 1198 | 1075 | 974 | 891 | −0.42 | 9.95 |
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | null code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1153 | 922 | 765 | 657 | 571 | 514 | 457 | 418 | 5.29 |
+| slow | 1237 | 984 | 817 | 701 | 611 | 548 | 489 | 448 | 1.64 |
+| fast | 944 | 758 | 629 | 541 | 469 | 422 | 375 | 342 | 3.17 |
 
-The other figures of the same runs:
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| wp_step_min_pct | ≥ 1 % | 8.5 | 8.5 | 8.6 |
+| span_margin_codes | ≥ 0 | 0.71 | 0.64 | 2.17 |
+| step_error_c | ≤ 0.3 °C | 0.092 | 0.155 | 0.097 |
+| level_set_pulses | ≥ 2 | 3 | 3 | 3 |
+| wp_tc_pct_k | ≤ 0.025 %/K, not gated | 0.166 | 0.104 | 0.108 |
+| short_input_pct | ≤ 2 %, not gated | 3.9 | 4.4 | 3.5 |
+| idd_max_na | ≤ 150 nA, not gated | 235 | 200 | 303 |
+| latch_delay_ns | | 1.07 | 1.34 | 0.85 |
 
-| figure | row | schematic tt | schematic slow | schematic fast | extracted tt | extracted fast |
-|---|---|---|---|---|---|---|
-| wp_step_min_pct | ≥ 1 % | 8.6 | 8.6 | 8.6 | 8.6 | 8.5 |
-| step_error_c | ≤ 0.3 °C | 0.055 | 0.086 | 0.044 | 0.050 | 0.034 |
-| short_input_pct | ≤ 2 % | 1.17 | 1.19 | 1.65 | 2.61 | 2.39 |
-| level_set_pulses | ≥ 2 | 2 | 2 | 3 | 2 | 2 |
-| idd_max_na | ≤ 150 nA | 147 | 110 | 206 | 233 | 280 |
-| latch_delay_ns | | 0.28 | 0.36 | 0.21 | 1.16 | 0.92 |
+The codes bracket the null at every corner, with at least 0.6 codes to spare, and one code step moves the error by 0.09 to 0.16 °C, inside the 0.3 °C budget. Three rows are open and are named in the pulse generator's pending row:
 
-On the schematic the codes bracket the null at tt and slow with two codes to spare, and one code step moves the error by 0.04 to 0.09 °C, well inside the 0.3 °C budget. Three things are open, and they are named in the pulse generator's pending row:
+- W_p rises by 0.10 to 0.17 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under 0.025 %/K at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below).
+- The short-input width differs from the held-input width by 3.5 to 4.4 %. The cause is not found yet.
+- The two line branches carry twice the starving current, and the cell draws 200 to 303 nA at one pulse per 2.5 µs.
 
-- The wiring of the drawn cell nearly doubles W_p, so the null code moves to 9 to 10 on the extracted cell. The MOS capacitors on n1 to n3 (about 10 fF each) are about what the wiring adds, so the next sizing drops them and shortens the leg row.
-- W_p falls with temperature, 0.14 to 0.15 %/K at tt and slow and 0.43 %/K at fast. At fast that slope acts like a 1/I_BIAS delay, every bow is positive and no code nulls the curvature (finding 3). The stage trip point falls faster at fast than the one-to-one PTAT and CTAT mix of ISTARVE can follow. The first version fed the chain from the CTAT copy alone, and W_p then rose about 0.36 %/K at tt (schematic, code 3), so the flat mix lies between the two. A weight that is flat at every corner has not been found.
-- The two line branches carry twice the starving current, and with the wiring the cell draws 233 nA at tt and 280 nA at fast at code 7.
-
-The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py.
+The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py. With the gate capacitance of the next stage and the measured I_STARVE it gives 595 ns against 622 ns simulated (schematic, tt, 35 °C, code 0).
 
 ## Attempts on the open rows
 
-These runs were made in a working clone with `make` (render, draw and `signoff run` on the extracted cells) on 2026-12-23 between 08:20 and 09:30 UTC. None of them is the design of main, and their logs were not kept.
+These runs were made in a working clone with `make` (render, draw and `signoff run` on the extracted cells) on 2026-12-23 between 07:50 and 09:00 UTC. The last row is the design of main. Their logs are not in the repository.
 
-| change from main | tt null / slope | slow null / slope | fast null / slope | current tt / slow / fast (nA) | short input |
+| change | tt null / slope | slow null / slope | fast null / slope | current tt / slow / fast (nA) | short input |
 |---|---|---|---|---|---|
-| legs 0.15 µm by 6 µm, lines 0.5 µm by 4 µm, no stage capacitors, 12 reference units | 3.9 / 0.016 | 1.5 / 0.036 | −28.7 / 0.14 | 217 / 180 / 292 | 4.1 to 4.6 % |
+| from the first design: legs 0.15 µm by 6 µm, lines 0.5 µm by 4 µm, no stage capacitors, 12 reference units | 3.9 / 0.016 | 1.5 / 0.036 | −28.7 / 0.14 | 217 / 180 / 292 | 4.1 to 4.6 % |
 | the same with 16 reference units and a 4 µm long ready inverter | 7.3 / 0.023 | 4.1 / 0.052 | 28.8 / 0.23 | 194 / 161 / 258 | 3.5 to 4.4 % |
 | the same with 12 reference units | 4.5 / 0.019 | 1.9 / 0.038 | −44.6 / 0.14 | 216 / 180 / 287 | 3.7 to 4.4 % |
+| the same with two CTAT half units to one PTAT half unit and 19 reference units | 7.2 / 0.17 | 2.7 / 0.12 | −8.9 / 0.033 | 213 / 181 / 278 | 3.5 to 4.3 % |
+| the same with 14 reference units and a base leg of 4 (main) | 5.3 / 0.17 | 1.6 / 0.10 | 3.2 / 0.11 | 235 / 200 / 303 | 3.5 to 4.4 % |
 | the same with a fast recovery device MDN | 3.7 / 0.14 | 0.7 / 0.12 | −56 / 0.10 | 177 / 149 / 234 | 4.8 to 7.4 % |
 | a switched leg bank in each NMOS-starved stage instead of the NMOS line, 3:2 CTAT to PTAT in ISTARVE | 4.9 / 0.70 | 0.5 / 0.56 | 7.8 / 0.96 | 243 / 172 / 380 | 0.6 to 12 % |
 
-Null codes are in codes and slopes in %/K. The longer legs fix the mirror: at 0.3 µm by 2 µm each unit runs at V_GS near 0.1 V, so the reference diode is not saturated while the legs are, and DIBL adds its own share. With 0.15 µm by 6 µm the slope at tt falls to about 0.02 %/K. The variant with 12 reference units brackets the null at tt and slow on the extracted cell and passes the gated rows, but without stage capacitors W_p rests on the wiring of the layout, the cell grows to 2315.5 µm², and the hand check of W_p needs the junction and wiring capacitance, so it was not taken into main. The fast corner stays out of reach with any fixed weight of the PTAT and CTAT copies, because the share of I_PTAT in ISTARVE is 43 % at tt and 49 % at fast, and that alone moves the slope of W_p by about 0.12 %/K between the corners. A reference whose temperature slope does not move with the corner, or stages whose trip point does not, is the next step.
+Null codes are in codes and slopes in %/K. The first design of main (0.3 µm by 2 µm legs, 0.9 µm square capacitors on n1 to n3, one CTAT and one PTAT half unit) gave null codes of 8.9 at tt and 10.0 at fast on the extracted cell and slopes of 0.15 and 0.42 %/K. The longer legs fix the mirror, and with one CTAT and one PTAT half unit the slope at tt falls to about 0.02 %/K while the fast corner keeps about 0.14 %/K and no null. The slope row stays out of reach with any fixed weight of the PTAT and CTAT copies, because the share of I_PTAT in ISTARVE moves with the corner (43 % at tt and 49 % at fast with one half unit of each), and that alone moves the slope of W_p by about 0.12 %/K between the corners. A reference whose temperature slope does not move with the corner, or stages whose trip point does not, is the next step.
 
 ## Layout
 
 ![tsense_pulse](img/tsense_pulse.png)
 
-The cell is 1396.6 µm² (signoff run of commit ac33191). The 32 matched units (20 reference units, the base leg and the 1, 2 and 4 unit trim legs) share one row, with the legs in the middle of the reference units. That row is 92 µm long against about 38 µm for the others, so about half the cell is empty. Splitting the matched units over two rows in a common-centroid order is the way to a smaller cell.
+The cell is 2410.1 µm² (the run above). The 25 matched units (14 reference units, the base leg and the 1, 2 and 4 unit trim legs) share one row, with the legs in the middle of the reference units. That row is much longer than the others, so much of the cell is empty. Splitting the matched units over two rows in a common-centroid order is the way to a smaller cell.
