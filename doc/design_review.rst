@@ -26,12 +26,12 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
      - high
      - The pulse generator gets a starving reference of its own, set so that W_p is flat within 0.05 %/K at every corner and code. The model carries T_d(T) with a fitted slope before the expansion.
-     - Not built yet. The pulse bench of the characterise step and the trim_null and model_trim rows, with tsense_pulse.
+     - The pulse bench measures the slope of W_p at every corner and code (wp_tc_pct_k, 0.10 to 0.17 %/K on the extracted cell, measured but not yet gated, named in the pulse generator's pending row), and the pulse_span row holds each code's bow with its own W_p(T). The starving reference is a copy of the bias cell's PTAT and CTAT loops, not one of its own. The trim_null and model_trim rows come with tsense_core and the model.
    * - 4
      - An input-AND-delayed-input one-shot ends its pulse when the comparator falls, about W_p/30 after it starts, for every code, and C is left partly charged.
      - high
      - The comparator's rising edge sets a latch, the latch drives the reset switch and the chain, and the chain's end clears it. Finding 12 changes the set to a level.
-     - Not built yet. The pulse bench with a 20 ns input pulse, with tsense_pulse.
+     - The pulse bench compares W_p after a 20 ns input with W_p after a held input (short_input_pct, 3.5 to 4.4 % on the extracted cell against 2 %, measured but not yet gated).
    * - 5
      - A diode device with its own 100 nA beside the V_REF mix doubles the current in R3 and V_REF, which halves the ideal frequency and gives about 0.14 °C/LSB at the slow corner.
      - medium
@@ -61,7 +61,7 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - The latch is set by the comparator's rising edge. If the edge arrives while the chain's end still holds clear, for instance after a rise of EN in which the starving reference settles later than I_BIAS, the edge is lost, V_C stays above V_REF and the oscillator stops until EN or VDD is cycled.
      - high
      - The latch is set by level: whenever the comparator output is high and the chain has recovered, a pulse starts, so a V_C left above V_REF is always reset.
-     - Not built yet. An EN start-up of tsense_core with a late starving reference, with tsense_pulse and tsense_core. The rule is in the pulse generator's pending row.
+     - The pulse_level_set row of the pulse bench (a held input fires at least two pulses). The EN start-up of tsense_core with a late starving reference comes with the core.
    * - 11
      - No bench starts the sensor from EN or from the 1 ms ramp, although start-up from both ramps and on every rise of EN is required. A CTAT loop that stays off after EN rises leaves I_BIAS near 200 nA, and every row still passes.
      - high
