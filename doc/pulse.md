@@ -65,7 +65,7 @@ W_p at 35 °C in ns on the extracted cell, from `signoff run signoff/tsense.toml
 The codes bracket the null at every corner, with at least 0.6 codes to spare, and one code step moves the error by 0.09 to 0.16 °C, inside the 0.3 °C budget. Three rows are open and are named in the pulse generator's pending row:
 
 - W_p rises by 0.10 to 0.17 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under 0.025 %/K at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below).
-- The short-input width differs from the held-input width by 3.5 to 4.4 %. The cause is not found yet.
+- The short-input width differs from the held-input width by 3.5 to 4.4 %. The cause is not found yet. On the schematic at tt and code 0 the held input delays the rise of n2 by about 4 ns and that of n4 by about 7 ns (624 against 617 ns). Most of W_p is spent in stages C and D, whose loads are the gates of the 8 µm long MDN and of the 4 µm long ready inverter, so those devices set W_p more than the starved stages' own nodes do.
 - The two line branches carry twice the starving current, and the cell draws 200 to 303 nA at one pulse per 2.5 µs.
 
 The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py. With the gate capacitance of the next stage and the measured I_STARVE it gives 595 ns against 622 ns simulated (schematic, tt, 35 °C, code 0).
