@@ -1,4 +1,3 @@
-import shutil
 
 import klayout.db as db
 import pytest
@@ -9,7 +8,6 @@ from rimtas.layout.mend import mend_gds
 from rimtas.render import cell_netlist
 
 COUNTS = {"R1": 6, "R2": 14, "R3": 21}
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 @pytest.fixture
@@ -99,7 +97,6 @@ def test_magic_missing_from_path(monkeypatch, tmp_path):
         magic.magic_binary()
 
 
-@needs_magic
 def test_magic_error_is_reported(tmp_path):
     with pytest.raises(RimtasError, match="Magic failed"):
         magic.run_magic("paint nosuchlayer", tmp_path, "broken")
@@ -112,7 +109,6 @@ def test_missing_magic_output(tmp_path):
 
 # WHOLE CELL
 
-@needs_magic
 def test_draw_bias(bias_netlist):
     build = bias_netlist.parent.parent
     path = draw_bias(netlist=bias_netlist, build=build)

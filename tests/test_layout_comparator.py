@@ -1,4 +1,3 @@
-import shutil
 
 import klayout.db as db
 import pytest
@@ -9,7 +8,6 @@ from rimtas.layout.probe import probe
 from rimtas.render import cell_netlist
 
 CELL = "tsense_comparator"
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 @pytest.fixture
@@ -62,7 +60,6 @@ def test_missing_pair(cell):
         comparator.comparator_floorplan(cell)
 
 
-@needs_magic
 def test_planned_pair_row_order(cell, tmp_path):
     plan = comparator.comparator_floorplan(cell)
     plan.plan(probe(plan.variants(), tmp_path))
@@ -75,7 +72,6 @@ def test_planned_pair_row_order(cell, tmp_path):
 
 # WHOLE CELL
 
-@needs_magic
 def test_draw_comparator(comparator_netlist):
     build = comparator_netlist.parent.parent
     path = draw_comparator(netlist=comparator_netlist, build=build)

@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -8,7 +7,6 @@ from rimtas.layout.probe import probe
 from rimtas.render import cell_netlist
 
 CELL = "tsense_pulse"
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 @pytest.fixture
@@ -44,7 +42,6 @@ def test_unequal_units_are_refused(cell):
         pulse.pulse_floorplan(cell)
 
 
-@needs_magic
 def test_matched_units_share_one_row(cell, tmp_path):
     plan = pulse.pulse_floorplan(cell)
     plan.plan(probe(plan.variants(), tmp_path))

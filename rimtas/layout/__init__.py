@@ -33,30 +33,24 @@ def draw_layout(floorplan, build=BUILD):
     return target
 
 
-def draw_bias(netlist=None, design=None, build=BUILD):
+def draw_cell(name, floorplan_of, netlist=None, build=BUILD):
     build = Path(build)
-    netlist = Path(netlist) if netlist else build / "spice" / f"{BIAS_CELL}.spice"
+    netlist = Path(netlist) if netlist else build / "spice" / f"{name}.spice"
     magic_binary()
-    cell = read_cell(netlist, BIAS_CELL)
-    design = design or design_point()
-    dummies = design["tsense_bias"]["resistor"]["dummies"]
-    return draw_layout(bias_floorplan(cell, dummies), build)
+    return draw_layout(floorplan_of(read_cell(netlist, name)), build)
+
+
+def draw_bias(netlist=None, design=None, build=BUILD):
+    dummies = (design or design_point())["tsense_bias"]["resistor"]["dummies"]
+    return draw_cell(BIAS_CELL, lambda cell: bias_floorplan(cell, dummies), netlist, build)
 
 
 def draw_comparator(netlist=None, build=BUILD):
-    build = Path(build)
-    netlist = Path(netlist) if netlist else build / "spice" / f"{COMPARATOR_CELL}.spice"
-    magic_binary()
-    cell = read_cell(netlist, COMPARATOR_CELL)
-    return draw_layout(comparator_floorplan(cell), build)
+    return draw_cell(COMPARATOR_CELL, comparator_floorplan, netlist, build)
 
 
 def draw_pulse(netlist=None, build=BUILD):
-    build = Path(build)
-    netlist = Path(netlist) if netlist else build / "spice" / f"{PULSE_CELL}.spice"
-    magic_binary()
-    cell = read_cell(netlist, PULSE_CELL)
-    return draw_layout(pulse_floorplan(cell), build)
+    return draw_cell(PULSE_CELL, pulse_floorplan, netlist, build)
 
 
 DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator, PULSE_CELL: draw_pulse}
