@@ -20,14 +20,17 @@ RESISTOR_INTEGERS = ("r1_segments", "r2_segments", "r3_segments", "dummies")
 PULSE_DEVICES = ("leg", "trim_switch", "line_p", "line_n", "stage_p", "stage_n", "recover_n",
                  "gate_p", "gate_n", "slow_p", "slow_n", "drive_p", "drive_n")
 PULSE_INTEGERS = ("reference_units", "base_units", "restore_units")
+CORE_DEVICES = ("reset", "inv_p", "inv_n", "drive_p", "drive_n")
 CELL_TABLES = {"tsense_comparator": (COMPARATOR_INTEGERS, COMPARATOR_DEVICES),
-               "tsense_pulse": (PULSE_INTEGERS, PULSE_DEVICES)}
+               "tsense_pulse": (PULSE_INTEGERS, PULSE_DEVICES),
+               "tsense_core": ((), CORE_DEVICES)}
 
 # Smallest drawn sizes in the kit (um)
 MOS_LMIN = 0.13
 MOS_WMIN = 0.15
 RHIGH_WMIN = 0.5
 RHIGH_LMIN = 0.5
+CMIM_WMIN = 1.14
 
 
 def read_toml(path):
@@ -102,6 +105,7 @@ def design_point(path=DESIGN):
         if cell not in design:
             raise RimtasError(f"{path}: table [{cell}] is missing")
         check_cell(design[cell], integers, devices, f"{path} [{cell}]")
+    _number(design["tsense_core"], "cap_side", f"{path} [tsense_core]", minimum=CMIM_WMIN)
     return design
 
 
