@@ -2,7 +2,7 @@ import importlib
 
 from .. import RimtasError
 
-BENCHES = ("bias", "comparator", "pulse")
+BENCHES = ("bias", "comparator", "pulse", "supply", "conversion", "trim", "startup")
 
 
 def run_bench(name, argv):

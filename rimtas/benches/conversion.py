@@ -1,0 +1,90 @@
+import argparse
+import math
+import os
+import time
+
+from .. import RimtasError
+from . import core
+from .common import add_local_options, publish, setup_for
+
+TEMPERATURES = (20, 25, 30, 35, 40, 45, 50)
+SAMPLE_TEMPERATURES = (20, 35, 50)   # mismatch samples, to keep CI within its time
+CALIBRATION = (20, 50)
+STOPPED_ERROR = 30.0      # degC, the whole range, where no calibration line exists
+
+
+def counts(fosc, window_cycles):
+    """N(T) = floor(f_osc(T) * t_win), with t_win = N_win / REFCLK."""
+    window = window_cycles / core.REFCLK_HZ
+    return {temp: math.floor(frequency * window) for temp, frequency in fosc.items()}
+
+
+def two_point_error(count):
+    """Largest |T_est - T| after the line through the counts at 20 and 50 degC."""
+    low, high = CALIBRATION
+    missing = [temp for temp in CALIBRATION if temp not in count]
+    if missing:
+        raise RimtasError(f"conversion: no count at {', '.join(map(str, missing))} degC")
+    if count[high] <= count[low]:
+        return STOPPED_ERROR
+    scale = (high - low) / (count[high] - count[low])
+    return max(abs(low + (count[temp] - count[low]) * scale - temp) for temp in count)
+
+
+def resolution(count):
+    """Largest temperature step of one count between neighbouring bench temperatures."""
+    temps = sorted(count)
+    if len(temps) < 2:
+        raise RimtasError("conversion: resolution needs at least two temperatures")
+    return max((upper - lower) / max(count[upper] - count[lower], 1) for lower, upper in zip(temps, temps[1:]))
+
+
+def figures(fosc, window_cycles, overhead_cycles):
+    """fosc: {temp: Hz, 0 for a stopped oscillator} -> printed figures."""
+    for temp, frequency in fosc.items():
+        if not isinstance(frequency, (int, float)) or math.isnan(frequency) or frequency < 0:
+            raise RimtasError(f"conversion: f_osc at {temp} degC is {frequency!r}")
+    count = counts(fosc, window_cycles)
+    values = {f"fosc_khz_{temp}": fosc[temp] / 1e3 for temp in sorted(fosc)}
+    values.update({f"count_{temp}": count[temp] for temp in sorted(count)})
+    values["error_c"] = two_point_error(count)
+    values["resolution_c"] = resolution(count)
+    values["rate_sps"] = core.REFCLK_HZ / (window_cycles + overhead_cycles)
+    return values
+
+
+def measure(run, times, osc, current, stop):
+    return core.oscillation(times, osc, run.start, stop, core.vdd_of(None))
+
+
+def run_bench(setup, jobs, temperatures=TEMPERATURES, code=None):
+    code = core.trim_code("tt" if sample_run() else setup.corner) if code is None else code
+    window_cycles, overhead_cycles = core.window_counter()
+    window = core.corner_window("tt" if sample_run() else setup.corner)
+    runs = [core.Run(f"t{temp}", temp, code, title="conversion") for temp in temperatures]
+    measured = core.run_all(runs, setup, window, measure, jobs)
+    fosc = {run.temp: measured[run.name].fosc for run in runs}
+    values = figures(fosc, window_cycles, overhead_cycles)
+    values["code"] = code
+    values.update({f"periods_{run.temp}": max(measured[run.name].count - 1, 0) for run in runs})
+    return values
+
+
+def sample_run():
+    """A mismatch sample of signoff, which runs at the typical corner with its own seed."""
+    return os.environ.get("SIGNOFF_SAMPLE") not in (None, "", "0")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m rimtas bench conversion",
+                                     description="f_osc of tsense_core from 20 to 50 degC at the corner's code, "
+                                                 "the two-point error and the resolution.")
+    add_local_options(parser, core.CELL)
+    parser.add_argument("--code", type=int, help="TRIM code (default: the corner's, from design/tsense.toml)")
+    args = parser.parse_args(argv)
+    if args.code is not None and not 0 <= args.code <= 7:
+        raise RimtasError(f"--code must be 0 to 7, not {args.code}")
+    setup = setup_for("conversion", core.CELL, args)
+    started = time.monotonic()
+    temperatures = SAMPLE_TEMPERATURES if sample_run() else TEMPERATURES
+    publish(setup, run_bench(setup, args.jobs, temperatures, args.code), started)

@@ -1,0 +1,25 @@
+* tsense_core {{ title }} at {{ temp }} degC, corner {{ corner }}
+.include "{{ header }}"
+.include "{{ netlist }}"
+
+vdd vdd 0 pwl 0 0 {{ ramp }} {vdd}
+{%- if en_low is none %}
+ven en 0 {vdd}
+{%- else %}
+ven en 0 pwl 0 {vdd} {{ en_low }} {vdd} {{ '%.6g'|format(en_low + en_edge) }} 0 {{ en_high }} 0 {{ '%.6g'|format(en_high + en_edge) }} {vdd}
+{%- endif %}
+{%- for bit in bits %}
+vtrim{{ loop.index0 }} trim{{ loop.index0 }} 0 {{ '{vdd}' if bit else 0 }}
+{%- endfor %}
+xcore vdd 0 en trim0 trim1 trim2 osc tsense_core
+cload osc 0 {{ load }}
+
+.control
+set num_threads=1
+option temp={{ temp }} {{ options }}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+wrdata wave.txt v(osc) i(vdd)
+let points = length(time)
+print points
+.endc
+.end

@@ -1,0 +1,211 @@
+import math
+
+import pytest
+
+from rimtas import RimtasError
+from rimtas.benches import conversion, core, startup, supply, trim
+
+
+# WAVEFORM
+
+def square(period, cycles, high=0.2e-6, step=10e-9, vdd=1.2):
+    """OSC pulses of width high every period, sampled every step, and a supply current of 1 uA during each pulse."""
+    times, osc, current = [], [], []
+    for index in range(int(period * cycles / step) + 1):
+        instant = index * step
+        on = (instant % period) < high and instant >= period
+        times.append(instant)
+        osc.append(vdd if on else 0.0)
+        current.append(-1e-6 if on else -0.1e-6)
+    return times, osc, current
+
+
+def test_rising_edges_interpolate():
+    assert core.rising_edges([0, 1, 2, 3], [0, 0, 1.2, 1.2], 0.3) == [pytest.approx(1.25)]
+    assert core.rising_edges([0, 1, 2], [1.2, 0, 0], 0.6) == []
+
+
+def test_oscillation_counts_whole_periods():
+    times, osc, _ = square(2e-6, 12)
+    found = core.oscillation(times, osc, 3e-6, 20e-6, 1.2)
+    assert found.count == 9                      # edges 5 ns before 4, 6, ... 20 us
+    assert found.fosc == pytest.approx(500e3, rel=1e-3)
+
+
+def test_oscillation_with_too_few_edges_is_stopped():
+    times, osc, _ = square(2e-6, 12)
+    found = core.oscillation(times, osc, 3e-6, 13e-6, 1.2)
+    assert found.count == 5 and found.fosc == 0.0
+
+
+def test_mean_current_against_hand_value():
+    # 0.2 us at 1 uA and 1.8 us at 0.1 uA: 0.19 uA
+    times, _, current = square(2e-6, 12)
+    assert -core.mean_current(times, current, 4e-6, 18e-6) == pytest.approx(0.19e-6, rel=0.01)
+
+
+def test_mean_current_needs_an_interval():
+    with pytest.raises(RimtasError, match="no interval"):
+        core.mean_current([0, 1], [0, 0], 1.0, 1.0)
+
+
+def test_read_wave_rejects_garbled_and_missing(tmp_path):
+    with pytest.raises(RimtasError, match="not found"):
+        core.read_wave(tmp_path / "wave.txt")
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 0 0 0\n 1e-9 0.1 1e-9 nope\n")
+    with pytest.raises(RimtasError, match="not a row of numbers"):
+        core.read_wave(path)
+    path.write_text(" 0 0 0\n")
+    with pytest.raises(RimtasError, match="4 columns"):
+        core.read_wave(path)
+    path.write_text("")
+    with pytest.raises(RimtasError, match="no waveform"):
+        core.read_wave(path)
+
+
+# DESIGN POINT
+
+def test_trim_code_of_a_corner():
+    design = {"tsense_core": {"trim": {"tt": 3, "slow": 8}}}
+    assert core.trim_code("tt", design) == 3
+    with pytest.raises(RimtasError, match="no code for corner 'fast'"):
+        core.trim_code("fast", design)
+    with pytest.raises(RimtasError, match="0 to 7"):
+        core.trim_code("slow", design)
+
+
+def test_window_counter_reads_both_numbers():
+    assert core.window_counter({"counter": {"window_cycles": 256, "overhead_cycles": 2}}) == (256, 2)
+    with pytest.raises(RimtasError, match="overhead_cycles"):
+        core.window_counter({"counter": {"window_cycles": 256, "overhead_cycles": "two"}})
+    with pytest.raises(RimtasError, match="table \\[counter\\]"):
+        core.window_counter({})
+
+
+def test_unknown_corner_has_no_window():
+    with pytest.raises(RimtasError, match="no simulated window"):
+        core.corner_window("nokit")
+
+
+# CONVERSION
+
+HAND_FOSC = {20: 400e3, 25: 410e3, 30: 420.2e3, 35: 430.4e3, 40: 440.5e3, 45: 450.4e3, 50: 460e3}
+
+
+def test_conversion_figures_against_hand_values():
+    # t_win = 256/32768 s = 7.8125 ms, so N = f * 7.8125 ms:
+    # 3125, 3203, 3282, 3362, 3441, 3518, 3593 (floors).
+    # Line: T = 20 + 30 (N - 3125)/468. At 40 degC: 20 + 30*316/468 = 40.256, the largest error.
+    # Resolution: 5/75 at 45 to 50 degC, 0.0667 degC per count.
+    values = conversion.figures(HAND_FOSC, 256, 2)
+    assert values["count_35"] == 3362
+    assert values["error_c"] == pytest.approx(30 * 316 / 468 - 20, abs=1e-9)
+    assert values["resolution_c"] == pytest.approx(5 / 75, abs=1e-9)
+    assert values["rate_sps"] == pytest.approx(32768 / 258)
+
+
+def test_error_just_past_the_limit_in_both_orders():
+    # counts 1000 and 1300 at the ends, so one count is 0.1 degC
+    low = {20: 1000, 35: 1155, 50: 1300}
+    high = {20: 1000, 35: 1145, 50: 1300}
+    assert conversion.two_point_error(low) == pytest.approx(0.5)
+    assert conversion.two_point_error({**low, 35: 1156}) == pytest.approx(0.6)
+    assert conversion.two_point_error(high) == pytest.approx(0.5)
+    assert conversion.two_point_error({**high, 35: 1144, 40: 1200}) == pytest.approx(0.6)
+
+
+def test_stopped_oscillator_fails_as_a_number():
+    assert conversion.two_point_error({20: 0, 35: 0, 50: 0}) == conversion.STOPPED_ERROR
+    values = conversion.figures({temp: 0.0 for temp in conversion.TEMPERATURES}, 256, 2)
+    assert values["error_c"] == 30.0 and values["resolution_c"] == 5.0
+
+
+def test_resolution_picks_the_slowest_step_in_either_order():
+    assert conversion.resolution({20: 0, 35: 150, 50: 160}) == pytest.approx(1.5)
+    assert conversion.resolution({20: 0, 35: 10, 50: 160}) == pytest.approx(1.5)
+    assert conversion.resolution({20: 0, 35: 151, 50: 302}) == pytest.approx(15 / 151)
+    assert conversion.resolution({20: 0, 35: 149, 50: 300}) == pytest.approx(15 / 149)
+
+
+def test_falling_count_fails_resolution():
+    assert conversion.resolution({20: 100, 35: 90, 50: 200}) == 15.0
+
+
+def test_conversion_rejects_missing_and_garbled_frequencies():
+    with pytest.raises(RimtasError, match="no count at 50"):
+        conversion.figures({20: 400e3, 35: 430e3}, 256, 2)
+    with pytest.raises(RimtasError, match="f_osc at 35"):
+        conversion.figures({20: 400e3, 35: math.nan, 50: 460e3}, 256, 2)
+
+
+# TRIM
+
+def test_bow_sign_and_hand_value():
+    # slope 2 kHz/K; f(35) 1 kHz below the chord: +0.5 degC, the sign of a positive dT^2 term
+    assert trim.bow(400e3, 429e3, 460e3) == pytest.approx(0.5)
+    assert trim.bow(400e3, 431e3, 460e3) == pytest.approx(-0.5)
+    assert trim.bow(400e3, 400e3, 400e3) is None
+
+
+def test_null_code_from_three_hand_bows():
+    # bows -0.3, -0.1, +0.3 at codes 2, 3, 4: crossing at 3 + 0.1/0.4 = 3.25
+    assert trim.null_code({2: -0.3, 3: -0.1, 4: 0.3}) == pytest.approx(3.25)
+    assert trim.null_code({2: 0.3, 3: 0.1, 4: -0.3}) == pytest.approx(3.25)
+
+
+def test_null_code_without_a_crossing_lies_outside_the_range():
+    bows = {code: -0.8 + 0.05 * code for code in range(8)}
+    assert trim.null_code(bows) == pytest.approx(16.0)
+    bows = {code: 0.2 + 0.05 * code for code in range(8)}
+    assert trim.null_code(bows) == pytest.approx(-4.0)
+
+
+def test_null_code_just_inside_and_past_code_7():
+    assert trim.null_code({code: -0.7 + 0.1 * code for code in range(8)}) == pytest.approx(7.0)
+    assert trim.null_code({code: -0.71 + 0.1 * code for code in range(8)}) == pytest.approx(7.1)
+
+
+def test_trim_with_a_stopped_code_fails():
+    fosc = {code: {20: 400e3, 35: 430e3, 50: 460e3} for code in trim.CODES}
+    fosc[5] = {20: 0.0, 35: 0.0, 50: 0.0}
+    values = trim.figures(fosc)
+    assert values["null_code"] == trim.NO_BOW and "bow_c_c5" not in values
+
+
+def test_trim_rejects_a_missing_run():
+    fosc = {code: {20: 400e3, 35: 430e3, 50: 460e3} for code in trim.CODES}
+    del fosc[2][35]
+    with pytest.raises(RimtasError, match="code 2 at 35"):
+        trim.figures(fosc)
+
+
+# STARTUP AND SUPPLY
+
+def test_startup_takes_the_worst_start_in_either_order():
+    first = {20: {"reference": 400e3, "enable": 404e3, "ramp": 401e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
+    second = {20: {"reference": 400e3, "enable": 401e3, "ramp": 404e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
+    assert startup.figures(first)["startup_fosc_error_pct"] == pytest.approx(1.0)
+    assert startup.figures(second)["startup_fosc_error_pct"] == pytest.approx(1.0)
+
+
+def test_startup_that_stopped_is_a_full_error():
+    measured = {20: {"reference": 400e3, "enable": 0.0, "ramp": 400e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
+    assert startup.figures(measured)["startup_fosc_error_pct"] == pytest.approx(100.0)
+
+
+def test_startup_needs_every_run():
+    with pytest.raises(RimtasError, match="no f_osc after ramp"):
+        startup.figures({20: {"reference": 400e3, "enable": 400e3}, 50: {"reference": 1, "enable": 1, "ramp": 1}})
+    with pytest.raises(RimtasError, match="did not oscillate"):
+        startup.figures({20: {"reference": 0.0, "enable": 0.0, "ramp": 0.0}, 50: {"reference": 1, "enable": 1, "ramp": 1}})
+
+
+def test_supply_of_a_stopped_oscillator_is_an_error():
+    with pytest.raises(RimtasError, match="no whole period"):
+        supply.figures(core.Oscillation(0.0, 2, math.nan, math.nan), 0.0, 1.2)
+
+
+def test_supply_figures_against_hand_values():
+    values = supply.figures(core.Oscillation(400e3, 8, 0, 17.5e-6), -1.1e-6, 1.2)
+    assert values["idd_ua"] == pytest.approx(1.1) and values["power_uw"] == pytest.approx(1.32)
