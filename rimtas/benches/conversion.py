@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import time
 
 from .. import RimtasError
@@ -58,9 +57,9 @@ def measure(run, times, osc, current, stop):
 
 
 def run_bench(setup, jobs, temperatures=TEMPERATURES, code=None):
-    code = core.trim_code("tt" if sample_run() else setup.corner) if code is None else code
+    code = core.trim_code(setup.corner) if code is None else code
     window_cycles, overhead_cycles = core.window_counter()
-    window = core.corner_window("tt" if sample_run() else setup.corner)
+    window = core.corner_window(setup.corner)
     runs = [core.Run(f"t{temp}", temp, code, title="conversion") for temp in temperatures]
     measured = core.run_all(runs, setup, window, measure, jobs)
     fosc = {run.temp: measured[run.name].fosc for run in runs}
@@ -70,9 +69,9 @@ def run_bench(setup, jobs, temperatures=TEMPERATURES, code=None):
     return values
 
 
-def sample_run():
-    """A mismatch sample of signoff, which runs at the typical corner with its own seed."""
-    return os.environ.get("SIGNOFF_SAMPLE") not in (None, "", "0")
+def sample_run(setup):
+    """A mismatch sample: signoff's header then reads the kit's mismatch libraries."""
+    return "_mismatch" in setup.header.read_text()
 
 
 def main(argv):
@@ -86,5 +85,5 @@ def main(argv):
         raise RimtasError(f"--code must be 0 to 7, not {args.code}")
     setup = setup_for("conversion", core.CELL, args)
     started = time.monotonic()
-    temperatures = SAMPLE_TEMPERATURES if sample_run() else TEMPERATURES
+    temperatures = SAMPLE_TEMPERATURES if sample_run(setup) else TEMPERATURES
     publish(setup, run_bench(setup, args.jobs, temperatures, args.code), started)

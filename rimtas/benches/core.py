@@ -18,7 +18,9 @@ RAMP = 1e-6
 SETTLE = 4e-6           # from the end of the ramp or the rise of EN to the first counted edge
 STEP = 1e-9
 MAX_STEP = 20e-9
-OPTIONS = "method=gear reltol=1e-4 trtol=1 rshunt=1e12"
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
+RERUN_STEPS = (13e-9, 5e-9)  # largest steps for a run again, where one stops on a time step too small
+LONGEST_WINDOW = 4          # a slow run is extended up to this many windows
 EN_EDGE = 10e-9
 LOAD = "10f"            # the counter's clock input and its wire
 
@@ -87,12 +89,12 @@ def window_counter(design=None):
 
 # DECK
 
-def deck(run, setup, stop):
+def deck(run, setup, stop, max_step=MAX_STEP):
     bits = [(run.code >> bit) & 1 for bit in range(3)]
     return ngspice.render("bench_core.sp.j2", title=run.title, temp=run.temp, corner=setup.corner,
                           header=setup.header, netlist=setup.netlist, ramp=run.ramp, en_low=run.en_low,
                           en_high=run.en_high, en_edge=EN_EDGE, bits=bits, load=LOAD, step=STEP, stop=stop,
-                          max_step=MAX_STEP, options=OPTIONS)
+                          max_step=max_step, options=OPTIONS)
 
 
 def read_wave(path):
@@ -164,15 +166,41 @@ def vdd_of(setup):
         raise RimtasError(f"SIGNOFF_VDD is not a number: {value!r}") from None
 
 
-def simulate(run, setup, window):
-    """Run one deck and return its waveform, with the counted window from run.start."""
-    stop = run.start + window
+def simulate_once(run, setup, stop):
+    """Run one deck; a time step too small is run again with smaller largest steps, and said so."""
     folder = setup.folder / run.name
-    started = time.monotonic()
-    ngspice.run(deck(run, setup, stop), folder, expect=("points",))
+    for attempt, max_step in enumerate((MAX_STEP, *RERUN_STEPS)):
+        try:
+            ngspice.run(deck(run, setup, stop, max_step), folder, expect=("points",))
+            break
+        except ngspice.NgspiceError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(RERUN_STEPS):
+                raise
+            print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
+                  f"of at most {RERUN_STEPS[attempt] * 1e9:.0f} ns", file=sys.stderr)
     times, osc, current = read_wave(folder / "wave.txt")
     if times[-1] < stop * 0.999:
         raise RimtasError(f"{folder}: the run ended at {times[-1]:.4g} s, before {stop:.4g} s")
+    return times, osc, current
+
+
+def simulate(run, setup, window):
+    """Run one deck and return its waveform and the end of its counted window.
+
+    A run that oscillates too slowly for MIN_PERIODS whole periods in the
+    window is run again with a window twice as long, up to LONGEST_WINDOW
+    windows. A run with fewer than two edges has stopped and is not extended.
+    """
+    started = time.monotonic()
+    span = window
+    while True:
+        stop = run.start + span
+        times, osc, current = simulate_once(run, setup, stop)
+        count = oscillation(times, osc, run.start, stop, vdd_of(setup)).count
+        if count >= MIN_PERIODS + 1 or count < 2 or span >= window * LONGEST_WINDOW:
+            break
+        span *= 2
+        print(f"{CELL}: {setup.corner} {run.name}: {count} edges, run again over {span * 1e6:.0f} us", file=sys.stderr)
     print(f"{CELL}: {setup.corner} {run.name} done in {time.monotonic() - started:.0f} s", file=sys.stderr)
     return times, osc, current, stop
 
