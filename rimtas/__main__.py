@@ -23,6 +23,18 @@ def verb_picture(args):
         print(f"pictured {picture(cell)}")
 
 
+def verb_plot(args):
+    from .plot import plot_conversion
+    runs = {}
+    for item in args.runs:
+        corner, _, path = item.partition("=")
+        if not path:
+            raise RimtasError(f"expected CORNER=FIGURES, not '{item}'")
+        runs[corner] = path
+    for path in plot_conversion(runs):
+        print(f"plotted {path}")
+
+
 def verb_bench(args):
     from .benches import run_bench
     run_bench(args.name, args.rest)
@@ -37,12 +49,14 @@ def main(argv=None):
     draw.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     shot = verbs.add_parser("picture", help="write doc/img/CELL.png from build/gds/CELL.gds")
     shot.add_argument("cells", nargs="*", help="cells to picture (default: all)")
+    plot = verbs.add_parser("plot", help="write doc/img/core_fosc.svg and core_error.svg from conversion runs")
+    plot.add_argument("runs", nargs="+", help="CORNER=path of the conversion bench's figures.txt")
     bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
     bench.add_argument("name", help="bench name, such as bias")
     bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
     args = parser.parse_args(argv)
     try:
-        {"render": verb_render, "draw": verb_draw, "picture": verb_picture,
+        {"render": verb_render, "draw": verb_draw, "picture": verb_picture, "plot": verb_plot,
          "bench": verb_bench}[args.verb](args)
     except RimtasError as error:
         print(f"rimtas: {error}", file=sys.stderr)

@@ -209,3 +209,31 @@ def test_supply_of_a_stopped_oscillator_is_an_error():
 def test_supply_figures_against_hand_values():
     values = supply.figures(core.Oscillation(400e3, 8, 0, 17.5e-6), -1.1e-6, 1.2)
     assert values["idd_ua"] == pytest.approx(1.1) and values["power_uw"] == pytest.approx(1.32)
+
+
+# PLOTS
+
+def test_plot_reads_figures_and_calibrates(tmp_path):
+    from rimtas import plot
+    figures = tmp_path / "figures.txt"
+    text = "* corner tt\n" + "".join(f"fosc_khz_{temp} = {400 + 2 * (temp - 20)}\ncount_{temp} = {1000 + 10 * (temp - 20) + (5 if temp == 35 else 0)}\n"
+                                       for temp in conversion.TEMPERATURES)
+    figures.write_text(text)
+    fosc, count = plot.read_conversion(figures)
+    assert fosc[35] == 430 and count[35] == 1155
+    error = plot.calibrated_error(count)
+    assert error[35] == pytest.approx(0.5) and error[20] == 0 and error[50] == 0
+    written = plot.plot_conversion({"tt": figures}, tmp_path)
+    assert all(path.read_text().startswith("<svg") for path in written)
+
+
+def test_plot_rejects_missing_and_short_figures(tmp_path):
+    from rimtas import plot
+    with pytest.raises(RimtasError, match="not found"):
+        plot.read_conversion(tmp_path / "figures.txt")
+    figures = tmp_path / "figures.txt"
+    figures.write_text("* corner tt\nfosc_khz_20 = 400\ncount_20 = 1000\n")
+    with pytest.raises(RimtasError, match="no f_osc or count at 25"):
+        plot.read_conversion(figures)
+    with pytest.raises(RimtasError, match="no calibration line"):
+        plot.calibrated_error({20: 10, 35: 10, 50: 10})

@@ -27,7 +27,7 @@ LOAD = "10f"            # the counter's clock input and its wire
 # Simulated window after the settling time, long enough for MIN_PERIODS + 1
 # edges at the corner's slowest period (20 degC, code 0, extracted) with a
 # third to spare. A sample of the typical corner uses the typical window.
-WINDOW = {"tt": 16e-6, "slow": 30e-6, "fast": 10e-6}
+WINDOW = {"tt": 16e-6, "slow": 45e-6, "fast": 10e-6}
 
 
 @dataclass

@@ -8,11 +8,12 @@ from .common import add_local_options, publish, setup_for
 TEMPERATURES = (20, 50)
 SLOW_RAMP = 1e-3
 EN_OFF = 5e-6            # EN is held low this long, after the reference window
+REFERENCE_SPAN = 1.5     # the reference window, in corner windows, since it cannot be extended
 
 
 def runs_at(temp, code, window):
     """The 1 us ramp, whose first window is the conversion bench's f_osc and is followed by an EN cycle, and the 1 ms ramp."""
-    en_low = core.RAMP + core.SETTLE + window
+    en_low = core.RAMP + core.SETTLE + window * REFERENCE_SPAN
     fast = core.Run(f"fast_t{temp}", temp, code, en_low=en_low, en_high=en_low + EN_OFF, title="1 us ramp and EN cycle")
     slow = core.Run(f"slow_t{temp}", temp, code, ramp=SLOW_RAMP, title="1 ms ramp")
     return fast, slow
