@@ -100,6 +100,8 @@ def run(deck, folder, expect=(), may_fail=(), kit=KIT):
     (folder / "ngspice.log").write_text(log)
     problems = [line.strip() for line in log.splitlines()
                 if ERROR.search(line) and not any(name in line for name in may_fail)]
+    # A stopped time step comes first, since the failed measures that follow it name no cause.
+    problems.sort(key=lambda line: "timestep too small" not in line.lower())
     if result.returncode != 0:
         problems.insert(0, f"exit code {result.returncode}")
     if problems:

@@ -555,7 +555,7 @@ def test_width_deck_gear_failure_runs_trap_first(monkeypatch, tmp_path):
     assert "method=trap" in texts[2] and "tran 1e-08 1.995e-05" in texts[2]
 
 
-def test_width_deck_failure_before_held_input_runs_trap(monkeypatch, tmp_path):
+def test_width_deck_failure_before_held_input_runs_trap_then_half_step(monkeypatch, tmp_path):
     texts = []
 
     def fake_run(text, folder, expect=(), may_fail=()):
@@ -565,7 +565,8 @@ def test_width_deck_failure_before_held_input_runs_trap(monkeypatch, tmp_path):
     monkeypatch.setattr(pulse.ngspice, "run", fake_run)
     with pytest.raises(ngspice.NgspiceError):
         pulse.run_width_deck("* deck\noption method=gear\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
-    assert len(texts) == 2 and "method=trap" in texts[1]
+    assert len(texts) == 3 and "method=trap" in texts[1]
+    assert "method=gear" in texts[2] and "tran 1e-08 2.5e-05 0 5e-09" in texts[2]
 
 
 def test_width_deck_other_failure_raises(monkeypatch, tmp_path):

@@ -45,10 +45,12 @@ def run_width_deck(text, folder):
 
     ngspice now and then stops on one of the deck's fast edges with a time step
     too small. The deck is first run again with trapezoidal integration. A
-    failure after that, while the input is held, cuts the run 50 ns before it,
-    so the pulses before it still count. Any other failure, or more than
-    RETRIES reruns, is raised.
+    failure after that, before the input is held, is run once more with gear
+    and half the largest step. One while the input is held cuts the run 50 ns
+    before it, so the pulses before it still count. Any other failure, or more
+    than RETRIES reruns, is raised.
     """
+    halved = False
     for attempt in range(RETRIES + 1):
         try:
             return ngspice.run(text, folder if attempt == 0 else folder.with_name(f"{folder.name}_retry{attempt}"),
@@ -61,6 +63,11 @@ def run_width_deck(text, folder):
             if "method=gear" in text:
                 text = text.replace("method=gear", "method=trap")
                 change = "run again with trap"
+            elif moment <= HELD and not halved:
+                text = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", lambda match: f"tran {match.group(1)} {match.group(2)} 0 "
+                              f"{float(match.group(3)) / 2:.6g}", text.replace("method=trap", "method=gear"), count=1)
+                halved = True
+                change = "run again with gear and half the largest step"
             elif moment > HELD:
                 stop = moment - 50e-9
                 text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
