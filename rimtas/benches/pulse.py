@@ -60,7 +60,7 @@ def run_width_deck(text, folder):
             if not failed or attempt == RETRIES:
                 raise
             moment = float(failed.group(1))
-            if "method=gear" in text:
+            if "method=gear" in text and not halved:
                 text = text.replace("method=gear", "method=trap")
                 change = "run again with trap"
             elif moment <= HELD and not halved:
