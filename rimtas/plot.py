@@ -28,12 +28,10 @@ def read_conversion(path):
 
 
 def calibrated_error(count):
-    """T_est - T after the line through the counts at 20 and 50 degC."""
-    low, high = conversion.CALIBRATION
-    if count[high] <= count[low]:
+    error = conversion.calibrated_error(count)
+    if error is None:
         raise RimtasError("the count does not rise from 20 to 50 degC, so there is no calibration line")
-    scale = (high - low) / (count[high] - count[low])
-    return {temp: low + (count[temp] - count[low]) * scale - temp for temp in sorted(count)}
+    return error
 
 
 def svg_plot(series, title, label, out):

@@ -18,16 +18,22 @@ def counts(fosc, window_cycles):
     return {temp: math.floor(frequency * window) for temp, frequency in fosc.items()}
 
 
-def two_point_error(count):
-    """Largest |T_est - T| after the line through the counts at 20 and 50 degC."""
+def calibrated_error(count):
+    """T_est - T at each temperature after the line through the counts at 20 and 50 degC, or None without a line."""
     low, high = CALIBRATION
     missing = [temp for temp in CALIBRATION if temp not in count]
     if missing:
         raise RimtasError(f"conversion: no count at {', '.join(map(str, missing))} degC")
     if count[high] <= count[low]:
-        return STOPPED_ERROR
+        return None
     scale = (high - low) / (count[high] - count[low])
-    return max(abs(low + (count[temp] - count[low]) * scale - temp) for temp in count)
+    return {temp: low + (count[temp] - count[low]) * scale - temp for temp in sorted(count)}
+
+
+def two_point_error(count):
+    """Largest |T_est - T| after the two-point calibration; the whole range where there is no line."""
+    error = calibrated_error(count)
+    return STOPPED_ERROR if error is None else max(abs(value) for value in error.values())
 
 
 def resolution(count):

@@ -24,9 +24,9 @@ LONGEST_WINDOW = 4          # a slow run is extended up to this many windows
 EN_EDGE = 10e-9
 LOAD = "10f"            # the counter's clock input and its wire
 
-# Simulated window after the settling time, long enough for MIN_PERIODS + 1
-# edges at the corner's slowest period (20 degC, code 0, extracted) with a
-# third to spare. A sample of the typical corner uses the typical window.
+# Simulated window after the settling time. A run with fewer than
+# MIN_PERIODS + 1 edges in it is extended, as tt and slow were at 20 to
+# 30 degC in the runs with the extracted cells.
 WINDOW = {"tt": 16e-6, "slow": 45e-6, "fast": 10e-6}
 
 
