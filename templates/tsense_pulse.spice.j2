@@ -35,8 +35,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ dev.type }} w={{ dev.w }}
 {{- mos("MBN1", "ba", "q", "VSS", "VSS", d.gate_n) }}
 
 * STARVED CHAIN
-{{- mos("MAP", "n1", "q", "VDD", "VDD", d.stage_p) }}
-{{- mos("MAN", "n1", "q", "a1", "VSS", d.stage_n) }}
+{{- mos("MAP", "n1", "RST", "VDD", "VDD", d.stage_p) }}
+{{- mos("MAN", "n1", "RST", "a1", "VSS", d.stage_n) }}
 {{- units("MAS", 1, "a1", "vn", "VSS", "VSS", d.line_n) }}
 {{- units("MBS", 1, "b1", "vp", "VDD", "VDD", d.line_p) }}
 {{- mos("MBP", "n2", "n1", "b1", "VDD", d.stage_p) }}
@@ -53,8 +53,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ dev.type }} w={{ dev.w }}
 {{- mos("MEN", "ready", "n4", "VSS", "VSS", d.slow_n) }}
 
 * OUTPUT BUFFER
-{{- mos("MFP", "qn", "q", "VDD", "VDD", d.gate_p) }}
-{{- mos("MFN", "qn", "q", "VSS", "VSS", d.gate_n) }}
-{{- mos("MGP", "RST", "qn", "VDD", "VDD", d.drive_p) }}
-{{- mos("MGN", "RST", "qn", "VSS", "VSS", d.drive_n) }}
+* RST is taken from qb and starts the chain, so a runt set that leaves q
+* half way cannot start a pulse, and the chain cannot clear the latch before
+* RST has fully risen.
+{{- mos("MGP", "RST", "qb", "VDD", "VDD", d.drive_p) }}
+{{- mos("MGN", "RST", "qb", "VSS", "VSS", d.drive_n) }}
 .ends tsense_pulse
