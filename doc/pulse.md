@@ -2,7 +2,7 @@
 
 ## Circuit
 
-tsense_pulse makes the reset pulse of the oscillator. A latch of three NAND gates is set by level: while IN (the comparator output) is high and the chain has recovered (ready high), sn is low and q is set. q drives the output buffer at RST, which closes the reset switch of C, and starts a chain of current-starved inverters. The end of the chain pulls ready low, which clears q. The pulse width W_p is therefore the delay of the chain, whatever IN does after the set (finding 4), and a V_C left above V_REF fires the cell again as soon as the chain has recovered (finding 10).
+tsense_pulse makes the reset pulse of the oscillator. A latch of three NAND gates is set by level: while IN (the comparator output) is high and the chain has recovered (ready high), sn is low and q is set. qb drives the output inverter at RST, which closes the reset switch of C, and RST starts a chain of current-starved inverters. The end of the chain pulls ready low, which clears q. The pulse width W_p is therefore the delay of the chain, whatever IN does after the set (finding 4), and a V_C left above V_REF fires the cell again as soon as the chain has recovered (finding 10).
 
 The chain has three starved stages and a restoring stage:
 
@@ -69,6 +69,26 @@ The codes bracket the null at every corner, with at least 0.6 codes to spare, an
 - The two line branches carry twice the starving current, and the cell draws 200 to 303 nA at one pulse per 2.5 µs.
 
 The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py. With the gate capacitance of the next stage and the measured I_STARVE it gives 595 ns against 622 ns simulated (schematic, tt, 35 °C, code 0).
+
+## Latch output
+
+In the core at 20 ns steps, ngspice showed a runt set and a runt clear of the latch. RST discharges V_C within a few nanoseconds, so the comparator output falls again before the set is complete, and the chain started to recover from q at about 0.85 V. One run left the latch at its metastable point (q at 0.584 V). RST is therefore taken from qb through one inverter, and the chain starts from RST. A set that does not bring qb low starts no pulse, and the chain cannot clear the latch before RST has risen fully. The former buffer pair MFP and MFN is gone.
+
+The pulse bench on the extracted cell with this latch (`python3 -m rimtas bench pulse --netlist` of the cell extracted by `signoff run signoff/tsense.toml --only drc,lvs,pex`, in a working clone on 2026-12-23 at about 18:20 UTC) gave:
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| W_p at code 0, 35 °C (ns) | | 1048 | 1112 | 871 |
+| W_p at code 7, 35 °C (ns) | | 382 | 402 | 318 |
+| wp_step_min_pct | ≥ 1 % | 8.1 | 8.0 | 8.1 |
+| span_margin_codes | ≥ 0 | 1.23 | 0.16 | 0.94 |
+| step_error_c | ≤ 0.3 °C | 0.088 | 0.146 | 0.222 |
+| level_set_pulses | ≥ 2 | 3 | 3 | 3 |
+| wp_tc_pct_k | ≤ 0.025 %/K, not gated | 0.19 | 0.13 | 0.14 |
+| short_input_pct | ≤ 2 %, not gated | 4.3 | 4.9 | 3.8 |
+| idd_max_na | ≤ 150 nA, not gated | 243 | 204 | 317 |
+
+The null codes of this bench's own period estimate (4.77, 1.16 and 1.94) are far from those of the core (about 5.7 at tt and 5.5 at fast, none at slow, on the core with the extracted cells before this change). The estimate leaves out the vc node's capacitance other than the bench capacitor and the trip point's move with I_BIAS, so the span row here is only a first screen.
 
 ## Attempts on the open rows
 
