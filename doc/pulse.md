@@ -88,7 +88,7 @@ The pulse bench on the extracted cell with this latch (`python3 -m rimtas bench 
 | short_input_pct | ≤ 2 %, not gated | 4.3 | 4.9 | 3.8 |
 | idd_max_na | ≤ 150 nA, not gated | 243 | 204 | 317 |
 
-The null codes of this bench's own period estimate (4.77, 1.16 and 1.94) are far from those of the core (about 5.7 at tt and 5.5 at fast, none at slow, on the core with the extracted cells before this change). The cause of the difference has not been traced yet, so the span row here is only a first screen, and the fitted model takes its place.
+The null codes of this bench's own period estimate (4.77, 1.16 and 1.94) are far from those of the core (about 5.7 at tt and 5.5 at fast, none at slow, on the core with the extracted cells before this change). The cause of the difference has not been traced yet, so the span row here is only a first screen.
 
 ## Attempts on the open rows
 
