@@ -1,0 +1,240 @@
+import functools
+import math
+from dataclasses import dataclass, fields
+
+import sympy
+
+from . import RimtasError
+
+BOLTZMANN = 1.380649e-23     # J/K
+CHARGE = 1.602176634e-19     # C
+KELVIN = 273.15
+REFERENCE_C = 35.0
+CODES = tuple(range(8))
+BOW_TEMPERATURES = (20, 35, 50)
+
+
+# BIAS GENERATOR
+
+def delta_vgs(n, temp_k, ratio):
+    if temp_k <= 0 or ratio <= 0:
+        raise RimtasError(f"delta V_GS needs a positive temperature and pair ratio, not {temp_k} K and {ratio}")
+    return n * BOLTZMANN * temp_k / CHARGE * math.log(ratio)
+
+
+# k_r is the resistor's own signed coefficient, R = R0 (1 + k_r dT), so it is negative for rhigh.
+# The paper's K_R is the magnitude of a falling resistance, which is -k_r here.
+
+def ptat_series(k_p, k_r):
+    return k_p - k_r, k_r * k_r - k_p * k_r
+
+
+def ctat_series(k_c, k_r):
+    return -(k_c + k_r), k_r * k_r + k_c * k_r
+
+
+def i_ptat(i_ptat0, k_p, k_r, delta, exact=True):
+    if exact:
+        return i_ptat0 * (1 + k_p * delta) / (1 + k_r * delta)
+    first, second = ptat_series(k_p, k_r)
+    return i_ptat0 * (1 + first * delta + second * delta ** 2)
+
+
+def i_ctat(i_ctat0, k_c, k_r, delta, exact=True):
+    if exact:
+        return i_ctat0 * (1 - k_c * delta) / (1 + k_r * delta)
+    first, second = ctat_series(k_c, k_r)
+    return i_ctat0 * (1 + first * delta + second * delta ** 2)
+
+
+def bias_coefficients(ptat0, ctat0, k_p, k_r, k_c):
+    """I_BIAS0, K_B1 and K_B2 of I_BIAS = I_PTAT - I_CTAT, with ptat0 the weighted PTAT copy at the node."""
+    ibias0 = ptat0 - ctat0
+    if ibias0 <= 0:
+        raise RimtasError(f"I_PTAT copy {ptat0:.4g} A does not exceed I_CTAT {ctat0:.4g} A, so I_BIAS clamps")
+    ptat_first, ptat_second = ptat_series(k_p, k_r)
+    ctat_first, ctat_second = ctat_series(k_c, k_r)
+    return (ibias0, (ptat0 * ptat_first - ctat0 * ctat_first) / ibias0,
+            (ptat0 * ptat_second - ctat0 * ctat_second) / ibias0)
+
+
+def i_bias(ibias0, k_b1, k_b2, delta):
+    return ibias0 * (1 + k_b1 * delta + k_b2 * delta ** 2)
+
+
+def f_ideal(capacitance, vref, ibias):
+    return ibias / (capacitance * vref)
+
+
+# PARAMETERS
+
+def _number(table, key, where):
+    if key not in table:
+        raise RimtasError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RimtasError(f"{where}: '{key}' must be a finite number, not {value!r}")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    n: float
+    k_p: float            # 1/K
+    k_r: float            # 1/K
+    k_c: float            # 1/K
+    i_ptat0: float        # A
+    i_ctat0: float        # A
+    ibias0: float         # A
+    k_b1: float           # 1/K
+    k_b2: float           # 1/K^2
+    capacitance: float    # F
+    vtrip0: float         # V
+    vtrip1: float         # V/K
+    vtrip2: float         # V/K^2
+    wp0: tuple            # s, codes 0 to 7
+    beta_w: float         # 1/K
+    kappa: float          # A*s
+    t_logic: float        # s
+    reference_c: float = REFERENCE_C
+
+    @classmethod
+    def from_fit(cls, table, reference_c=REFERENCE_C, where="fit"):
+        if not isinstance(table, dict):
+            raise RimtasError(f"{where}: expected a table of fitted parameters, not {type(table).__name__}")
+        values = {}
+        for field in fields(cls):
+            if field.name == "reference_c":
+                continue
+            if field.name == "wp0":
+                widths = table.get("wp0")
+                if widths is None:
+                    raise RimtasError(f"{where}: 'wp0' is missing")
+                if not isinstance(widths, (list, tuple)) or len(widths) != len(CODES):
+                    raise RimtasError(f"{where}: 'wp0' must list {len(CODES)} pulse widths, one per code")
+                values["wp0"] = tuple(_number({"wp0": width}, "wp0", where) for width in widths)
+            else:
+                values[field.name] = _number(table, field.name, where)
+        for key in ("capacitance", "ibias0", "vtrip0"):
+            if values[key] <= 0:
+                raise RimtasError(f"{where}: '{key}' is {values[key]:.4g}, it must be positive")
+        return cls(reference_c=float(reference_c), **values)
+
+
+# PERIOD MODEL
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise RimtasError(f"TRIM code {code!r} is outside {CODES[0]} to {CODES[-1]}")
+
+
+@functools.cache
+def _expansion():
+    symbols = sympy.symbols("delta capacitance vtrip0 vtrip1 vtrip2 ibias0 k_b1 k_b2 width beta_w kappa t_logic")
+    delta, capacitance, vtrip0, vtrip1, vtrip2, ibias0, k_b1, k_b2, width, beta_w, kappa, t_logic = symbols
+
+    ibias = ibias0 * (1 + k_b1 * delta + k_b2 * delta ** 2)
+    vtrip = vtrip0 + vtrip1 * delta + vtrip2 * delta ** 2
+    delay = width * (1 + beta_w * delta) + kappa / ibias + t_logic
+    frequency = 1 / (capacitance * vtrip / ibias + delay)
+
+    series = frequency.series(delta, 0, 3).removeO()
+    curvature = series.coeff(delta, 2)
+    slope = sympy.diff(frequency, delta)
+    return tuple(sympy.lambdify(symbols, expression, modules="math")
+                 for expression in (frequency, slope, curvature))
+
+
+def _arguments(params, temp_c, code):
+    _check_code(code)
+    return (temp_c - params.reference_c, params.capacitance, params.vtrip0, params.vtrip1, params.vtrip2,
+            params.ibias0, params.k_b1, params.k_b2, params.wp0[code], params.beta_w, params.kappa,
+            params.t_logic)
+
+
+def f_osc(params, temp_c, code):
+    return _expansion()[0](*_arguments(params, temp_c, code))
+
+
+def f_osc_slope(params, temp_c, code):
+    """df_osc/dT in Hz/K."""
+    return _expansion()[1](*_arguments(params, temp_c, code))
+
+
+def curvature(params, code):
+    """The dT^2 coefficient of f_osc about the reference temperature, in Hz/K^2."""
+    return _expansion()[2](*_arguments(params, params.reference_c, code))
+
+
+def curvatures(params):
+    return tuple(curvature(params, code) for code in CODES)
+
+
+def reference_delay(params, code):
+    _check_code(code)
+    return params.wp0[code] + params.kappa / params.ibias0 + params.t_logic
+
+
+def constant_delay_curvature(params, code):
+    """dT^2 coefficient of equation 6 with T_d and V_trip held at their values at T0."""
+    charge = params.capacitance * params.vtrip0
+    held = params.ibias0 * reference_delay(params, code)
+    total = charge + held
+    return charge * params.ibias0 * (params.k_b2 - held * params.k_b1 ** 2 / total) / total ** 2
+
+
+def equation7(params, code):
+    """Coefficients of 1, dT and dT^2 of equation 7 as printed, first order in K_d."""
+    scale = params.ibias0 / (params.capacitance * params.vtrip0)
+    load = reference_delay(params, code) / (params.capacitance * params.vtrip0) * params.ibias0
+
+    # alpha = 2 + K_B1^2/K_B2 from the I_BIAS^2 term, multiplied out so that K_B2 = 0 is allowed
+    second = scale * (params.k_b2 - load * (2 * params.k_b2 + params.k_b1 ** 2))
+    return scale * (1 - load), scale * params.k_b1 * (1 - 2 * load), second
+
+
+# TRIM
+
+def crossing_code(coefficients):
+    """Code where a per-code coefficient crosses zero, linear between neighbours.
+
+    Where no neighbours cross, the line through the end codes is used, so the
+    result lies outside 0 to 7.
+    """
+    values = list(coefficients)
+    if len(values) != len(CODES):
+        raise RimtasError(f"expected {len(CODES)} coefficients, one per code, not {len(values)}")
+    for low, (first, second) in enumerate(zip(values, values[1:])):
+        if first == 0:
+            return float(low)
+        if (first < 0) != (second < 0) or second == 0:
+            return low + first / (first - second)
+    start, end = values[0], values[-1]
+    if start == end:
+        return math.copysign(99.0, -start)
+    return CODES[0] + start * (CODES[-1] - CODES[0]) / (start - end)
+
+
+def nearest_code(coefficients):
+    values = list(coefficients)
+    null = crossing_code(values)
+    if not CODES[0] <= null <= CODES[-1]:
+        raise RimtasError(f"no TRIM code in {CODES[0]} to {CODES[-1]} nulls the dT^2 coefficient of f_osc, which is "
+                          f"{values[0]:.4g} Hz/K^2 at code {CODES[0]} and {values[-1]:.4g} Hz/K^2 at code {CODES[-1]}")
+    return int(math.floor(null + 0.5))
+
+
+def null_code(params):
+    return crossing_code(curvatures(params))
+
+
+def pick_code(params):
+    return nearest_code(curvatures(params))
+
+
+def bow(params, code):
+    """Error at 35 degC after a two-point line through 20 and 50 degC, in degC, as the pulse bench defines it."""
+    low, middle, high = (f_osc(params, temp, code) for temp in BOW_TEMPERATURES)
+    if high <= low:
+        raise RimtasError(f"model f_osc at code {code} does not rise from 20 to 50 degC")
+    return ((low + high) / 2 - middle) / ((high - low) / (BOW_TEMPERATURES[-1] - BOW_TEMPERATURES[0]))
