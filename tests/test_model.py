@@ -132,7 +132,7 @@ def test_printed_equation7_holds_to_first_order_only():
     assert model.equation7(short, 0)[2] == pytest.approx(model.curvature(short, 0), rel=0.01)
     assert model.equation7(short, 0)[1] == pytest.approx(model.f_osc_slope(short, 35, 0), rel=0.01)
 
-    # at 0.3 to 1.1 us K_d I_BIAS0 is 0.13 to 0.49, and the printed form puts the null near 7.5 in place of 4.9
+    # at 0.3 to 1.1 us K_d I_BIAS0 is 0.18 to 0.66, and the printed form puts the null near 7.5 in place of 4.9
     params = parameters()
     printed = model.crossing_code([model.equation7(params, code)[2] for code in CODES])
     assert model.null_code(params) == pytest.approx(4.86, abs=0.01)
