@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rimtas import RimtasError
+from rimtas import RimtasError, model
 from rimtas.benches import conversion, core, startup, supply, trim
 
 
@@ -237,3 +237,84 @@ def test_plot_rejects_missing_and_short_figures(tmp_path):
         plot.read_conversion(figures)
     with pytest.raises(RimtasError, match="no calibration line"):
         plot.calibrated_error({20: 10, 35: 10, 50: 10})
+
+
+# MODEL ROWS
+
+def flat_model(**changes):
+    """A corner with a flat I_BIAS of 100 nA, 0.5 pF at 0.25 V and 0.25 us of T_d at every code: 1.5 us, 666.67 kHz."""
+    values = {"n": 1.3, "k_p": 1 / 308.15, "k_r": -2.3e-3, "k_c": 5.56e-3, "i_ptat0": 70e-9, "i_ctat0": 100e-9,
+              "ibias0": 100e-9, "k_b1": 0.0, "k_b2": 0.0, "capacitance": 0.5e-12, "vtrip0": 0.25,
+              "vtrip1": 0.0, "vtrip2": 0.0, "wp0": [0.25e-6] * 8, "beta_w": 0.0, "kappa": 0.0, "t_logic": 0.0}
+    values.update(changes)
+    return model.Parameters.from_fit(values)
+
+
+def test_model_fosc_error_against_hand_value():
+    # 0.5 pF * 0.25 V / 100 nA = 1.25 us, plus 0.25 us: 666.67 kHz at every temperature
+    fosc = {20: 600e3, 35: 700e3, 50: 666.67e3}
+    values = conversion.model_figures(fosc, flat_model(), 3)
+    assert values["fosc_model_khz_35"] == pytest.approx(666.667, rel=1e-5)
+    assert values["fosc_error_pct"] == pytest.approx(11.111, rel=1e-3)      # 66.67 kHz of 600 kHz
+    assert values["slope_hz_k"] == pytest.approx(66.67e3 / 30, rel=1e-3)
+    assert values["slope_model_hz_k"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_model_fosc_error_takes_the_worst_in_either_order():
+    low = conversion.model_figures({20: 630e3, 35: 666.67e3, 50: 700e3}, flat_model(), 0)
+    high = conversion.model_figures({20: 700e3, 35: 666.67e3, 50: 630e3}, flat_model(), 0)
+    assert low["fosc_error_pct"] == pytest.approx(high["fosc_error_pct"]) == pytest.approx(5.820, rel=1e-3)
+
+
+def test_model_fosc_error_just_past_the_limit():
+    # 10 % above the model gives 9.09 %; 10 % below gives 11.1 %
+    inside = conversion.model_figures({20: 733.33e3, 35: 666.67e3, 50: 700e3}, flat_model(), 0)
+    outside = conversion.model_figures({20: 606e3, 35: 666.67e3, 50: 700e3}, flat_model(), 0)
+    assert inside["fosc_error_pct"] < 10 < outside["fosc_error_pct"]
+
+
+def test_model_fosc_of_a_stopped_oscillator_is_100_pct():
+    values = conversion.model_figures({20: 0.0, 35: 0.0, 50: 0.0}, flat_model(), 0)
+    assert values["fosc_error_pct"] == 100.0 and values["slope_error_pct"] == 100.0
+
+
+def signed_curvature(first, last):
+    """A fit whose dT^2 coefficient runs from one sign at code 0 to the other at code 7."""
+    return flat_model(ibias0=112e-9, k_b1=0.0143, k_b2=43e-6, capacitance=0.75e-12,
+                      wp0=[first * (last / first) ** (code / 7) for code in range(8)])
+
+
+def test_code_distance_in_both_orders():
+    params = signed_curvature(1.1e-6, 0.3e-6)
+    picked = model.pick_code(params)
+    assert trim.model_figures(picked + 2.4, params)["code_distance"] == 2
+    assert trim.model_figures(picked - 2.4, params)["code_distance"] == 2
+    assert trim.model_figures(picked + 0.4, params)["code_distance"] == 0
+    assert trim.model_figures(picked + 1.6, params)["code_distance"] == 2
+
+
+def test_code_distance_of_a_sweep_without_a_null():
+    params = signed_curvature(1.1e-6, 0.3e-6)
+    picked = model.pick_code(params)
+    assert trim.model_figures(-3.0, params)["code_distance"] == picked
+    assert trim.model_figures(11.0, params)["code_distance"] == 7 - picked
+
+
+def test_model_without_a_null_takes_the_nearer_end():
+    params = signed_curvature(0.2e-6, 0.1e-6)          # every code convex: the null lies below code 0
+    values = trim.model_figures(0.3, params)
+    assert values["model_null_inside"] == 0 and values["model_null_code"] < 0
+    assert values["model_code"] == 0 and values["code_distance"] == 0
+
+
+def test_corner_model_rejects_a_missing_corner_and_a_garbled_table():
+    good = {"tt": {key: getattr(flat_model(), key) for key in ("n", "k_p", "k_r", "k_c", "i_ptat0", "i_ctat0",
+                   "ibias0", "k_b1", "k_b2", "capacitance", "vtrip0", "vtrip1", "vtrip2", "beta_w", "kappa",
+                   "t_logic")}}
+    good["tt"]["wp0"] = [0.25e-6] * 8
+    assert core.corner_model("tt", good).ibias0 == 100e-9
+    with pytest.raises(RimtasError, match="no fit for corner 'slow'"):
+        core.corner_model("slow", good)
+    good["tt"]["kappa"] = "fast"
+    with pytest.raises(RimtasError, match="kappa"):
+        core.corner_model("tt", good)

@@ -1,8 +1,10 @@
 import argparse
 import math
+import sys
 import time
 
 from .. import RimtasError
+from .. import model
 from . import core
 from .common import add_local_options, publish, setup_for
 
@@ -58,6 +60,26 @@ def figures(fosc, window_cycles, overhead_cycles):
     return values
 
 
+def model_figures(fosc, params, code):
+    """The model's f_osc and slope against the bench's, at the bench temperatures; a stopped oscillator is 100 %."""
+    values, errors = {}, []
+    for temp in sorted(fosc):
+        predicted = model.f_osc(params, temp, code)
+        values[f"fosc_model_khz_{temp}"] = predicted / 1e3
+        measured = fosc[temp]
+        errors.append(100.0 if measured <= 0 else abs(predicted - measured) / measured * 100)
+    values["fosc_error_pct"] = max(errors)
+
+    low, high = CALIBRATION
+    span = high - low
+    measured_slope = (fosc[high] - fosc[low]) / span
+    model_slope = (model.f_osc(params, high, code) - model.f_osc(params, low, code)) / span
+    values["slope_hz_k"] = measured_slope
+    values["slope_model_hz_k"] = model_slope
+    values["slope_error_pct"] = 100.0 if measured_slope <= 0 else abs(model_slope - measured_slope) / measured_slope * 100
+    return values
+
+
 def measure(run, times, osc, current, stop):
     return core.oscillation(times, osc, run.start, stop, core.vdd_of(None))
 
@@ -72,6 +94,14 @@ def run_bench(setup, jobs, temperatures=TEMPERATURES, code=None):
     values = figures(fosc, window_cycles, overhead_cycles)
     values["code"] = code
     values.update({f"periods_{run.temp}": max(measured[run.name].count - 1, 0) for run in runs})
+
+    # A missing or stale fit leaves fosc_error_pct unprinted, so the model row fails and the others stand.
+    try:
+        params = core.corner_model(setup.corner)
+    except RimtasError as error:
+        print(f"conversion: no model figures: {error}", file=sys.stderr)
+    else:
+        values.update(model_figures(fosc, params, code))
     return values
 
 

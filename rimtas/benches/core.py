@@ -212,3 +212,17 @@ def run_all(runs, setup, window, measure, jobs):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return dict(pool.map(one, runs))
+
+
+# MODEL
+
+def corner_model(corner, fit=None):
+    """The model's parameters of a corner from design/fit.toml, held to the design digest."""
+    from ..model import Parameters
+    if fit is None:
+        from ..fit import load_fit
+        fit = load_fit()
+    tables = fit
+    if corner not in tables:
+        raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(tables)})")
+    return Parameters.from_fit(tables[corner], where=f"design/fit.toml [fit.{corner}]")

@@ -1,8 +1,10 @@
 import argparse
 import math
+import sys
 import time
 
 from .. import RimtasError
+from .. import model
 from . import core
 from .common import add_local_options, publish, setup_for
 
@@ -62,6 +64,24 @@ def figures(fosc):
     return values
 
 
+def nearest_code(null):
+    """The code in 0 to 7 nearest a null code, which may lie outside the range."""
+    return min(max(int(math.floor(null + 0.5)), CODES[0]), CODES[-1])
+
+
+def model_figures(null, params):
+    """The model's code against the code nearest the sweep's null.
+
+    Where the model finds no null in 0 to 7, its code is the end code nearer
+    its extrapolated null, and model_null_inside is 0.
+    """
+    predicted = model.null_code(params)
+    inside = CODES[0] <= predicted <= CODES[-1]
+    code = model.pick_code(params) if inside else nearest_code(predicted)
+    return {"model_null_code": predicted, "model_null_inside": int(inside), "model_code": code,
+            "code_distance": abs(code - nearest_code(null))}
+
+
 def measure(run, times, osc, current, stop):
     return core.oscillation(times, osc, run.start, stop, core.vdd_of(None))
 
@@ -72,7 +92,16 @@ def run_bench(setup, jobs, codes=CODES):
     fosc = {}
     for run in runs:
         fosc.setdefault(run.code, {})[run.temp] = measured[run.name].fosc
-    return figures(fosc)
+    values = figures(fosc)
+
+    # A missing or stale fit leaves code_distance unprinted, so the model row fails and the others stand.
+    try:
+        params = core.corner_model(setup.corner)
+    except RimtasError as error:
+        print(f"trim: no model figures: {error}", file=sys.stderr)
+    else:
+        values.update(model_figures(values["null_code"], params))
+    return values
 
 
 def main(argv):
