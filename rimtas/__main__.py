@@ -35,6 +35,25 @@ def verb_plot(args):
         print(f"plotted {path}")
 
 
+def verb_fit(args):
+    from .characterise import OUTPUT, RESULTS, characterise, netlist_paths
+    from .fit import fit_all, write_fit
+    from .spec import corners
+    known = list(corners())
+    unknown = [corner for corner in args.corner or () if corner not in known]
+    if unknown:
+        raise RimtasError(f"unknown corner {', '.join(unknown)} (known: {', '.join(known)})")
+    netlists = netlist_paths(args.netlists)
+    for corner in args.corner or known:
+        characterise(corner, netlists, args.jobs)
+    results = {corner: OUTPUT / corner / RESULTS for corner in known}
+    missing = [corner for corner, path in results.items() if not path.is_file()]
+    if missing:
+        raise RimtasError(f"no characterisation of {', '.join(missing)} in {OUTPUT} "
+                          f"(run 'python3 -m rimtas fit --corner {' --corner '.join(missing)}')")
+    print(f"fitted {write_fit(fit_all(results))}")
+
+
 def verb_bench(args):
     from .benches import run_bench
     run_bench(args.name, args.rest)
@@ -51,13 +70,18 @@ def main(argv=None):
     shot.add_argument("cells", nargs="*", help="cells to picture (default: all)")
     plot = verbs.add_parser("plot", help="write doc/img/core_fosc.svg and core_error.svg from conversion runs")
     plot.add_argument("runs", nargs="+", help="CORNER=path of the conversion bench's figures.txt")
+    fit = verbs.add_parser("fit", help="characterise the extracted cells and write design/fit.toml")
+    fit.add_argument("--corner", action="append", help="characterise this corner again (default: every corner)")
+    fit.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3, at most 3)")
+    fit.add_argument("--netlists", help="folder of the extracted cell netlists "
+                     "(default build/signoff/tsense/netlists)")
     bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
     bench.add_argument("name", help="bench name, such as bias")
     bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
     args = parser.parse_args(argv)
     try:
         {"render": verb_render, "draw": verb_draw, "picture": verb_picture, "plot": verb_plot,
-         "bench": verb_bench}[args.verb](args)
+         "fit": verb_fit, "bench": verb_bench}[args.verb](args)
     except RimtasError as error:
         print(f"rimtas: {error}", file=sys.stderr)
         return 2

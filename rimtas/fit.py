@@ -1,0 +1,264 @@
+import hashlib
+import math
+import re
+from pathlib import Path
+
+from . import ROOT, RimtasError
+from .spec import DESIGN, corners, design_point, read_toml
+
+FIT_PATH = ROOT / "design" / "fit.toml"
+COMMAND = "python3 -m rimtas fit"
+DIGEST_SOURCES = (DESIGN,) + tuple(ROOT / "templates" / f"{cell}.spice.j2"
+                                   for cell in ("tsense_bias", "tsense_comparator", "tsense_pulse", "tsense_core"))
+TEMPERATURES = (20, 35, 50)
+REFERENCE = 35
+CODES = tuple(range(8))
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# KEYS OF ONE CORNER
+SCALARS = ("n", "k_p", "k_r", "k_c", "i_ptat0", "i_ctat0", "ibias0", "k_b1", "k_b2", "capacitance",
+           "vtrip0", "vtrip1", "vtrip2", "beta_w", "kappa", "t_logic")
+POSITIVE = ("n", "i_ptat0", "i_ctat0", "ibias0", "capacitance", "vtrip0", "kappa")
+COMMENTS = {
+    "n": "slope factor from dVGS = n kT/q ln N",
+    "k_p": "1/K, temperature coefficient of dVGS (eq. 2)",
+    "k_r": "1/K, of the resistor, (1/R) dR/dT (eq. 2, 3)",
+    "k_c": "1/K, of V_GS of M3, -(1/V) dV/dT (eq. 3)",
+    "i_ptat0": "A at T0", "i_ctat0": "A at T0", "ibias0": "A at T0",
+    "k_b1": "1/K", "k_b2": "1/K^2",
+    "capacitance": "F, cap_cmim of tsense_core",
+    "vtrip0": "V, comparator trip point at T0", "vtrip1": "V/K", "vtrip2": "V/K^2",
+    "wp0": "s, W_p at T0 for codes 0..7",
+    "beta_w": "1/K, relative slope of W_p over every code",
+    "kappa": "A*s, comparator delay from the trip point times I_BIAS",
+    "t_logic": "s, constant rest of the comparator delay plus the latch delay",
+}
+HEX = re.compile(r"[0-9a-f]{64}")
+
+
+def design_digest(sources=DIGEST_SOURCES):
+    digest = hashlib.sha256()
+    for path in sources:
+        path = Path(path)
+        if not path.is_file():
+            raise RimtasError(f"{path}: file not found, so there is no design digest")
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+# FITS
+
+def quadratic(values, where):
+    """Value at T0 and the first and second coefficients of a parabola through 20, 35 and 50 degC."""
+    missing = [temp for temp in TEMPERATURES if temp not in values]
+    if missing:
+        raise RimtasError(f"{where}: no value at {', '.join(map(str, missing))} degC")
+    low, middle, high = (values[temp] for temp in TEMPERATURES)
+    step = TEMPERATURES[1] - TEMPERATURES[0]
+    return middle, (high - low) / (2 * step), ((low + high) / 2 - middle) / step ** 2
+
+
+def relative_slope(values, where):
+    middle, slope, _ = quadratic(values, where)
+    if middle == 0:
+        raise RimtasError(f"{where}: zero at {REFERENCE} degC, so no relative slope")
+    return slope / middle
+
+
+def inverse_line(currents, delays, where):
+    """kappa and the constant of delay = kappa / I + constant, by least squares over the temperatures."""
+    points = [(1 / currents[temp], delays[temp]) for temp in TEMPERATURES]
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise RimtasError(f"{where}: I_BIAS is the same at every temperature, so kappa cannot be fitted")
+    kappa = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return kappa, mean_y - kappa * mean_x
+
+
+def series(group, name, where, scale):
+    values = {}
+    for temp in TEMPERATURES:
+        key = f"{name}_{temp}"
+        if key not in group:
+            raise RimtasError(f"{where}: no value for {key}")
+        values[temp] = scale * group[key]
+    return values
+
+
+def fit_corner(results, pair_ratio, where="fit"):
+    """One corner's table from the results of characterise; SI units."""
+    groups = {}
+    for name in ("bias", "comparator", "pulse", "devices"):
+        if not isinstance(results.get(name), dict):
+            raise RimtasError(f"{where}: table [{name}] is missing")
+        groups[name] = results[name]
+    bias, comparator, pulse, devices = (groups[name] for name in ("bias", "comparator", "pulse", "devices"))
+    if pair_ratio <= 1:
+        raise RimtasError(f"{where}: pair ratio {pair_ratio} gives no dVGS")
+    table = {}
+
+    # PTAT AND CTAT LOOPS
+    dvgs = series(devices, "dvgs_mv", where, 1e-3)
+    thermal = BOLTZMANN * (REFERENCE + KELVIN) / CHARGE
+    table["n"] = dvgs[REFERENCE] / (thermal * math.log(pair_ratio))
+    table["k_p"] = relative_slope(dvgs, f"{where} dVGS")
+    table["k_r"] = relative_slope(series(devices, "r1_kohm", where, 1e3), f"{where} R1")
+    table["k_c"] = -relative_slope(series(devices, "vgs_m3_mv", where, 1e-3), f"{where} V_GS of M3")
+    table["i_ptat0"] = series(bias, "iptat_na", where, 1e-9)[REFERENCE]
+    table["i_ctat0"] = series(bias, "ictat_na", where, 1e-9)[REFERENCE]
+
+    # BIAS CURRENT
+    ibias, slope, bend = quadratic(series(bias, "ibias_na", where, 1e-9), f"{where} I_BIAS")
+    if ibias <= 0:
+        raise RimtasError(f"{where}: I_BIAS at {REFERENCE} degC is {ibias:.3g} A")
+    table["ibias0"], table["k_b1"], table["k_b2"] = ibias, slope / ibias, bend / ibias
+
+    # CAPACITOR AND TRIP POINT
+    if "cap_pf" not in devices:
+        raise RimtasError(f"{where}: no value for cap_pf")
+    table["capacitance"] = 1e-12 * devices["cap_pf"]
+    vref = series(bias, "vref_mv", where, 1e-3)
+    offset = series(comparator, "trip_offset_mv", where, 1e-3)
+    table["vtrip0"], table["vtrip1"], table["vtrip2"] = quadratic(
+        {temp: vref[temp] + offset[temp] for temp in TEMPERATURES}, f"{where} V_trip")
+
+    # PULSE WIDTH
+    widths, slopes = [], []
+    for code in CODES:
+        width = series(pulse, f"wp_ns_c{code}", where, 1e-9)
+        if min(width.values()) <= 0:
+            raise RimtasError(f"{where}: W_p of code {code} is not positive")
+        widths.append(width[REFERENCE])
+        slopes.append(relative_slope(width, f"{where} W_p of code {code}"))
+    table["wp0"] = widths
+    table["beta_w"] = sum(slopes) / len(slopes)
+
+    # COMPARATOR AND LOGIC DELAY
+    # The delay is counted from the trip point, because V_trip and not V_REF is in the charge term.
+    currents = series(comparator, "ibias_na", where, 1e-9)
+    if min(currents.values()) <= 0:
+        raise RimtasError(f"{where}: the comparator bench has no I_BIAS at every temperature")
+    kappa, constant = inverse_line(currents, series(comparator, "delay_trip_ns", where, 1e-9), f"{where} comparator")
+    if "latch_delay_ns" not in pulse:
+        raise RimtasError(f"{where}: no value for latch_delay_ns")
+    table["kappa"] = kappa
+    table["t_logic"] = constant + 1e-9 * pulse["latch_delay_ns"]
+    return table
+
+
+# FILE
+
+def number_text(value):
+    return repr(float(f"{value:.6g}"))
+
+
+def fit_text(tables, digest):
+    width = max(len(key) for key in SCALARS + ("wp0",))
+    lines = [f"# Generated by `{COMMAND}` from ngspice runs of the extracted tsense_bias,",
+             "# tsense_comparator and tsense_pulse. Do not edit it; run the command again.",
+             "", "[fit]", f'command = "{COMMAND}"', f'design_digest = "{digest}"',
+             f"temperatures = [{', '.join(str(temp) for temp in TEMPERATURES)}]  # degC",
+             f"reference_c = {float(REFERENCE)!r}  # T0 in degC"]
+    for corner, table in tables.items():
+        lines += ["", f"[fit.{corner}]"]
+        for key in SCALARS[:SCALARS.index("beta_w")] + ("wp0",) + SCALARS[SCALARS.index("beta_w"):]:
+            value = table[key]
+            text = (f"[{', '.join(number_text(item) for item in value)}]" if key == "wp0" else number_text(value))
+            lines.append(f"{key.ljust(width)} = {text}  # {COMMENTS[key]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_fit(tables, path=FIT_PATH, digest=None):
+    path = Path(path)
+    text = fit_text(tables, digest or design_digest())
+    scratch = path.with_name(path.name + ".new")
+    scratch.write_text(text)
+    scratch.replace(path)
+    return path
+
+
+def check_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RimtasError(f"{where} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def check_corner(table, where):
+    if not isinstance(table, dict):
+        raise RimtasError(f"{where} must be a table")
+    expected = set(SCALARS) | {"wp0"}
+    missing = sorted(expected - set(table))
+    if missing:
+        raise RimtasError(f"{where}: {', '.join(missing)} missing")
+    unknown = sorted(set(table) - expected)
+    if unknown:
+        raise RimtasError(f"{where}: unknown keys {', '.join(unknown)}")
+    out = {key: check_number(table[key], f"{where} {key}") for key in SCALARS}
+    for key in POSITIVE:
+        if out[key] <= 0:
+            raise RimtasError(f"{where} {key} must be positive, not {out[key]!r}")
+    widths = table["wp0"]
+    if not isinstance(widths, list) or len(widths) != len(CODES):
+        raise RimtasError(f"{where} wp0 must be a list of {len(CODES)} widths, not {widths!r}")
+    out["wp0"] = [check_number(width, f"{where} wp0[{code}]") for code, width in enumerate(widths)]
+    if min(out["wp0"]) <= 0:
+        raise RimtasError(f"{where} wp0 must be positive, not {widths!r}")
+    return out
+
+
+def load_fit(path=None, digest=None):
+    """{corner: table} of design/fit.toml, held to the design digest of now."""
+    path = Path(path) if path else FIT_PATH
+    document = read_toml(path)
+    head = document.get("fit")
+    if not isinstance(head, dict):
+        raise RimtasError(f"{path}: table [fit] is missing")
+    for key in ("command", "design_digest", "temperatures", "reference_c"):
+        if key not in head:
+            raise RimtasError(f"{path} [fit]: '{key}' is missing")
+    written = head["design_digest"]
+    if not isinstance(written, str) or not HEX.fullmatch(written):
+        raise RimtasError(f"{path} [fit]: design_digest is not a sha256 in hex: {written!r}")
+    temperatures = head["temperatures"]
+    if not isinstance(temperatures, list) or temperatures != list(TEMPERATURES):
+        raise RimtasError(f"{path} [fit]: temperatures must be {list(TEMPERATURES)}, not {head['temperatures']!r}")
+    if check_number(head["reference_c"], f"{path} [fit] reference_c") != REFERENCE:
+        raise RimtasError(f"{path} [fit]: reference_c must be {REFERENCE}, not {head['reference_c']!r}")
+    tables = {}
+    for corner in corners():
+        if corner not in head:
+            raise RimtasError(f"{path}: table [fit.{corner}] is missing")
+        tables[corner] = check_corner(head[corner], f"{path} [fit.{corner}]")
+    if written != (digest or design_digest()):
+        raise RimtasError(f"{path} was fitted to another design point or cell template; "
+                          f"run '{COMMAND}' again")
+    return tables
+
+
+def read_results(path, digest=None):
+    """One corner's results of characterise, held to the design digest of now."""
+    results = read_toml(path)
+    written = results.get("design_digest")
+    if written != (digest or design_digest()):
+        raise RimtasError(f"{path} was characterised for another design point or cell template; "
+                          f"run '{COMMAND} --corner {results.get('corner', 'CORNER')}' again")
+    for name in ("bias", "comparator", "pulse", "devices"):
+        group = results.get(name)
+        if not isinstance(group, dict):
+            raise RimtasError(f"{path}: table [{name}] is missing")
+        for key, value in group.items():
+            check_number(value, f"{path} [{name}] {key}")
+    return results
+
+
+def fit_all(results_paths, digest=None):
+    """{corner: table} from {corner: path of results.toml}."""
+    pair_ratio = design_point()["tsense_bias"]["pair_ratio"]
+    tables = {}
+    for corner, path in results_paths.items():
+        tables[corner] = fit_corner(read_results(path, digest), pair_ratio, f"{path}")
+    return tables
