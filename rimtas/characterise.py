@@ -123,7 +123,7 @@ def results_text(corner, digest, netlists, groups, seconds):
         for name, value in values.items():
             if not math.isfinite(value):
                 raise RimtasError(f"{corner}: {group}.{name} is {value}")
-            lines.append(f"{name} = {float(value)!r}")
+            lines.append(f"{name} = {float(f'{value:.7g}')!r}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,339 @@
+import copy
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from rimtas import RimtasError, characterise, fit
+from rimtas.spec import ROOT, read_toml
+
+CASES = ROOT / "tests" / "cases"
+RECORDED = CASES / "fit_tt.toml"
+DIGEST = "0" * 64
+
+
+def recorded():
+    return read_toml(RECORDED)
+
+
+def flat_results():
+    """Results of a made-up corner, with every series flat unless a test changes it."""
+    widths = {f"wp_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in fit.CODES for temp in fit.TEMPERATURES}
+    results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75}}
+    for temp in fit.TEMPERATURES:
+        results["bias"].update({f"iptat_na_{temp}": 70.0, f"ictat_na_{temp}": 100.0, f"ibias_na_{temp}": 100.0,
+                                f"vref_mv_{temp}": 250.0})
+        current = {20: 80.0, 35: 100.0, 50: 125.0}[temp]
+        results["comparator"].update({f"ibias_na_{temp}": current, f"trip_offset_mv_{temp}": 0.0,
+                                      f"delay_trip_ns_{temp}": 1e4 / current + 10})
+        results["devices"].update({f"dvgs_mv_{temp}": 70.0, f"vgs_m3_mv_{temp}": 175.0, f"r1_kohm_{temp}": 1000.0})
+    return results
+
+
+def with_series(results, group, name, values):
+    results = copy.deepcopy(results)
+    for temp, value in zip(fit.TEMPERATURES, values):
+        results[group][f"{name}_{temp}"] = value
+    return results
+
+
+# COMMITTED FIT
+
+def test_committed_fit_matches_design():
+    try:
+        tables = fit.load_fit()
+    except RimtasError as error:
+        pytest.fail(f"design/fit.toml does not hold for the design of now, run 'python3 -m rimtas fit': {error}")
+    assert set(tables) == {"tt", "slow", "fast"}
+
+
+def test_committed_fit_says_how_it_was_made():
+    head = fit.FIT_PATH.read_text().splitlines()[:2]
+    assert "python3 -m rimtas fit" in head[0]
+    assert any("Do not edit" in line for line in head)
+
+
+# HAND CALCULATIONS
+
+def test_n_from_recorded_run():
+    table = fit.fit_corner(recorded(), 8)
+    # I_PTAT of 72.48 nA across R1 of 1019.8 kohm gives 73.92 mV at 35 degC.
+    dvgs = 72.48e-9 * 1019.8e3
+    # kT/q is 26.555 mV at 308.15 K, and ln 8 is 2.0794.
+    assert dvgs / (0.026555 * 2.0794) == pytest.approx(1.3386, rel=1e-3)
+    assert table["n"] == pytest.approx(1.3386, rel=2e-3)
+
+
+def test_resistor_against_kit_model():
+    results = recorded()
+    # One rhigh segment at 27 degC is 1360 ohm/sq over 40 um by (0.5 - 0.08) um, plus 160 ohm at each head.
+    segment = 1360 * 40 / 0.42 + 2 * 160
+    # tc1 -2300 ppm/K and tc2 2.1 ppm/K^2 from 27 degC.
+    segment_35 = segment * (1 - 2300e-6 * 8 + 2.1e-6 * 64)
+    assert 8 * segment_35 / 1e3 == pytest.approx(1019.6, rel=1e-3)
+    assert results["devices"]["r1_kohm_35"] == pytest.approx(8 * segment_35 / 1e3, rel=5e-3)
+    assert fit.fit_corner(results, 8)["k_r"] == pytest.approx((-2300e-6 + 2 * 2.1e-6 * 8) / (1 - 2300e-6 * 8 + 2.1e-6 * 64),
+                                                              rel=1e-2)
+
+
+def test_capacitance_against_kit_model():
+    results = recorded()
+    # 1.5 fF/um^2 over 22.3 um squared and 40 aF/um over its perimeter
+    hand = 1.5e-15 * 22.3 ** 2 + 40e-18 * 4 * 22.3
+    assert hand == pytest.approx(0.7495e-12, rel=1e-3)
+    assert fit.fit_corner(results, 8)["capacitance"] == pytest.approx(hand, rel=5e-3)
+    # The comparator bench reads C from the charging slope, with the wiring of V_C in it.
+    assert results["comparator"]["cap_pf_35"] * 1e-12 == pytest.approx(hand, rel=3e-2)
+
+
+def test_bias_current_by_hand():
+    table = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0)), 8)
+    assert table["ibias0"] == pytest.approx(100e-9)
+    # (125 - 80) / 30 K / 100 nA
+    assert table["k_b1"] == pytest.approx(0.015)
+    # ((80 + 125) / 2 - 100) / 225 K^2 / 100 nA
+    assert table["k_b2"] == pytest.approx(1.1111e-4, rel=1e-4)
+
+
+def test_trip_point_by_hand():
+    table = fit.fit_corner(with_series(flat_results(), "comparator", "trip_offset_mv", (0.0, -6.0, -11.0)), 8)
+    assert table["vtrip0"] == pytest.approx(0.244)
+    assert table["vtrip1"] == pytest.approx(-11e-3 / 30)
+    # ((0 - 11) / 2 + 6) mV / 225 K^2
+    assert table["vtrip2"] == pytest.approx(0.5e-3 / 225)
+
+
+def test_delay_by_hand():
+    # kappa of 1e-14 A*s and 10 ns: 210, 110 and 60 ns at 50, 100 and 200 nA
+    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    results = with_series(results, "comparator", "delay_trip_ns", (210.0, 110.0, 60.0))
+    table = fit.fit_corner(results, 8)
+    assert table["kappa"] == pytest.approx(1e-14)
+    # 10 ns plus the latch delay of 1.5 ns
+    assert table["t_logic"] == pytest.approx(11.5e-9)
+
+
+def test_pulse_slope_by_hand():
+    results = flat_results()
+    for code in fit.CODES:
+        slope = 0.001 if code % 2 else 0.003
+        base = 800.0 * 4 / (4 + code)
+        for temp in fit.TEMPERATURES:
+            results["pulse"][f"wp_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
+    table = fit.fit_corner(results, 8)
+    assert table["beta_w"] == pytest.approx(0.002)
+    assert table["wp0"][0] == pytest.approx(800e-9)
+    assert table["wp0"][7] == pytest.approx(800e-9 * 4 / 11)
+
+
+def test_slopes_of_loops_by_hand():
+    results = with_series(flat_results(), "devices", "dvgs_mv", (66.0, 70.0, 74.0))
+    results = with_series(results, "devices", "vgs_m3_mv", (190.0, 175.0, 160.0))
+    results = with_series(results, "devices", "r1_kohm", (1030.0, 1000.0, 970.0))
+    table = fit.fit_corner(results, 8)
+    assert table["k_p"] == pytest.approx(8 / 30 / 70)
+    assert table["k_c"] == pytest.approx(30 / 30 / 175)
+    assert table["k_r"] == pytest.approx(-60 / 30 / 1000)
+
+
+
+def test_period_against_pulse_bench_formula():
+    table = fit.fit_corner(recorded(), 8)
+    # The pulse bench's period of code 6 at 35 degC from the comparator bench's own figures:
+    # 0.7492 pF times 250.45 mV over 107.94 nA, plus 127.1 ns of delay, 1.3 ns of latch and 416.3 ns of W_p.
+    bench = 0.7492e-12 * 0.25045 / 107.94e-9 + 127.1e-9 + 1.3e-9 + 416.3e-9
+    assert bench == pytest.approx(2.2830e-6, rel=1e-4)
+    current = 107.94e-9
+    model = (table["capacitance"] * table["vtrip0"] / current + table["wp0"][6] + table["kappa"] / current
+             + table["t_logic"])
+    assert model == pytest.approx(bench, rel=5e-3)
+
+# ORDER OF THE TEMPERATURES
+
+def test_rising_and_falling_currents():
+    rising = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0)), 8)
+    falling = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (125.0, 100.0, 80.0)), 8)
+    assert rising["k_b1"] == pytest.approx(-falling["k_b1"])
+    assert rising["k_b1"] > 0
+    assert rising["k_b2"] == pytest.approx(falling["k_b2"])
+
+
+def test_order_of_entries_does_not_matter():
+    results = recorded()
+    reversed_results = {name: dict(reversed(list(group.items()))) if isinstance(group, dict) else group
+                        for name, group in reversed(list(results.items()))}
+    assert fit.fit_corner(reversed_results, 8) == fit.fit_corner(results, 8)
+
+
+def test_delay_falling_and_rising_with_current():
+    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    slowing = fit.fit_corner(with_series(results, "comparator", "delay_trip_ns", (210.0, 110.0, 60.0)), 8)
+    speeding = fit.fit_corner(with_series(results, "comparator", "delay_trip_ns", (60.0, 110.0, 210.0)), 8)
+    assert slowing["kappa"] > 0 > speeding["kappa"]
+
+
+# BAD RESULTS
+
+def test_missing_group_fails():
+    results = recorded()
+    del results["devices"]
+    with pytest.raises(RimtasError, match=r"\[devices\] is missing"):
+        fit.fit_corner(results, 8)
+
+
+def test_missing_temperature_fails():
+    results = recorded()
+    del results["bias"]["ibias_na_50"]
+    with pytest.raises(RimtasError, match="ibias_na_50"):
+        fit.fit_corner(results, 8)
+
+
+def test_flat_comparator_current_fails():
+    with pytest.raises(RimtasError, match="kappa"):
+        fit.fit_corner(with_series(flat_results(), "comparator", "ibias_na", (100.0, 100.0, 100.0)), 8)
+
+
+def test_results_of_another_design_fail(tmp_path):
+    path = tmp_path / "results.toml"
+    path.write_text(RECORDED.read_text())
+    with pytest.raises(RimtasError, match="python3 -m rimtas fit --corner tt"):
+        fit.read_results(path, digest=DIGEST)
+
+
+def test_garbled_results_fail(tmp_path):
+    path = tmp_path / "results.toml"
+    path.write_text(RECORDED.read_text().replace("cap_pf = ", 'cap_pf = "x" #'))
+    with pytest.raises(RimtasError, match="cap_pf"):
+        fit.read_results(path, digest=recorded()["design_digest"])
+
+
+# FIT FILE
+
+def written_fit(tmp_path, change=None):
+    tables = {corner: fit.fit_corner(recorded(), 8) for corner in ("tt", "slow", "fast")}
+    path = fit.write_fit(tables, tmp_path / "fit.toml", digest=DIGEST)
+    if change:
+        path.write_text(change(path.read_text()))
+    return path
+
+
+def test_fit_file_reads_back(tmp_path):
+    tables = fit.load_fit(written_fit(tmp_path), digest=DIGEST)
+    expected = fit.fit_corner(recorded(), 8)
+    for key, value in tables["slow"].items():
+        assert value == pytest.approx(expected[key], rel=1e-5)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(RimtasError, match="not found"):
+        fit.load_fit(tmp_path / "fit.toml", digest=DIGEST)
+
+
+def test_missing_key_fails(tmp_path):
+    path = written_fit(tmp_path, lambda text: text.replace("k_b2", "# k_b2", 1))
+    with pytest.raises(RimtasError, match=r"\[fit.tt\]: k_b2 missing"):
+        fit.load_fit(path, digest=DIGEST)
+
+
+def test_missing_corner_fails(tmp_path):
+    path = written_fit(tmp_path, lambda text: text.replace("[fit.fast]", "[fit.other]"))
+    with pytest.raises(RimtasError, match=r"\[fit.fast\] is missing"):
+        fit.load_fit(path, digest=DIGEST)
+
+
+@pytest.mark.parametrize("garble", ['"fast"', "true", "nan", "[1.0]"])
+def test_garbled_value_fails(tmp_path, garble):
+    def change(text):
+        start = text.index("kappa", text.index("[fit.slow]"))
+        end = text.index("#", start)
+        return text[:start] + f"kappa       = {garble}  " + text[end:]
+    with pytest.raises(RimtasError, match="kappa"):
+        fit.load_fit(written_fit(tmp_path, change), digest=DIGEST)
+
+
+def test_wrong_width_count_fails(tmp_path):
+    path = written_fit(tmp_path, lambda text: re.sub(r"(wp0\s*= \[)", r"\g<1>1e-06, ", text, count=1))
+    with pytest.raises(RimtasError, match="wp0"):
+        fit.load_fit(path, digest=DIGEST)
+
+
+def test_broken_toml_fails(tmp_path):
+    path = written_fit(tmp_path, lambda text: text.replace("[fit.slow]", "[fit.slow"))
+    with pytest.raises(RimtasError, match="not valid TOML"):
+        fit.load_fit(path, digest=DIGEST)
+
+
+def test_wrong_digest_names_the_command(tmp_path):
+    with pytest.raises(RimtasError, match="python3 -m rimtas fit"):
+        fit.load_fit(written_fit(tmp_path), digest="1" * 64)
+
+
+def test_digest_follows_the_design(tmp_path):
+    design = tmp_path / "tsense.toml"
+    design.write_text(fit.DESIGN.read_text())
+    first = fit.design_digest((design,) + fit.DIGEST_SOURCES[1:])
+    design.write_text(fit.DESIGN.read_text().replace("pair_ratio = 8", "pair_ratio = 9"))
+    assert fit.design_digest((design,) + fit.DIGEST_SOURCES[1:]) != first
+    assert fit.design_digest() == fit.design_digest()
+
+
+def test_digest_without_a_source_fails(tmp_path):
+    with pytest.raises(RimtasError, match="not found"):
+        fit.design_digest((tmp_path / "absent.toml",))
+
+
+# CHARACTERISE AND THE VERB
+
+def test_missing_netlists_name_the_command(tmp_path):
+    with pytest.raises(RimtasError, match="signoff run signoff/tsense.toml --only pex"):
+        characterise.netlist_paths(tmp_path)
+
+
+def test_stale_netlists_fail(tmp_path):
+    for cell in characterise.CELLS:
+        path = tmp_path / f"{cell}.spice"
+        path.write_text(f".subckt {cell}\n.ends\n")
+        os.utime(path, (1, 1))
+    with pytest.raises(RimtasError, match="older than"):
+        characterise.netlist_paths(tmp_path)
+
+
+def test_failed_run_keeps_good_results(tmp_path, monkeypatch):
+    good = tmp_path / "tt" / characterise.RESULTS
+    good.parent.mkdir()
+    good.write_text(RECORDED.read_text())
+
+    class Broken:
+        CELL = "tsense_bias"
+
+        @staticmethod
+        def run_decks(setup, jobs):
+            raise RimtasError("ngspice failed")
+
+    monkeypatch.setattr(characterise, "BENCHES", {"bias": Broken})
+    netlists = {cell: tmp_path / f"{cell}.spice" for cell in characterise.CELLS}
+    with pytest.raises(RimtasError, match="ngspice failed"):
+        characterise.characterise("tt", netlists, output=tmp_path)
+    assert good.read_text() == RECORDED.read_text()
+
+
+def test_verb_without_netlists_is_clear(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "rimtas", "fit", "--netlists", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "signoff run signoff/tsense.toml --only pex" in result.stderr
+
+
+def test_verb_with_unknown_corner_fails():
+    result = subprocess.run([sys.executable, "-m", "rimtas", "fit", "--corner", "nocorner"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "unknown corner nocorner" in result.stderr
+
+
+def test_results_text_refuses_nan():
+    with pytest.raises(RimtasError, match="nan"):
+        characterise.results_text("tt", DIGEST, "here", {"bias": {"ibias_na_35": math.nan}}, 1)
