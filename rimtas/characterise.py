@@ -62,7 +62,11 @@ def corner_header(corner, folder):
 # DEVICE DECKS
 
 def resistor_deck(temp, corner, header, chains, currents):
-    """The R1 and R2 strings of the extracted bias cell, each fed with its loop current of this temperature."""
+    """The R1 and R2 strings of the extracted bias cell, each fed with its loop current of this temperature.
+
+    The voltages are dVGS and V(g3). V(g3) stands for V_GS of M3, because M3 has its source on VSS, and it
+    keeps the drain voltage and DIBL of the loop, which a diode-connected copy of M3 would not.
+    """
     lines = [f"* rhigh strings of tsense_bias at {temp} degC, corner {corner}", f'.include "{header}"', ""]
     for net, current in currents.items():
         name = f"rep_{net}"
