@@ -337,3 +337,18 @@ def test_verb_with_unknown_corner_fails():
 def test_results_text_refuses_nan():
     with pytest.raises(RimtasError, match="nan"):
         characterise.results_text("tt", DIGEST, "here", {"bias": {"ibias_na_35": math.nan}}, 1)
+
+
+def test_verb_names_corners_not_characterised(tmp_path, monkeypatch, capsys):
+    from rimtas.__main__ import main
+
+    def recorded_run(corner, netlists, jobs):
+        path = tmp_path / corner / characterise.RESULTS
+        path.parent.mkdir()
+        path.write_text(RECORDED.read_text())
+
+    monkeypatch.setattr(characterise, "OUTPUT", tmp_path)
+    monkeypatch.setattr(characterise, "netlist_paths", lambda folder: {})
+    monkeypatch.setattr(characterise, "characterise", recorded_run)
+    assert main(["fit", "--corner", "tt"]) == 2
+    assert "python3 -m rimtas fit --corner slow --corner fast" in capsys.readouterr().err
