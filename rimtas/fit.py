@@ -1,4 +1,5 @@
 import hashlib
+import json
 import math
 import re
 from pathlib import Path
@@ -39,12 +40,23 @@ HEX = re.compile(r"[0-9a-f]{64}")
 
 
 def design_digest(sources=DIGEST_SOURCES):
+    """sha256 of the design point and the cell templates.
+
+    The TRIM codes of [tsense_core.trim] are left out, because the model picks
+    them from this fit, and comments and layout of the TOML file do not count.
+    """
     digest = hashlib.sha256()
     for path in sources:
         path = Path(path)
         if not path.is_file():
             raise RimtasError(f"{path}: file not found, so there is no design digest")
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        if path.suffix == ".toml":
+            design = read_toml(path)
+            design.get("tsense_core", {}).pop("trim", None)
+            content = json.dumps(design, sort_keys=True).encode()
+        else:
+            content = path.read_bytes()
+        digest.update(path.name.encode() + b"\0" + content + b"\0")
     return digest.hexdigest()
 
 

@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+from rimtas.spec import design_point
 from rimtas import RimtasError, characterise, fit
 from rimtas.spec import ROOT, read_toml
 
@@ -278,6 +279,18 @@ def test_digest_follows_the_design(tmp_path):
     design.write_text(fit.DESIGN.read_text().replace("pair_ratio = 8", "pair_ratio = 9"))
     assert fit.design_digest((design,) + fit.DIGEST_SOURCES[1:]) != first
     assert fit.design_digest() == fit.design_digest()
+
+
+def test_digest_leaves_out_the_trim_codes(tmp_path):
+    design = tmp_path / "tsense.toml"
+    design.write_text(fit.DESIGN.read_text())
+    first = fit.design_digest((design,) + fit.DIGEST_SOURCES[1:])
+    text = fit.DESIGN.read_text()
+    start = text.index("[tsense_core.trim]")
+    code = design_point()["tsense_core"]["trim"]["tt"]
+    design.write_text(text[:start] + text[start:].replace(f"tt = {code}", f"tt = {(code + 3) % 8}", 1))
+    assert design.read_text() != text
+    assert fit.design_digest((design,) + fit.DIGEST_SOURCES[1:]) == first
 
 
 def test_digest_without_a_source_fails(tmp_path):
