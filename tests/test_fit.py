@@ -7,9 +7,8 @@ import sys
 
 import pytest
 
-from rimtas.spec import design_point
 from rimtas import RimtasError, characterise, fit
-from rimtas.spec import ROOT, read_toml
+from rimtas.spec import ROOT, design_point, read_toml
 
 CASES = ROOT / "tests" / "cases"
 RECORDED = CASES / "fit_tt.toml"
