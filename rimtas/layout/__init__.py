@@ -4,6 +4,8 @@ from .. import ROOT, RimtasError
 from ..spec import design_point
 from .bias import CELL as BIAS_CELL, bias_floorplan
 from .comparator import CELL as COMPARATOR_CELL, comparator_floorplan
+from .core import CELL as CORE_CELL, CHILDREN as CORE_CHILDREN, core_floorplan
+from .instance import read_drawn
 from .magic import magic_binary, run_magic
 from .mend import mend_gds
 from .netlist import read_cell
@@ -33,11 +35,11 @@ def draw_layout(floorplan, build=BUILD):
     return target
 
 
-def draw_cell(name, floorplan_of, netlist=None, build=BUILD):
+def draw_cell(name, floorplan_of, netlist=None, build=BUILD, drawn=()):
     build = Path(build)
     netlist = Path(netlist) if netlist else build / "spice" / f"{name}.spice"
     magic_binary()
-    return draw_layout(floorplan_of(read_cell(netlist, name)), build)
+    return draw_layout(floorplan_of(read_cell(netlist, name, drawn=drawn)), build)
 
 
 def draw_bias(netlist=None, design=None, build=BUILD):
@@ -53,7 +55,14 @@ def draw_pulse(netlist=None, build=BUILD):
     return draw_cell(PULSE_CELL, pulse_floorplan, netlist, build)
 
 
-DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator, PULSE_CELL: draw_pulse}
+def draw_core(netlist=None, build=BUILD):
+    """Place the drawn bias, comparator and pulse cells, read from build/gds, with the core's own devices."""
+    build = Path(build)
+    drawn = {name: read_drawn(build / "gds" / f"{name}.gds", name) for name in CORE_CHILDREN}
+    return draw_cell(CORE_CELL, lambda cell: core_floorplan(cell, drawn), netlist, build, drawn=CORE_CHILDREN)
+
+
+DRAWERS = {BIAS_CELL: draw_bias, COMPARATOR_CELL: draw_comparator, PULSE_CELL: draw_pulse, CORE_CELL: draw_core}
 
 
 def draw_all(cells=None):

@@ -90,6 +90,11 @@ class Canvas:
         """Read a cell that Rimtas wrote before; readonly keeps the implants that the GDS was mended with."""
         self.lines[2:2] = ["gds readonly true", f"gds read {path}", f"load {self.name}"]
 
+    def label(self, name, layer, x, y):
+        """A net name on metal that is no port."""
+        self.box(Box(x, y, x, y))
+        self.lines.append(f"label {name} c {layer}")
+
     def port(self, name, layer, x, y, index):
         self.box(Box(x, y, x, y))
         self.lines.append(f"label {name} c {layer}")

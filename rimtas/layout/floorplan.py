@@ -262,7 +262,8 @@ class Floorplan:
     # DRAWING
     def draw(self, gds_name):
         canvas = self.canvas
-        paints = {layer: [] for layer in ("nwell", "psd", "nsd", "m1", "m2", "m3", "m4", "psc", "nsc", "via1", "via2", "via3")}
+        paints = {layer: [] for layer in ("nwell", "psd", "nsd", "m1", "m2", "m3", "m4", "m5", "psc", "nsc",
+                                           "via1", "via2", "via3", "via4")}
 
         def via(layer, x, y):
             paints[layer].append(Box.around(x, y, VIA_HALF, VIA_HALF))

@@ -60,6 +60,15 @@ CHANNEL_GAP = 300                # a tier's outline to the nearest trunk centre
 SPINE_PITCH = COLUMN
 SPINE_GAP = 600                  # the tiers' outline to the first spine
 
+# CAPACITOR
+MIM_C = 600                      # MIM.c Metal5 enclosure of MIM
+MIM_I = 810                      # Via4 to MIM, from Magic's deck (MIM.i)
+M5_F = 600                       # M5.f Metal5 space to a plate wider than 10 um
+TM1_A = 1640                     # TM1.a TopMetal1 width
+TOP_VIA = 620                    # TopVia1 in Magic, TV1.a and its Metal5 enclosure on each side
+PLATE_TAP = 3000                 # between the top-plate and bottom-plate taps
+PART_GAP = 1000                  # between drawn cells side by side
+
 # RING AND N-TAP
 RING_DIFF = 360                  # width of the ptap ring's Activ
 RING_METAL = 300                 # Metal1 over the ring and the n-tap
