@@ -87,8 +87,11 @@ class Canvas:
         self.lines.append("select clear")
 
     def read_gds(self, path):
-        """Read a cell that Rimtas wrote before; readonly keeps the implants that the GDS was mended with."""
-        self.lines[2:2] = ["gds readonly true", f"gds read {path}", f"load {self.name}"]
+        """Read a cell that Rimtas wrote before; readonly keeps the implants that the GDS was mended with.
+
+        A device cell of the same name that gencell made before is kept, so read after the devices.
+        """
+        self.lines += ["gds readonly true", "gds noduplicates true", f"gds read {path}", f"load {self.name}"]
 
     def label(self, name, layer, x, y):
         """A net name on metal that is no port."""

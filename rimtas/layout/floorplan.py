@@ -272,15 +272,19 @@ class Floorplan:
             return Box(x - HALF_WIRE, y0, x + HALF_WIRE, y1)
 
         canvas.comment("DEVICES")
-        for source in sorted({item.source for tier in self.tiers for item in tier.items if item.cell}):
+        # gencell reuses a device cell of the same name that a drawn cell's GDS brought in, and
+        # places it by its box, which there includes the implants, so the devices come first.
+        items = [item for tier in self.tiers for item in tier.items]
+        for item in items:
+            if not item.cell:
+                canvas.gencell(item.variant.generator, item.name, item.x, item.y,
+                               item.variant.parameters(ports=False), turned=item.variant.turned)
+        for source in sorted({item.source for item in items if item.cell}):
             canvas.read_gds(source)
+        for item in items:
+            if item.cell:
+                canvas.instance(item.cell, item.name, item.x, item.y)
         for tier in self.tiers:
-            for item in tier.items:
-                if item.cell:
-                    canvas.instance(item.cell, item.name, item.x, item.y)
-                else:
-                    canvas.gencell(item.variant.generator, item.name, item.x, item.y,
-                                   item.variant.parameters(ports=False), turned=item.variant.turned)
             for layer, box in tier.wires:
                 paints[layer].append(box)
 
