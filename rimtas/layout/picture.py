@@ -5,6 +5,7 @@ from ..spec import kit_path
 
 PICTURES = ROOT / "doc" / "img"
 PIXELS_PER_UM = 16
+LONGEST = 1600                   # pixels on the longer side at most, which keeps a wide cell's PNG small
 
 
 def picture(cell, gds=None, out=None):
@@ -25,7 +26,8 @@ def picture(cell, gds=None, out=None):
     view.load_layer_props(str(layers))
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(1, 1)
-    width, height = (max(200, round(size * PIXELS_PER_UM)) for size in (box.width(), box.height()))
+    scale = min(PIXELS_PER_UM, LONGEST / max(box.width(), box.height()))
+    width, height = (max(200, round(size * scale)) for size in (box.width(), box.height()))
     out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
     return out
