@@ -165,6 +165,7 @@ def figures(results, oscillators):
             levels[temp, code] = sum(1 for moment in later
                                      if moment is not None and moment <= HELD + LEVEL_SPAN * width)
             values[f"wp_ns_c{code}_{temp}"] = width * 1e9
+            values[f"wp_short_ns_c{code}_{temp}"] = short * 1e9
 
     steps = [(widths[temp, code] - widths[temp, code + 1]) / widths[temp, code] * 100
              for temp in TEMPERATURES for code in CODES[:-1]]
