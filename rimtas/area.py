@@ -1,0 +1,335 @@
+import tempfile
+from copy import deepcopy
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import RimtasError
+from .layout.bias import CELL as BIAS_CELL, bias_floorplan
+from .layout.canvas import Box
+from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
+from .layout.floorplan import Floorplan, Rows
+from .layout.netlist import read_cell
+from .layout.probe import Shape, Variant
+from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
+from .layout.rows import Band, Placed, Tier
+from .layout.rules import CNT_A, END, MN_B, RING_DIFF, RING_GAP
+from .render import cell_netlist
+from .spec import CELL_TABLES, CMIM_WMIN, _number, check_bias, check_cell, design_point
+
+CORE_CELL = "tsense_core"
+CELLS = (BIAS_CELL, COMPARATOR_CELL, PULSE_CELL, CORE_CELL)
+
+# KIT DEVICE GEOMETRY (nm)
+# Values of the kit's Magic device generators and of the layout rules that they follow.
+CONTACT_ENCLOSURE = 70           # Activ and GatPoly around a Cont
+CONTACT_AREA = CNT_A + 2 * CONTACT_ENCLOSURE
+GATE_TO_DIFF_CONTACT = 190       # Cnt.f and half a Cont
+GATE_TO_POLY_CONTACT = 220       # half a Cont and the space of a gate contact to Activ
+POLY_TO_ACTIV = 70               # GatPoly space to Activ, which a dogbone must keep
+GATE_EXTENSION = 180             # Gat.c
+METAL_ENDCAP = 50                # M1.c1
+NARROW_GATE = 160                # below this width the gate contact moves out by NARROW_STEP
+NARROW_STEP = 10
+NW_C = 310                       # NWell enclosure of P+Activ
+PSD_C = 180                      # pSD enclosure of P+Activ
+PSD_I = 300                      # pSD enclosure of the PFET gate
+TIE_PSD = 30                     # pSD that Magic grows round a substrate tie, as on the guard ring
+SAL_C = 200                      # SalBlock extension over GatPoly
+RHI_C = 180                      # pSD, nSD and EXTBlock enclosure of the rhigh poly
+RHI_D = 200                      # SalBlock to the rhigh end contacts
+MIM_C = 600                      # Metal5 plate round the MIM
+
+
+def box(x0, y0, x1, y1):
+    return Box(round(x0), round(y0), round(x1), round(y1))
+
+
+def turned(found):
+    """The box after Magic's rotation by 90 degrees clockwise, about the origin."""
+    return Box(found.y0, -found.x1, found.y1, -found.x0)
+
+
+# DEVICE SHAPES
+
+def gate_to_poly_contact(w, l):
+    """Distance from the channel edge to the centre of the gate contact."""
+    distance = GATE_TO_POLY_CONTACT
+    if l >= CONTACT_AREA and w < NARROW_GATE:
+        distance += NARROW_STEP
+    if l < CONTACT_AREA and w < CONTACT_AREA:
+        # Both dogbones at once: the gate contact clears the widened Activ of the end contacts.
+        distance += (CONTACT_AREA - w) / 2
+    return distance
+
+
+def mos_shape(variant):
+    """Activ, poly, Metal1 pins, body and n-well of one transistor, centred on its channel."""
+    w, l = variant.w, variant.l
+    half_w, half_l = w / 2, l / 2
+    contact_height = max(w, CONTACT_AREA)
+    to_contact = GATE_TO_DIFF_CONTACT
+    if w < CONTACT_AREA:
+        # A narrow device gets wider Activ under its end contacts, which must keep their space to the gate.
+        to_contact += max(0, POLY_TO_ACTIV - (GATE_TO_DIFF_CONTACT - CONTACT_AREA / 2))
+    column = half_l + to_contact
+    activ_half = column + CNT_A / 2 + CONTACT_ENCLOSURE
+    gate = half_w + gate_to_poly_contact(w, l)
+    sign = 1 if variant.gate == "top" else -1
+
+    activ = box(-activ_half, -contact_height / 2, activ_half, contact_height / 2)
+    poly_half = max(half_l, CONTACT_AREA / 2)
+    far = gate + CNT_A / 2 + CONTACT_ENCLOSURE
+    near = half_w + GATE_EXTENSION
+    poly = box(-poly_half, -near, poly_half, far) if sign > 0 else box(-poly_half, -far, poly_half, near)
+
+    stripe_half = max(w - 2 * CONTACT_ENCLOSURE, CNT_A) / 2
+    stripe_width = CNT_A / 2 + METAL_ENDCAP
+    pad_half = max(l - 2 * CONTACT_ENCLOSURE, CNT_A) / 2 + METAL_ENDCAP
+    pins = {"D": box(-column - stripe_width, -stripe_half, -column + stripe_width, stripe_half),
+            "S": box(column - stripe_width, -stripe_half, column + stripe_width, stripe_half),
+            "G": box(-pad_half, sign * gate - CNT_A / 2, pad_half, sign * gate + CNT_A / 2)}
+
+    body = activ.union(poly)
+    for pin in pins.values():
+        body = body.union(pin)
+    nwell = None
+    if variant.kind == "pmos":
+        implant_half = max(half_w + PSD_I, contact_height / 2 + PSD_C)
+        body = body.union(box(-activ_half - PSD_C, -implant_half, activ_half + PSD_C, implant_half))
+        nwell = activ.grown(NW_C)
+
+    if variant.turned:
+        activ, poly, body = turned(activ), turned(poly), turned(body)
+        pins = {label: turned(pin) for label, pin in pins.items()}
+        nwell = turned(nwell) if nwell else None
+    return Shape(variant, pins=pins, layers={label: "m1" for label in pins}, activ=activ, poly=poly,
+                 body=body, nwell=nwell)
+
+
+def rhigh_shape(variant):
+    """A rhigh segment from its lower end: poly, head contacts, SalBlock and implants."""
+    w, l = variant.w, variant.l
+    head = CONTACT_ENCLOSURE + CNT_A + RHI_D
+    length = l + 2 * head
+    poly = Box(0, 0, w, length)
+    inset = CONTACT_ENCLOSURE - METAL_ENDCAP
+    pins = {"R2": Box(inset, CONTACT_ENCLOSURE, w - inset, CONTACT_ENCLOSURE + CNT_A),
+            "R1": Box(inset, length - CONTACT_ENCLOSURE - CNT_A, w - inset, length - CONTACT_ENCLOSURE)}
+    salblock = Box(-SAL_C, head - SAL_C, w + SAL_C, length - head + SAL_C)
+    body = poly.grown(RHI_C).union(salblock)
+    return Shape(variant, pins=pins, layers={label: "m1" for label in pins}, poly=poly, body=body)
+
+
+def cmim_shape(variant):
+    """A cap_cmim square: its Metal5 plate round the MIM."""
+    mim = Box(0, 0, variant.w, variant.l)
+    body = mim.grown(MIM_C)
+    return Shape(variant, pins={"C1": mim, "C2": body}, layers={"C1": "m6", "C2": "m5"}, body=body)
+
+
+SHAPES = {"nmos": mos_shape, "pmos": mos_shape, "rhigh": rhigh_shape, "cmim": cmim_shape}
+
+
+def model_shapes(variants):
+    """What the Magic probe would read for each variant, from the kit's rules alone."""
+    unknown = sorted({variant.kind for variant in variants} - set(SHAPES))
+    if unknown:
+        raise RimtasError(f"no area model for devices of kind {', '.join(unknown)}")
+    return {variant: SHAPES[variant.kind](variant) for variant in variants}
+
+
+# CORE BANDS
+
+class ModelInstance(Band):
+    """A modelled child cell as a band of the core, with a Metal2 lead from each pin to the nearer edge."""
+
+    def __init__(self, name, floorplan, nets):
+        self.name, self.child, self.nets = name, floorplan, dict(nets)
+        self.outline = cell_box(floorplan)
+
+    def variants(self):
+        return set()
+
+    def least_width(self, shapes):
+        return self.outline.width
+
+    def tiers(self, shapes, limit):
+        tier = Tier(self.name, metal="m2")
+        tier.items.append(Placed(self.name, footprint=self.outline, cell=self.child.name))
+        top_row = self.child.tiers[-1].name
+        for port, net in sorted(self.nets.items()):
+            x, y = self.child.port_point(port)
+            upward = any(pin.name == top_row and pin.net == port and (pin.x, pin.y) == (x, y)
+                         for channel in self.child.channels for pin in channel.pins)
+            if upward:
+                tier.up.append((net, x, self.outline.y1 + MN_B + END))
+            else:
+                tier.down.append((net, x, self.outline.y0 - MN_B - END))
+        tier.body = self.outline
+        return [tier]
+
+
+class Capacitor(Band):
+    """The cap_cmim square as a band, both plates led down into the channel below it."""
+
+    def __init__(self, device):
+        self.device = device
+        self.variant = Variant("cmim", device.w, device.l)
+
+    def variants(self):
+        return {self.variant}
+
+    def least_width(self, shapes):
+        return shapes[self.variant].body.width
+
+    def tiers(self, shapes, limit):
+        shape = shapes[self.variant]
+        tier = Tier(self.device.name, metal="m2")
+        tier.items.append(Placed(self.device.name, self.variant, footprint=shape.body))
+        x0, x1 = shape.body.x0, shape.body.x1
+        tier.down = [(self.device.nets["top"], x0 + (x1 - x0) // 3, shape.body.y0 + END),
+                     (self.device.nets["bottom"], x0 + 2 * (x1 - x0) // 3, shape.body.y0 + END)]
+        tier.body = shape.body
+        return [tier]
+
+
+def core_floorplan(cell, children):
+    """Core NMOS row, pulse, comparator, capacitor, bias and the core PMOS row, from the bottom up."""
+    by_name = {device.name: device for device in cell.devices}
+    nmos = [device for device in cell.devices if device.kind == "nmos"]
+    pmos = [device for device in cell.devices if device.kind == "pmos"]
+    capacitors = [device for device in cell.devices if device.kind == "cmim"]
+    if len(capacitors) != 1:
+        raise RimtasError(f"{cell.name}: expected one cap_cmim, found {len(capacitors)}")
+    if not nmos or not pmos:
+        raise RimtasError(f"{cell.name}: the core needs its own NMOS and PMOS devices")
+    instances = {}
+    for name in ("pulse", "comparator", "bias"):
+        if name not in by_name or by_name[name].kind != "cell":
+            raise RimtasError(f"{cell.name}: instance X{name} is missing")
+        device = by_name[name]
+        instances[name] = ModelInstance(name, children[device.cell], device.nets)
+    bands = [Rows(nmos), instances["pulse"], instances["comparator"], Capacitor(capacitors[0]),
+             instances["bias"], Rows(pmos)]
+    return Floorplan(cell, bands)
+
+
+# AREA
+
+@dataclass
+class Area:
+    cell: str
+    width_um: float
+    height_um: float
+    parts: dict                  # um2 of each part, summing to the area
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+
+def cell_box(floorplan):
+    """The cell box in nm: the guard ring and the pSD round it."""
+    return floorplan.inner.grown(RING_DIFF + TIE_PSD)
+
+
+PART_OF_KIND = {"nmos": "transistors", "pmos": "transistors", "rhigh": "resistors", "cmim": "capacitor"}
+
+
+def breakdown(floorplan):
+    """Area of each part of a planned floorplan, in um2."""
+    inner, outer = floorplan.inner, cell_box(floorplan)
+    parts = dict.fromkeys(("transistors", "resistors", "capacitor", "cells", "row_spacing", "row_ends",
+                           "channels", "n_tap", "ring_clearance", "guard_ring"), 0)
+    for tier in floorplan.tiers:
+        placed = 0
+        for item in tier.items:
+            part = "cells" if item.cell else PART_OF_KIND[item.variant.kind]
+            if part == "resistors":
+                continue
+            size = item.footprint.width * item.footprint.height
+            parts[part] += size
+            placed += size
+        if tier.name == "array":
+            # Neighbouring strips share their SalBlock and implants, so the array is counted as one band.
+            parts["resistors"] += tier.width * tier.body.height
+        else:
+            parts["row_spacing"] += tier.width * tier.body.height - placed
+        parts["row_ends"] += (inner.width - tier.width) * tier.body.height
+    for below, above in zip(floorplan.tiers, floorplan.tiers[1:]):
+        parts["channels"] += (above.body.y0 - below.body.y1) * inner.width
+    parts["n_tap"] = (inner.y1 - RING_GAP - floorplan.tiers[-1].body.y1) * inner.width
+    parts["ring_clearance"] = 2 * RING_GAP * inner.width
+    parts["guard_ring"] = outer.width * outer.height - inner.width * inner.height
+    return {name: value / 1e6 for name, value in parts.items()}
+
+
+def checked_design(design):
+    """A validated copy of a design point, with the same checks as design/tsense.toml gets."""
+    design = deepcopy(design)
+    if "tsense_bias" not in design:
+        raise RimtasError("design point: table [tsense_bias] is missing")
+    check_bias(design["tsense_bias"], "design point [tsense_bias]")
+    for cell, (integers, devices) in CELL_TABLES.items():
+        if cell not in design:
+            raise RimtasError(f"design point: table [{cell}] is missing")
+        check_cell(design[cell], integers, devices, f"design point [{cell}]")
+    _number(design["tsense_core"], "cap_side", "design point [tsense_core]", minimum=CMIM_WMIN)
+    return design
+
+
+def read_netlist(cell, design, folder):
+    path = Path(folder) / f"{cell}.spice"
+    path.write_text(cell_netlist(cell, design))
+    drawn = (BIAS_CELL, COMPARATOR_CELL, PULSE_CELL) if cell == CORE_CELL else ()
+    return read_cell(path, cell, drawn=drawn)
+
+
+def planned(cell, design, folder):
+    """The writer's floorplan of one cell, planned on modelled device shapes."""
+    netlist = read_netlist(cell, design, folder)
+    if cell == BIAS_CELL:
+        floorplan = bias_floorplan(netlist, design[BIAS_CELL]["resistor"]["dummies"])
+    elif cell == COMPARATOR_CELL:
+        floorplan = comparator_floorplan(netlist)
+    elif cell == PULSE_CELL:
+        floorplan = pulse_floorplan(netlist)
+    else:
+        children = {child: planned(child, design, folder) for child in (BIAS_CELL, COMPARATOR_CELL, PULSE_CELL)}
+        floorplan = core_floorplan(netlist, children)
+    floorplan.plan(model_shapes(floorplan.variants()))
+    return floorplan
+
+
+def area_of(cell, design=None):
+    """Modelled box and parts of one cell for a design point (default design/tsense.toml)."""
+    if cell not in CELLS:
+        raise RimtasError(f"no area model for cell '{cell}' (known: {', '.join(CELLS)})")
+    design = design_point() if design is None else checked_design(design)
+    with tempfile.TemporaryDirectory(prefix="rimtas_area_") as folder:
+        floorplan = planned(cell, design, folder)
+    outer = cell_box(floorplan)
+    return Area(cell, outer.width / 1000, outer.height / 1000, breakdown(floorplan))
+
+
+# MEASURED BOX
+
+def measured_box(gds, cell):
+    """(width, height) in um of a cell's box in a GDS, as KLayout reads it."""
+    import klayout.db as db
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise RimtasError(f"{gds} not found (run 'python3 -m rimtas draw {cell}' first)")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RimtasError(f"cannot read {gds} ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise RimtasError(f"{gds} has no cell {cell}")
+    found = top.dbbox()
+    if found.empty():
+        raise RimtasError(f"{gds}: cell {cell} is empty")
+    return found.width(), found.height()
