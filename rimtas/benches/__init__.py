@@ -2,7 +2,7 @@ import importlib
 
 from .. import RimtasError
 
-BENCHES = ("bias", "comparator", "pulse", "supply", "conversion", "trim", "startup")
+BENCHES = ("bias", "comparator", "pulse", "supply", "conversion", "trim", "startup", "area")
 
 
 def run_bench(name, argv):
