@@ -1,0 +1,222 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from rimtas import RimtasError
+from rimtas.area import CELLS, area_of, measured_box, model_shapes
+from rimtas.benches import area as bench
+from rimtas.layout.probe import Variant
+from rimtas.spec import design_point
+
+CASES = Path(__file__).parent / "cases"
+DESIGN = CASES / "area_design.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return design_point(DESIGN)
+
+
+def write_gds(path, boxes):
+    """A GDS with one cell per entry of boxes, each holding one Metal1 box given in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layer = layout.layer(8, 0)
+    for name, (x0, y0, x1, y1) in boxes.items():
+        layout.create_cell(name).shapes(layer).insert(db.DBox(x0, y0, x1, y1))
+    layout.write(str(path))
+    return path
+
+
+# DEVICE SHAPES
+
+def test_long_nmos_unit_from_the_rules():
+    shape = model_shapes([Variant("nmos", 1000, 2000, "top")])[Variant("nmos", 1000, 2000, "top")]
+    # Activ: the gate, then 190 to each contact centre, half a contact and 70 of enclosure
+    assert shape.activ.width == 2000 + 2 * (190 + 80 + 70)
+    assert shape.activ.height == 1000
+    # poly: 180 of end cap below, 220 to the gate contact centre, half a contact and 70 above
+    assert shape.body.height == 180 + 1000 + 220 + 80 + 70
+    assert shape.pins["G"].width == 2000 - 2 * 70 + 2 * 50
+
+
+def test_narrow_short_pmos_keeps_its_dogbones():
+    variant = Variant("pmos", 150, 130, "bottom")
+    shape = model_shapes([variant])[variant]
+    # Activ under the contacts stays 300 high, and the contacts step out by 30 from the gate
+    assert shape.activ.height == 300
+    assert shape.activ.width == 130 + 2 * (220 + 80 + 70)
+    # n-well 310 round the Activ
+    assert (shape.nwell.width, shape.nwell.height) == (shape.activ.width + 620, 300 + 620)
+
+
+def test_turned_device_swaps_width_and_height():
+    plain, turned = Variant("nmos", 500, 4000, "top"), Variant("nmos", 500, 4000, "top", turned=True)
+    shapes = model_shapes([plain, turned])
+    assert (shapes[turned].body.width, shapes[turned].body.height) == (shapes[plain].body.height, shapes[plain].body.width)
+
+
+def test_rhigh_segment_heads():
+    variant = Variant("rhigh", 500, 40000)
+    shape = model_shapes([variant])[variant]
+    # each head: 70 of poly, a 160 contact and 200 of SalBlock space; 180 of implant beyond the poly
+    assert shape.body.height == 40000 + 2 * (70 + 160 + 200) + 2 * 180
+    assert shape.body.width == 500 + 2 * 200
+
+
+def test_cmim_square_with_its_plate():
+    variant = Variant("cmim", 22300, 22300)
+    assert model_shapes([variant])[variant].body.width == 22300 + 2 * 600
+
+
+def test_unknown_device_kind_fails():
+    with pytest.raises(RimtasError, match="no area model"):
+        model_shapes([Variant("npn", 1000, 1000)])
+
+
+# CELLS
+
+def test_comparator_against_a_hand_count(design):
+    found = area_of("tsense_comparator", design)
+    # The limiter ML (0.15 by 20 um PMOS) is the widest row: Activ, then pSD 180 each side.
+    row = 20000 + 2 * (220 + 80 + 70) + 2 * 180
+    # Metal4 spines 600 out from the rows (lim on the left, VDD on the right), half a wire,
+    # 500 to the ring, the 360 ring and 30 of pSD round it.
+    width = row + 2 * (600 + 100 + 500 + 360 + 30)
+    # Rows from the bottom: the NMOS row (a 1 by 2 um unit, 180 + 1000 + 220 + 80 + 70, lifted 35 by the
+    # Metal1 patch of the 0.15 um inverter devices), MOP with MIP, then ML. Each channel is 300 clear
+    # of the row below, 420 per extra track, and the Metal2 and Metal3 pads (100 + 300 + 600) reach
+    # down to the gate vias 125 above the PMOS row.
+    nmos_row = 180 + 1000 + 220 + 80 + 70 + 35
+    channel_five_tracks = 300 + 4 * 420 + 100 + 300 + 600 - 125
+    channel_two_tracks = 300 + 1 * 420 + 100 + 300 + 600 - 125
+    first_pmos_row = (150 + 220 + 80 + 70) + (150 + 300)
+    limiter_row = (75 + 230 + 80 + 70) + (75 + 300)
+    n_tap = 400 + 360 + 300
+    ring = 500 + 360 + 30
+    height = (ring + nmos_row + channel_five_tracks + first_pmos_row + channel_two_tracks + limiter_row
+              + n_tap + ring)
+    assert (width, height) == (24280, 10675)
+    assert found.width_um == pytest.approx(width / 1000, abs=1e-9)
+    assert found.height_um == pytest.approx(height / 1000, abs=1e-9)
+    assert found.area_um2 == pytest.approx(259.189, rel=1e-6)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_parts_add_up_to_the_box(design, cell):
+    found = area_of(cell, design)
+    assert sum(found.parts.values()) == pytest.approx(found.area_um2, rel=1e-9)
+    assert all(value >= 0 for value in found.parts.values())
+
+
+def test_bias_holds_its_resistor_array(design):
+    parts = area_of("tsense_bias", design).parts
+    # 32 segments of 0.5 by 40 um with their heads, at a pitch of 680 nm
+    assert parts["resistors"] > 32 * 0.68 * 40
+
+
+def test_core_holds_its_children_and_capacitor(design):
+    core = area_of("tsense_core", design)
+    children = sum(area_of(cell, design).area_um2 for cell in ("tsense_bias", "tsense_comparator", "tsense_pulse"))
+    assert core.parts["cells"] == pytest.approx(children, rel=1e-9)
+    assert core.parts["capacitor"] == pytest.approx(23.5 ** 2, rel=1e-9)
+    assert core.area_um2 > children + 23.5 ** 2
+
+
+def test_longer_resistors_grow_the_bias(design):
+    longer = {**design, "tsense_bias": {**design["tsense_bias"],
+                                        "resistor": {**design["tsense_bias"]["resistor"], "segment_l": 60.0}}}
+    # 32 strips at the 680 nm pitch, each 20 um longer
+    assert area_of("tsense_bias", longer).area_um2 > area_of("tsense_bias", design).area_um2 + 32 * 0.68 * 20
+
+
+def test_design_with_a_missing_device_fails(design):
+    table = {**design["tsense_comparator"], "device": dict(design["tsense_comparator"]["device"])}
+    del table["device"]["limit"]
+    with pytest.raises(RimtasError, match="device 'limit' is missing"):
+        area_of("tsense_comparator", {**design, "tsense_comparator": table})
+
+
+def test_design_without_a_cell_table_fails(design):
+    partial = {name: table for name, table in design.items() if name != "tsense_pulse"}
+    with pytest.raises(RimtasError, match="tsense_pulse"):
+        area_of("tsense_pulse", partial)
+
+
+def test_unknown_cell_fails(design):
+    with pytest.raises(RimtasError, match="no area model"):
+        area_of("tsense_counter", design)
+
+
+# MEASURED BOX
+
+def test_measured_box_reads_the_cell_box(tmp_path):
+    gds = write_gds(tmp_path / "cells.gds", {"one": (0, 0, 10, 5), "two": (-1, -2, 3, 4)})
+    assert measured_box(gds, "one") == pytest.approx((10, 5))
+    assert measured_box(gds, "two") == pytest.approx((4, 6))
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(RimtasError, match="not found"):
+        measured_box(tmp_path / "absent.gds", "tsense_core")
+
+
+def test_missing_cell_in_a_gds_fails(tmp_path):
+    gds = write_gds(tmp_path / "cells.gds", {"tsense_bias": (0, 0, 1, 1)})
+    with pytest.raises(RimtasError, match="has no cell tsense_core"):
+        measured_box(gds, "tsense_core")
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"not a stream file")
+    with pytest.raises(RimtasError, match="cannot read"):
+        measured_box(gds, "tsense_core")
+
+
+# BENCH
+
+def test_error_just_past_and_just_inside_the_limit():
+    assert bench.error_pct(115.01, 100) > 15
+    assert bench.error_pct(114.99, 100) < 15
+    assert bench.error_pct(84.99, 100) > 15
+    assert bench.error_pct(85.01, 100) < 15
+
+
+def test_error_is_taken_against_the_box_in_both_orders():
+    assert bench.error_pct(120, 100) == pytest.approx(20)
+    assert bench.error_pct(100, 120) == pytest.approx(100 * 20 / 120)
+
+
+def test_empty_box_fails():
+    with pytest.raises(RimtasError, match="no area"):
+        bench.error_pct(100, 0)
+
+
+def drawn_folder(folder, cells):
+    for cell, (width, height) in cells.items():
+        write_gds(folder / f"{cell}.gds", {cell: (0, 0, width, height)})
+    return folder
+
+
+def test_bench_reports_the_core_error(tmp_path, design, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "design_point", lambda: design)
+    core = area_of("tsense_core", design)
+    boxes = {cell: (10, 10) for cell in CELLS}
+    boxes["tsense_core"] = (core.width_um * 1.1, core.height_um)
+    bench.main(["--gds", str(drawn_folder(tmp_path, boxes))])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["error_pct"]) == pytest.approx(100 * 0.1 / 1.1, rel=1e-4)
+    assert float(lines["error_pct"]) == float(lines["error_pct_tsense_core"])
+    for cell in CELLS:
+        assert {f"model_um2_{cell}", f"box_um2_{cell}", f"error_pct_{cell}"} <= set(lines)
+
+
+def test_bench_without_the_core_layout_fails(tmp_path, design, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "design_point", lambda: design)
+    folder = drawn_folder(tmp_path, {cell: (10, 10) for cell in CELLS if cell != "tsense_core"})
+    with pytest.raises(RimtasError, match="tsense_core.gds not found"):
+        bench.main(["--gds", str(folder)])
+    out = capsys.readouterr().out
+    assert "error_pct_tsense_bias" in out and "error_pct =" not in out
