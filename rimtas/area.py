@@ -28,16 +28,17 @@ GATE_TO_POLY_CONTACT = 220       # half a Cont and the space of a gate contact t
 POLY_TO_ACTIV = 70               # GatPoly space to Activ, which a dogbone must keep
 GATE_EXTENSION = 180             # Gat.c
 METAL_ENDCAP = 50                # M1.c1
-NARROW_GATE = 160                # below this width the gate contact moves out by NARROW_STEP
+NARROW_GATE = 160                # narrower devices have their gate contact NARROW_STEP further out
 NARROW_STEP = 10
-NW_C = 310                       # NWell enclosure of P+Activ
-PSD_C = 180                      # pSD enclosure of P+Activ
-PSD_I = 300                      # pSD enclosure of the PFET gate
+NW_C = 310                       # NW.c NWell enclosure of P+Activ
+PSD_C = 180                      # pSD.c pSD enclosure of P+Activ
+PSD_I = 300                      # pSD.i pSD enclosure of the PFET gate
 TIE_PSD = 30                     # pSD that Magic grows round a substrate tie, as on the guard ring
-SAL_C = 200                      # SalBlock extension over GatPoly
-RHI_C = 180                      # pSD, nSD and EXTBlock enclosure of the rhigh poly
-RHI_D = 200                      # SalBlock to the rhigh end contacts
-MIM_C = 600                      # Metal5 plate round the MIM
+SAL_C = 200                      # Sal.c SalBlock extension over GatPoly
+RHI_C = 180                      # Rhi.c and Rhi.e implant and EXTBlock enclosure of the poly
+RHI_D = 200                      # Rhi.d SalBlock space to Cont
+MIM_C = 600                      # MIM.c Metal5 enclosure of MIM
+MIM_TOP = 200                    # the MIM round its TopMetal1 plate
 
 
 def box(x0, y0, x1, y1):
@@ -55,6 +56,8 @@ def gate_to_poly_contact(w, l):
     """Distance from the channel edge to the centre of the gate contact."""
     distance = GATE_TO_POLY_CONTACT
     if l >= CONTACT_AREA and w < NARROW_GATE:
+        # The generator moves this contact out by 10 nm on devices narrower than a contact, which
+        # the probe shows for the 0.15 um devices although no spacing rule asks for it.
         distance += NARROW_STEP
     if l < CONTACT_AREA and w < CONTACT_AREA:
         # Both dogbones at once: the gate contact clears the widened Activ of the end contacts.
@@ -124,7 +127,7 @@ def cmim_shape(variant):
     """A cap_cmim square: its Metal5 plate round the MIM."""
     mim = Box(0, 0, variant.w, variant.l)
     body = mim.grown(MIM_C)
-    return Shape(variant, pins={"C1": mim, "C2": body}, layers={"C1": "m6", "C2": "m5"}, body=body)
+    return Shape(variant, pins={"C1": mim.grown(-MIM_TOP), "C2": body}, layers={"C1": "m6", "C2": "m5"}, body=body)
 
 
 SHAPES = {"nmos": mos_shape, "pmos": mos_shape, "rhigh": rhigh_shape, "cmim": cmim_shape}
