@@ -8,11 +8,12 @@ from .layout.bias import CELL as BIAS_CELL, bias_floorplan
 from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .layout.floorplan import Floorplan, Rows
+from .layout.instance import DrawnCell, Instance
 from .layout.netlist import read_cell
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
 from .layout.rows import Band, Placed, Tier
-from .layout.rules import CNT_A, END, MN_B, RING_DIFF, RING_GAP
+from .layout.rules import CNT_A, END, HALF_WIRE, MN_B, PAD_DROP, RING_DIFF, RING_GAP, VIA_HALF
 from .render import cell_netlist
 from .spec import CELL_TABLES, CMIM_WMIN, _number, check_bias, check_cell, design_point
 
@@ -142,38 +143,85 @@ def model_shapes(variants):
 
 
 # CORE BANDS
+# The core places its children as drawn cells, so each child is modelled as the writer would read
+# it back: its box, a port label on the Metal2 stub at each port point, and every other Metal2
+# shape that a lead from a pin must keep clear of.
+PART_GAP = 1000                  # between cells side by side
+M5_F = 600                       # M5.f Metal5 space to a plate wider than 10 um
+TM1_A = 1640                     # TM1.a TopMetal1 width
+TOP_VIA = 620                    # TopVia1 and its Metal5 enclosure
+PLATE_TAP = 3000                 # between the top-plate and bottom-plate taps
 
-class ModelInstance(Band):
-    """A modelled child cell as a band of the core, with a Metal2 lead from each pin to the nearer edge."""
 
-    def __init__(self, name, floorplan, nets):
-        self.name, self.child, self.nets = name, floorplan, dict(nets)
-        self.outline = cell_box(floorplan)
+def metal2(floorplan):
+    """Metal2 boxes that the writer paints for a planned floorplan: stubs, the n-tap pads and the ground drops."""
+    def strip(x, y0, y1):
+        return Box(x - HALF_WIRE, y0, x + HALF_WIRE, y1)
 
-    def variants(self):
-        return set()
-
-    def least_width(self, shapes):
-        return self.outline.width
-
-    def tiers(self, shapes, limit):
-        tier = Tier(self.name, metal="m2")
-        tier.items.append(Placed(self.name, footprint=self.outline, cell=self.child.name))
-        top_row = self.child.tiers[-1].name
-        for port, net in sorted(self.nets.items()):
-            x, y = self.child.port_point(port)
-            upward = any(pin.name == top_row and pin.net == port and (pin.x, pin.y) == (x, y)
-                         for channel in self.child.channels for pin in channel.pins)
-            if upward:
-                tier.up.append((net, x, self.outline.y1 + MN_B + END))
+    found = [wire for tier in floorplan.tiers for layer, wire in tier.wires if layer == "m2"]
+    for channel in floorplan.channels:
+        for pin in channel.pins:
+            if pin.side == "low":
+                top = (channel.track_y(pin.net) if pin.net in channel.trunks else pin.y + PAD_DROP) + END
+                found.append(strip(pin.x, min(pin.y - END, top - PAD_DROP - END), top))
             else:
-                tier.down.append((net, x, self.outline.y0 - MN_B - END))
-        tier.body = self.outline
-        return [tier]
+                found.append(strip(pin.x, pin.y - PAD_DROP, pin.y + END))
+    if floorplan.ntap and floorplan.supply in floorplan.spines:
+        x, y = floorplan.spines[floorplan.supply], floorplan.ntap.center[1]
+        inward = 1 if x < floorplan.ntap.x0 else -1
+        ends = (x - inward * END, x + inward * PAD_DROP)
+        found.append(Box(min(ends), y - HALF_WIRE, max(ends), y + HALF_WIRE))
+    for channel in floorplan.channels:
+        if floorplan.ground in channel.trunks:
+            y = channel.track_y(floorplan.ground)
+            found.append(strip(floorplan.ground_x(), y - END, y + PAD_DROP))
+    return found
+
+
+def modelled_cell(floorplan):
+    """A planned child as read_drawn would read its GDS, in nm."""
+    import klayout.db as db
+
+    region = db.Region()
+    for found in metal2(floorplan):
+        region.insert(db.Box(found.x0, found.y0, found.x1, found.y1))
+    region.merge()
+    pins = {}
+    for port in floorplan.cell.ports:
+        x, y = floorplan.port_point(port)
+        point = db.Point(x, y)
+        shape = next((polygon for polygon in region.each() if polygon.inside(point) or polygon.bbox().contains(point)), None)
+        if shape is None:
+            raise RimtasError(f"{floorplan.name}: no Metal2 under the label of port {port}")
+        bbox = shape.bbox()
+        pins[port] = ("m2", Box(bbox.left, bbox.bottom, bbox.right, bbox.top))
+    metal = {"m2": region}
+    return DrawnCell(floorplan.name, Path(f"{floorplan.name}.gds"), cell_box(floorplan), pins, metal, 0.001)
+
+
+class ModelInstance(Instance):
+    """A modelled child whose pins, where walled in towards both edges, are led to the nearer edge."""
+
+    def nearer(self, label):
+        _, pin = self.drawn.pins[label]
+        outline = self.drawn.outline
+        return "bottom" if pin.center[1] - outline.y0 <= outline.y1 - pin.center[1] else "top"
+
+    def lead(self, label, side):
+        found = super().lead(label, side)
+        if found or self.side != "either" or side != self.nearer(label):
+            return found
+        if super().lead(label, "bottom") or super().lead(label, "top"):
+            return None
+        # The writer stops at such a pin, so the lead is assumed to run clear of the cell's own Metal2.
+        _, pin = self.drawn.pins[label]
+        outline = self.drawn.outline
+        x, y = pin.center[0], outline.y0 - MN_B - END if side == "bottom" else outline.y1 + MN_B + END
+        return x, y, Box(x - HALF_WIRE, min(y - END, pin.center[1]), x + HALF_WIRE, max(y + END, pin.center[1]))
 
 
 class Capacitor(Band):
-    """The cap_cmim square as a band, both plates led down into the channel below it."""
+    """The cap_cmim with both plates led down under its lower edge, a TopVia1 island and a Via4 tab."""
 
     def __init__(self, device):
         self.device = device
@@ -183,22 +231,55 @@ class Capacitor(Band):
         return {self.variant}
 
     def least_width(self, shapes):
-        return shapes[self.variant].body.width
+        return self.tiers(shapes, 0)[0].width
 
     def tiers(self, shapes, limit):
         shape = shapes[self.variant]
+        plate = shape.pins["C2"]
+        top_x = plate.x0 + TM1_A
+        via5_y = plate.y0 - M5_F - TOP_VIA // 2
+        via4_y = via5_y - TOP_VIA // 2 - END - VIA_HALF
         tier = Tier(self.device.name, metal="m2")
-        tier.items.append(Placed(self.device.name, self.variant, footprint=shape.body))
-        x0, x1 = shape.body.x0, shape.body.x1
-        tier.down = [(self.device.nets["top"], x0 + (x1 - x0) // 3, shape.body.y0 + END),
-                     (self.device.nets["bottom"], x0 + 2 * (x1 - x0) // 3, shape.body.y0 + END)]
-        tier.body = shape.body
+        footprint = shape.body.union(Box(plate.x0, via5_y - TM1_A // 2, plate.x1, plate.y0))
+        tier.items.append(Placed(self.device.name, self.variant, footprint=footprint))
+        tier.down = [(self.device.nets["top"], top_x, via4_y), (self.device.nets["bottom"], top_x + PLATE_TAP, via4_y)]
+        tier.body = footprint
+        return [tier]
+
+
+class Beside(Band):
+    """One-row bands side by side, bottoms aligned, PART_GAP apart."""
+
+    def __init__(self, parts):
+        self.parts = list(parts)
+
+    def variants(self):
+        return set().union(*(part.variants() for part in self.parts))
+
+    def least_width(self, shapes):
+        return self.tiers(shapes, 0)[0].width
+
+    def tiers(self, shapes, limit):
+        tier = Tier("beside", metal="m2")
+        right = None
+        for part in self.parts:
+            piece = part.tiers(shapes, limit)[0]
+            dx = 0 if right is None else right + PART_GAP - piece.body.x0
+            for item in piece.items:
+                item.x += dx
+                item.footprint = item.footprint.moved(dx, 0)
+            tier.items += piece.items
+            tier.down += [(net, x + dx, y) for net, x, y in piece.down]
+            tier.up += [(net, x + dx, y) for net, x, y in piece.up]
+            tier.wires += [(layer, wire.moved(dx, 0)) for layer, wire in piece.wires]
+            body = piece.body.moved(dx, 0)
+            tier.body = body if tier.body is None else tier.body.union(body)
+            right = body.x1
         return [tier]
 
 
 def core_floorplan(cell, children):
-    """Core NMOS row, pulse, comparator, capacitor, bias and the core PMOS row, from the bottom up."""
-    by_name = {device.name: device for device in cell.devices}
+    """The core NMOS row, the pulse generator, then bias, comparator and capacitor side by side, and the core PMOS row."""
     nmos = [device for device in cell.devices if device.kind == "nmos"]
     pmos = [device for device in cell.devices if device.kind == "pmos"]
     capacitors = [device for device in cell.devices if device.kind == "cmim"]
@@ -206,15 +287,14 @@ def core_floorplan(cell, children):
         raise RimtasError(f"{cell.name}: expected one cap_cmim, found {len(capacitors)}")
     if not nmos or not pmos:
         raise RimtasError(f"{cell.name}: the core needs its own NMOS and PMOS devices")
-    instances = {}
-    for name in ("pulse", "comparator", "bias"):
-        if name not in by_name or by_name[name].kind != "cell":
-            raise RimtasError(f"{cell.name}: instance X{name} is missing")
-        device = by_name[name]
-        instances[name] = ModelInstance(name, children[device.cell], device.nets)
-    bands = [Rows(nmos), instances["pulse"], instances["comparator"], Capacitor(capacitors[0]),
-             instances["bias"], Rows(pmos)]
-    return Floorplan(cell, bands)
+    parts = {}
+    for name in (BIAS_CELL, COMPARATOR_CELL, PULSE_CELL):
+        found = [device for device in cell.devices if device.kind == "cell" and device.cell == name]
+        if len(found) != 1:
+            raise RimtasError(f"{cell.name}: expected one instance of {name}, found {len(found)}")
+        parts[name] = ModelInstance(modelled_cell(children[name]), found[0].name, nets=found[0].nets)
+    middle = Beside([parts[BIAS_CELL], parts[COMPARATOR_CELL], Capacitor(capacitors[0])])
+    return Floorplan(cell, [Rows(nmos), parts[PULSE_CELL], middle, Rows(pmos)])
 
 
 # AREA

@@ -120,8 +120,10 @@ def test_core_holds_its_children_and_capacitor(design):
     core = area_of("tsense_core", design)
     children = sum(area_of(cell, design).area_um2 for cell in ("tsense_bias", "tsense_comparator", "tsense_pulse"))
     assert core.parts["cells"] == pytest.approx(children, rel=1e-9)
-    assert core.parts["capacitor"] == pytest.approx(23.5 ** 2, rel=1e-9)
-    assert core.area_um2 > children + 23.5 ** 2
+    # the 22.3 um MIM in its 0.6 um plate, and the plate taps 0.6 + 0.31 + 0.82 um below it
+    capacitor = 23.5 * (23.5 + 1.73)
+    assert core.parts["capacitor"] == pytest.approx(capacitor, rel=1e-9)
+    assert core.area_um2 > children + capacitor
 
 
 def test_longer_resistors_grow_the_bias(design):

@@ -20,13 +20,13 @@ def measure_all(gds_folder, design):
     values, missing = {}, []
     for cell in CELLS:
         print(f"area: modelling {cell}", file=sys.stderr)
-        model = area_of(cell, design).area_um2
+        model = round(area_of(cell, design).area_um2, 6)
         try:
             width, height = measured_box(gds_folder / f"{cell}.gds", cell)
         except RimtasError as error:
             missing.append(str(error))
             continue
-        box = width * height
+        box = round(width * height, 6)
         values[f"model_um2_{cell}"] = model
         values[f"box_um2_{cell}"] = box
         values[f"error_pct_{cell}"] = error_pct(model, box)
