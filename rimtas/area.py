@@ -8,7 +8,6 @@ from .layout.bias import CELL as BIAS_CELL, bias_floorplan
 from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .layout.floorplan import Floorplan, Rows
-from .layout.instance import DrawnCell, Instance
 from .layout.netlist import read_cell
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
@@ -106,8 +105,13 @@ def mos_shape(variant):
         activ, poly, body = turned(activ), turned(poly), turned(body)
         pins = {label: turned(pin) for label, pin in pins.items()}
         nwell = turned(nwell) if nwell else None
-    return Shape(variant, pins=pins, layers={label: "m1" for label in pins}, activ=activ, poly=poly,
-                 body=body, nwell=nwell)
+
+    # gencell puts the lower-left corner of the device, n-well included, at the placement point
+    outline = body.union(nwell) if nwell else body
+    dx, dy = -outline.x0, -outline.y0
+    return Shape(variant, pins={label: pin.moved(dx, dy) for label, pin in pins.items()},
+                 layers={label: "m1" for label in pins}, activ=activ.moved(dx, dy), poly=poly.moved(dx, dy),
+                 body=body.moved(dx, dy), nwell=nwell.moved(dx, dy) if nwell else None)
 
 
 def rhigh_shape(variant):
@@ -125,8 +129,8 @@ def rhigh_shape(variant):
 
 
 def cmim_shape(variant):
-    """A cap_cmim square: its Metal5 plate round the MIM."""
-    mim = Box(0, 0, variant.w, variant.l)
+    """A cap_cmim: its Metal5 plate round the MIM, from the plate's lower-left corner."""
+    mim = Box(MIM_C, MIM_C, MIM_C + variant.w, MIM_C + variant.l)
     body = mim.grown(MIM_C)
     return Shape(variant, pins={"C1": mim.grown(-MIM_TOP), "C2": body}, layers={"C1": "m6", "C2": "m5"}, body=body)
 
@@ -153,28 +157,49 @@ TOP_VIA = 620                    # TopVia1 and its Metal5 enclosure
 PLATE_TAP = 3000                 # between the top-plate and bottom-plate taps
 
 
-def metal2(floorplan):
-    """Metal2 boxes that the writer paints for a planned floorplan: stubs, the n-tap pads and the ground drops."""
-    def strip(x, y0, y1):
-        return Box(x - HALF_WIRE, y0, x + HALF_WIRE, y1)
+def strip(x, y0, y1):
+    return Box(x - HALF_WIRE, y0, x + HALF_WIRE, y1)
 
-    found = [wire for tier in floorplan.tiers for layer, wire in tier.wires if layer == "m2"]
+
+def routing_metal(floorplan):
+    """Metal2 to Metal4 boxes that the writer paints for a planned floorplan, by Magic metal."""
+    found = {"m2": [], "m3": [], "m4": []}
+    for tier in floorplan.tiers:
+        for layer, wire in tier.wires:
+            if layer in found:
+                found[layer].append(wire)
+
+    # stubs and via stacks
     for channel in floorplan.channels:
         for pin in channel.pins:
+            trunk = pin.net in channel.trunks
+            track = channel.track_y(pin.net) if trunk else None
             if pin.side == "low":
-                top = (channel.track_y(pin.net) if pin.net in channel.trunks else pin.y + PAD_DROP) + END
-                found.append(strip(pin.x, min(pin.y - END, top - PAD_DROP - END), top))
-            else:
-                found.append(strip(pin.x, pin.y - PAD_DROP, pin.y + END))
-    if floorplan.ntap and floorplan.supply in floorplan.spines:
-        x, y = floorplan.spines[floorplan.supply], floorplan.ntap.center[1]
-        inward = 1 if x < floorplan.ntap.x0 else -1
-        ends = (x - inward * END, x + inward * PAD_DROP)
-        found.append(Box(min(ends), y - HALF_WIRE, max(ends), y + HALF_WIRE))
+                top = (track if trunk else pin.y + PAD_DROP) + END
+                found["m2"].append(strip(pin.x, min(pin.y - END, top - PAD_DROP - END), top))
+                continue
+            found["m2"].append(strip(pin.x, pin.y - PAD_DROP, pin.y + END))
+            if trunk:
+                found["m3"].append(strip(pin.x, pin.y - PAD_DROP, pin.y + END))
+                found["m4"].append(strip(pin.x, track - END, pin.y + END))
+        for net in channel.trunks:
+            found["m3"].append(floorplan.trunk_box(channel, net))
+
+    # spines, the n-tap pads and the ground drops
+    ntap_y = floorplan.ntap.center[1] if floorplan.ntap else None
+    for net, x in floorplan.spines.items():
+        ys = [channel.track_y(net) for channel in floorplan.channels if net in channel.trunks]
+        if net == floorplan.supply and floorplan.ntap:
+            ys.append(ntap_y)
+            inward = 1 if x < floorplan.ntap.x0 else -1
+            ends = (x - inward * END, x + inward * PAD_DROP)
+            for layer in ("m2", "m3"):
+                found[layer].append(Box(min(ends), ntap_y - HALF_WIRE, max(ends), ntap_y + HALF_WIRE))
+        found["m4"].append(strip(x, min(ys) - END, max(ys) + END))
     for channel in floorplan.channels:
         if floorplan.ground in channel.trunks:
             y = channel.track_y(floorplan.ground)
-            found.append(strip(floorplan.ground_x(), y - END, y + PAD_DROP))
+            found["m2"].append(strip(floorplan.ground_x(), y - END, y + PAD_DROP))
     return found
 
 
@@ -182,42 +207,108 @@ def modelled_cell(floorplan):
     """A planned child as read_drawn would read its GDS, in nm."""
     import klayout.db as db
 
-    region = db.Region()
-    for found in metal2(floorplan):
-        region.insert(db.Box(found.x0, found.y0, found.x1, found.y1))
-    region.merge()
-    pins = {}
+    metal = {}
+    for layer, boxes in routing_metal(floorplan).items():
+        region = db.Region()
+        for found in boxes:
+            region.insert(db.Box(found.x0, found.y0, found.x1, found.y1))
+        metal[layer] = region.merged()
+    pins, points = {}, {}
     for port in floorplan.cell.ports:
-        x, y = floorplan.port_point(port)
+        x, y = points[port] = floorplan.port_point(port)
         point = db.Point(x, y)
-        shape = next((polygon for polygon in region.each() if polygon.inside(point) or polygon.bbox().contains(point)), None)
+        shape = next((polygon for polygon in metal["m2"].each() if polygon.inside(point) or polygon.bbox().contains(point)), None)
         if shape is None:
             raise RimtasError(f"{floorplan.name}: no Metal2 under the label of port {port}")
         bbox = shape.bbox()
         pins[port] = ("m2", Box(bbox.left, bbox.bottom, bbox.right, bbox.top))
-    metal = {"m2": region}
-    return DrawnCell(floorplan.name, Path(f"{floorplan.name}.gds"), cell_box(floorplan), pins, metal, 0.001)
+    return ModelCell(floorplan.name, cell_box(floorplan), pins, metal, points)
 
 
-class ModelInstance(Instance):
-    """A modelled child whose pins, where walled in towards both edges, are led to the nearer edge."""
+@dataclass
+class ModelCell:
+    name: str
+    outline: Box
+    pins: dict                   # port: (Magic metal, Box)
+    metal: dict                  # Magic metal: klayout Region in nm
+    points: dict                 # port: (x, y) of its label
 
-    def nearer(self, label):
-        _, pin = self.drawn.pins[label]
+
+def apart(one, other):
+    return (one.x1 + MN_B <= other.x0 or other.x1 + MN_B <= one.x0 or
+            one.y1 + MN_B <= other.y0 or other.y1 + MN_B <= one.y0)
+
+
+class ModelInstance(Band):
+    """A modelled child placed as the core writer places a drawn cell.
+
+    Each pin leaves on Metal2 towards the bottom edge, else the top one, where no Metal2 of the
+    cell is in the way. Otherwise it climbs to Metal5 at its label and runs over the cell, the
+    bottom edge first, where its Metal3 and Metal4 pads fit and its lead keeps clear of the
+    Metal5 leads before it.
+    """
+
+    def __init__(self, drawn, name, nets):
+        self.drawn, self.name, self.nets = drawn, name, dict(nets)
+
+    def variants(self):
+        return set()
+
+    def least_width(self, shapes):
+        return self.drawn.outline.width
+
+    def clear(self, metal, point, lead):
+        import klayout.db as db
+
+        region = self.drawn.metal[metal]
+        own = db.Region()
+        if point:
+            own = region.interacting(db.Region(db.Box(point[0], point[1], point[0] + 1, point[1] + 1)))
+        lane = db.Region(db.Box(lead.x0, lead.y0, lead.x1, lead.y1)).sized(MN_B)
+        return ((region - own) & lane).is_empty()
+
+    def edge(self, side):
         outline = self.drawn.outline
-        return "bottom" if pin.center[1] - outline.y0 <= outline.y1 - pin.center[1] else "top"
+        return outline.y0 - MN_B - END if side == "bottom" else outline.y1 + MN_B + END
 
     def lead(self, label, side):
-        found = super().lead(label, side)
-        if found or self.side != "either" or side != self.nearer(label):
-            return found
-        if super().lead(label, "bottom") or super().lead(label, "top"):
-            return None
-        # The writer stops at such a pin, so the lead is assumed to run clear of the cell's own Metal2.
         _, pin = self.drawn.pins[label]
-        outline = self.drawn.outline
-        x, y = pin.center[0], outline.y0 - MN_B - END if side == "bottom" else outline.y1 + MN_B + END
-        return x, y, Box(x - HALF_WIRE, min(y - END, pin.center[1]), x + HALF_WIRE, max(y + END, pin.center[1]))
+        x, end = pin.center[0], self.edge(side)
+        lead = strip(x, end - END, pin.center[1]) if side == "bottom" else strip(x, pin.center[1], end + END)
+        return (x, end) if self.clear("m2", pin.center, lead) else None
+
+    def climbed(self, label, side, taken):
+        x, y = self.drawn.points[label]
+        end = self.edge(side)
+        lead = strip(x, end - END, y + END) if side == "bottom" else strip(x, y - END, end + END)
+        pads = (strip(x, y - PAD_DROP, y + END), strip(x, y - END, y + PAD_DROP))
+        if not any(self.clear("m3", (x, y), pad) and self.clear("m4", (x, y), pad) for pad in pads):
+            return None
+        if not all(apart(lead, other) for other in taken):
+            return None
+        if side == "top":
+            low = end - MN_B
+            drop, tail = strip(x, low - PAD_DROP, low + END), strip(x, low - END, end + END)
+            if not (self.clear("m3", None, drop) and self.clear("m4", None, drop) and self.clear("m2", None, tail)):
+                return None
+            lead = strip(x, lead.y0, low + END)
+        taken.append(lead)
+        return x, end
+
+    def tiers(self, shapes, limit):
+        tier = Tier(self.name, metal="m2")
+        tier.items.append(Placed(self.name, footprint=self.drawn.outline, cell=self.drawn.name))
+        taken = []
+        for label, net in sorted(self.nets.items()):
+            found = next(((side, self.lead(label, side)) for side in ("bottom", "top") if self.lead(label, side)), None)
+            found = found or next(((side, point) for side in ("bottom", "top")
+                                   if (point := self.climbed(label, side, taken))), None)
+            if not found:
+                raise RimtasError(f"instance {self.name}: pin {label} of {self.drawn.name} is walled in on Metal2 and Metal5")
+            side, (x, y) = found
+            (tier.down if side == "bottom" else tier.up).append((net, x, y))
+        tier.body = self.drawn.outline
+        return [tier]
 
 
 class Capacitor(Band):
