@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from rimtas import RimtasError
-from rimtas.area import CELLS, area_of, measured_box, model_shapes
+from rimtas.area import CELLS, ModelCell, ModelInstance, area_of, measured_box, model_shapes
+from rimtas.layout.canvas import Box
 from rimtas.benches import area as bench
 from rimtas.layout.probe import Variant
 from rimtas.spec import design_point
@@ -63,6 +64,14 @@ def test_rhigh_segment_heads():
     # each head: 70 of poly, a 160 contact and 200 of SalBlock space; 180 of implant beyond the poly
     assert shape.body.height == 40000 + 2 * (70 + 160 + 200) + 2 * 180
     assert shape.body.width == 500 + 2 * 200
+
+
+def test_pmos_sits_on_its_lower_left_corner():
+    variant = Variant("pmos", 300, 1000, "bottom")
+    shape = model_shapes([variant])[variant]
+    # the n-well sets the left edge and the gate poly the bottom one
+    assert (shape.nwell.x0, shape.body.y0) == (0, 0)
+    assert shape.activ.x0 == 310
 
 
 def test_cmim_square_with_its_plate():
@@ -149,6 +158,44 @@ def test_design_without_a_cell_table_fails(design):
 def test_unknown_cell_fails(design):
     with pytest.raises(RimtasError, match="no area model"):
         area_of("tsense_counter", design)
+
+
+# CHILD CELLS IN THE CORE
+
+def walled_cell(walls, pads=()):
+    """A 10 um cell with pin P at its centre, Metal2 walls and Metal3 pads, all in nm."""
+    def region(boxes):
+        found = db.Region()
+        for x0, y0, x1, y1 in boxes:
+            found.insert(db.Box(x0, y0, x1, y1))
+        return found
+
+    pin = Box(4900, 4500, 5100, 5500)
+    metal = {"m2": region([(4900, 4500, 5100, 5500), *walls]), "m3": region(pads), "m4": region([])}
+    return ModelCell("child", Box(0, 0, 10000, 10000), {"P": ("m2", pin)}, metal, {"P": (5000, 5000)})
+
+
+def test_open_pin_leads_down_on_metal2():
+    tier = ModelInstance(walled_cell([]), "child", {"P": "net"}).tiers(None, 0)[0]
+    assert [net for net, _, _ in tier.down] == ["net"] and not tier.up
+
+
+def test_pin_walled_below_leads_up_on_metal2():
+    tier = ModelInstance(walled_cell([(0, 2000, 10000, 2200)]), "child", {"P": "net"}).tiers(None, 0)[0]
+    assert [net for net, _, _ in tier.up] == ["net"] and not tier.down
+
+
+def test_pin_walled_on_both_sides_climbs_and_leads_down():
+    walls = [(0, 2000, 10000, 2200), (0, 8000, 10000, 8200)]
+    tier = ModelInstance(walled_cell(walls), "child", {"P": "net"}).tiers(None, 0)[0]
+    assert [net for net, _, _ in tier.down] == ["net"]
+
+
+def test_pin_with_no_room_to_climb_fails():
+    walls = [(0, 2000, 10000, 2200), (0, 8000, 10000, 8200)]
+    with pytest.raises(RimtasError, match="walled in"):
+        pads = [(4500, 3000, 4750, 7000), (5250, 3000, 5500, 7000)]
+        ModelInstance(walled_cell(walls, pads), "child", {"P": "net"}).tiers(None, 0)
 
 
 # MEASURED BOX
