@@ -3,6 +3,8 @@ from copy import deepcopy
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from . import RimtasError
 from .layout.bias import CELL as BIAS_CELL, bias_floorplan
 from .layout.canvas import Box
@@ -148,8 +150,8 @@ def model_shapes(variants):
 
 # CORE BANDS
 # The core places its children as drawn cells, so each child is modelled as the writer would read
-# it back: its box, a port label on the Metal2 stub at each port point, and every other Metal2
-# shape that a lead from a pin must keep clear of.
+# it back: its box, a port label on the Metal2 stub at each port point, and the Metal2 to Metal4
+# shapes that a lead from a pin must keep clear of.
 PART_GAP = 1000                  # between cells side by side
 M5_F = 600                       # M5.f Metal5 space to a plate wider than 10 um
 TM1_A = 1640                     # TM1.a TopMetal1 width
@@ -205,8 +207,6 @@ def routing_metal(floorplan):
 
 def modelled_cell(floorplan):
     """A planned child as read_drawn would read its GDS, in nm."""
-    import klayout.db as db
-
     metal = {}
     for layer, boxes in routing_metal(floorplan).items():
         region = db.Region()
@@ -258,8 +258,6 @@ class ModelInstance(Band):
         return self.drawn.outline.width
 
     def clear(self, metal, point, lead):
-        import klayout.db as db
-
         region = self.drawn.metal[metal]
         own = db.Region()
         if point:
@@ -300,9 +298,18 @@ class ModelInstance(Band):
         tier.items.append(Placed(self.name, footprint=self.drawn.outline, cell=self.drawn.name))
         taken = []
         for label, net in sorted(self.nets.items()):
-            found = next(((side, self.lead(label, side)) for side in ("bottom", "top") if self.lead(label, side)), None)
-            found = found or next(((side, point) for side in ("bottom", "top")
-                                   if (point := self.climbed(label, side, taken))), None)
+            found = None
+            for side in ("bottom", "top"):
+                point = self.lead(label, side)
+                if point:
+                    found = side, point
+                    break
+            else:
+                for side in ("bottom", "top"):
+                    point = self.climbed(label, side, taken)
+                    if point:
+                        found = side, point
+                        break
             if not found:
                 raise RimtasError(f"instance {self.name}: pin {label} of {self.drawn.name} is walled in on Metal2 and Metal5")
             side, (x, y) = found
@@ -339,7 +346,7 @@ class Capacitor(Band):
 
 
 class Beside(Band):
-    """One-row bands side by side, bottoms aligned, PART_GAP apart."""
+    """One-row bands left to right, PART_GAP apart, each left at its own height."""
 
     def __init__(self, parts):
         self.parts = list(parts)
@@ -490,8 +497,6 @@ def area_of(cell, design=None):
 
 def measured_box(gds, cell):
     """(width, height) in um of a cell's box in a GDS, as KLayout reads it."""
-    import klayout.db as db
-
     gds = Path(gds)
     if not gds.is_file():
         raise RimtasError(f"{gds} not found (run 'python3 -m rimtas draw {cell}' first)")
