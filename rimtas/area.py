@@ -1,4 +1,5 @@
 import tempfile
+from collections import Counter
 from copy import deepcopy
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +11,8 @@ from .layout.bias import CELL as BIAS_CELL, bias_floorplan
 from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .layout.floorplan import Floorplan, Rows
-from .layout.netlist import read_cell
+from .layout.netlist import read_cell, to_nm
+from .netlist import subckt
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
 from .layout.rows import Band, Placed, Tier
@@ -222,7 +224,7 @@ def modelled_cell(floorplan):
             raise RimtasError(f"{floorplan.name}: no Metal2 under the label of port {port}")
         bbox = shape.bbox()
         pins[port] = ("m2", Box(bbox.left, bbox.bottom, bbox.right, bbox.top))
-    return ModelCell(floorplan.name, cell_box(floorplan), pins, metal, points)
+    return ModelCell(floorplan.name, cell_box(floorplan), pins, metal, points, placed_devices(floorplan))
 
 
 @dataclass
@@ -232,6 +234,7 @@ class ModelCell:
     pins: dict                   # port: (Magic metal, Box)
     metal: dict                  # Magic metal: klayout Region in nm
     points: dict                 # port: (x, y) of its label
+    devices: Counter             # (kind, w, l) of every device placed in it, dummies included
 
 
 def apart(one, other):
@@ -403,10 +406,24 @@ class Area:
     width_um: float
     height_um: float
     parts: dict                  # um2 of each part, summing to the area
+    devices: Counter             # (kind, w, l) of every device placed, in the children too
 
     @property
     def area_um2(self):
         return self.width_um * self.height_um
+
+
+def placed_devices(floorplan):
+    found = Counter()
+    for tier in floorplan.tiers:
+        for item in tier.items:
+            if not item.cell:
+                found[item.variant.kind, item.variant.w, item.variant.l] += 1
+    bands = [part for band in floorplan.bands for part in getattr(band, "parts", [band])]
+    for band in bands:
+        if isinstance(band, ModelInstance):
+            found += band.drawn.devices
+    return found
 
 
 def cell_box(floorplan):
@@ -490,7 +507,7 @@ def area_of(cell, design=None):
     with tempfile.TemporaryDirectory(prefix="rimtas_area_") as folder:
         floorplan = planned(cell, design, folder)
     outer = cell_box(floorplan)
-    return Area(cell, outer.width / 1000, outer.height / 1000, breakdown(floorplan))
+    return Area(cell, outer.width / 1000, outer.height / 1000, breakdown(floorplan), placed_devices(floorplan))
 
 
 # MEASURED BOX
@@ -512,3 +529,40 @@ def measured_box(gds, cell):
     if found.empty():
         raise RimtasError(f"{gds}: cell {cell} is empty")
     return found.width(), found.height()
+
+
+# EXTRACTED DEVICES
+
+EXTRACTED_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh", "cap_cmim": "cmim"}
+
+
+def extracted_devices(path, cell):
+    """(kind, w, l) of every device in an extracted netlist of one cell, with its count."""
+    path = Path(path)
+    if not path.is_file():
+        raise RimtasError(f"{path}: netlist not found")
+    try:
+        _, body = subckt(path.read_text(errors="replace"), cell)
+    except RimtasError as error:
+        raise RimtasError(f"{path}: {error}") from None
+    found = Counter()
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        models = [word for word in words[1:] if "=" not in word]
+        kind = EXTRACTED_MODELS.get(models[-1] if models else "")
+        if kind is None or "w" not in params or "l" not in params:
+            raise RimtasError(f"{path}: cannot read the device '{line}'")
+        found[kind, to_nm(params["w"], str(path)), to_nm(params["l"], str(path))] += 1
+    return found
+
+
+def check_devices(modelled, path, cell):
+    """Fails unless the extracted netlist holds exactly the devices that the model placed."""
+    extracted = extracted_devices(path, cell)
+    if extracted != modelled:
+        lines = [f"{kind} w={w / 1000:g} l={l / 1000:g}: model {modelled[kind, w, l]}, extracted {extracted[kind, w, l]}"
+                 for kind, w, l in sorted(set(extracted) | set(modelled)) if extracted[kind, w, l] != modelled[kind, w, l]]
+        raise RimtasError(f"{path}: the layout of {cell} holds other devices than the model: {'; '.join(lines)}")

@@ -1,10 +1,12 @@
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from rimtas import RimtasError
-from rimtas.area import CELLS, ModelCell, ModelInstance, area_of, measured_box, model_shapes
+from rimtas.area import (CELLS, ModelCell, ModelInstance, area_of, check_devices, extracted_devices, measured_box,
+                         model_shapes)
 from rimtas.layout.canvas import Box
 from rimtas.benches import area as bench
 from rimtas.layout.probe import Variant
@@ -172,7 +174,7 @@ def walled_cell(walls, pads=()):
 
     pin = Box(4900, 4500, 5100, 5500)
     metal = {"m2": region([(4900, 4500, 5100, 5500), *walls]), "m3": region(pads), "m4": region([])}
-    return ModelCell("child", Box(0, 0, 10000, 10000), {"P": ("m2", pin)}, metal, {"P": (5000, 5000)})
+    return ModelCell("child", Box(0, 0, 10000, 10000), {"P": ("m2", pin)}, metal, {"P": (5000, 5000)}, Counter())
 
 
 def test_open_pin_leads_down_on_metal2():
@@ -224,6 +226,50 @@ def test_garbled_gds_fails(tmp_path):
         measured_box(gds, "tsense_core")
 
 
+# EXTRACTED DEVICES
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "rhigh": "rhigh", "cmim": "cap_cmim"}
+
+
+def extracted(path, devices, extra=""):
+    lines = [".subckt tsense_comparator VDD VSS VC IBIAS IREF VREF OUT"]
+    index = 0
+    for (kind, w, l), count in sorted(devices.items()):
+        for _ in range(count):
+            lines.append(f"X{index} a b c VSS {MODELS[kind]} ad=0.1p w={w / 1000:g}u l={l / 1000:g}u pre_layout=0")
+            index += 1
+    path.write_text("* tsense_comparator, extracted by Magic\n" + "\n".join(lines + [extra, ".ends"]) + "\n")
+    return path
+
+
+def test_extracted_devices_match_the_model(tmp_path, design):
+    devices = area_of("tsense_comparator", design).devices
+    assert sum(devices.values()) == 9
+    check_devices(devices, extracted(tmp_path / "cell.spice", devices), "tsense_comparator")
+
+
+def test_one_device_short_in_the_layout_fails(tmp_path, design):
+    devices = area_of("tsense_comparator", design).devices
+    fewer = devices.copy()
+    fewer["pmos", 150, 20000] -= 1
+    with pytest.raises(RimtasError, match=r"pmos w=0.15 l=20: model 1, extracted 0"):
+        check_devices(devices, extracted(tmp_path / "cell.spice", fewer), "tsense_comparator")
+
+
+def test_unreadable_extracted_device_fails(tmp_path, design):
+    devices = area_of("tsense_comparator", design).devices
+    path = extracted(tmp_path / "cell.spice", devices, extra="X99 a b c VSS sg13_hv_nmos w=1u l=1u")
+    with pytest.raises(RimtasError, match="cannot read the device"):
+        extracted_devices(path, "tsense_comparator")
+
+
+def test_extracted_netlist_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(RimtasError, match="tsense_core"):
+        extracted_devices(path, "tsense_core")
+
+
 # BENCH
 
 def test_error_just_past_and_just_inside_the_limit():
@@ -269,3 +315,12 @@ def test_bench_without_the_core_layout_fails(tmp_path, design, monkeypatch, caps
         bench.main(["--gds", str(folder)])
     out = capsys.readouterr().out
     assert "error_pct_tsense_bias" in out and "error_pct =" not in out
+
+
+def test_bench_with_other_devices_in_the_layout_fails(tmp_path, design, monkeypatch):
+    monkeypatch.setattr(bench, "design_point", lambda: design)
+    folder = drawn_folder(tmp_path, {cell: (10, 10) for cell in CELLS})
+    netlist = tmp_path / "tsense_core.spice"
+    netlist.write_text(".subckt tsense_core VDD VSS EN TRIM0 TRIM1 TRIM2 OSC\nXC vc VSS cap_cmim w=22.3u l=22.3u\n.ends\n")
+    with pytest.raises(RimtasError, match="other devices than the model"):
+        bench.main(["--gds", str(folder), "--netlist", str(netlist)])
