@@ -12,11 +12,11 @@ from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .layout.floorplan import Floorplan, Rows
 from .layout.netlist import read_cell, to_nm
-from .netlist import subckt
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
 from .layout.rows import Band, Placed, Tier
 from .layout.rules import CNT_A, END, HALF_WIRE, MN_B, PAD_DROP, RING_DIFF, RING_GAP, VIA_HALF
+from .netlist import subckt
 from .render import cell_netlist
 from .spec import CELL_TABLES, CMIM_WMIN, _number, check_bias, check_cell, design_point
 
@@ -70,7 +70,7 @@ def gate_to_poly_contact(w, l):
 
 
 def mos_shape(variant):
-    """Activ, poly, Metal1 pins, body and n-well of one transistor, centred on its channel."""
+    """Activ, poly, Metal1 pins, body and n-well of one transistor, drawn about its channel and then moved where gencell puts it."""
     w, l = variant.w, variant.l
     half_w, half_l = w / 2, l / 2
     contact_height = max(w, CONTACT_AREA)
