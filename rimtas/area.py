@@ -15,7 +15,8 @@ from .layout.netlist import read_cell, to_nm
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
 from .layout.rows import Band, Placed, Tier
-from .layout.rules import CNT_A, END, HALF_WIRE, MN_B, PAD_DROP, RING_DIFF, RING_GAP, VIA_HALF
+from .layout.rules import (CNT_A, END, HALF_WIRE, M5_F, MN_B, PAD_DROP, PART_GAP, PLATE_TAP, RING_DIFF, RING_GAP,
+                           TM1_A, TOP_VIA, VIA_HALF)
 from .netlist import subckt
 from .render import cell_netlist
 from .spec import CELL_TABLES, CMIM_WMIN, _number, check_bias, check_cell, design_point
@@ -154,11 +155,6 @@ def model_shapes(variants):
 # The core places its children as drawn cells, so each child is modelled as the writer would read
 # it back: its box, a port label on the Metal2 stub at each port point, and the Metal2 to Metal4
 # shapes that a lead from a pin must keep clear of.
-PART_GAP = 1000                  # between cells side by side
-M5_F = 600                       # M5.f Metal5 space to a plate wider than 10 um
-TM1_A = 1640                     # TM1.a TopMetal1 width
-TOP_VIA = 620                    # TopVia1 and its Metal5 enclosure
-PLATE_TAP = 3000                 # between the top-plate and bottom-plate taps
 
 
 def strip(x, y0, y1):
