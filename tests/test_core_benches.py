@@ -3,6 +3,7 @@ import math
 import pytest
 
 from rimtas import RimtasError, model
+from rimtas.spec import design_point
 from rimtas.benches import conversion, core, startup, supply, trim
 
 
@@ -318,3 +319,13 @@ def test_corner_model_rejects_a_missing_corner_and_a_garbled_table():
     good["tt"]["kappa"] = "fast"
     with pytest.raises(RimtasError, match="kappa"):
         core.corner_model("tt", good)
+
+
+def test_design_codes_are_the_model_picks():
+    from rimtas.fit import load_fit
+    tables = load_fit()
+    for corner, code in design_point()["tsense_core"]["trim"].items():
+        params = core.corner_model(corner, tables)
+        null = model.null_code(params)
+        expected = model.pick_code(params) if 0 <= null <= 7 else trim.nearest_code(null)
+        assert code == expected, f"{corner}: design/tsense.toml holds code {code}, the model picks {expected}"
