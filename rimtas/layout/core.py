@@ -49,7 +49,7 @@ class Capacitor(Band):
         return [self.tier(shapes)]
 
     def taps(self, plate):
-        """Top-plate and bottom-plate tap x, the TopVia1 and Via4 y, relative to the gencell point."""
+        """Top-plate and bottom-plate tap x, the TopVia1 and Via4 y, in the frame of the plate given."""
         top_x = plate.x0 + TM1_A
         via5_y = plate.y0 - M5_F - TOP_VIA // 2
         via4_y = via5_y - TOP_VIA // 2 - END - VIA_HALF

@@ -88,6 +88,8 @@ class Floorplan:
     - ResistorArray(cell, dummies) (array.py) holds interleaved rhigh strings and draws their straps.
     - Instance(read_drawn(gds, name), instance, nets=device.nets) (instance.py) holds a drawn cell
       of the project, read with read_cell(..., drawn=(name,)), with a Metal2 lead from each pin.
+      With climb=True a pin that Metal2 cannot lead out is led over the cell on Metal5.
+    - Beside(parts) (core.py) holds drawn cells and a Capacitor side by side in one tier.
 
     PMOS rows come last, so that one n-well and the n-tap on the supply cover them at the top.
     The floorplan tries a few row limits and keeps the smallest ring. Every port of the cell is
