@@ -166,4 +166,5 @@ def core_floorplan(cell, drawn):
     if not nmos or not pmos:
         raise RimtasError(f"{cell.name}: the netlist needs both NMOS and PMOS devices")
     middle = Beside([parts[BIAS], parts[COMPARATOR], Capacitor(capacitors[0])])
-    return Floorplan(cell, [Rows(nmos), parts[PULSE], middle, Rows(pmos)])
+    # V_C is the integrating node, so its spine takes the short side even where that costs a track.
+    return Floorplan(cell, [Rows(nmos), parts[PULSE], middle, Rows(pmos)], pinned={PROBED})

@@ -96,7 +96,7 @@ class Floorplan:
     labelled on Metal2 at a stub of its net, so every port must reach a device or a pin.
     """
 
-    def __init__(self, cell, bands, ground="VSS", supply="VDD"):
+    def __init__(self, cell, bands, ground="VSS", supply="VDD", pinned=()):
         if not bands:
             raise RimtasError(f"{cell.name}: the floorplan has no bands")
         check_supplies(cell, ground, supply)
@@ -104,6 +104,7 @@ class Floorplan:
         self.name = cell.name
         self.bands = list(bands)
         self.ground, self.supply = ground, supply
+        self.pinned = set(pinned)  # nets whose spine stays on the strip with less wire, nearest the rows
         self.canvas = Canvas(cell.name)
 
     def variants(self):
@@ -175,7 +176,7 @@ class Floorplan:
             self.ntap_span = (min(tier.body.x0 for tier in well_tiers), max(tier.body.x1 for tier in well_tiers))
         spined = sorted((net for net, pieces in spans.items()
                          if (len(pieces) > 1 or (net == self.supply and self.ntap_span)) and net != self.ground),
-                        key=lambda net: (net != self.supply, net))
+                        key=lambda net: (net != self.supply, net not in self.pinned, net))
         # Trunks of one channel all overlap where they meet their strip, so the spines are shared
         # between a strip on each side to keep the channels shallow.
         sides = nearer_sides(spans, *crossed)
@@ -186,7 +187,7 @@ class Floorplan:
         while improved:
             improved = False
             for net in [*spined, self.ground]:
-                if net not in sides:
+                if net not in sides or net in self.pinned:
                     continue
                 trial = dict(sides, **{net: "left" if sides[net] == "right" else "right"})
                 tracks = self.route(trial, spined, crossed, wells)
