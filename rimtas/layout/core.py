@@ -49,7 +49,7 @@ class Capacitor(Band):
         return [self.tier(shapes)]
 
     def taps(self, plate):
-        """Top-plate and bottom-plate tap x, the TopVia1 and Via4 y, relative to the gencell point."""
+        """Top-plate and bottom-plate tap x, the TopVia1 and Via4 y, in the frame of the plate given."""
         top_x = plate.x0 + TM1_A
         via5_y = plate.y0 - M5_F - TOP_VIA // 2
         via4_y = via5_y - TOP_VIA // 2 - END - VIA_HALF
@@ -166,4 +166,5 @@ def core_floorplan(cell, drawn):
     if not nmos or not pmos:
         raise RimtasError(f"{cell.name}: the netlist needs both NMOS and PMOS devices")
     middle = Beside([parts[BIAS], parts[COMPARATOR], Capacitor(capacitors[0])])
-    return Floorplan(cell, [Rows(nmos), parts[PULSE], middle, Rows(pmos)])
+    # V_C is the integrating node, so its spine takes the short side even where that costs a track.
+    return Floorplan(cell, [Rows(nmos), parts[PULSE], middle, Rows(pmos)], pinned={PROBED})

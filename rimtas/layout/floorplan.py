@@ -88,13 +88,15 @@ class Floorplan:
     - ResistorArray(cell, dummies) (array.py) holds interleaved rhigh strings and draws their straps.
     - Instance(read_drawn(gds, name), instance, nets=device.nets) (instance.py) holds a drawn cell
       of the project, read with read_cell(..., drawn=(name,)), with a Metal2 lead from each pin.
+      With climb=True a pin that Metal2 cannot lead out is led over the cell on Metal5.
+    - Beside(parts) (core.py) holds drawn cells and a Capacitor side by side in one tier.
 
     PMOS rows come last, so that one n-well and the n-tap on the supply cover them at the top.
     The floorplan tries a few row limits and keeps the smallest ring. Every port of the cell is
     labelled on Metal2 at a stub of its net, so every port must reach a device or a pin.
     """
 
-    def __init__(self, cell, bands, ground="VSS", supply="VDD"):
+    def __init__(self, cell, bands, ground="VSS", supply="VDD", pinned=()):
         if not bands:
             raise RimtasError(f"{cell.name}: the floorplan has no bands")
         check_supplies(cell, ground, supply)
@@ -102,6 +104,7 @@ class Floorplan:
         self.name = cell.name
         self.bands = list(bands)
         self.ground, self.supply = ground, supply
+        self.pinned = set(pinned)  # nets whose spine stays on the strip with less wire, nearest the rows
         self.canvas = Canvas(cell.name)
 
     def variants(self):
@@ -173,7 +176,7 @@ class Floorplan:
             self.ntap_span = (min(tier.body.x0 for tier in well_tiers), max(tier.body.x1 for tier in well_tiers))
         spined = sorted((net for net, pieces in spans.items()
                          if (len(pieces) > 1 or (net == self.supply and self.ntap_span)) and net != self.ground),
-                        key=lambda net: (net != self.supply, net))
+                        key=lambda net: (net != self.supply, net not in self.pinned, net))
         # Trunks of one channel all overlap where they meet their strip, so the spines are shared
         # between a strip on each side to keep the channels shallow.
         sides = nearer_sides(spans, *crossed)
@@ -184,7 +187,7 @@ class Floorplan:
         while improved:
             improved = False
             for net in [*spined, self.ground]:
-                if net not in sides:
+                if net not in sides or net in self.pinned:
                     continue
                 trial = dict(sides, **{net: "left" if sides[net] == "right" else "right"})
                 tracks = self.route(trial, spined, crossed, wells)
