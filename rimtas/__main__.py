@@ -68,7 +68,7 @@ def main(argv=None):
     draw.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     shot = verbs.add_parser("picture", help="write doc/img/CELL.png from build/gds/CELL.gds")
     shot.add_argument("cells", nargs="*", help="cells to picture (default: all)")
-    plot = verbs.add_parser("plot", help="write doc/img/core_fosc.svg and core_error.svg from conversion runs")
+    plot = verbs.add_parser("plot", help="write doc/img/core_fosc.svg, core_error.svg, model_fosc.svg and model_error.svg from conversion runs")
     plot.add_argument("runs", nargs="+", help="CORNER=path of the conversion bench's figures.txt")
     fit = verbs.add_parser("fit", help="characterise the extracted cells and write design/fit.toml")
     fit.add_argument("--corner", action="append", help="characterise this corner again (default: every corner)")

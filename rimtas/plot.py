@@ -7,7 +7,7 @@ from .benches import conversion
 PICTURES = ROOT / "doc" / "img"
 COLOURS = {"tt": "#1f6fb4", "slow": "#c0392b", "fast": "#27864a"}
 WIDTH, HEIGHT, MARGIN = 520, 320, 56
-FIGURE = re.compile(r"^(fosc_khz|count)_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^(fosc_khz|count|fosc_model_khz)_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_conversion(path):
@@ -15,16 +15,32 @@ def read_conversion(path):
     path = Path(path)
     if not path.is_file():
         raise RimtasError(f"{path} not found (run 'python3 -m rimtas bench conversion' first)")
-    fosc, count = {}, {}
+    tables = {"fosc_khz": {}, "count": {}, "fosc_model_khz": {}}
     for line in path.read_text().splitlines()[1:]:
         match = FIGURE.match(line.strip())
         if match:
-            table = fosc if match.group(1) == "fosc_khz" else count
-            table[int(match.group(2))] = float(match.group(3))
+            tables[match.group(1)][int(match.group(2))] = float(match.group(3))
+    fosc, count = tables["fosc_khz"], tables["count"]
     missing = [temp for temp in conversion.TEMPERATURES if temp not in fosc or temp not in count]
     if missing:
         raise RimtasError(f"{path}: no f_osc or count at {', '.join(map(str, missing))} degC")
     return fosc, count
+
+
+def read_model(path):
+    """The model's f_osc in kHz per temperature from a conversion bench's figures.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise RimtasError(f"{path} not found (run 'python3 -m rimtas bench conversion' first)")
+    model = {}
+    for line in path.read_text().splitlines()[1:]:
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) == "fosc_model_khz":
+            model[int(match.group(2))] = float(match.group(3))
+    missing = [temp for temp in conversion.TEMPERATURES if temp not in model]
+    if missing:
+        raise RimtasError(f"{path}: no model f_osc at {', '.join(map(str, missing))} degC (no fit for the run?)")
+    return model
 
 
 def calibrated_error(count):
@@ -63,10 +79,11 @@ def svg_plot(series, title, label, out):
         lines.append(f'<line x1="{x(left):.1f}" y1="{y(value):.1f}" x2="{x(right):.1f}" y2="{y(value):.1f}" stroke="#ddd"/>')
         lines.append(f'<text x="{x(left) - 6:.1f}" y="{y(value) + 4:.1f}" text-anchor="end">{value:.3g}</text>')
     for index, (name, points) in enumerate(series.items()):
-        colour = COLOURS.get(name, "black")
+        colour = COLOURS.get(name.split()[0], "black")
+        dash = ' stroke-dasharray="6 4"' if name.endswith("model") else ""
         path = " ".join(f"{x(temp):.1f},{y(points[temp]):.1f}" for temp in sorted(points))
-        lines.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="2"/>')
-        lines.append(f'<text x="{WIDTH - MARGIN / 2 - 40}" y="{40 + 16 * index}" fill="{colour}">{name}</text>')
+        lines.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="2"{dash}/>')
+        lines.append(f'<text x="{WIDTH - MARGIN / 2 - 70}" y="{40 + 16 * index}" fill="{colour}">{name}</text>')
     lines.append("</svg>")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -82,5 +99,17 @@ def plot_conversion(runs, out=PICTURES):
         fosc[corner] = frequency
         error[corner] = calibrated_error(count)
     out = Path(out)
-    return [svg_plot(fosc, "f_osc of tsense_core at each corner's TRIM code", "f_osc (kHz)", out / "core_fosc.svg"),
-            svg_plot(error, "error after the two-point calibration at 20 and 50 degC", "T_est - T (degC)", out / "core_error.svg")]
+    written = [svg_plot(fosc, "f_osc of tsense_core at each corner's TRIM code", "f_osc (kHz)", out / "core_fosc.svg"),
+               svg_plot(error, "error after the two-point calibration at 20 and 50 degC", "T_est - T (degC)",
+                        out / "core_error.svg")]
+
+    # model against ngspice
+    both, deviation = {}, {}
+    for corner, path in runs.items():
+        model = read_model(path)
+        both[corner], both[f"{corner} model"] = fosc[corner], model
+        deviation[corner] = {temp: (model[temp] - fosc[corner][temp]) / fosc[corner][temp] * 100
+                             if fosc[corner][temp] > 0 else 100.0 for temp in model}
+    written += [svg_plot(both, "f_osc of the model (dashed) and of ngspice", "f_osc (kHz)", out / "model_fosc.svg"),
+                svg_plot(deviation, "model f_osc against ngspice", "(f_model - f) / f (%)", out / "model_error.svg")]
+    return written

@@ -218,14 +218,25 @@ def test_plot_reads_figures_and_calibrates(tmp_path):
     from rimtas import plot
     figures = tmp_path / "figures.txt"
     text = "* corner tt\n" + "".join(f"fosc_khz_{temp} = {400 + 2 * (temp - 20)}\ncount_{temp} = {1000 + 10 * (temp - 20) + (5 if temp == 35 else 0)}\n"
+                                       f"fosc_model_khz_{temp} = {440 + 2 * (temp - 20)}\n"
                                        for temp in conversion.TEMPERATURES)
     figures.write_text(text)
     fosc, count = plot.read_conversion(figures)
     assert fosc[35] == 430 and count[35] == 1155
     error = plot.calibrated_error(count)
     assert error[35] == pytest.approx(0.5) and error[20] == 0 and error[50] == 0
+    assert plot.read_model(figures)[20] == 440
     written = plot.plot_conversion({"tt": figures}, tmp_path)
-    assert all(path.read_text().startswith("<svg") for path in written)
+    assert len(written) == 4 and all(path.read_text().startswith("<svg") for path in written)
+
+
+def test_plot_without_model_figures_fails(tmp_path):
+    from rimtas import plot
+    figures = tmp_path / "figures.txt"
+    figures.write_text("* corner tt\n" + "".join(f"fosc_khz_{temp} = 400\ncount_{temp} = {1000 + temp}\n"
+                                                for temp in conversion.TEMPERATURES))
+    with pytest.raises(RimtasError, match="no model f_osc"):
+        plot.plot_conversion({"tt": figures}, tmp_path)
 
 
 def test_plot_rejects_missing_and_short_figures(tmp_path):
