@@ -10,6 +10,7 @@ from . import ROOT, RimtasError
 from . import ngspice
 from .benches import bias, comparator, pulse
 from .benches.common import Setup
+from .netlist import spice_number
 from .spec import DESIGN, corners, design_point
 
 CELLS = ("tsense_bias", "tsense_comparator", "tsense_pulse")
@@ -20,6 +21,7 @@ EXTRACT_COMMAND = ("python3 -m rimtas render && python3 -m rimtas draw && "
                    "signoff run signoff/tsense.toml --only pex")
 TEMPERATURES = (20, 35, 50)
 CAP_TEMPERATURE = 35
+VC = "vc"                # integration node, whose wiring the core's extraction adds to C
 CAP_FREQUENCY = 1e5      # Hz, where the reactance of 0.75 pF is about 2 Mohm
 BENCHES = {"bias": bias, "comparator": comparator, "pulse": pulse}
 
@@ -45,6 +47,40 @@ def netlist_paths(folder=None):
         raise RimtasError(f"extracted netlists older than {newest.relative_to(ROOT)}: {', '.join(stale)} "
                           f"(make them again with '{EXTRACT_COMMAND}')")
     return paths
+
+
+def wiring_capacitance(netlist, net, cell="tsense_core"):
+    """Sum in F of the extracted wiring capacitors that touch a net of the flat cell."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RimtasError(f"{netlist} not found (make it with '{EXTRACT_COMMAND}')")
+    inside, found, total = False, False, 0.0
+    for number, line in enumerate(netlist.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0][0] in "Cc":
+            if inside and net in words[1:]:
+                found = True
+            continue
+        if len(words) < 4:
+            raise RimtasError(f"{netlist}:{number}: capacitor line not understood: {line.strip()}")
+        if net in words[1:3]:
+            try:
+                value = spice_number(words[3])
+            except RimtasError:
+                raise RimtasError(f"{netlist}:{number}: capacitor value not understood: {words[3]}") from None
+            total += value
+            found = True
+    if not found:
+        raise RimtasError(f"{netlist}: net {net} not found in {cell}")
+    return total
 
 
 def corner_header(corner, folder):
@@ -164,6 +200,8 @@ def characterise(corner, netlists, jobs=3, output=OUTPUT):
 
     begun = time.monotonic()
     groups["devices"] = run_devices(corner, header, Path(netlists["tsense_bias"]), groups["bias"], runs / "devices")
+    core = Path(netlists["tsense_bias"]).parent / "tsense_core.spice"
+    groups["devices"]["vc_wiring_pf"] = 1e12 * wiring_capacitance(core, VC)
     say(f"{corner}: device decks done in {time.monotonic() - begun:.0f} s")
 
     seconds = time.monotonic() - started

@@ -29,7 +29,7 @@ COMMENTS = {
     "k_c": "1/K, of V_GS of M3, -(1/V) dV/dT (eq. 3)",
     "i_ptat0": "A at T0", "i_ctat0": "A at T0", "ibias0": "A at T0",
     "k_b1": "1/K", "k_b2": "1/K^2",
-    "capacitance": "F, cap_cmim of tsense_core",
+    "capacitance": "F, cap_cmim of tsense_core and the extracted wiring on vc",
     "vtrip0": "V, comparator trip point at T0", "vtrip1": "V/K", "vtrip2": "V/K^2",
     "wp0": "s, W_p at T0 for codes 0..7",
     "beta_w": "1/K, relative slope of W_p over every code",
@@ -130,9 +130,10 @@ def fit_corner(results, pair_ratio, where="fit"):
     table["ibias0"], table["k_b1"], table["k_b2"] = ibias, slope / ibias, bend / ibias
 
     # CAPACITOR AND TRIP POINT
-    if "cap_pf" not in devices:
-        raise RimtasError(f"{where}: no value for cap_pf")
-    table["capacitance"] = 1e-12 * devices["cap_pf"]
+    for key in ("cap_pf", "vc_wiring_pf"):
+        if key not in devices:
+            raise RimtasError(f"{where}: no value for {key}")
+    table["capacitance"] = 1e-12 * (devices["cap_pf"] + devices["vc_wiring_pf"])
     vref = series(bias, "vref_mv", where, 1e-3)
     offset = series(comparator, "trip_offset_mv", where, 1e-3)
     table["vtrip0"], table["vtrip1"], table["vtrip2"] = quadratic(

@@ -22,7 +22,7 @@ def recorded():
 def flat_results():
     """Results of a made-up corner, with every series flat unless a test changes it."""
     widths = {f"wp_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in fit.CODES for temp in fit.TEMPERATURES}
-    results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75}}
+    results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75, "vc_wiring_pf": 0.0}}
     for temp in fit.TEMPERATURES:
         results["bias"].update({f"iptat_na_{temp}": 70.0, f"ictat_na_{temp}": 100.0, f"ibias_na_{temp}": 100.0,
                                 f"vref_mv_{temp}": 250.0})
@@ -147,7 +147,8 @@ def test_period_against_pulse_bench_formula():
     bench = 0.7492e-12 * 0.25045 / 107.94e-9 + 127.1e-9 + 1.3e-9 + 416.3e-9
     assert bench == pytest.approx(2.2830e-6, rel=1e-4)
     current = 107.94e-9
-    model = (table["capacitance"] * table["vtrip0"] / current + table["wp0"][6] + table["kappa"] / current
+    wiring = 1e-12 * recorded()["devices"]["vc_wiring_pf"]    # the bench's capacitor has no core wiring
+    model = ((table["capacitance"] - wiring) * table["vtrip0"] / current + table["wp0"][6] + table["kappa"] / current
              + table["t_logic"])
     assert model == pytest.approx(bench, rel=5e-3)
 
@@ -364,3 +365,30 @@ def test_verb_names_corners_not_characterised(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(characterise, "characterise", recorded_run)
     assert main(["fit", "--corner", "tt"]) == 2
     assert "python3 -m rimtas fit --corner slow --corner fast" in capsys.readouterr().err
+
+
+# WIRING OF THE INTEGRATION NODE
+
+def test_vc_wiring_against_hand_sum():
+    # 30 fF to VSS, 2.5 fF to EN and 0.5 fF to VDD; the 40 fF on rst does not count
+    assert characterise.wiring_capacitance(CASES / "core_wiring.spice", "vc") == pytest.approx(33e-15)
+
+
+def test_vc_wiring_of_a_missing_net_file_or_value_fails(tmp_path):
+    with pytest.raises(RimtasError, match="net vx not found"):
+        characterise.wiring_capacitance(CASES / "core_wiring.spice", "vx")
+    with pytest.raises(RimtasError, match="not found"):
+        characterise.wiring_capacitance(tmp_path / "absent.spice", "vc")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "core_wiring.spice").read_text().replace("2.5e-15", "x2.5f"))
+    with pytest.raises(RimtasError, match="value not understood"):
+        characterise.wiring_capacitance(garbled, "vc")
+
+
+def test_capacitance_adds_the_vc_wiring():
+    results = recorded()
+    results["devices"]["cap_pf"], results["devices"]["vc_wiring_pf"] = 0.75, 0.04
+    assert fit.fit_corner(results, 8)["capacitance"] == pytest.approx(0.79e-12)
+    del results["devices"]["vc_wiring_pf"]
+    with pytest.raises(RimtasError, match="vc_wiring_pf"):
+        fit.fit_corner(results, 8)

@@ -1,8 +1,8 @@
 corner = "tt"
-design_digest = "c7f729dcad9345bd77b7f5070dbb98fd80c9a44155046d5409cf8c9a09654617"
-netlists = "/work/wt-fit/build/signoff/tsense/netlists"
-finished = "2026-12-23 18:48 UTC"
-seconds = 193
+design_digest = "40a54ef3bae89083c689060570e8dc7b26b60a51e2aad5be2bce0ad00c5bc86c"
+netlists = "build/signoff/tsense/netlists"
+finished = "2026-12-23 19:43 UTC"
+seconds = 185
 
 [bias]
 startup_worst_pct = 100.0
@@ -89,29 +89,53 @@ idd_max_na = 20.42981
 
 [pulse]
 wp_ns_c0_20 = 1021.2
+wp_short_ns_c0_20 = 1065.27
 wp_ns_c1_20 = 817.55
+wp_short_ns_c1_20 = 851.4
 wp_ns_c2_20 = 678.4
+wp_short_ns_c2_20 = 706.12
 wp_ns_c3_20 = 583.75
+wp_short_ns_c3_20 = 606.53
 wp_ns_c4_20 = 506.91
+wp_short_ns_c4_20 = 527.18
 wp_ns_c5_20 = 460.8
+wp_short_ns_c5_20 = 477.5
 wp_ns_c6_20 = 407.55
+wp_short_ns_c6_20 = 423.17
 wp_ns_c7_20 = 374.42
+wp_short_ns_c7_20 = 387.81
 wp_ns_c0_35 = 1048.07
+wp_short_ns_c0_35 = 1092.51
 wp_ns_c1_35 = 838.71
+wp_short_ns_c1_35 = 872.56
 wp_ns_c2_35 = 695.08
+wp_short_ns_c2_35 = 722.93
 wp_ns_c3_35 = 597.48
+wp_short_ns_c3_35 = 621.27
 wp_ns_c4_35 = 518.12
+wp_short_ns_c4_35 = 538.51
 wp_ns_c5_35 = 471.21
+wp_short_ns_c5_35 = 488.16
 wp_ns_c6_35 = 416.3
+wp_short_ns_c6_35 = 431.68
 wp_ns_c7_35 = 382.43
+wp_short_ns_c7_35 = 396.6
 wp_ns_c0_50 = 1080.92
+wp_short_ns_c0_50 = 1125.76
 wp_ns_c1_50 = 861.66
+wp_short_ns_c1_50 = 885.6
 wp_ns_c2_50 = 712.53
+wp_short_ns_c2_50 = 731.86
 wp_ns_c3_50 = 615.23
+wp_short_ns_c3_50 = 638.22
 wp_ns_c4_50 = 532.98
+wp_short_ns_c4_50 = 553.08
 wp_ns_c5_50 = 484.36
+wp_short_ns_c5_50 = 501.66
 wp_ns_c6_50 = 427.92
+wp_short_ns_c6_50 = 443.42
 wp_ns_c7_50 = 392.76
+wp_short_ns_c7_50 = 406.16
 bow_c0 = -0.8065682
 bow_c1 = -0.4638946
 bow_c2 = -0.2508838
@@ -146,3 +170,4 @@ r2_kohm_50 = 1723.671
 cap_pf = 0.7495247
 r1_segments = 8.0
 r2_segments = 14.0
+vc_wiring_pf = 0.03823488
