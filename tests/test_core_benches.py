@@ -340,3 +340,39 @@ def test_design_codes_are_the_model_picks():
         null = model.null_code(params)
         expected = model.pick_code(params) if 0 <= null <= 7 else trim.nearest_code(null)
         assert code == expected, f"{corner}: design/tsense.toml holds code {code}, the model picks {expected}"
+
+
+# TIME STEP RETRIES
+
+def fake_runs(monkeypatch, tmp_path, failures):
+    """ngspice stops on a time step too small for the first runs, then writes a short wave."""
+    from rimtas import ngspice
+    from rimtas.benches.common import Setup
+    calls = []
+
+    def run(text, folder, expect=()):
+        calls.append(text)
+        if len(calls) <= failures:
+            raise ngspice.NgspiceError("doAnalyses: TRAN:  Timestep too small; time = 1e-06")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "wave.txt").write_text("0 0 0 0\n1e-05 0 1e-05 0\n")
+        return {"points": 2}
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(core, "deck", lambda run, setup, stop, max_step, options: f"{max_step} {options}")
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, "given")
+    return calls, setup
+
+
+def test_stopped_step_runs_again_down_to_the_relaxed_options(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 3)
+    core.simulate_once(core.Run("t20", 20, 0), setup, 1e-5)
+    assert calls == [f"{core.MAX_STEP} {core.OPTIONS}", f"1.3e-08 {core.OPTIONS}", f"5e-09 {core.OPTIONS}",
+                     f"{core.MAX_STEP} method=gear reltol=1e-3 rshunt=1e12"]
+
+
+def test_stopped_step_on_every_attempt_fails(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 4)
+    with pytest.raises(RimtasError, match="Timestep too small"):
+        core.simulate_once(core.Run("t20", 20, 0), setup, 1e-5)
+    assert len(calls) == 4

@@ -19,7 +19,10 @@ SETTLE = 4e-6           # from the end of the ramp or the rise of EN to the firs
 STEP = 1e-9
 MAX_STEP = 20e-9
 OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
-RERUN_STEPS = (13e-9, 5e-9)  # largest steps for a run again, where one stops on a time step too small
+# A run that stops on a time step too small is run again with these largest
+# steps and options, in turn. The last relaxes reltol, which cleared the
+# 1 ms ramp at fast and 50 degC where every smaller step had stopped.
+RERUNS = ((13e-9, None), (5e-9, None), (MAX_STEP, "method=gear reltol=1e-3 rshunt=1e12"))
 LONGEST_WINDOW = 4          # a slow run is extended up to this many windows
 EN_EDGE = 10e-9
 LOAD = "10f"            # the counter's clock input and its wire
@@ -89,12 +92,12 @@ def window_counter(design=None):
 
 # DECK
 
-def deck(run, setup, stop, max_step=MAX_STEP):
+def deck(run, setup, stop, max_step=MAX_STEP, options=OPTIONS):
     bits = [(run.code >> bit) & 1 for bit in range(3)]
     return ngspice.render("bench_core.sp.j2", title=run.title, temp=run.temp, corner=setup.corner,
                           header=setup.header, netlist=setup.netlist, ramp=run.ramp, en_low=run.en_low,
                           en_high=run.en_high, en_edge=EN_EDGE, bits=bits, load=LOAD, step=STEP, stop=stop,
-                          max_step=max_step, options=OPTIONS)
+                          max_step=max_step, options=options)
 
 
 def read_wave(path):
@@ -169,15 +172,17 @@ def vdd_of(setup):
 def simulate_once(run, setup, stop):
     """Run one deck; a time step too small is run again with smaller largest steps, and said so."""
     folder = setup.folder / run.name
-    for attempt, max_step in enumerate((MAX_STEP, *RERUN_STEPS)):
+    attempts = ((MAX_STEP, None), *RERUNS)
+    for attempt, (max_step, options) in enumerate(attempts):
         try:
-            ngspice.run(deck(run, setup, stop, max_step), folder, expect=("points",))
+            ngspice.run(deck(run, setup, stop, max_step, options or OPTIONS), folder, expect=("points",))
             break
         except ngspice.NgspiceError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(RERUN_STEPS):
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
                 raise
+            step, changed = attempts[attempt + 1]
             print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
-                  f"of at most {RERUN_STEPS[attempt] * 1e9:.0f} ns", file=sys.stderr)
+                  f"of at most {step * 1e9:.0f} ns" + (f" and {changed}" if changed else ""), file=sys.stderr)
     times, osc, current = read_wave(folder / "wave.txt")
     if times[-1] < stop * 0.999:
         raise RimtasError(f"{folder}: the run ended at {times[-1]:.4g} s, before {stop:.4g} s")
