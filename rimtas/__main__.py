@@ -59,6 +59,11 @@ def verb_bench(args):
     run_bench(args.name, args.rest)
 
 
+def verb_coupling(args):
+    from .coupling import check
+    return check(args.netlist, args.limit)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rimtas",
                                      description="Size, draw and sign off the Rimtas temperature sensor.")
@@ -78,14 +83,19 @@ def main(argv=None):
     bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
     bench.add_argument("name", help="bench name, such as bias")
     bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
+    coupling = verbs.add_parser("coupling", help="print the wiring coupling of switching nets onto the core's "
+                                "high-impedance nets in an extracted flat netlist")
+    coupling.add_argument("netlist", help="flat netlist with Magic's wiring capacitors, such as "
+                          "build/signoff/tsense/netlists/tsense_core.spice")
+    coupling.add_argument("--limit", type=float, default=2.0,
+                          help="fF from all switching nets together onto one net (default 2)")
     args = parser.parse_args(argv)
     try:
-        {"render": verb_render, "draw": verb_draw, "picture": verb_picture, "plot": verb_plot,
-         "fit": verb_fit, "bench": verb_bench}[args.verb](args)
+        return {"render": verb_render, "draw": verb_draw, "picture": verb_picture, "plot": verb_plot,
+         "fit": verb_fit, "bench": verb_bench, "coupling": verb_coupling}[args.verb](args) or 0
     except RimtasError as error:
         print(f"rimtas: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":
