@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .rules import END, MIN_TRUNK, MN_B, TRACK
+from .rules import END, MIN_TRUNK, MN_B, QUIET_OVERLAP, QUIET_TRACKS, TRACK
 
 
 @dataclass
@@ -35,8 +35,12 @@ class Channel:
     def track_y(self, net):
         return self.y0 + self.trunks[net].track * TRACK
 
-    def assign(self, spines):
-        """Left-edge track assignment: every net with two or more points gets one trunk."""
+    def assign(self, spines, quiet=(), noisy=()):
+        """Left-edge track assignment: every net with two or more points gets one trunk.
+
+        A trunk of a quiet net keeps QUIET_TRACKS tracks from every trunk of a noisy net that
+        runs beside it, so that the tracks between them screen it.
+        """
         points = {}
         for pin in self.pins:
             points.setdefault(pin.net, []).append(pin.x)
@@ -44,16 +48,29 @@ class Channel:
             if net in spines:
                 points[net].append(spines[net])
         wanted = sorted((min(xs), max(max(xs), min(xs) + MIN_TRUNK), net) for net, xs in points.items() if len(xs) > 1)
-        ends = []
+        lanes = []
         self.trunks = {}
         for x0, x1, net in wanted:
-            for track, end in enumerate(ends):
-                if end + 2 * END + MN_B <= x0:
-                    ends[track] = x1
-                    break
-            else:
-                track = len(ends)
-                ends.append(x1)
-            self.trunks[net] = Trunk(net, track, x0, x1)
-        self.tracks = len(ends)
+            kind = "quiet" if net in quiet else "noisy" if net in noisy else None
+            track = 0
+            while not self.fits(lanes, track, x0, x1, kind, quiet, noisy):
+                track += 1
+            while len(lanes) <= track:
+                lanes.append([])
+            lanes[track].append(Trunk(net, track, x0, x1))
+            self.trunks[net] = lanes[track][-1]
+        self.tracks = len(lanes)
         return self
+
+    @staticmethod
+    def fits(lanes, track, x0, x1, kind, quiet, noisy):
+        if track < len(lanes) and lanes[track] and lanes[track][-1].x1 + 2 * END + MN_B > x0:
+            return False
+        if kind is None:
+            return True
+        other = noisy if kind == "quiet" else quiet
+        for near in range(max(0, track - QUIET_TRACKS + 1), min(len(lanes), track + QUIET_TRACKS)):
+            for trunk in lanes[near]:
+                if trunk.net in other and trunk.x0 - QUIET_OVERLAP < x1 and x0 < trunk.x1 + QUIET_OVERLAP:
+                    return False
+        return True

@@ -1,4 +1,5 @@
 from .. import RimtasError
+from ..coupling import HIGH_IMPEDANCE, SWITCHING
 from .canvas import Box
 from .floorplan import Floorplan, Rows
 from .instance import Instance
@@ -10,6 +11,21 @@ CELL = "tsense_core"
 BIAS, COMPARATOR, PULSE = "tsense_bias", "tsense_comparator", "tsense_pulse"
 CHILDREN = (BIAS, COMPARATOR, PULSE)
 PROBED = "vc"                    # internal net that benches probe, labelled in the top cell
+
+# NET CLASSES
+QUIET = HIGH_IMPEDANCE
+NOISY = SWITCHING
+
+# LEAD SIDES
+# The pulse generator sits on the bias generator, so that ISTARVE passes straight between them,
+# and the comparator hangs from the top of its band beside the bias outputs. The integrating
+# node and V_REF still meet the capacitor and the reset switches in the channel below.
+LEADS = {
+    BIAS: {"IBIAS": "top", "VREF": "bottom"},
+    COMPARATOR: {"IBIAS": "top", "IREF": "top", "OUT": "top", "VDD": "top", "VSS": "top",
+                 "VC": "bottom", "VREF": "bottom"},
+    PULSE: {"IN": "bottom"},
+}
 
 
 def shifted(tier, dx):
@@ -94,12 +110,18 @@ class Capacitor(Band):
 
 
 class Beside(Band):
-    """Bands drawn side by side in one tier, left to right, with their bottoms aligned."""
+    """Bands drawn side by side in one tier, left to right, with their bottoms aligned or, for the parts in raised, their tops."""
 
-    def __init__(self, parts, name="beside"):
+    def __init__(self, parts, name="beside", raised=()):
         if not parts:
             raise RimtasError("a band side by side needs at least one part")
         self.parts, self.name = list(parts), name
+        self.raised = list(raised)
+        if not all(any(part is other for other in self.parts) for part in self.raised):
+            raise RimtasError(f"{self.name}: a raised part must be one of its parts")
+
+    def is_raised(self, part):
+        return any(part is other for other in self.raised)
 
     def variants(self):
         found = set()
@@ -112,7 +134,7 @@ class Beside(Band):
 
     def tiers(self, shapes, limit):
         tier = Tier(self.name, metal="m2")
-        right = None
+        pieces = []
         for part in self.parts:
             found = part.tiers(shapes, limit)
             if len(found) != 1:
@@ -120,6 +142,13 @@ class Beside(Band):
             piece = found[0]
             if piece.metal != "m2" or piece.well:
                 raise RimtasError(f"{self.name}: {piece.name} has pins on {piece.metal} or an n-well of its own")
+            pieces.append(piece)
+        lowered = [piece for part, piece in zip(self.parts, pieces) if not self.is_raised(part)]
+        top = max(piece.body.y1 for piece in lowered or pieces)
+        right = None
+        for part, piece in zip(self.parts, pieces):
+            if self.is_raised(part):
+                piece.moved(top - piece.body.y1)
             piece = shifted(piece, 0 if right is None else right + PART_GAP - piece.body.x0)
             right = piece.body.x1
             tier.items += piece.items
@@ -149,14 +178,15 @@ def placed(cell, name):
 
 
 def core_floorplan(cell, drawn):
-    """The core's NMOS row, the pulse generator, the bias generator, comparator and capacitor side by side, and the PMOS row.
+    """The core's NMOS row, the bias generator, comparator and capacitor side by side, the pulse generator and the PMOS row.
 
     drawn maps each child cell's name to its read_drawn outline and pins.
     """
     missing = [name for name in CHILDREN if name not in drawn]
     if missing:
         raise RimtasError(f"{cell.name}: no drawn layout of {', '.join(missing)}")
-    parts = {name: Instance(drawn[name], placed(cell, name).name, nets=placed(cell, name).nets, climb=True)
+    parts = {name: Instance(drawn[name], placed(cell, name).name, nets=placed(cell, name).nets, climb=True,
+                            sides=LEADS[name])
              for name in CHILDREN}
     capacitors = [device for device in cell.devices if device.kind == "cmim"]
     if len(capacitors) != 1:
@@ -165,6 +195,5 @@ def core_floorplan(cell, drawn):
     pmos = [device for device in cell.devices if device.kind == "pmos"]
     if not nmos or not pmos:
         raise RimtasError(f"{cell.name}: the netlist needs both NMOS and PMOS devices")
-    middle = Beside([parts[BIAS], parts[COMPARATOR], Capacitor(capacitors[0])])
-    # V_C is the integrating node, so its spine takes the short side even where that costs a track.
-    return Floorplan(cell, [Rows(nmos), parts[PULSE], middle, Rows(pmos)], pinned={PROBED})
+    middle = Beside([parts[BIAS], parts[COMPARATOR], Capacitor(capacitors[0])], raised=[parts[COMPARATOR]])
+    return Floorplan(cell, [Rows(nmos), middle, parts[PULSE], Rows(pmos)], quiet=QUIET, noisy=NOISY)

@@ -96,7 +96,7 @@ class Floorplan:
     labelled on Metal2 at a stub of its net, so every port must reach a device or a pin.
     """
 
-    def __init__(self, cell, bands, ground="VSS", supply="VDD", pinned=()):
+    def __init__(self, cell, bands, ground="VSS", supply="VDD", pinned=(), quiet=(), noisy=()):
         if not bands:
             raise RimtasError(f"{cell.name}: the floorplan has no bands")
         check_supplies(cell, ground, supply)
@@ -105,6 +105,8 @@ class Floorplan:
         self.bands = list(bands)
         self.ground, self.supply = ground, supply
         self.pinned = set(pinned)  # nets whose spine stays on the strip with less wire, nearest the rows
+        self.quiet = set(quiet)    # high-impedance nets, kept off the tracks beside noisy ones
+        self.noisy = set(noisy)
         self.canvas = Canvas(cell.name)
 
     def variants(self):
@@ -256,7 +258,7 @@ class Floorplan:
             if self.ground in channel.nets():
                 # Every ground trunk runs on to one side of the ring, so the ground needs no spine.
                 ends[self.ground] = self.ground_x()
-            channel.assign(ends)
+            channel.assign(ends, self.quiet, self.noisy)
         return sum(max(channel.tracks, 1) for channel in self.channels), self.ring_x[1] - self.ring_x[0]
 
     def ground_x(self):

@@ -59,16 +59,22 @@ class Instance(Band):
     nets maps pin labels to the parent's nets (default: the same names); pins not in it stay open.
     With climb, a pin that Metal2 cannot lead out rises through a via stack to Metal5, which
     no drawn cell uses, and its lead runs over the cell on Metal5 instead.
+    sides maps pin labels to the edge of their own lead, where it differs from side.
     """
 
-    def __init__(self, drawn, name, side="either", nets=None, climb=False):
-        if side not in ("bottom", "top", "either"):
-            raise RimtasError(f"instance {name}: side must be bottom, top or either, not '{side}'")
+    def __init__(self, drawn, name, side="either", nets=None, climb=False, sides=None):
+        self.sides = dict(sides or {})
+        for edge in (side, *self.sides.values()):
+            if edge not in ("bottom", "top", "either"):
+                raise RimtasError(f"instance {name}: side must be bottom, top or either, not '{edge}'")
         self.drawn, self.name, self.side, self.climb = drawn, name, side, climb
         self.nets = dict(nets) if nets is not None else {label: label for label in drawn.pins}
         unknown = sorted(set(self.nets) - set(drawn.pins))
         if unknown:
             raise RimtasError(f"instance {name}: {drawn.name} has no pins {', '.join(unknown)}")
+        unknown = sorted(set(self.sides) - set(self.nets))
+        if unknown:
+            raise RimtasError(f"instance {name}: no lead to give a side for {', '.join(unknown)}")
 
     def variants(self):
         return set()
@@ -159,9 +165,10 @@ class Instance(Band):
         tier = Tier(self.name, metal="m2")
         tier.items.append(Placed(self.name, x=0, y=0, footprint=self.drawn.outline, cell=self.drawn.name,
                                  source=str(self.drawn.gds)))
-        sides = ("bottom", "top") if self.side == "either" else (self.side,)
         taken = []
         for label, net in sorted(self.nets.items()):
+            side = self.sides.get(label, self.side)
+            sides = ("bottom", "top") if side == "either" else (side,)
             found = self.reach(label, sides, taken)
             if not found:
                 walled = "Metal2 and Metal5" if self.climb else "Metal2"

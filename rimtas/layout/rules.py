@@ -58,6 +58,8 @@ PASS_CLEAR = 500                 # a device via to the nearest track of a channe
 LOW_CLEAR = 400                  # a via below a channel to its first track
 CHANNEL_GAP = 300                # a tier's outline to the nearest trunk centre
 SPINE_PITCH = COLUMN
+QUIET_TRACKS = 2                 # least track distance of a quiet trunk from a noisy one beside it
+QUIET_OVERLAP = 2000             # trunks that come this close end to end count as beside each other
 SPINE_GAP = 600                  # the tiers' outline to the first spine
 
 # CAPACITOR
