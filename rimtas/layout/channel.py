@@ -38,8 +38,9 @@ class Channel:
     def assign(self, spines, quiet=(), noisy=()):
         """Left-edge track assignment: every net with two or more points gets one trunk.
 
-        A trunk of a quiet net keeps QUIET_TRACKS tracks from every trunk of a noisy net that
-        runs beside it, so that the tracks between them screen it.
+        Quiet trunks take the tracks on the side where most of their pins come from, noisy ones
+        the far side and every other net the tracks between, which then screen the quiet ones.
+        A quiet trunk also keeps QUIET_TRACKS tracks from a noisy trunk that runs beside it.
         """
         points = {}
         for pin in self.pins:
@@ -47,13 +48,19 @@ class Channel:
         for net in points:
             if net in spines:
                 points[net].append(spines[net])
-        wanted = sorted((min(xs), max(max(xs), min(xs) + MIN_TRUNK), net) for net, xs in points.items() if len(xs) > 1)
+        lows = sum(pin.side == "low" for pin in self.pins if pin.net in quiet)
+        highs = sum(pin.side == "high" for pin in self.pins if pin.net in quiet)
+        rank = {"quiet": 0, None: 1, "noisy": 2} if lows >= highs else {"noisy": 0, None: 1, "quiet": 2}
+        wanted = []
+        for net, xs in points.items():
+            if len(xs) > 1:
+                kind = "quiet" if net in quiet else "noisy" if net in noisy else None
+                wanted.append((rank[kind], min(xs), max(max(xs), min(xs) + MIN_TRUNK), net, kind))
         lanes = []
         self.trunks = {}
-        for x0, x1, net in wanted:
-            kind = "quiet" if net in quiet else "noisy" if net in noisy else None
+        for _, x0, x1, net, kind in sorted(wanted):
             track = 0
-            while not self.fits(lanes, track, x0, x1, kind, quiet, noisy):
+            while not fits(lanes, track, x0, x1, kind, quiet, noisy):
                 track += 1
             while len(lanes) <= track:
                 lanes.append([])
@@ -62,15 +69,17 @@ class Channel:
         self.tracks = len(lanes)
         return self
 
-    @staticmethod
-    def fits(lanes, track, x0, x1, kind, quiet, noisy):
-        if track < len(lanes) and lanes[track] and lanes[track][-1].x1 + 2 * END + MN_B > x0:
-            return False
-        if kind is None:
-            return True
-        other = noisy if kind == "quiet" else quiet
-        for near in range(max(0, track - QUIET_TRACKS + 1), min(len(lanes), track + QUIET_TRACKS)):
-            for trunk in lanes[near]:
-                if trunk.net in other and trunk.x0 - QUIET_OVERLAP < x1 and x0 < trunk.x1 + QUIET_OVERLAP:
-                    return False
+
+def fits(lanes, track, x0, x1, kind, quiet, noisy):
+    """Whether a trunk from x0 to x1 has room on a track and keeps its distance from trunks of the other kind."""
+    if track < len(lanes) and any(trunk.x0 < x1 + 2 * END + MN_B and x0 < trunk.x1 + 2 * END + MN_B
+                                  for trunk in lanes[track]):
+        return False
+    if kind is None:
         return True
+    other = noisy if kind == "quiet" else quiet
+    for near in range(max(0, track - QUIET_TRACKS + 1), min(len(lanes), track + QUIET_TRACKS)):
+        for trunk in lanes[near]:
+            if trunk.net in other and trunk.x0 - QUIET_OVERLAP < x1 and x0 < trunk.x1 + QUIET_OVERLAP:
+                return False
+    return True

@@ -4,6 +4,8 @@ from .floorplan import Floorplan, Rows
 CELL = "tsense_comparator"
 NMOS_ORDER = ("MON", "MIN")  # left of the input pair, under their PMOS
 PMOS_ORDER = ("MOP", "MIP", "ML")
+QUIET = ("IBIAS", "IREF", "VREF", "VC")
+NOISY = ("x", "OUT", "lim", "min_n1")
 
 
 def pair_row(cell):
@@ -33,4 +35,4 @@ def comparator_floorplan(cell):
     pmos = in_order([device for device in cell.devices if device.kind == "pmos"], PMOS_ORDER)
     if not pmos:
         raise RimtasError(f"{CELL}: the netlist holds no PMOS")
-    return Floorplan(cell, [Rows(nmos, keep={device.name for device in pair}), Rows(pmos)])
+    return Floorplan(cell, [Rows(nmos, keep={device.name for device in pair}), Rows(pmos)], quiet=QUIET, noisy=NOISY)

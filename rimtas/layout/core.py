@@ -19,9 +19,10 @@ NOISY = SWITCHING
 # LEAD SIDES
 # The pulse generator sits on the bias generator, so that ISTARVE passes straight between them,
 # and the comparator hangs from the top of its band beside the bias outputs. The integrating
-# node and V_REF still meet the capacitor and the reset switches in the channel below.
+# node and V_REF still meet the capacitor and the reset switches in the channel below, and EN
+# joins its inverter there rather than run along the starving reference units.
 LEADS = {
-    BIAS: {"IBIAS": "top", "VREF": "bottom"},
+    BIAS: {"IBIAS": "top", "VREF": "bottom", "EN": "bottom"},
     COMPARATOR: {"IBIAS": "top", "IREF": "top", "OUT": "top", "VDD": "top", "VSS": "top",
                  "VC": "bottom", "VREF": "bottom"},
     PULSE: {"IN": "bottom"},
