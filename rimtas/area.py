@@ -10,6 +10,7 @@ from . import RimtasError
 from .layout.bias import CELL as BIAS_CELL, bias_floorplan
 from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
+from .layout.core import LEADS, NOISY, QUIET
 from .layout.floorplan import Floorplan, Rows
 from .layout.netlist import read_cell, to_nm
 from .layout.probe import Shape, Variant
@@ -244,11 +245,12 @@ class ModelInstance(Band):
     Each pin leaves on Metal2 towards the bottom edge, else the top one, where no Metal2 of the
     cell is in the way. Otherwise it climbs to Metal5 at its label and runs over the cell, the
     bottom edge first, where its Metal3 and Metal4 pads fit and its lead keeps clear of the
-    Metal5 leads before it.
+    Metal5 leads before it. A pin named in sides leaves towards that edge only.
     """
 
-    def __init__(self, drawn, name, nets):
+    def __init__(self, drawn, name, nets, sides=None):
         self.drawn, self.name, self.nets = drawn, name, dict(nets)
+        self.sides = dict(sides or {})
 
     def variants(self):
         return set()
@@ -298,13 +300,14 @@ class ModelInstance(Band):
         taken = []
         for label, net in sorted(self.nets.items()):
             found = None
-            for side in ("bottom", "top"):
+            edges = (self.sides[label],) if label in self.sides else ("bottom", "top")
+            for side in edges:
                 point = self.lead(label, side)
                 if point:
                     found = side, point
                     break
             else:
-                for side in ("bottom", "top"):
+                for side in edges:
                     point = self.climbed(label, side, taken)
                     if point:
                         found = side, point
@@ -345,10 +348,11 @@ class Capacitor(Band):
 
 
 class Beside(Band):
-    """One-row bands left to right, PART_GAP apart, each left at its own height."""
+    """One-row bands left to right, PART_GAP apart, each at its own height but those in raised, whose tops meet the others'."""
 
-    def __init__(self, parts):
+    def __init__(self, parts, raised=()):
         self.parts = list(parts)
+        self.raised = list(raised)
 
     def variants(self):
         return set().union(*(part.variants() for part in self.parts))
@@ -358,9 +362,13 @@ class Beside(Band):
 
     def tiers(self, shapes, limit):
         tier = Tier("beside", metal="m2")
+        pieces = [part.tiers(shapes, limit)[0] for part in self.parts]
+        raised = [any(part is other for other in self.raised) for part in self.parts]
+        top = max(piece.body.y1 for piece, up in zip(pieces, raised) if not up)
         right = None
-        for part in self.parts:
-            piece = part.tiers(shapes, limit)[0]
+        for piece, up in zip(pieces, raised):
+            if up:
+                piece.moved(top - piece.body.y1)
             dx = 0 if right is None else right + PART_GAP - piece.body.x0
             for item in piece.items:
                 item.x += dx
@@ -376,7 +384,7 @@ class Beside(Band):
 
 
 def core_floorplan(cell, children):
-    """The core NMOS row, the pulse generator, then bias, comparator and capacitor side by side, and the core PMOS row."""
+    """The core NMOS row, bias, comparator and capacitor side by side with the comparator raised, the pulse generator and the core PMOS row."""
     nmos = [device for device in cell.devices if device.kind == "nmos"]
     pmos = [device for device in cell.devices if device.kind == "pmos"]
     capacitors = [device for device in cell.devices if device.kind == "cmim"]
@@ -389,9 +397,9 @@ def core_floorplan(cell, children):
         found = [device for device in cell.devices if device.kind == "cell" and device.cell == name]
         if len(found) != 1:
             raise RimtasError(f"{cell.name}: expected one instance of {name}, found {len(found)}")
-        parts[name] = ModelInstance(modelled_cell(children[name]), found[0].name, nets=found[0].nets)
-    middle = Beside([parts[BIAS_CELL], parts[COMPARATOR_CELL], Capacitor(capacitors[0])])
-    return Floorplan(cell, [Rows(nmos), parts[PULSE_CELL], middle, Rows(pmos)])
+        parts[name] = ModelInstance(modelled_cell(children[name]), found[0].name, nets=found[0].nets, sides=LEADS[name])
+    middle = Beside([parts[BIAS_CELL], parts[COMPARATOR_CELL], Capacitor(capacitors[0])], raised=[parts[COMPARATOR_CELL]])
+    return Floorplan(cell, [Rows(nmos), middle, parts[PULSE_CELL], Rows(pmos)], quiet=QUIET, noisy=NOISY)
 
 
 # AREA
