@@ -92,9 +92,10 @@ def test_comparator_against_a_hand_count(design):
     found = area_of("tsense_comparator", design)
     # The limiter ML (0.15 by 20 um PMOS) is the widest row: Activ, then pSD 180 each side.
     row = 20000 + 2 * (220 + 80 + 70) + 2 * 180
-    # Metal4 spines 600 out from the rows (lim on the left, VDD on the right), half a wire,
-    # 500 to the ring, the 360 ring and 30 of pSD round it.
-    width = row + 2 * (600 + 100 + 500 + 360 + 30)
+    # Both Metal4 spines (VDD, then lim) stand on the right, 600 out from the rows at a pitch of
+    # 420, and on the left the n-tap's 300 of n-well sets the edge. Each side then has 500 to the
+    # ring, the 360 ring and 30 of pSD.
+    width = row + (300 + 500 + 360 + 30) + (600 + 420 + 100 + 500 + 360 + 30)
     # Rows from the bottom: the NMOS row (a 1 by 2 um unit, 180 + 1000 + 220 + 80 + 70, lifted 35 by the
     # Metal1 patch of the 0.15 um inverter devices), MOP with MIP, then ML. Each channel is 300 clear
     # of the row below, 420 per extra track, and the Metal2 and Metal3 pads (100 + 300 + 600) reach
@@ -108,10 +109,10 @@ def test_comparator_against_a_hand_count(design):
     ring = 500 + 360 + 30
     height = (ring + nmos_row + channel_five_tracks + first_pmos_row + channel_two_tracks + limiter_row
               + n_tap + ring)
-    assert (width, height) == (24280, 10675)
+    assert (width, height) == (24300, 10675)
     assert found.width_um == pytest.approx(width / 1000, abs=1e-9)
     assert found.height_um == pytest.approx(height / 1000, abs=1e-9)
-    assert found.area_um2 == pytest.approx(259.189, rel=1e-6)
+    assert found.area_um2 == pytest.approx(259.4025, rel=1e-6)
 
 
 @pytest.mark.parametrize("cell", CELLS)
