@@ -84,6 +84,8 @@ def coupling(path, high=HIGH_IMPEDANCE, switching=SWITCHING):
     for net in high:
         each = {other: wiring.get(frozenset((net, other)), 0.0) for other in switching}
         worst = max(switching, key=lambda other: each[other])
+        if each[worst] <= 0:
+            worst = "none"
         found[net] = {
             "total": sum(value for pair, value in wiring.items() if net in pair),
             "each": each,
@@ -100,7 +102,7 @@ def report(found, limit=LIMIT_FF):
         lines.append(f"{net}.total_ff = {figures['total']:.3f}")
         lines.append(f"{net}.switching_ff = {figures['switching']:.3f}")
         lines.append(f"{net}.worst = {figures['worst']}")
-        lines.append(f"{net}.worst_ff = {figures['each'][figures['worst']]:.3f}")
+        lines.append(f"{net}.worst_ff = {figures['each'].get(figures['worst'], 0.0):.3f}")
         lines += [f"{net}.{other}_ff = {value:.3f}" for other, value in figures["each"].items()]
         if figures["switching"] >= limit:
             over.append(net)
