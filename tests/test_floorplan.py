@@ -55,6 +55,33 @@ def test_trunks_a_grid_step_closer_take_two_tracks():
     assert channel_with_gap(2 * rules.END + rules.MN_B - rules.GRID).tracks == 2
 
 
+def quiet_beside_noisy(gap):
+    """A noisy trunk on track 0 and a quiet one that starts gap after its end."""
+    channel = Channel("test")
+    channel.pins = [Pin("n", 0, 0, "low"), Pin("n", 5000, 0, "low"),
+                    Pin("q", 5000 + gap, 0, "low"), Pin("q", 9000 + gap, 0, "low")]
+    return channel.assign({}, quiet={"q"}, noisy={"n"})
+
+
+def test_quiet_trunk_beside_a_noisy_one_keeps_its_distance():
+    channel = quiet_beside_noisy(rules.QUIET_OVERLAP - rules.GRID)
+    assert abs(channel.trunks["q"].track - channel.trunks["n"].track) >= rules.QUIET_TRACKS
+
+
+def test_quiet_trunk_just_clear_of_a_noisy_one_shares_its_track():
+    channel = quiet_beside_noisy(rules.QUIET_OVERLAP)
+    assert channel.trunks["q"].track == channel.trunks["n"].track == 0
+
+
+def test_quiet_trunks_take_the_side_of_their_pins():
+    channel = Channel("test")
+    channel.pins = [Pin("q", 0, 0, "high"), Pin("q", 4000, 0, "high"), Pin("n", 0, 0, "low"), Pin("n", 4000, 0, "low"),
+                    Pin("VSS", 0, 0, "low"), Pin("VSS", 4000, 0, "high")]
+    channel.assign({}, quiet={"q"}, noisy={"n"})
+    # noisy nearest the row below, the ground between as a screen, quiet nearest the row above
+    assert [channel.trunks[net].track for net in ("n", "VSS", "q")] == [0, 1, 2]
+
+
 def test_short_trunk_is_lengthened():
     channel = Channel("test")
     channel.pins = [Pin("a", 0, 0, "low"), Pin("a", 10, 0, "high")]

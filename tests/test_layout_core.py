@@ -125,6 +125,24 @@ def test_parts_side_by_side_keep_their_gap():
     assert tier.body.width == left.outline.width + rules.PART_GAP + right.outline.width
 
 
+def test_raised_part_meets_the_top_of_the_band():
+    low, tall = drawn_cell("low", ["A"]), drawn_cell("tall", ["A", "B"])
+    tall.outline = Box(tall.outline.x0, tall.outline.y0, tall.outline.x1, 9000)
+    short = Instance(low, "s")
+    tier = core.Beside([Instance(tall, "t"), short], raised=[short]).tiers({}, 0)[0]
+    first, second = tier.items
+    assert second.footprint.y1 == first.footprint.y1 == 9000
+    # the short cell's outline top is 2000, so its lead end rises with it by 7000
+    edge = -500 - rules.MN_B - rules.END
+    assert [(net, y) for net, _, y in tier.down] == [("A", edge), ("B", edge), ("A", edge + 7000)]
+
+
+def test_raised_part_outside_the_band():
+    part = Instance(drawn_cell("left", ["A"]), "l")
+    with pytest.raises(RimtasError, match="raised part must be one of its parts"):
+        core.Beside([part], raised=[Instance(drawn_cell("other", ["A"]), "o")])
+
+
 def test_part_with_its_own_well_is_refused():
     class Welled(core.Band):
         def tiers(self, shapes, limit):
@@ -137,6 +155,33 @@ def test_part_with_its_own_well_is_refused():
 
     with pytest.raises(RimtasError, match="n-well of its own"):
         core.Beside([Welled()]).tiers({}, 0)
+
+
+# LEAD SIDES
+
+def test_lead_side_of_one_pin():
+    tier = Instance(drawn_cell("cell", ["A", "B"]), "inst", sides={"B": "top"}).tier()
+    assert [net for net, *_ in tier.down] == ["A"]
+    assert [net for net, *_ in tier.up] == ["B"]
+
+
+def test_lead_side_of_an_unknown_pin():
+    with pytest.raises(RimtasError, match="no lead to give a side for C"):
+        Instance(drawn_cell("cell", ["A", "B"]), "inst", sides={"C": "top"})
+
+
+def test_lead_side_that_is_no_edge():
+    with pytest.raises(RimtasError, match="not 'left'"):
+        Instance(drawn_cell("cell", ["A"]), "inst", sides={"A": "left"})
+
+
+def test_pulse_generator_sits_on_the_middle_band(cell):
+    plan = core.core_floorplan(cell, children(cell))
+    names = [getattr(band, "name", "") for band in plan.bands]
+    assert names[1:3] == ["beside", "pulse"]
+    middle = plan.bands[1]
+    assert [part.name for part in middle.raised] == ["comparator"]
+    assert {"istarve", "ibias", "vc"} <= plan.quiet and {"rst", "oscb", "cmp"} <= plan.noisy
 
 
 # CLIMBING LEADS
