@@ -1,8 +1,8 @@
 corner = "tt"
 design_digest = "40a54ef3bae89083c689060570e8dc7b26b60a51e2aad5be2bce0ad00c5bc86c"
 netlists = "build/signoff/tsense/netlists"
-finished = "2026-12-23 19:43 UTC"
-seconds = 185
+finished = "2026-12-23 20:42 UTC"
+seconds = 174
 
 [bias]
 startup_worst_pct = 100.0
@@ -54,38 +54,38 @@ ripple_pct = 2.178309e-05
 settle_drift_pct = 8.949403e-05
 
 [comparator]
-ibias_na_20 = 85.85088
+ibias_na_20 = 85.87971
 vref_mv_20 = 250.6251
 vref_bench_mv_20 = 250.4437
-delay_ns_20 = 206.05
-cap_pf_20 = 0.7486197
-delay_trip_ns_20 = 208.5396
-vc_at_edge_mv_20 = 271.2398
-trip_offset_mv_20 = -0.2855
-idd_na_20 = 15.34069
-ibias_na_35 = 107.9409
-vref_mv_35 = 250.4546
+delay_ns_20 = 197.17
+cap_pf_20 = 0.748476
+delay_trip_ns_20 = 195.0652
+vc_at_edge_mv_20 = 271.1726
+trip_offset_mv_20 = 0.2415
+idd_na_20 = 13.5019
+ibias_na_35 = 107.9783
+vref_mv_35 = 250.4547
 vref_bench_mv_35 = 250.2761
-delay_ns_35 = 127.11
-cap_pf_35 = 0.749153
-delay_trip_ns_35 = 167.846
-vc_at_edge_mv_35 = 266.0666
-trip_offset_mv_35 = -5.8694
-idd_na_35 = 17.82782
-ibias_na_50 = 132.093
+delay_ns_35 = 121.81
+cap_pf_35 = 0.7489375
+delay_trip_ns_35 = 158.6852
+vc_at_edge_mv_35 = 266.1419
+trip_offset_mv_35 = -5.3164
+idd_na_35 = 15.82565
+ibias_na_50 = 132.1421
 vref_mv_50 = 250.0416
 vref_bench_mv_50 = 249.8654
-delay_ns_50 = 74.65
-cap_pf_50 = 0.7498259
-delay_trip_ns_50 = 138.5367
-vc_at_edge_mv_50 = 260.8284
-trip_offset_mv_50 = -11.2545
-idd_na_50 = 20.42981
-trip_shift_mv_k = -0.3656333
-trip_offset_abs_mv = 5.8694
+delay_ns_50 = 71.6
+cap_pf_50 = 0.7495232
+delay_trip_ns_50 = 132.0408
+vc_at_edge_mv_50 = 261.0597
+trip_offset_mv_50 = -10.6558
+idd_na_50 = 18.2215
+trip_shift_mv_k = -0.3632433
+trip_offset_abs_mv = 5.3164
 vref_shift_mv = 0.1814
-delay_max_ns = 206.05
-idd_max_na = 20.42981
+delay_max_ns = 197.17
+idd_max_na = 18.2215
 
 [pulse]
 wp_ns_c0_20 = 1021.2
@@ -170,4 +170,4 @@ r2_kohm_50 = 1723.671
 cap_pf = 0.7495247
 r1_segments = 8.0
 r2_segments = 14.0
-vc_wiring_pf = 0.03823488
+vc_wiring_pf = 0.03089561
