@@ -1,0 +1,63 @@
+# tsense_core
+
+## Circuit
+
+tsense_core is the sensor's analog core. I_BIAS from tsense_bias flows through the common-gate device of tsense_comparator into the integration capacitor C, whose top plate is vc. Once vc passes the trip point, the comparator output sets the latch of tsense_pulse, and RST closes the reset switch MRS for the pulse width W_p. The TRIM code sets W_p, and so the part of the reset delay that cancels the curvature of I_BIAS.
+
+| instance | contents |
+|---|---|
+| Xbias | tsense_bias: I_BIAS, the V_REF mix (IREF, VREF) and ISTARVE |
+| Xcomparator | tsense_comparator, vc against V_REF |
+| Xpulse | tsense_pulse, the level-set latch and the starved chain |
+| XC | cap_cmim, 22.3 µm square, 0.75 pF at cap_typ, from vc to VSS |
+| MRS | reset switch, 0.15 µm by 0.13 µm, gate RST |
+| MRE | discharge of vc while EN is low, the same size, gate enb |
+| MEP, MEN | EN inverter giving enb |
+| MBP, MBN, MOP, MON | two-stage OSC buffer from RST |
+
+The reset switches are short on purpose, because a long lv NMOS leaks more into vc at ff and 50 °C.
+
+| port | function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| EN | high runs the sensor; low powers the bias down and holds vc discharged |
+| TRIM0 to TRIM2 | reset pulse code, a higher code gives a shorter pulse |
+| OSC | buffered RST, one rising edge per period |
+
+## Layout
+
+The core is drawn whole by rimtas/layout/core.py on the shared writer. The three drawn cells are placed as instances, the core's own eight transistors are in two rows, and the MIM is drawn by the writer without a guard ring. Bottom to top:
+
+- the core's NMOS row;
+- tsense_bias, tsense_comparator and the capacitor side by side;
+- tsense_pulse, directly over the bias cell so that ISTARVE runs straight up;
+- the core's PMOS row under the n-tap, inside the ptap guard ring.
+
+The comparator is raised to the top of its band, so IBIAS, IREF and its output leave it upward over Metal5. Every port is labelled on Metal2 in the top cell and vc on Metal3.
+
+Switching nets (RST, oscb, OSC, the comparator output, EN, enb and the logic nets inside the pulse generator and comparator) are kept off the high-impedance nets. In the channels a quiet net takes the tracks nearest its pins, a switching net the far side, and a quiet trunk keeps two tracks from a switching one. `python3 -m rimtas coupling NETLIST` prints the coupling of each high-impedance net from the extracted core and fails above 2 fF. The first floorplan, with ISTARVE on a 91 µm spine between the oscb and enb spines, coupled 23 fF of oscb onto ISTARVE. That alone slowed the oscillator from 379 to 340 kHz at tt, 35 °C and code 6, because every OSC edge kicked the starving reference of the pulse generator.
+
+| net | wiring (fF), first floorplan | from switching nets | wiring (fF), now | from switching nets |
+|---|---|---|---|---|
+| istarve | 165.2 | 47.5 | 118.4 | 0.57 |
+| ibias | 13.5 | 2.73 | 11.9 | 1.97 |
+| iref | 123.4 | 53.0 | 19.8 | 0.18 |
+| vref | 22.8 | 0.04 | 19.7 | 0.07 |
+| vc | 38.2 | 10.7 | 30.9 | 0.29 |
+
+The figures come from signoff's extraction of each floorplan (`signoff run signoff/tsense.toml --only pex`, working clones on 2026-12-23 between 19:30 and 21:00 UTC). About 105 fF of the ISTARVE wiring is inside the pulse cell, where the reference-row gate net crosses the whole 177 µm row.
+
+The cell box is 185 µm by 98.6 µm (18,240 µm²), of which the children and the MIM take about 5,500 µm². The pulse cell's single row sets the width and the bias cell the height, and about 95 µm by 70 µm right of the capacitor is empty. Turning the bias cell by 90° gave about 14,800 µm², but Magic's ext2spice did not finish on that layout, so it is not used.
+
+## Testbenches
+
+Every core bench renders templates/bench_core.sp.j2, starts the core from a VDD ramp and reads f_osc from the rising edges of OSC. The runs use gear integration, reltol 1e-4 and steps of at most 20 ns. A run that stops on a time step too small is run again with 13 ns, then 5 ns, then 20 ns with reltol 1e-3.
+
+| bench | runs | figures |
+|---|---|---|
+| supply | 1 µs ramp at 27 °C, the average supply current over the counted periods | idd_ua, power_uw |
+| conversion | 20 to 50 °C in 5 °C steps at the corner's TRIM code; mismatch samples at 20, 35 and 50 °C | error_c, resolution_c, rate_sps, fosc_error_pct |
+| trim | every code at 20, 35 and 50 °C | null_code, code_distance |
+| startup | 1 µs ramp with an EN cycle, and 1 ms ramp, at 20 and 50 °C | startup_fosc_error_pct |
+
+f_osc is the mean over at least five whole periods after 4 µs of settling, in a window of 16 µs at tt, 45 µs at slow and 10 µs at fast. A run with too few edges is extended by doubling, up to four windows, and one with fewer than two edges is a stopped oscillator (f_osc = 0).
