@@ -67,3 +67,52 @@ The hand checks are in tests/test_fit.py and tests/test_model.py:
 - The period of code 6 at tt and 35 °C from the fitted table is within 0.5 % of the pulse bench's own period formula.
 
 The slow corner's t_logic of 107 ns comes from a comparator delay that does not follow 1/I_BIAS there. The line misses the three delays by up to 3.7 ns at slow, against 0.15 ns at tt.
+
+## Against ngspice
+
+The conversion and trim benches print the model's figures beside their own, from design/fit.toml and the corner's TRIM code. The table comes from `.ci/run` on a clean clone of commit ff6626b (`signoff run signoff/tsense.toml` on the extracted tsense_core, 2026-12-23 between 20:50 and 21:20 UTC, bench logs build/signoff/tsense/spec/conversion/CORNER/command.log and trim/CORNER/command.log).
+
+| corner, code | f_osc 20 / 35 / 50 °C, ngspice (kHz) | model (kHz) | fosc_error_pct (row 10 %) | slope, ngspice / model (kHz/K) |
+|---|---|---|---|---|
+| tt, 4 | 322.8 / 391.4 / 459.8 | 345.2 / 419.5 / 493.6 | 7.4 | 4.57 / 4.94 |
+| slow, 5 | 137.5 / 191.6 / 248.2 | 145.8 / 204.7 / 263.6 | 6.9 | 3.69 / 3.93 |
+| fast, 5 | 639.9 / 733.0 / 825.3 | 685.4 / 787.6 / 889.5 | 7.8 | 6.18 / 6.80 |
+
+![model f_osc against ngspice](img/model_fosc.svg)
+
+![model error](img/model_error.svg)
+
+The model runs 6 to 8 % fast at every corner and temperature. Its C holds the MIM and the 31 fF of wiring on vc, but not the rest of what the drawn core adds. With every wiring capacitor taken out of the extracted core, f_osc at tt, 35 °C and code 6 rose from 340 to 494 kHz in the first floorplan, and the wiring of ISTARVE, vc, IBIAS and the pulse generator's own nets each took a share.
+
+| corner | model null | model code | sweep null (row 0 to 7) | code_distance (row 1) |
+|---|---|---|---|---|
+| tt | 4.28 | 4 | 4.67 | 1 |
+| slow | 5.32 | 5 | 1.01 | 4 |
+| fast | 5.26 | 5 | 2.39 | 3 |
+
+The TRIM codes of design/tsense.toml are the model's picks, and a test holds them to design/fit.toml. The model_trim row is met at tt only. Two things stand in the way:
+
+- The sweep's bows are not resolved at the benches' steps. At fast they do not fall monotonically with the code (−0.48 °C at code 4, +0.35 at code 6, −0.24 at code 7). At tt and code 4, 20 ns steps with reltol 1e-4 gave a bow of −0.32 °C, against −0.24 to −0.25 °C at 5 ns steps or at reltol 1e-5, and −0.04 °C with reltol 1e-3 at 20 ns. One code moves the bow by about 0.1 to 0.2 °C, so an error of 0.08 °C is most of a code.
+- At slow the fitted trip point's curvature comes from three trip offsets of the comparator bench. When the comparator's tracks were reordered, V_trip2 moved from 2.9e-6 to 1.2e-5 V/K² and the model's null from 1.3 to 5.3.
+
+These are the attempts on the model_trim row so far:
+
+| attempt | model null tt / slow / fast | sweep null tt / slow / fast |
+|---|---|---|
+| fit of the cells alone, against the core with the extracted cells and no core wiring | 4.47 / 1.51 / 5.05 | 5.67 / none / 5.47 |
+| W_p of a 20 ns input in place of a held input (tt only) | 4.65 | 5.67 |
+| vc wiring of the first floorplan (38 fF) in C, against that floorplan | 3.98 / 1.26 / 4.50 | 7.44 / 2.87 / none |
+| vc wiring of the present floorplan (31 fF) in C | 4.28 / 5.32 / 5.26 | 4.67 / 1.01 / 2.39 |
+
+## Area
+
+rimtas/area.py models the box of every cell from the kit's rules and the sizes in the design point. It computes each device's shape from the rule values, places the shapes with the writer's own floorplan planning and adds the channels, rings and leads, without Magic and without a drawn layout. The area bench compares it with the cell box that KLayout reads from the built GDS.
+
+| cell | model (µm²) | KLayout box (µm²) | error |
+|---|---|---|---|
+| tsense_bias | 2219.7 | 2219.7 | 0 % |
+| tsense_comparator | 259.4 | 259.4 | 0 % |
+| tsense_pulse | 2484.6 | 2484.6 | 0 % |
+| tsense_core | 18240 | 18240 | 0 % |
+
+The comparator's 24.28 µm by 10.675 µm is counted by hand in tests/test_area.py from its rows, channels and ring. The model follows the writer, so a change to the writer must be made in the model too, and the bench shows it when it is not. The counter and the tsense box are not modelled yet.
