@@ -115,4 +115,4 @@ rimtas/area.py models the box of every cell from the kit's rules and the sizes i
 | tsense_pulse | 2484.6 | 2484.6 | 0 % |
 | tsense_core | 18240 | 18240 | 0 % |
 
-The comparator's 24.28 µm by 10.675 µm is counted by hand in tests/test_area.py from its rows, channels and ring. The model follows the writer, so a change to the writer must be made in the model too, and the bench shows it when it is not. The counter and the tsense box are not modelled yet.
+The comparator's 24.3 µm by 10.675 µm is counted by hand in tests/test_area.py from its rows, channels and ring. The model follows the writer, so a change to the writer must be made in the model too, and the bench shows it when it is not. The counter and the tsense box are not modelled yet.
