@@ -61,3 +61,28 @@ Every core bench renders templates/bench_core.sp.j2, starts the core from a VDD 
 | startup | 1 µs ramp with an EN cycle, and 1 ms ramp, at 20 and 50 °C | startup_fosc_error_pct |
 
 f_osc is the mean over at least five whole periods after 4 µs of settling, in a window of 16 µs at tt, 45 µs at slow and 10 µs at fast. A run with too few edges is extended by doubling, up to four windows, and one with fewer than two edges is a stopped oscillator (f_osc = 0).
+
+## Results
+
+The table comes from `.ci/run` on a clean clone of commit ff6626b, on the extracted tsense_core (2026-12-23 between 20:50 and 21:20 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks.
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| TRIM code | | 4 | 5 | 5 |
+| idd_ua at 27 °C | ≤ 4 µA | 1.27 | 0.94 | 1.87 |
+| power_uw at 27 °C | ≤ 2 µW, stretch | 1.52 | 1.13 | 2.25 |
+| error_c | ≤ 0.5 °C | 0.056 | 0.329 | 0.366 |
+| resolution_c | ≤ 0.1 °C/LSB | 0.028 | 0.036 | 0.022 |
+| rate_sps | ≥ 100 | 127.0 | 127.0 | 127.0 |
+| null_code of the sweep | 0 to 7 | 4.67 | 1.01 | 2.39 |
+| startup_fosc_error_pct | ≤ 1 % | 0.014 | 0.017 | 0.42 |
+
+![f_osc](img/core_fosc.svg)
+
+![error after calibration](img/core_error.svg)
+
+Over the 30 mismatch samples at tt, error_c runs from 0 to 0.81 °C, and two samples exceed 0.5 °C (0.81 and 0.52 °C). One TRIM code per corner does not null a curvature that moves with each sample's I_BIAS, whose sigma is about 20 %. resolution_c stays under 0.034 °C/LSB on every sample.
+
+The sweep's null at fast comes from bows that do not fall monotonically with the code, and doc/model.md shows that the bows are not resolved at the benches' 20 ns steps. The null codes are therefore no better than about a code.
+
+The whole `.ci/run` used 8,170 s of CPU (31 minutes on the eight cores of the working machine), so it cannot end within 60 minutes on two cores. The trim sweep (72 runs), the 90 runs of the mismatch samples and the four 1 ms ramps of the start-up bench take most of it.
