@@ -85,4 +85,4 @@ Over the 30 mismatch samples at tt, error_c runs from 0 to 0.81 °C, and two sam
 
 The sweep's null at fast comes from bows that do not fall monotonically with the code, and doc/model.md shows that the bows are not resolved at the benches' 20 ns steps. The null codes are therefore no better than about a code.
 
-The whole `.ci/run` used 8,170 s of CPU (31 minutes on the eight cores of the working machine), so it cannot end within 60 minutes on two cores. The trim sweep (72 runs), the 90 runs of the mismatch samples and the four 1 ms ramps of the start-up bench take most of it.
+The whole `.ci/run` used 8,170 s of CPU (31 minutes on the eight cores of the working machine), so it cannot end within 60 minutes on two cores. By run count and simulated length, the largest parts are the trim sweep (72 runs), the 90 runs of the mismatch samples and the six 1 ms ramps of the start-up bench. One conversion run at tt and 20 °C costs 21 s of CPU, one at slow 50 s.
