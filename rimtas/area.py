@@ -12,6 +12,7 @@ from .layout.canvas import Box
 from .layout.comparator import CELL as COMPARATOR_CELL, comparator_floorplan
 from .layout.core import LEADS, NOISY, QUIET
 from .layout.floorplan import Floorplan, Rows
+from .layout.instance import read_gds_cell
 from .layout.netlist import read_cell, to_nm
 from .layout.probe import Shape, Variant
 from .layout.pulse import CELL as PULSE_CELL, pulse_floorplan
@@ -518,17 +519,7 @@ def area_of(cell, design=None):
 
 def measured_box(gds, cell):
     """(width, height) in um of a cell's box in a GDS, as KLayout reads it."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RimtasError(f"{gds} not found (run 'python3 -m rimtas draw {cell}' first)")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RimtasError(f"cannot read {gds} ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise RimtasError(f"{gds} has no cell {cell}")
+    _, top = read_gds_cell(gds, cell, f"run 'python3 -m rimtas draw {cell}' first")
     found = top.dbbox()
     if found.empty():
         raise RimtasError(f"{gds}: cell {cell} is empty")

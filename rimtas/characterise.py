@@ -10,7 +10,7 @@ from . import ROOT, RimtasError
 from . import ngspice
 from .benches import bias, comparator, pulse
 from .benches.common import Setup
-from .netlist import spice_number
+from .coupling import read_wiring
 from .spec import DESIGN, corners, design_point
 
 CELLS = ("tsense_bias", "tsense_comparator", "tsense_pulse")
@@ -49,38 +49,12 @@ def netlist_paths(folder=None):
     return paths
 
 
-def wiring_capacitance(netlist, net, cell="tsense_core"):
-    """Sum in F of the extracted wiring capacitors that touch a net of the flat cell."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise RimtasError(f"{netlist} not found (make it with '{EXTRACT_COMMAND}')")
-    inside, found, total = False, False, 0.0
-    for number, line in enumerate(netlist.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not words[0][0] in "Cc":
-            if inside and net in words[1:]:
-                found = True
-            continue
-        if len(words) < 4:
-            raise RimtasError(f"{netlist}:{number}: capacitor line not understood: {line.strip()}")
-        if net in words[1:3]:
-            try:
-                value = spice_number(words[3])
-            except RimtasError:
-                raise RimtasError(f"{netlist}:{number}: capacitor value not understood: {words[3]}") from None
-            total += value
-            found = True
-    if not found:
-        raise RimtasError(f"{netlist}: net {net} not found in {cell}")
-    return total
+def wiring_capacitance(netlist, net):
+    """Sum in F of the extracted wiring capacitors that touch a net of a flat extracted cell."""
+    nets, wiring = read_wiring(netlist)
+    if net not in nets:
+        raise RimtasError(f"{netlist}: net {net} not found")
+    return 1e-15 * sum(value for pair, value in wiring.items() if net in pair)
 
 
 def corner_header(corner, folder):

@@ -337,8 +337,7 @@ def test_design_codes_are_the_model_picks():
     tables = load_fit()
     for corner, code in design_point()["tsense_core"]["trim"].items():
         params = core.corner_model(corner, tables)
-        null = model.null_code(params)
-        expected = model.pick_code(params) if 0 <= null <= 7 else trim.nearest_code(null)
+        expected = trim.nearest_code(model.null_code(params))
         assert code == expected, f"{corner}: design/tsense.toml holds code {code}, the model picks {expected}"
 
 

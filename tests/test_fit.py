@@ -381,7 +381,7 @@ def test_vc_wiring_of_a_missing_net_file_or_value_fails(tmp_path):
         characterise.wiring_capacitance(tmp_path / "absent.spice", "vc")
     garbled = tmp_path / "garbled.spice"
     garbled.write_text((CASES / "core_wiring.spice").read_text().replace("2.5e-15", "x2.5f"))
-    with pytest.raises(RimtasError, match="value not understood"):
+    with pytest.raises(RimtasError, match="cannot read the wiring capacitor"):
         characterise.wiring_capacitance(garbled, "vc")
 
 

@@ -227,7 +227,6 @@ def corner_model(corner, fit=None):
     if fit is None:
         from ..fit import load_fit
         fit = load_fit()
-    tables = fit
-    if corner not in tables:
-        raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(tables)})")
-    return Parameters.from_fit(tables[corner], where=f"design/fit.toml [fit.{corner}]")
+    if corner not in fit:
+        raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(fit)})")
+    return Parameters.from_fit(fit[corner], where=f"design/fit.toml [fit.{corner}]")

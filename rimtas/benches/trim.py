@@ -77,7 +77,7 @@ def model_figures(null, params):
     """
     predicted = model.null_code(params)
     inside = CODES[0] <= predicted <= CODES[-1]
-    code = model.pick_code(params) if inside else nearest_code(predicted)
+    code = nearest_code(predicted)
     return {"model_null_code": predicted, "model_null_inside": int(inside), "model_code": code,
             "code_distance": abs(code - nearest_code(null))}
 

@@ -21,11 +21,11 @@ class DrawnCell:
     points: dict = None      # label: (x, y) nm of its text, where a via stack may land on the pin
 
 
-def read_drawn(gds, cell):
-    """Outline and labelled pins of a cell that Rimtas drew, read from its GDS."""
+def read_gds_cell(gds, cell, hint):
+    """The layout of a GDS and one of its cells; hint says how to make a missing file."""
     gds = Path(gds)
     if not gds.is_file():
-        raise RimtasError(f"{gds} not found (draw {cell} first)")
+        raise RimtasError(f"{gds} not found ({hint})")
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -34,6 +34,13 @@ def read_drawn(gds, cell):
     top = layout.cell(cell)
     if top is None:
         raise RimtasError(f"{gds} has no cell {cell}")
+    return layout, top
+
+
+def read_drawn(gds, cell):
+    """Outline and labelled pins of a cell that Rimtas drew, read from its GDS."""
+    gds = Path(gds)
+    layout, top = read_gds_cell(gds, cell, f"draw {cell} first")
     pins = {label: (metal, nm_box(dbox)) for label, (metal, dbox) in labelled_pins(layout, top).items()}
     if not pins:
         raise RimtasError(f"{gds}: cell {cell} has no labelled pins")
