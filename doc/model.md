@@ -63,7 +63,7 @@ The hand checks are in tests/test_fit.py and tests/test_model.py:
 - n from one point, 72.48 nA through 1019.8 kΩ over 26.555 mV·ln 8, is 1.3386.
 - R1 from the kit's rhigh card at 35 °C is 1019.6 kΩ against 1019.78 kΩ from the deck.
 - C from 1.5 fF/µm² and 40 aF/µm of the 22.3 µm square is 0.7495 pF, as the AC deck gives.
-- f_osc at 50 °C and code 0 with every term of T_d and V_trip in use is 381.48 kHz worked by hand, to 0.1 %.
+- f_osc of a made-up corner at 50 °C and code 0, with every term of T_d and V_trip in use, is 381.48 kHz worked by hand, and the model gives it to 0.1 %. No fitted corner has been worked by hand.
 - The period of code 6 at tt and 35 °C from the fitted table is within 0.5 % of the pulse bench's own period formula.
 
 The slow corner's t_logic of 107 ns comes from a comparator delay that does not follow 1/I_BIAS there. The line misses the three delays by up to 3.7 ns at slow, against 0.15 ns at tt.
