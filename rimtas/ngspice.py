@@ -38,7 +38,8 @@ def render(template, **context):
         raise RimtasError(f"template {template}: {error}") from None
 
 
-def model_header(process="tt", res="typ", cap="typ", kit=KIT):
+def model_header(process="tt", res="typ", cap="typ", kit=KIT, sample=None):
+    """The kit's corner libraries; with a sample number, their mismatch sections and that seed, as signoff loads them."""
     if kit != KIT:
         kit_path(kit)
         raise RimtasError(f"kit '{kit}' has no model set in rimtas")
@@ -48,10 +49,26 @@ def model_header(process="tt", res="typ", cap="typ", kit=KIT):
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVE_LIB:
             raise RimtasError(f"unknown {name} corner '{value}'")
+    if sample is None:
+        return "\n".join([
+            f".lib cornerMOSlv.lib {MOS_LIB[process]}",
+            f".lib cornerRES.lib res_{res}",
+            f".lib cornerCAP.lib cap_{cap}",
+            ""])
+    if isinstance(sample, bool) or not isinstance(sample, int) or sample < 1:
+        raise RimtasError(f"a mismatch sample is a whole number from 1, not {sample!r}")
+
+    # The kit draws mismatch per instance in the order the deck is read, so
+    # the sections come in signoff's order to give its sample of that seed.
     return "\n".join([
-        f".lib cornerMOSlv.lib {MOS_LIB[process]}",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
+        f".lib cornerMOSlv.lib {MOS_LIB[process]}_mismatch",
+        f".lib cornerMOShv.lib {MOS_LIB[process]}_mismatch",
+        f".lib cornerRES.lib res_{res}_mismatch",
+        f".lib cornerCAP.lib cap_{cap}_mismatch",
+        ".lib cornerHBT.lib hbt_typ_mismatch",
+        f".lib cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        ".include sg13g2_bondpad.lib",
+        f".option seed={sample}",
         ""])
 
 

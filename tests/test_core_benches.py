@@ -26,17 +26,50 @@ def test_rising_edges_interpolate():
     assert core.rising_edges([0, 1, 2], [1.2, 0, 0], 0.6) == []
 
 
-def test_oscillation_counts_whole_periods():
+def test_oscillation_takes_the_first_periods():
     times, osc, _ = square(2e-6, 12)
     found = core.oscillation(times, osc, 3e-6, 20e-6, 1.2)
-    assert found.count == 9                      # edges 5 ns before 4, 6, ... 20 us
+    assert found.count == core.PERIODS + 1 and not found.short   # edges 5 ns before 4, 6 and 8 us
+    assert found.first == pytest.approx(3.995e-6, abs=1e-9)
     assert found.fosc == pytest.approx(500e3, rel=1e-3)
 
 
-def test_oscillation_with_too_few_edges_is_stopped():
+def test_oscillation_at_the_bound_with_two_edges_is_measured_and_short():
     times, osc, _ = square(2e-6, 12)
-    found = core.oscillation(times, osc, 3e-6, 13e-6, 1.2)
-    assert found.count == 5 and found.fosc == 0.0
+    found = core.oscillation(times, osc, 3e-6, 6.5e-6, 1.2, periods=3)
+    assert found.count == 2 and found.short
+    assert found.fosc == pytest.approx(500e3, rel=1e-3)
+
+
+def test_oscillation_with_one_edge_is_stopped():
+    times, osc, _ = square(2e-6, 12)
+    found = core.oscillation(times, osc, 3e-6, 5e-6, 1.2)
+    assert found.count == 1 and found.short and found.fosc == 0.0
+
+
+def test_sample_at_twice_the_model_period_is_measured_within_the_bound():
+    # a model period of 2 us and a sample that runs at 4 us: the bound allows 3 k model periods
+    run = core.Run("t20", 20, 4)
+    stop = core.bound(run, 2e-6)
+    assert stop == pytest.approx(run.start + core.BOUND_SPAN * core.PERIODS * 2e-6)
+    times, osc, _ = square(4e-6, 12)
+    found = core.oscillation(times, osc, run.start, stop, 1.2)
+    assert not found.short and found.fosc == pytest.approx(250e3, rel=1e-3)
+
+
+def test_bound_needs_a_period():
+    with pytest.raises(RimtasError, match="longest model period"):
+        core.bound(core.Run("t20", 20, 4), 0.0)
+
+
+def test_longest_period_takes_the_slowest_code_in_either_order():
+    # flat_model: 1.25 us of charge plus W_p
+    params = flat_model(wp0=[1.0e-6, 0.75e-6, 0.5e-6, 0.25e-6, 0.25e-6, 0.25e-6, 0.25e-6, 0.5e-6])
+    assert core.longest_period(params, [0, 3], [20, 50]) == pytest.approx(2.25e-6)
+    assert core.longest_period(params, [3, 0], [50, 20]) == pytest.approx(2.25e-6)
+    assert core.longest_period(params, [3], [20]) == pytest.approx(1.5e-6)
+    with pytest.raises(RimtasError, match="no code"):
+        core.longest_period(params, [], [20])
 
 
 def test_mean_current_against_hand_value():
@@ -84,9 +117,9 @@ def test_window_counter_reads_both_numbers():
         core.window_counter({})
 
 
-def test_unknown_corner_has_no_window():
-    with pytest.raises(RimtasError, match="no simulated window"):
-        core.corner_window("nokit")
+def test_bench_period_of_an_unknown_corner_fails():
+    with pytest.raises(RimtasError, match="no fit for corner 'nokit'"):
+        core.bench_period("nokit", [0], [20])
 
 
 # CONVERSION
@@ -343,35 +376,53 @@ def test_design_codes_are_the_model_picks():
 
 # TIME STEP RETRIES
 
-def fake_runs(monkeypatch, tmp_path, failures):
-    """ngspice stops on a time step too small for the first runs, then writes a short wave."""
+def fake_runs(monkeypatch, tmp_path, failures, edges=3, end=2e-5):
+    """ngspice stops on a time step too small for the first runs, then writes a wave with edges every 2 us."""
     from rimtas import ngspice
     from rimtas.benches.common import Setup
     calls = []
 
-    def run(text, folder, expect=()):
+    def run(text, folder, expect=(), may_fail=()):
         calls.append(text)
         if len(calls) <= failures:
-            raise ngspice.NgspiceError("doAnalyses: TRAN:  Timestep too small; time = 1e-06")
+            raise ngspice.NgspiceError("deck.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-06")
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "wave.txt").write_text("0 0 0 0\n1e-05 0 1e-05 0\n")
+        rows = []
+        for index in range(edges):
+            rising = 6e-6 + 2e-6 * index
+            rows += [f"{rising - 1e-9} 0 {rising - 1e-9} 0", f"{rising} 1.2 {rising} 0"]
+        rows.append(f"{end} 0 {end} 0")
+        (folder / "wave.txt").write_text("0 0 0 0\n" + "\n".join(rows) + "\n")
         return {"points": 2}
 
     monkeypatch.setattr(ngspice, "run", run)
-    monkeypatch.setattr(core, "deck", lambda run, setup, stop, max_step, options: f"{max_step} {options}")
+    monkeypatch.setattr(core, "deck", lambda run, setup, stop, max_step, options, periods: f"{max_step} {options}")
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, "given")
     return calls, setup
 
 
-def test_stopped_step_runs_again_down_to_the_relaxed_options(monkeypatch, tmp_path):
-    calls, setup = fake_runs(monkeypatch, tmp_path, 3)
-    core.simulate_once(core.Run("t20", 20, 0), setup, 1e-5)
-    assert calls == [f"{core.MAX_STEP} {core.OPTIONS}", f"1.3e-08 {core.OPTIONS}", f"5e-09 {core.OPTIONS}",
-                     f"{core.MAX_STEP} method=gear reltol=1e-3 rshunt=1e12"]
+def test_stopped_step_runs_again_with_a_shorter_step_only(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 1)
+    core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+    assert calls == [f"{core.MAX_STEP} {core.OPTIONS}"] + [f"{step} {core.OPTIONS}" for step in core.RETRY_STEPS]
+    assert all(step < core.MAX_STEP for step in core.RETRY_STEPS)
 
 
-def test_stopped_step_on_every_attempt_fails(monkeypatch, tmp_path):
-    calls, setup = fake_runs(monkeypatch, tmp_path, 4)
-    with pytest.raises(RimtasError, match="Timestep too small"):
-        core.simulate_once(core.Run("t20", 20, 0), setup, 1e-5)
-    assert len(calls) == 4
+def test_stopped_step_on_every_attempt_fails_with_the_deck(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 1 + len(core.RETRY_STEPS))
+    with pytest.raises(RimtasError, match="deck.sp.*Timestep too small"):
+        core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+    assert len(calls) == 1 + len(core.RETRY_STEPS)
+
+
+def test_run_that_ends_early_without_its_edges_fails(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 0, edges=1, end=8e-6)
+    with pytest.raises(RimtasError, match="before its bound"):
+        core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+
+
+def test_run_that_ends_at_its_last_edge_is_measured(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 0, edges=3, end=10.1e-6)
+    times, osc, _, stop = core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+    found = core.oscillation(times, osc, 5e-6, stop, 1.2)
+    assert found.fosc == pytest.approx(500e3, rel=1e-6) and not found.short

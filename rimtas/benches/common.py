@@ -44,11 +44,14 @@ def local_setup(bench, cell, args):
     if not netlist.is_file():
         hint = "run 'python3 -m rimtas render'" if kind == "schematic" else "extract the layout or give --schematic"
         raise RimtasError(f"{netlist} not found ({hint})")
-    folder = ROOT / "build" / "bench" / bench / args.corner / kind
+    sample = getattr(args, "sample", None)
+    folder = ROOT / "build" / "bench" / bench / args.corner / (kind if sample is None else f"{kind}_sample{sample}")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"))
-                      + f".option seed=1\n.temp {corner.get('temp', 27)}\n.param vdd={corner['vdd']}\n")
+    models = ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"),
+                                  sample=sample)
+    header.write_text(models + (".option seed=1\n" if sample is None else "")
+                      + f".temp {corner.get('temp', 27)}\n.param vdd={corner['vdd']}\n")
     return Setup(args.corner, header, netlist.resolve(), folder, kind)
 
 
@@ -61,6 +64,7 @@ def add_local_options(parser, cell):
     parser.add_argument("--schematic", action="store_true", help=f"simulate build/spice/{cell}.spice")
     parser.add_argument("--netlist", help=f"simulate this netlist of {cell}")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    parser.add_argument("--sample", type=int, help="mismatch sample of this seed, as signoff's sample N")
 
 
 def figures_text(values):

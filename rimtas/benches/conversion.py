@@ -87,13 +87,14 @@ def measure(run, times, osc, current, stop):
 def run_bench(setup, jobs, temperatures=TEMPERATURES, code=None):
     code = core.trim_code(setup.corner) if code is None else code
     window_cycles, overhead_cycles = core.window_counter()
-    window = core.corner_window(setup.corner)
+    period = core.bench_period(setup.corner, [code], TEMPERATURES)
     runs = [core.Run(f"t{temp}", temp, code, title="conversion") for temp in temperatures]
-    measured = core.run_all(runs, setup, window, measure, jobs)
+    measured = core.run_all(runs, setup, period, measure, jobs)
     fosc = {run.temp: measured[run.name].fosc for run in runs}
     values = figures(fosc, window_cycles, overhead_cycles)
     values["code"] = code
     values.update({f"periods_{run.temp}": max(measured[run.name].count - 1, 0) for run in runs})
+    values["short_runs"] = sum(1 for run in runs if measured[run.name].short)
 
     # A missing or stale fit leaves fosc_error_pct unprinted, so the model row fails and the others stand.
     try:
@@ -122,4 +123,6 @@ def main(argv):
     setup = setup_for("conversion", core.CELL, args)
     started = time.monotonic()
     temperatures = SAMPLE_TEMPERATURES if sample_run(setup) else TEMPERATURES
-    publish(setup, run_bench(setup, args.jobs, temperatures, args.code), started)
+    values = run_bench(setup, args.jobs, temperatures, args.code)
+    values["cpu_s"] = core.cpu_seconds()
+    publish(setup, values, started)

@@ -1,6 +1,7 @@
 import concurrent.futures
 import math
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -11,26 +12,26 @@ from ..spec import design_point
 
 CELL = "tsense_core"
 REFCLK_HZ = 32768
-MIN_PERIODS = 5
+LOAD = "10f"            # the counter's clock input and its wire
+
+# RUN LENGTH
+PERIODS = 2             # periods a run measures, k; the convergence study shows the periods agree
+BOUND_SPAN = 3          # the bound allows BOUND_SPAN * k of the longest model period
+EDGE_NAME = "osc_edge"  # measures on the rising edges of OSC, which end the run
 
 # TIMING (s)
 RAMP = 1e-6
 SETTLE = 4e-6           # from the end of the ramp or the rise of EN to the first counted edge
-STEP = 1e-9
-MAX_STEP = 20e-9
-OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
-# A run that stops on a time step too small is run again with these largest
-# steps and options, in turn. The last relaxes reltol, which cleared the
-# 1 ms ramp at fast and 50 degC where every smaller step had stopped.
-RERUNS = ((13e-9, None), (5e-9, None), (MAX_STEP, "method=gear reltol=1e-3 rshunt=1e12"))
-LONGEST_WINDOW = 4          # a slow run is extended up to this many windows
 EN_EDGE = 10e-9
-LOAD = "10f"            # the counter's clock input and its wire
+STEP = 1e-9
 
-# Simulated window after the settling time. A run with fewer than
-# MIN_PERIODS + 1 edges in it is extended, as tt and slow were at 20 to
-# 30 degC in the runs with the extracted cells.
-WINDOW = {"tt": 16e-6, "slow": 45e-6, "fast": 10e-6}
+# INTEGRATION
+# The largest step and the options come from the convergence study. A run
+# that stops on a time step too small is run again with the smaller largest
+# steps of RETRY_STEPS, in turn, and never with a looser tolerance.
+MAX_STEP = 5e-9
+RETRY_STEPS = (2.5e-9,)
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 
 
 @dataclass
@@ -42,6 +43,7 @@ class Run:
     en_low: float = None     # EN falls here and rises again at en_high
     en_high: float = None
     title: str = "run"
+    max_step: float = MAX_STEP
 
     @property
     def start(self):
@@ -51,16 +53,11 @@ class Run:
 
 @dataclass
 class Oscillation:
-    fosc: float              # Hz, 0 where fewer than MIN_PERIODS whole periods were seen
-    count: int               # OSC rising edges, one for each reset of V_C, in the window
+    fosc: float              # Hz, 0 where fewer than two edges were seen
+    count: int               # OSC rising edges used, one for each reset of V_C
     first: float
     last: float
-
-
-def corner_window(corner):
-    if corner not in WINDOW:
-        raise RimtasError(f"no simulated window for corner '{corner}' (known: {', '.join(WINDOW)})")
-    return WINDOW[corner]
+    short: bool = False      # the bound came before PERIODS whole periods
 
 
 def trim_code(corner, design=None):
@@ -90,14 +87,56 @@ def window_counter(design=None):
     return tuple(values)
 
 
+# BOUND
+
+def longest_period(params, codes, temperatures):
+    """The longest model period over the codes and temperatures of a bench."""
+    from .. import model
+    periods = []
+    for code in codes:
+        for temp in temperatures:
+            frequency = model.f_osc(params, temp, code)
+            if not frequency > 0:
+                raise RimtasError(f"the model gives no period at code {code} and {temp} degC ({frequency!r} Hz)")
+            periods.append(1 / frequency)
+    if not periods:
+        raise RimtasError("no code or temperature to bound the runs by")
+    return max(periods)
+
+
+def bound(run, period, periods=PERIODS):
+    """End of simulated time: the settling time and BOUND_SPAN * k of the longest model period."""
+    if not period > 0:
+        raise RimtasError(f"the longest model period is {period!r} s")
+    return run.start + BOUND_SPAN * periods * period
+
+
+def bench_period(corner, codes, temperatures):
+    """Longest model period of a bench from design/fit.toml.
+
+    The bound only limits simulated time, so the fit is read without holding
+    it to the design digest, and a planted fault still runs to a bound.
+    """
+    from ..fit import FIT_PATH, load_fit
+    from ..model import Parameters
+    from ..spec import read_toml
+    written = read_toml(FIT_PATH).get("fit", {}).get("design_digest")
+    tables = load_fit(digest=written)
+    if corner not in tables:
+        raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(tables)})")
+    params = Parameters.from_fit(tables[corner], where=f"design/fit.toml [fit.{corner}]")
+    return longest_period(params, codes, temperatures)
+
+
 # DECK
 
-def deck(run, setup, stop, max_step=MAX_STEP, options=OPTIONS):
+def deck(run, setup, stop, max_step, options=OPTIONS, periods=PERIODS):
     bits = [(run.code >> bit) & 1 for bit in range(3)]
     return ngspice.render("bench_core.sp.j2", title=run.title, temp=run.temp, corner=setup.corner,
                           header=setup.header, netlist=setup.netlist, ramp=run.ramp, en_low=run.en_low,
                           en_high=run.en_high, en_edge=EN_EDGE, bits=bits, load=LOAD, step=STEP, stop=stop,
-                          max_step=max_step, options=options)
+                          max_step=max_step, options=options, start=run.start, edges=periods + 1,
+                          edge_name=EDGE_NAME, level=vdd_of(setup) / 2)
 
 
 def read_wave(path):
@@ -134,11 +173,17 @@ def rising_edges(times, values, level):
     return edges
 
 
-def oscillation(times, osc, start, stop, vdd):
-    edges = [edge for edge in rising_edges(times, osc, vdd / 2) if start <= edge <= stop]
-    if len(edges) < MIN_PERIODS + 1:
-        return Oscillation(0.0, len(edges), math.nan, math.nan)
-    return Oscillation((len(edges) - 1) / (edges[-1] - edges[0]), len(edges), edges[0], edges[-1])
+def oscillation(times, osc, start, stop, vdd, periods=PERIODS):
+    """f_osc from the first periods + 1 rising edges of OSC from start to stop.
+
+    A run that reached stop with fewer edges is measured from those it has,
+    and marked short. Fewer than two edges is a stopped oscillator.
+    """
+    edges = [edge for edge in rising_edges(times, osc, vdd / 2) if start <= edge <= stop][:periods + 1]
+    if len(edges) < 2:
+        return Oscillation(0.0, len(edges), math.nan, math.nan, True)
+    return Oscillation((len(edges) - 1) / (edges[-1] - edges[0]), len(edges), edges[0], edges[-1],
+                       len(edges) < periods + 1)
 
 
 def mean_current(times, current, start, stop):
@@ -169,51 +214,53 @@ def vdd_of(setup):
         raise RimtasError(f"SIGNOFF_VDD is not a number: {value!r}") from None
 
 
-def simulate_once(run, setup, stop):
-    """Run one deck; a time step too small is run again with smaller largest steps, and said so."""
-    folder = setup.folder / run.name
-    attempts = ((MAX_STEP, None), *RERUNS)
-    for attempt, (max_step, options) in enumerate(attempts):
-        try:
-            ngspice.run(deck(run, setup, stop, max_step, options or OPTIONS), folder, expect=("points",))
-            break
-        except ngspice.NgspiceError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
-                raise
-            step, changed = attempts[attempt + 1]
-            print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
-                  f"of at most {step * 1e9:.0f} ns" + (f" and {changed}" if changed else ""), file=sys.stderr)
-    times, osc, current = read_wave(folder / "wave.txt")
-    if times[-1] < stop * 0.999:
-        raise RimtasError(f"{folder}: the run ended at {times[-1]:.4g} s, before {stop:.4g} s")
-    return times, osc, current
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def simulate(run, setup, window):
-    """Run one deck and return its waveform and the end of its counted window.
+def simulate(run, setup, period, periods=PERIODS, options=OPTIONS):
+    """Run one deck up to its bound, or until ngspice's autostop after the last measured edge.
 
-    A run that oscillates too slowly for MIN_PERIODS whole periods in the
-    window is run again with a window twice as long, up to LONGEST_WINDOW
-    windows. A run with fewer than two edges has stopped and is not extended.
+    A run that stops on a time step too small is run again with each step
+    of RETRY_STEPS below the run's own, and a run that still fails raises
+    with its deck named.
     """
     started = time.monotonic()
-    span = window
-    while True:
-        stop = run.start + span
-        times, osc, current = simulate_once(run, setup, stop)
-        count = oscillation(times, osc, run.start, stop, vdd_of(setup)).count
-        if count >= MIN_PERIODS + 1 or count < 2 or span >= window * LONGEST_WINDOW:
+    stop = bound(run, period, periods)
+    folder = setup.folder / run.name
+    steps = [run.max_step] + [step for step in RETRY_STEPS if step < run.max_step]
+    may_fail = tuple(f"{EDGE_NAME}{index}" for index in range(1, periods + 2))
+    for attempt, max_step in enumerate(steps):
+        try:
+            ngspice.run(deck(run, setup, stop, max_step, options, periods), folder, expect=("points",),
+                        may_fail=may_fail)
             break
-        span *= 2
-        print(f"{CELL}: {setup.corner} {run.name}: {count} edges, run again over {span * 1e6:.0f} us", file=sys.stderr)
-    print(f"{CELL}: {setup.corner} {run.name} done in {time.monotonic() - started:.0f} s", file=sys.stderr)
+        except ngspice.NgspiceError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+            print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
+                  f"of at most {steps[attempt + 1] * 1e9:.3g} ns", file=sys.stderr)
+    times, osc, current = read_wave(folder / "wave.txt")
+    found = oscillation(times, osc, run.start, stop, vdd_of(setup), periods)
+    if times[-1] < stop * 0.999 and found.short:
+        raise RimtasError(f"{folder / 'deck.sp'}: the run ended at {times[-1]:.4g} s, before its bound of "
+                          f"{stop:.4g} s, with {found.count} edges")
+    if found.short:
+        state = "stopped" if found.fosc == 0 else f"measured from {found.count} edges"
+        print(f"{CELL}: {setup.corner} {run.name}: {found.count} edges by the bound of {stop * 1e6:.1f} us, "
+              f"{state}", file=sys.stderr)
+    print(f"{CELL}: {setup.corner} {run.name} done in {time.monotonic() - started:.0f} s, "
+          f"{times[-1] * 1e6:.1f} us simulated", file=sys.stderr)
     return times, osc, current, stop
 
 
-def run_all(runs, setup, window, measure, jobs):
+def run_all(runs, setup, period, measure, jobs):
     """measure(run, times, osc, current, stop) for every run, in parallel; returns {run.name: result}."""
     def one(run):
-        return run.name, measure(run, *simulate(run, setup, window))
+        return run.name, measure(run, *simulate(run, setup, period))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return dict(pool.map(one, runs))

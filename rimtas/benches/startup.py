@@ -7,16 +7,27 @@ from .common import add_local_options, publish, setup_for
 
 TEMPERATURES = (20, 50)
 SLOW_RAMP = 1e-3
-EN_OFF = 5e-6            # EN is held low this long, after the reference window
-REFERENCE_SPAN = 1.5     # the reference window, in corner windows, since it cannot be extended
+EN_OFF = 5e-6            # EN is held low this long, once the sensor has settled after the 1 us ramp
+
+# The 1 ms ramps take their largest step from their own study against the
+# row, since they cost most per run. Their f_osc is held to a 1 us ramp run at
+# the same step, so that the step's own error in f_osc cancels.
+RAMP_MAX_STEP = core.MAX_STEP
 
 
-def runs_at(temp, code, window):
-    """The 1 us ramp, whose first window is the conversion bench's f_osc and is followed by an EN cycle, and the 1 ms ramp."""
-    en_low = core.RAMP + core.SETTLE + window * REFERENCE_SPAN
-    fast = core.Run(f"fast_t{temp}", temp, code, en_low=en_low, en_high=en_low + EN_OFF, title="1 us ramp and EN cycle")
-    slow = core.Run(f"slow_t{temp}", temp, code, ramp=SLOW_RAMP, title="1 ms ramp")
-    return fast, slow
+def runs_at(temp, code):
+    """The runs of one temperature: {name: Run}."""
+    en_low = core.RAMP + core.SETTLE
+    runs = {
+        "reference": core.Run(f"reference_t{temp}", temp, code, title="1 us ramp"),
+        "enable": core.Run(f"enable_t{temp}", temp, code, en_low=en_low, en_high=en_low + EN_OFF,
+                           title="1 us ramp and EN cycle"),
+        "ramp": core.Run(f"ramp_t{temp}", temp, code, ramp=SLOW_RAMP, title="1 ms ramp", max_step=RAMP_MAX_STEP),
+    }
+    if RAMP_MAX_STEP != core.MAX_STEP:
+        runs["ramp_reference"] = core.Run(f"ramp_reference_t{temp}", temp, code, title="1 us ramp at the ramp's step",
+                                          max_step=RAMP_MAX_STEP)
+    return runs
 
 
 def error_pct(fosc, reference):
@@ -26,7 +37,7 @@ def error_pct(fosc, reference):
 
 
 def figures(measured):
-    """measured: {temp: {"reference", "enable", "ramp": f_osc in Hz}} -> printed figures."""
+    """measured: {temp: {"reference", "enable", "ramp"[, "ramp_reference"]: f_osc in Hz}} -> printed figures."""
     missing = [temp for temp in TEMPERATURES if temp not in measured]
     if missing:
         raise RimtasError(f"startup: no run at {', '.join(map(str, missing))} degC")
@@ -37,39 +48,30 @@ def figures(measured):
         if absent:
             raise RimtasError(f"startup {temp} degC: no f_osc after {', '.join(absent)}")
         values[f"fosc_khz_{temp}"] = row["reference"] / 1e3
+        references = {"enable": row["reference"], "ramp": row.get("ramp_reference", row["reference"])}
         for name in ("enable", "ramp"):
-            values[f"{name}_error_pct_{temp}"] = error_pct(row[name], row["reference"])
+            values[f"{name}_error_pct_{temp}"] = error_pct(row[name], references[name])
             errors.append(values[f"{name}_error_pct_{temp}"])
     values["startup_fosc_error_pct"] = max(errors)
     return values
 
 
-def measure_fast(run, times, osc, current, stop):
-    """f_osc in the window after the ramp, and in the window after EN rises again."""
-    vdd = core.vdd_of(None)
-    reference = core.oscillation(times, osc, core.RAMP + core.SETTLE, run.en_low, vdd)
-    enable = core.oscillation(times, osc, run.start, stop, vdd)
-    return {"reference": reference.fosc, "enable": enable.fosc}
-
-
-def measure_slow(run, times, osc, current, stop):
-    return {"ramp": core.oscillation(times, osc, run.start, stop, core.vdd_of(None)).fosc}
+def measure(run, times, osc, current, stop):
+    return core.oscillation(times, osc, run.start, stop, core.vdd_of(None))
 
 
 def run_bench(setup, jobs):
     code = core.trim_code(setup.corner)
-    window = core.corner_window(setup.corner)
-    pairs = [runs_at(temp, code, window) for temp in TEMPERATURES]
+    period = core.bench_period(setup.corner, [code], TEMPERATURES)
+    named = {temp: runs_at(temp, code) for temp in TEMPERATURES}
 
-    def measure(run, *wave):
-        return (measure_fast if run.en_low is not None else measure_slow)(run, *wave)
-
-    # The 1 us run simulates its first window, the EN cycle and a second window.
-    results = core.run_all([run for pair in pairs for run in pair], setup, window, measure, jobs)
-    measured = {}
-    for temp, (fast, slow) in zip(TEMPERATURES, pairs):
-        measured[temp] = {**results[fast.name], **results[slow.name]}
-    return figures(measured)
+    # The 1 ms ramps go first, since they are the longest.
+    runs = sorted((run for group in named.values() for run in group.values()), key=lambda run: -run.ramp)
+    results = core.run_all(runs, setup, period, measure, jobs)
+    measured = {temp: {name: results[run.name].fosc for name, run in group.items()} for temp, group in named.items()}
+    values = figures(measured)
+    values["short_runs"] = sum(1 for result in results.values() if result.short)
+    return values
 
 
 def main(argv):
@@ -80,4 +82,6 @@ def main(argv):
     args = parser.parse_args(argv)
     setup = setup_for("startup", core.CELL, args)
     started = time.monotonic()
-    publish(setup, run_bench(setup, args.jobs), started)
+    values = run_bench(setup, args.jobs)
+    values["cpu_s"] = core.cpu_seconds()
+    publish(setup, values, started)

@@ -11,8 +11,8 @@ TEMPERATURE = 27
 def figures(oscillation, current, vdd):
     """Supply current averaged over whole periods; a stopped oscillator has no periods to average over."""
     if oscillation.fosc <= 0:
-        raise RimtasError(f"supply: the oscillator gave {oscillation.count} edges, fewer than "
-                          f"{core.MIN_PERIODS + 1}, so there is no whole period to average over")
+        raise RimtasError(f"supply: the oscillator gave {oscillation.count} edges, so there is no whole "
+                          f"period to average over")
     idd = -current
     return {"idd_ua": idd * 1e6, "power_uw": idd * vdd * 1e6, "fosc_khz": oscillation.fosc / 1e3,
             "periods": oscillation.count - 1}
@@ -26,8 +26,10 @@ def measure(run, times, osc, current, stop):
 
 
 def run_bench(setup, jobs):
-    run = core.Run(f"t{TEMPERATURE}", TEMPERATURE, core.trim_code(setup.corner), title="supply")
-    return core.run_all([run], setup, core.corner_window(setup.corner), measure, jobs)[run.name]
+    code = core.trim_code(setup.corner)
+    run = core.Run(f"t{TEMPERATURE}", TEMPERATURE, code, title="supply")
+    period = core.bench_period(setup.corner, [code], [TEMPERATURE])
+    return core.run_all([run], setup, period, measure, jobs)[run.name]
 
 
 def main(argv):
@@ -37,4 +39,6 @@ def main(argv):
     args = parser.parse_args(argv)
     setup = setup_for("supply", core.CELL, args)
     started = time.monotonic()
-    publish(setup, run_bench(setup, args.jobs), started)
+    values = run_bench(setup, args.jobs)
+    values["cpu_s"] = core.cpu_seconds()
+    publish(setup, values, started)

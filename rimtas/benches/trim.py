@@ -88,11 +88,13 @@ def measure(run, times, osc, current, stop):
 
 def run_bench(setup, jobs, codes=CODES):
     runs = [core.Run(f"c{code}_t{temp}", temp, code, title=f"trim code {code}") for code in codes for temp in TEMPERATURES]
-    measured = core.run_all(runs, setup, core.corner_window(setup.corner), measure, jobs)
+    period = core.bench_period(setup.corner, codes, TEMPERATURES)
+    measured = core.run_all(runs, setup, period, measure, jobs)
     fosc = {}
     for run in runs:
         fosc.setdefault(run.code, {})[run.temp] = measured[run.name].fosc
     values = figures(fosc)
+    values["short_runs"] = sum(1 for run in runs if measured[run.name].short)
 
     # A missing or stale fit leaves code_distance unprinted, so the model row fails and the others stand.
     try:
@@ -111,4 +113,6 @@ def main(argv):
     args = parser.parse_args(argv)
     setup = setup_for("trim", core.CELL, args)
     started = time.monotonic()
-    publish(setup, run_bench(setup, args.jobs), started)
+    values = run_bench(setup, args.jobs)
+    values["cpu_s"] = core.cpu_seconds()
+    publish(setup, values, started)

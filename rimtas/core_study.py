@@ -1,0 +1,133 @@
+import concurrent.futures
+import re
+import sys
+import time
+from dataclasses import dataclass
+
+from . import RimtasError
+from .benches import core, trim
+
+TEMPERATURES = (20, 35, 50)
+STUDY_PERIODS = 4        # periods of each study run, so that the first core.PERIODS can be held to them
+BOW_TOLERANCE = 0.02     # degC, a tenth of the 0.2 degC that separates neighbouring codes' bows
+FOSC_TOLERANCE = 0.05    # % of f_osc
+REFERENCE = ("method=gear reltol=1e-6 rshunt=1e12", 2e-9)
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    options: str
+    max_step: float
+
+
+def settings(max_step=core.MAX_STEP, options=core.OPTIONS):
+    return (Setting("bench", options, max_step), Setting("halved", options, max_step / 2),
+            Setting("reference", *REFERENCE))
+
+
+@dataclass
+class Result:
+    edges: list          # rising edges of OSC from the run's start
+    cpu: float           # s, ngspice's analysis time
+
+
+def frequency(edges, periods):
+    """f_osc from the first periods + 1 edges; the study needs them all."""
+    if len(edges) < periods + 1:
+        raise RimtasError(f"{len(edges)} edges, fewer than the {periods + 1} the study needs")
+    used = edges[:periods + 1]
+    return periods / (used[-1] - used[0])
+
+
+def analysis_time(folder):
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise RimtasError(f"{log} not found")
+    found = ANALYSIS_TIME.findall(log.read_text())
+    if not found:
+        raise RimtasError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+def compare(results, periods=core.PERIODS):
+    """results: {setting name: {temp: Result}} -> rows of figures and differences from the reference."""
+    for name in ("bench", "halved", "reference"):
+        if name not in results:
+            raise RimtasError(f"convergence: no runs at the {name} setting")
+        missing = [temp for temp in TEMPERATURES if temp not in results[name]]
+        if missing:
+            raise RimtasError(f"convergence: the {name} setting has no run at {', '.join(map(str, missing))} degC")
+    figures = {}
+    for name, runs in results.items():
+        fosc = {temp: frequency(runs[temp].edges, periods) for temp in TEMPERATURES}
+        longer = {temp: frequency(runs[temp].edges, STUDY_PERIODS) for temp in TEMPERATURES}
+        bow = trim.bow(*(fosc[temp] for temp in TEMPERATURES))
+        if bow is None:
+            raise RimtasError(f"convergence: f_osc of the {name} setting does not rise from 20 to 50 degC")
+        figures[name] = {"fosc": fosc, "bow": bow, "cpu": sum(run.cpu for run in runs.values()),
+                         "periods_pct": max(abs(fosc[temp] - longer[temp]) / longer[temp] * 100 for temp in TEMPERATURES)}
+    reference = figures["reference"]
+    for name, row in figures.items():
+        row["fosc_pct"] = max(abs(row["fosc"][temp] - reference["fosc"][temp]) / reference["fosc"][temp] * 100
+                              for temp in TEMPERATURES)
+        row["bow_c"] = abs(row["bow"] - reference["bow"])
+    bench, halved = figures["bench"], figures["halved"]
+    figures["halving"] = {
+        "fosc_pct": max(abs(bench["fosc"][temp] - halved["fosc"][temp]) / halved["fosc"][temp] * 100 for temp in TEMPERATURES),
+        "bow_c": abs(bench["bow"] - halved["bow"])}
+    return figures
+
+
+def verdict(figures):
+    """Failures of one case: the bench and the halved step against the reference, and against each other."""
+    failures = []
+    for name in ("bench", "halved", "halving"):
+        row = figures[name]
+        against = "the halved step" if name == "halving" else "the reference"
+        label = "bench" if name == "halving" else name
+        if row["fosc_pct"] > FOSC_TOLERANCE:
+            failures.append(f"{label} f_osc {row['fosc_pct']:.3f} % from {against}")
+        if row["bow_c"] > BOW_TOLERANCE:
+            failures.append(f"{label} bow {row['bow_c']:.3f} degC from {against}")
+    if figures["reference"]["periods_pct"] > FOSC_TOLERANCE:
+        failures.append(f"{core.PERIODS} periods differ by {figures['reference']['periods_pct']:.3f} % "
+                        f"from {STUDY_PERIODS}")
+    return failures
+
+
+def run_case(setup, code, jobs, steps=None):
+    """Every setting at the bow temperatures, for one corner and netlist; returns {setting: {temp: Result}}."""
+    period = core.bench_period(setup.corner, [code], TEMPERATURES)
+    jobs_list = [(setting, temp) for setting in (steps or settings()) for temp in TEMPERATURES]
+
+    def one(job):
+        setting, temp = job
+        run = core.Run(f"{setting.name}_t{temp}", temp, code, title=f"convergence, {setting.name}",
+                       max_step=setting.max_step)
+        times, osc, _, stop = core.simulate(run, setup, period, STUDY_PERIODS, setting.options)
+        edges = [edge for edge in core.rising_edges(times, osc, core.vdd_of(setup) / 2) if run.start <= edge <= stop]
+        return setting.name, temp, Result(edges, analysis_time(setup.folder / run.name))
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for name, temp, result in pool.map(one, jobs_list):
+            results.setdefault(name, {})[temp] = result
+    return results
+
+
+def table(rows):
+    """rows: [(corner, case, code, figures)] -> markdown lines."""
+    lines = ["| corner | case | code | setting | largest step (ns) | reltol | f_osc 20/35/50 (kHz) | bow (degC) | "
+             "f_osc from reference (%) | bow from reference (degC) | CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, case, code, figures, steps in rows:
+        for setting in steps:
+            row = figures[setting.name]
+            reltol = re.search(r"reltol=(\S+)", setting.options)
+            lines.append(f"| {corner} | {case} | {code} | {setting.name} | {setting.max_step * 1e9:g} | "
+                         f"{reltol.group(1) if reltol else ''} | "
+                         + "/".join(f"{row['fosc'][temp] / 1e3:.3f}" for temp in TEMPERATURES)
+                         + f" | {row['bow']:+.4f} | {row['fosc_pct']:.4f} | {row['bow_c']:.4f} | {row['cpu']:.0f} |")
+    return lines
