@@ -90,7 +90,7 @@ LIMIT_CASES = {
 }
 
 
-# Rows measured but not yet gated; their limits stand in the comparator's pending row.
+# Printed without a row, its figure code tested against 5 mV either way
 UNGATED = {"comparator_offset": 5}
 
 
