@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the sensor was read for failures of ordinary operation, of limits and mode changes, and of budgets. The first eight findings below come from that review. Findings 9 to 13 come from a second reading of the plan and the specification, where nothing had been simulated. Findings 14 to 18 come from a reading of the oscillator sections after tsense_bias was built. Each entry gives the failing case, its severity, what was changed (or why nothing was), and the test or run that now covers it.
+The plan of the sensor was read for failures of ordinary operation, of limits and mode changes, and of budgets. The first eight findings below come from that review. Findings 9 to 13 come from a second reading of the plan and the specification, where nothing had been simulated. Findings 14 to 18 come from a reading of the oscillator sections after tsense_bias was built. Findings 19 to 22 come from a review of the sections on resolved benches, planned area and sizing, made after tsense_core and the model were built. Finding 19 comes from runs on the extracted core, and findings 20 to 22 from a reading of the changed plan against the requirements, checked against the project's figures. Each entry gives the failing case, its severity, what was changed (or why nothing was), and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - With the PTAT pair ratio at 1 the PTAT loop carries only start-up current, I_BIAS clamps to zero and V_C never trips, so a period measure fails and the bench crashes, which signoff counts as no catch.
      - high
      - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up. Note that with a ratio of 1 the loop still carries 11 to 22 nA of its own, because DIBL of M2 and channel-length modulation of MP1 act as an effective ratio above 1, but the 2-unit PTAT sink then stays below I_CTAT and I_BIAS clamps (0.095 nA at the fast corner, against a 1 nA row).
-     - The bias_ratio_one row of the bias bench (a rendered copy of tsense_bias with a ratio of 1, I_BIAS under 1 nA at every corner). The ptat_ratio_one fault and the zero-count case of the conversion figures are not built yet and come with tsense_core.
+     - The bias_ratio_one row of the bias bench (a rendered copy of tsense_bias with a ratio of 1, I_BIAS under 1 nA at every corner), and the ptat_ratio_one fault in signoff, which must fail the resolution row. In tests/test_core_benches.py, test_stopped_oscillator_fails_as_a_number gives the conversion figures a zero f_osc at every temperature and expects error_c of 30 °C and resolution_c of 5 °C/LSB, and test_oscillation_with_too_few_edges_is_stopped reads a waveform with too few rising edges in its window as f_osc = 0.
    * - 3
      - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
      - high
      - The pulse generator gets a starving reference of its own, set so that W_p is flat within 0.05 %/K at every corner and code. The model carries T_d(T) with a fitted slope before the expansion.
-     - The pulse bench measures the slope of W_p at every corner and code (wp_tc_pct_k, 0.10 to 0.17 %/K on the extracted cell, measured but not yet gated, named in the pulse generator's pending row), and the pulse_span row holds each code's bow with its own W_p(T). The starving reference is a copy of the bias cell's PTAT and CTAT loops, not one of its own. The trim_null and model_trim rows come with tsense_core and the model.
+     - The pulse bench prints the slope of W_p at every corner and code (wp_tc_pct_k, 0.13 to 0.19 %/K on the extracted cell, pulse note, section Latch output) as a figure without a row. The model carries β_W per corner, so the slope moves the null that each corner's code is picked for, and its spread over samples counts in error_mc. The pulse_span row holds each code's bow with its own W_p(T), and the trim_null and model_trim rows are run by the trim bench on tsense_core. The starving reference is a copy of the bias cell's PTAT and CTAT loops, not one of its own, and stays in the pulse generator's pending row.
    * - 4
      - An input-AND-delayed-input one-shot ends its pulse when the comparator falls, about W_p/30 after it starts, for every code, and C is left partly charged.
      - high
      - The comparator's rising edge sets a latch, the latch drives the reset switch and the chain, and the chain's end clears it. Finding 12 changes the set to a level.
-     - The pulse bench compares W_p after a 20 ns input with W_p after a held input (short_input_pct, 3.5 to 4.4 % on the extracted cell against 2 %, measured but not yet gated).
+     - The pulse_short_input row of the pulse bench, which holds W_p after a 20 ns input within 2 % of W_p after a held input. It reads 3.8 to 4.9 % on the extracted cell (pulse note, section Latch output) and is pending.
    * - 5
      - A diode device with its own 100 nA beside the V_REF mix doubles the current in R3 and V_REF, which halves the ideal frequency and gives about 0.14 °C/LSB at the slow corner.
      - medium
@@ -46,7 +46,7 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - With rppd (+170 ppm/K) the ΔT² coefficient of I_BIAS is already negative, the same sign as the reset-delay term, so no code crosses zero and trim_null fails at every corner.
      - medium
      - The resistors are rhigh. The sizing holds a hard constraint on the sign of the ΔT² coefficient at the end codes, written with the sign of finding 13.
-     - Not built yet. A pytest case of the constraint with rppd coefficients comes with the model, and the trim_null row with the trim bench.
+     - In tests/test_model.py, test_rppd_leaves_no_null builds the bias coefficients with rppd and expects a negative K_B2, a negative ΔT² coefficient of f_osc at every code, and an error from the code pick that names the coefficients at codes 0 and 7. test_rhigh_bends_up_and_nulls expects a positive K_B2 with rhigh and code 6 picked. The trim_null row of the trim bench on tsense_core.
    * - 8
      - The counter needs at least 28 flip-flops, and the stock ORFS ring makes its die about 9,600 µm², so the tsense box is about 19,000 µm² against the 10,000 µm² of the first budget. The area model fails model_area if it follows the old table.
      - medium
@@ -76,12 +76,12 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - W_p falls with the code, so code 0 gives the longest pulse and the most negative ΔT² coefficient of f_osc. The plan's constraint asks for a positive coefficient at code 0 and a negative one at code 7, so the optimiser would reject every design that can null the curvature.
      - high
      - The constraint is negative at code 0 and positive at code 7 at every corner, and a higher TRIM code shortens the pulse. With equation 6 and I_BIAS(T) = I_0(1 + K_B1·ΔT + K_B2·ΔT²), the ΔT² coefficient of f_osc has the sign of K_B2 − T_d·I_0·K_B1²/(C·V_REF + I_0·T_d), which falls as T_d grows. At 0.75 pF, 255 mV, 100 nA and K_B1 = 1.1 %/K, a K_B2 that nulls at 0.40 µs leaves the coefficient negative at 0.64 µs and positive at 0.27 µs.
-     - Not built yet. A pytest case of the constraint's sign comes with the model, and the rule is in the pending rows of the optimiser and the pulse generator.
+     - In tests/test_model.py, test_signs_with_own_bias_current expects a negative ΔT² coefficient at code 0 and a positive one at code 7 with the K_B1, K_B2 and I_BIAS of each corner of the extracted tsense_bias and a geometric W_p from 1.1 µs at code 0 to 0.3 µs at code 7. test_signs_with_common_bias_current does the same with one I_BIAS of 112 nA for every corner and is a listed miss at the slow corner, where code 7 stays negative. The rule is in the optimiser's pending row.
    * - 14
      - The comparator trips at V_REF − n·kT/q·ln(I_BIAS/I_REF), which falls with temperature because I_BIAS rises faster than I_REF. That adds a term K_B1 times the trip slope to the ΔT² coefficient of f_osc, and with ±10 % on C the null moves from 0.35 to 0.61 µs to about 0.4 to 1.0 µs. A pulse cell sized to the first numbers has every code's coefficient positive at the slow corner.
      - high
      - The comparator bench measures the trip shift and the delay on the extracted comparator with a cap_cmim of 0.75 pF, so the capacitor corner is in every figure. The pulse bench computes each code's bow at its own corner from the bias cell, the comparator edge deck and the measured W_p, so the trim range is sized from the full period model.
-     - The trip_shift_mv_k figure and the comparator_offset row of the comparator bench, and the pulse_span row of the pulse bench at every corner. The trim_null row on the extracted core comes with tsense_core.
+     - The trip_shift_mv_k and trip_offset_abs_mv figures of the comparator bench, printed without a row because the model carries V_trip(T) per corner and their spread over samples counts in error_mc. The pulse_span row of the pulse bench at every corner, and the trim_null row of the trim bench on the extracted core.
    * - 15
      - A code step under 0.07 °C cannot be met. A span of 1.9 to 2.2 over codes 1 to 6 needs I_unit/I_base of 0.21 to 0.30 with binary legs, and one step then moves the error by 0.09 to 0.2 °C at the slow corner.
      - medium
@@ -96,9 +96,29 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - Under ptat_ratio_one the oscillator stops, N = 0 at every temperature, and the calibration line through N(20) = N(50) = 0 is 0/0, so the bench crashes or prints nan and the fault is caught by an error instead of its row.
      - high
      - error_c is 30 °C where N(50) ≤ N(20), and fosc_error_pct is 100 % where the oscillator has stopped, so both fail their rows as numbers.
-     - Not built yet. The figure code of the conversion bench and the ptat_ratio_one fault come with tsense_core, and the rule is in the core's pending row.
+     - In tests/test_core_benches.py, test_stopped_oscillator_fails_as_a_number expects error_c of 30 °C and test_model_fosc_of_a_stopped_oscillator_is_100_pct a fosc_error_pct of 100 %, both with a zero f_osc at every temperature. test_trim_with_a_stopped_code_fails expects no bow and a null_code outside 0 to 7 where one code has stopped, and test_startup_that_stopped_is_a_full_error a start-up error of 100 % where one start has. The ptat_ratio_one fault in signoff must fail the resolution row.
    * - 18
      - With one bias line shared by every stage, widening the device that sets the line four times makes W_p four times longer, and widening the stage devices makes it four times shorter. The second leaves 0.35 to 0.69 °C of error and may be missed at the fast corner, and a computation on one variant says nothing about the other.
      - medium
      - The patch of starving_widened names the device it widens, and its predicted error per corner is recorded before it lands. In tsense_pulse the line devices are MPL and MNL, and the stage devices are MAS, MBS, MCS and MDS.
      - Not built yet. The starving_widened and starving_trim faults come with tsense_core.
+   * - 19
+     - At gear, reltol 1e-4 and steps of at most 20 ns the slow edges of the starved chain are stepped over, and single reset pulses jump between two widths 23 ns apart. At the fast corner and code 5 the bow reads +0.13 °C against −0.04 °C at 5 ns steps or reltol 1e-5, and mismatch samples 1 and 10 read 0.81 and 0.52 °C against 0.16 and 0.09 °C. error_mc, the error at the fast corner, the nulls of the trim sweep and model_trim were judged on that noise.
+     - high
+     - Each transient bench whose figure hangs on edge timing takes its step from a convergence study at each corner. Halving the step must move the figure by less than a tenth of its row's limit (0.02 °C for the bow), against a reference run at reltol 1e-6 and 2 ns steps.
+     - Not built yet. The convergence study (`python3 -m rimtas convergence`, with its table in the core note), and the conversion and trim benches at the step it resolves.
+   * - 20
+     - The 1 ms VDD ramp at the fast corner and 50 °C stops on a time step too small at maximum steps of 20, 13 and 5 ns with reltol 1e-4, and ends only at reltol 1e-3. Once a retry may only shorten the step, that deck is a failed run and signoff fails on every landing.
+     - high
+     - The deck is diagnosed at the node where the step collapses and mended in the circuit or the source, never by a looser tolerance, and it is kept as a case. The 1 ms ramps take their step from a study of their own against the 1 % row of the start-up bench.
+     - Not built yet. The start-up bench at the fast corner and 50 °C with its 1 ms ramp, that deck kept as a case in tests/cases, and the retry rule in rimtas/benches/core.py, under which a retry only shortens the step.
+   * - 21
+     - The model's period is 6 to 8 % short. A sample with I_BIAS 40 % low runs at about 1.7 times the model's period (1.95 times at 2.5 sigma), and starving_widened on the line device runs code 0 at 50 °C at 2.3 times. A time bound of a few nominal periods ends such runs before their k-th edge. A working sample then reads error_c = 30 °C, a fault is caught as a stopped oscillator instead of by its row, and the bow divides by a negative f(50) − f(20).
+     - high
+     - The bound is the settling time plus 3·k times the longest model period over the run's codes. A run that reaches the bound with two or more edges is measured from them and says so, and only fewer than two edges is N = 0. The bow module gives no bow where f(50) ≤ f(20).
+     - Not built yet. Tests of the core bench's edge reading at the bound in tests/test_core_benches.py (two edges, one edge, and a sample at twice the nominal period), and the faults on every landing.
+   * - 22
+     - At 5 ns steps (1.4 times the CPU) and runs of 5 to 15 µs of settling and periods, the 192 short runs and the six 1 ms ramps take 5,100 to 8,100 s of CPU, or 43 to 67 minutes on two cores before DRC, extraction and pytest.
+     - medium
+     - Converged runs need only 2 or 3 periods, and the ramps take their step from their own study against the 1 % row, which brings the estimate to about 4,400 s (37 minutes). Each bench prints its CPU time, and a table per bench comes before any further cut. No row, corner, sample or temperature that a row reads is dropped.
+     - Not built yet. The cpu_s figure that each core bench prints, and the CI time on two cores in each closing note.

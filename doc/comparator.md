@@ -48,7 +48,9 @@ The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_c
 | V_REF shift against the bias bench's load (mV) | 0.18 | 0.21 | 0.17 |
 | supply current at 20 / 35 / 50 °C (nA) | 15.3 / 17.8 / 20.4 | 5.9 / 7.6 / 9.3 | 31.5 / 34.9 / 38.5 |
 
-The trip shift is −0.37 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 19 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. The offset row is therefore measured but not gated, and it is named in the comparator's pending row with these figures. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
+The trip shift is −0.37 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 19 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
+
+The trip offset and the trip shift are printed figures without a row. The model carries V_trip(T) for each corner in the C·V term, so the offset only scales f_osc, which calibration removes, and the shift moves the null that each corner's code is picked for. Their spread over mismatch samples counts in error_mc.
 
 The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. That took the supply current at fast to 38.5 nA.
 

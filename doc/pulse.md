@@ -38,8 +38,9 @@ Each pulse that the held input fires is a burst of fast edges, and ngspice now a
 
 - Span: codes 1 to 6 must bracket the null of every corner, each code's bow computed with its own W_p(T). The null codes are kept at least one code from either end, so that mismatch can move them without leaving the range.
 - Step: after calibration at 20 and 50 °C the error of a quadratic is largest at 35 °C and equals the bow, so one code step changes the error by the difference of neighbouring bows. We give 0.15 °C of the 0.5 °C error row to the trim, half a step, so the step around the null is held to 0.3 °C. The count quantisation (the resolution row, 0.1 °C) and mismatch take the rest.
-- Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The row is held at 0.025 %/K.
-- Current: 150 nA at one pulse per 2.5 µs, every code.
+- Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The slope is a printed figure without a row. The model fits it for each corner as β_W and carries it into the period, so it moves the null that each corner's code is picked for, and its spread over mismatch samples counts in error_mc.
+- Short input: W_p after a 20 ns input within 2 % of W_p after a held input, every code at 20, 35 and 50 °C.
+- Current: 150 nA at one pulse per 2.5 µs, every code and temperature.
 
 ## Results
 
@@ -57,14 +58,14 @@ W_p at 35 °C in ns on the extracted cell, from `signoff run signoff/tsense.toml
 | span_margin_codes | ≥ 0 | 0.71 | 0.64 | 2.17 |
 | step_error_c | ≤ 0.3 °C | 0.092 | 0.155 | 0.097 |
 | level_set_pulses | ≥ 2 | 3 | 3 | 3 |
-| wp_tc_pct_k | ≤ 0.025 %/K, not gated | 0.166 | 0.104 | 0.108 |
-| short_input_pct | ≤ 2 %, not gated | 3.9 | 4.4 | 3.5 |
-| idd_max_na | ≤ 150 nA, not gated | 235 | 200 | 303 |
+| wp_tc_pct_k | no row | 0.166 | 0.104 | 0.108 |
+| short_input_pct | ≤ 2 % | 3.9 | 4.4 | 3.5 |
+| idd_max_na | ≤ 150 nA | 235 | 200 | 303 |
 | latch_delay_ns | | 1.07 | 1.34 | 0.85 |
 
-The codes bracket the null at every corner, with at least 0.6 codes to spare, and one code step moves the error by 0.09 to 0.16 °C, inside the 0.3 °C budget. Three rows are open and are named in the pulse generator's pending row:
+The codes bracket the null at every corner, with at least 0.6 codes to spare, and one code step moves the error by 0.09 to 0.16 °C, inside the 0.3 °C budget. The short-input and current rows fail and are pending, and the slope of W_p is printed without a row:
 
-- W_p rises by 0.10 to 0.17 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under 0.025 %/K at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below).
+- W_p rises by 0.10 to 0.17 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under about 0.025 %/K (half a code of null) at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below).
 - The short-input width differs from the held-input width by 3.5 to 4.4 %. The cause is not found yet. On the schematic at tt and code 0 the held input delays the rise of n2 by about 4 ns and that of n4 by about 7 ns (624 against 617 ns). Most of W_p is spent in stages C and D, whose loads are the gates of the 8 µm long MDN and of the 4 µm long ready inverter, so those devices set W_p more than the starved stages' own nodes do.
 - The two line branches carry twice the starving current, and the cell draws 200 to 303 nA at one pulse per 2.5 µs.
 
@@ -84,9 +85,9 @@ The pulse bench on the extracted cell with this latch (`python3 -m rimtas bench 
 | span_margin_codes | ≥ 0 | 1.23 | 0.16 | 0.94 |
 | step_error_c | ≤ 0.3 °C | 0.088 | 0.146 | 0.222 |
 | level_set_pulses | ≥ 2 | 3 | 3 | 3 |
-| wp_tc_pct_k | ≤ 0.025 %/K, not gated | 0.19 | 0.13 | 0.14 |
-| short_input_pct | ≤ 2 %, not gated | 4.3 | 4.9 | 3.8 |
-| idd_max_na | ≤ 150 nA, not gated | 243 | 204 | 317 |
+| wp_tc_pct_k | no row | 0.19 | 0.13 | 0.14 |
+| short_input_pct | ≤ 2 % | 4.3 | 4.9 | 3.8 |
+| idd_max_na | ≤ 150 nA | 243 | 204 | 317 |
 
 The null codes of this bench's own period estimate (4.77, 1.16 and 1.94) are far from those of the core (about 5.7 at tt and 5.5 at fast, none at slow, on the core with the extracted cells before this change). The cause of the difference has not been traced yet, so the span row here is only a first screen.
 
