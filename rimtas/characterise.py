@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import ROOT, RimtasError
 from . import ngspice
+from .curvature import BOW_TEMPERATURES, REFERENCE_C
 from .benches import bias, comparator, pulse
 from .benches.common import Setup
 from .coupling import read_wiring
@@ -19,8 +20,6 @@ OUTPUT = ROOT / "build" / "characterise"
 RESULTS = "results.toml"
 EXTRACT_COMMAND = ("python3 -m rimtas render && python3 -m rimtas draw && "
                    "signoff run signoff/tsense.toml --only pex")
-TEMPERATURES = (20, 35, 50)
-CAP_TEMPERATURE = 35
 VC = "vc"                # integration node, whose wiring the core's extraction adds to C
 CAP_FREQUENCY = 1e5      # Hz, where the reactance of 0.75 pF is about 2 Mohm
 BENCHES = {"bias": bias, "comparator": comparator, "pulse": pulse}
@@ -93,7 +92,7 @@ def capacitor_deck(corner, header, side):
     lines = [f"* cap_cmim of tsense_core, {side} um square, corner {corner}", f'.include "{header}"', "",
              "vtop top 0 dc 0 ac 1",
              f"xc top 0 cap_cmim w={side}u l={side}u", "",
-             ".control", "set num_threads=1", f"option temp={CAP_TEMPERATURE}",
+             ".control", "set num_threads=1", f"option temp={REFERENCE_C}",
              f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
              f"let cap = -imag(i(vtop))/(2*pi*{CAP_FREQUENCY:g})",
              "print cap", ".endc", ".end", ""]
@@ -105,7 +104,7 @@ def run_devices(corner, header, bias_netlist, bias_figures, folder):
     _, elements = bias.read_subckt(bias_netlist.read_text())
     chains = {net: bias.resistor_chain(elements, net) for net in ("r1", "g3")}
     values = {}
-    for temp in TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         currents = {"r1": 1e-9 * bias_figures[f"iptat_na_{temp}"], "g3": 1e-9 * bias_figures[f"ictat_na_{temp}"]}
         for net, current in currents.items():
             if not current > 0:

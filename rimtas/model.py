@@ -5,13 +5,12 @@ from dataclasses import dataclass, fields
 import sympy
 
 from . import RimtasError
+from . import curvature as bow_rule
+from .curvature import BOW_TEMPERATURES, CODES, REFERENCE_C
 
 BOLTZMANN = 1.380649e-23     # J/K
 CHARGE = 1.602176634e-19     # C
 KELVIN = 273.15
-REFERENCE_C = 35.0
-CODES = tuple(range(8))
-BOW_TEMPERATURES = (20, 35, 50)
 
 
 # BIAS GENERATOR
@@ -96,7 +95,7 @@ class Parameters:
     beta_w: float         # 1/K
     kappa: float          # A*s
     t_logic: float        # s
-    reference_c: float = REFERENCE_C
+    reference_c: float = float(REFERENCE_C)
 
     @classmethod
     def from_fit(cls, table, reference_c=REFERENCE_C, where="fit"):
@@ -195,46 +194,24 @@ def equation7(params, code):
 
 # TRIM
 
-def crossing_code(coefficients):
-    """Code where a per-code coefficient crosses zero, linear between neighbours.
+def null_code(params):
+    return bow_rule.null_code(curvatures(params))
 
-    Where no neighbours cross, the line through the end codes is used, so the
-    result lies outside 0 to 7.
-    """
+
+def pick(coefficients):
+    """The code nearest the null of per-code dT^2 coefficients; raises where no code in 0 to 7 nulls them."""
     values = list(coefficients)
-    if len(values) != len(CODES):
-        raise RimtasError(f"expected {len(CODES)} coefficients, one per code, not {len(values)}")
-    for low, (first, second) in enumerate(zip(values, values[1:])):
-        if first == 0:
-            return float(low)
-        if (first < 0) != (second < 0) or second == 0:
-            return low + first / (first - second)
-    start, end = values[0], values[-1]
-    if start == end:
-        return math.copysign(99.0, -start)
-    return CODES[0] + start * (CODES[-1] - CODES[0]) / (start - end)
-
-
-def nearest_code(coefficients):
-    values = list(coefficients)
-    null = crossing_code(values)
-    if not CODES[0] <= null <= CODES[-1]:
+    null = bow_rule.null_code(values)
+    if null is None or not CODES[0] <= null <= CODES[-1]:
         raise RimtasError(f"no TRIM code in {CODES[0]} to {CODES[-1]} nulls the dT^2 coefficient of f_osc, which is "
                           f"{values[0]:.4g} Hz/K^2 at code {CODES[0]} and {values[-1]:.4g} Hz/K^2 at code {CODES[-1]}")
-    return int(math.floor(null + 0.5))
-
-
-def null_code(params):
-    return crossing_code(curvatures(params))
+    return bow_rule.nearest_code(null)
 
 
 def pick_code(params):
-    return nearest_code(curvatures(params))
+    return pick(curvatures(params))
 
 
 def bow(params, code):
-    """Error at 35 degC after a two-point line through 20 and 50 degC, in degC, as the pulse bench defines it."""
-    low, middle, high = (f_osc(params, temp, code) for temp in BOW_TEMPERATURES)
-    if high <= low:
-        raise RimtasError(f"model f_osc at code {code} does not rise from 20 to 50 degC")
-    return ((low + high) / 2 - middle) / ((high - low) / (BOW_TEMPERATURES[-1] - BOW_TEMPERATURES[0]))
+    """The bow of the model's f_osc at a code, in degC, as the benches define it; None where f_osc does not rise."""
+    return bow_rule.bow(*(f_osc(params, temp, code) for temp in BOW_TEMPERATURES))

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import ROOT, RimtasError
 from .benches import conversion
+from .curvature import BENCH_TEMPERATURES
 
 PICTURES = ROOT / "doc" / "img"
 COLOURS = {"tt": "#1f6fb4", "slow": "#c0392b", "fast": "#27864a"}
@@ -21,7 +22,7 @@ def read_conversion(path):
         if match:
             tables[match.group(1)][int(match.group(2))] = float(match.group(3))
     fosc, count = tables["fosc_khz"], tables["count"]
-    missing = [temp for temp in conversion.TEMPERATURES if temp not in fosc or temp not in count]
+    missing = [temp for temp in BENCH_TEMPERATURES if temp not in fosc or temp not in count]
     if missing:
         raise RimtasError(f"{path}: no f_osc or count at {', '.join(map(str, missing))} degC")
     return fosc, count
@@ -37,7 +38,7 @@ def read_model(path):
         match = FIGURE.match(line.strip())
         if match and match.group(1) == "fosc_model_khz":
             model[int(match.group(2))] = float(match.group(3))
-    missing = [temp for temp in conversion.TEMPERATURES if temp not in model]
+    missing = [temp for temp in BENCH_TEMPERATURES if temp not in model]
     if missing:
         raise RimtasError(f"{path}: no model f_osc at {', '.join(map(str, missing))} degC (no fit for the run?)")
     return model
@@ -57,7 +58,7 @@ def svg_plot(series, title, label, out):
     if high == low:
         low, high = low - 1, high + 1
     low, high = low - 0.05 * (high - low), high + 0.05 * (high - low)
-    temps = conversion.TEMPERATURES
+    temps = BENCH_TEMPERATURES
     left, right = temps[0], temps[-1]
 
     def x(temp):

@@ -5,6 +5,7 @@ import pytest
 from rimtas import RimtasError, ngspice
 from rimtas.benches import comparator
 from rimtas.benches.common import Setup
+from rimtas.curvature import BOW_TEMPERATURES
 from rimtas.render import render_all
 from rimtas.spec import ROOT, corners, design_point
 
@@ -21,7 +22,7 @@ def measures(delay=75e-9, offset=-2.5e-3, loading=0.2e-3, idd=15e-9):
 
 def results(changes=None):
     changes = changes or {}
-    return {temp: measures(**changes.get(temp, {})) for temp in comparator.TEMPERATURES}
+    return {temp: measures(**changes.get(temp, {})) for temp in BOW_TEMPERATURES}
 
 
 def signoff_row(name):
@@ -113,7 +114,7 @@ def test_just_past_limit(name, share, passes):
 
 # MISSING OR GARBLED INPUT
 
-@pytest.mark.parametrize("temp", comparator.TEMPERATURES)
+@pytest.mark.parametrize("temp", BOW_TEMPERATURES)
 def test_missing_temperature_raises(temp):
     values = results()
     del values[temp]

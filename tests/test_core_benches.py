@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from rimtas import RimtasError, model
-from rimtas.spec import design_point
+from rimtas import RimtasError, curvature, model
+from rimtas.spec import design_point, limits
 from rimtas.benches import conversion, core, startup, supply, trim
 
 
@@ -118,7 +118,7 @@ def test_error_just_past_the_limit_in_both_orders():
 
 def test_stopped_oscillator_fails_as_a_number():
     assert conversion.two_point_error({20: 0, 35: 0, 50: 0}) == conversion.STOPPED_ERROR
-    values = conversion.figures({temp: 0.0 for temp in conversion.TEMPERATURES}, 256, 2)
+    values = conversion.figures({temp: 0.0 for temp in curvature.BENCH_TEMPERATURES}, 256, 2)
     assert values["error_c"] == 30.0 and values["resolution_c"] == 5.0
 
 
@@ -142,42 +142,61 @@ def test_conversion_rejects_missing_and_garbled_frequencies():
 
 # TRIM
 
-def test_bow_sign_and_hand_value():
-    # slope 2 kHz/K; f(35) 1 kHz below the chord: +0.5 degC, the sign of a positive dT^2 term
-    assert trim.bow(400e3, 429e3, 460e3) == pytest.approx(0.5)
-    assert trim.bow(400e3, 431e3, 460e3) == pytest.approx(-0.5)
-    assert trim.bow(400e3, 400e3, 400e3) is None
+def trim_sweep(null, slope=0.1):
+    """f_osc of every code with the bow slope * (code - null), on a 2 kHz/K line through 400 kHz at 20 degC."""
+    return {code: {20: 400e3, 35: 430e3 - 2e3 * slope * (code - null), 50: 460e3} for code in curvature.CODES}
 
 
-def test_null_code_from_three_hand_bows():
-    # bows -0.3, -0.1, +0.3 at codes 2, 3, 4: crossing at 3 + 0.1/0.4 = 3.25
-    assert trim.null_code({2: -0.3, 3: -0.1, 4: 0.3}) == pytest.approx(3.25)
-    assert trim.null_code({2: 0.3, 3: 0.1, 4: -0.3}) == pytest.approx(3.25)
+def trim_row_passes(value):
+    row = next(row for row in limits()["spec"] if row["name"] == "trim_null")
+    return row["min"] <= value <= row["max"]
 
 
-def test_null_code_without_a_crossing_lies_outside_the_range():
-    bows = {code: -0.8 + 0.05 * code for code in range(8)}
-    assert trim.null_code(bows) == pytest.approx(16.0)
-    bows = {code: 0.2 + 0.05 * code for code in range(8)}
-    assert trim.null_code(bows) == pytest.approx(-4.0)
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_trim_null_of_a_hand_sweep_in_both_orders(slope):
+    values = trim.figures(trim_sweep(3.25, slope))
+    assert values["bow_c_c3"] == pytest.approx(-0.025 * slope / 0.1)
+    assert values["null_code"] == pytest.approx(3.25)
+    assert values["fosc_khz_c3_35"] == pytest.approx(430 - 2 * slope * (3 - 3.25))
 
 
-def test_null_code_just_inside_and_past_code_7():
-    assert trim.null_code({code: -0.7 + 0.1 * code for code in range(8)}) == pytest.approx(7.0)
-    assert trim.null_code({code: -0.71 + 0.1 * code for code in range(8)}) == pytest.approx(7.1)
+@pytest.mark.parametrize("null, passes", [(-0.05, False), (0.0, True), (7.0, True), (7.05, False)])
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_trim_null_just_past_each_end(null, passes, slope):
+    values = trim.figures(trim_sweep(null, slope))
+    assert values["null_code"] == pytest.approx(null)
+    assert trim_row_passes(values["null_code"]) is passes
 
 
-def test_trim_with_a_stopped_code_fails():
-    fosc = {code: {20: 400e3, 35: 430e3, 50: 460e3} for code in trim.CODES}
-    fosc[5] = {20: 0.0, 35: 0.0, 50: 0.0}
+@pytest.mark.parametrize("stopped", [{20: 0.0, 35: 0.0, 50: 0.0}, {20: 460e3, 35: 430e3, 50: 400e3},
+                                     {20: 430e3, 35: 430e3, 50: 430e3}])
+def test_trim_with_a_code_without_a_bow_fails_its_row(stopped):
+    fosc = trim_sweep(3.5)
+    fosc[5] = stopped
+    values, null = trim.sweep(fosc)
+    assert null is None and "bow_c_c5" not in values
+    assert values["null_code"] == curvature.NO_NULL and not trim_row_passes(values["null_code"])
+
+
+def test_trim_with_equal_end_bows_fails_its_row():
+    fosc = {code: {20: 400e3, 35: 429e3, 50: 460e3} for code in curvature.CODES}
     values = trim.figures(fosc)
-    assert values["null_code"] == trim.NO_BOW and "bow_c_c5" not in values
+    assert values["bow_c_c7"] == pytest.approx(0.5)
+    assert values["null_code"] == curvature.NO_NULL and not trim_row_passes(values["null_code"])
 
 
 def test_trim_rejects_a_missing_run():
-    fosc = {code: {20: 400e3, 35: 430e3, 50: 460e3} for code in trim.CODES}
+    fosc = trim_sweep(3.5)
     del fosc[2][35]
     with pytest.raises(RimtasError, match="code 2 at 35"):
+        trim.figures(fosc)
+
+
+@pytest.mark.parametrize("value", [None, "430e3", math.nan, -1.0])
+def test_trim_rejects_a_garbled_frequency(value):
+    fosc = trim_sweep(3.5)
+    fosc[6][50] = value
+    with pytest.raises(RimtasError, match="code 6: f_osc at 50 degC"):
         trim.figures(fosc)
 
 
@@ -219,7 +238,7 @@ def test_plot_reads_figures_and_calibrates(tmp_path):
     figures = tmp_path / "figures.txt"
     text = "* corner tt\n" + "".join(f"fosc_khz_{temp} = {400 + 2 * (temp - 20)}\ncount_{temp} = {1000 + 10 * (temp - 20) + (5 if temp == 35 else 0)}\n"
                                        f"fosc_model_khz_{temp} = {440 + 2 * (temp - 20)}\n"
-                                       for temp in conversion.TEMPERATURES)
+                                       for temp in curvature.BENCH_TEMPERATURES)
     figures.write_text(text)
     fosc, count = plot.read_conversion(figures)
     assert fosc[35] == 430 and count[35] == 1155
@@ -234,7 +253,7 @@ def test_plot_without_model_figures_fails(tmp_path):
     from rimtas import plot
     figures = tmp_path / "figures.txt"
     figures.write_text("* corner tt\n" + "".join(f"fosc_khz_{temp} = 400\ncount_{temp} = {1000 + temp}\n"
-                                                for temp in conversion.TEMPERATURES))
+                                                for temp in curvature.BENCH_TEMPERATURES))
     with pytest.raises(RimtasError, match="no model f_osc"):
         plot.plot_conversion({"tt": figures}, tmp_path)
 
@@ -312,6 +331,12 @@ def test_code_distance_of_a_sweep_without_a_null():
     assert trim.model_figures(11.0, params)["code_distance"] == 7 - picked
 
 
+def test_code_distance_is_left_out_without_a_sweep_null():
+    params = signed_curvature(1.1e-6, 0.3e-6)
+    values = trim.model_figures(None, params)
+    assert "code_distance" not in values and values["model_code"] == model.pick_code(params)
+
+
 def test_model_without_a_null_takes_the_nearer_end():
     params = signed_curvature(0.2e-6, 0.1e-6)          # every code convex: the null lies below code 0
     values = trim.model_figures(0.3, params)
@@ -337,7 +362,7 @@ def test_design_codes_are_the_model_picks():
     tables = load_fit()
     for corner, code in design_point()["tsense_core"]["trim"].items():
         params = core.corner_model(corner, tables)
-        expected = trim.nearest_code(model.null_code(params))
+        expected = curvature.nearest_code(model.null_code(params))
         assert code == expected, f"{corner}: design/tsense.toml holds code {code}, the model picks {expected}"
 
 

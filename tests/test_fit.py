@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from rimtas import RimtasError, characterise, fit
+from rimtas.curvature import BOW_TEMPERATURES, CODES
 from rimtas.spec import ROOT, design_point, read_toml
 
 CASES = ROOT / "tests" / "cases"
@@ -21,9 +22,9 @@ def recorded():
 
 def flat_results():
     """Results of a made-up corner, with every series flat unless a test changes it."""
-    widths = {f"wp_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in fit.CODES for temp in fit.TEMPERATURES}
+    widths = {f"wp_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in CODES for temp in BOW_TEMPERATURES}
     results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75, "vc_wiring_pf": 0.0}}
-    for temp in fit.TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         results["bias"].update({f"iptat_na_{temp}": 70.0, f"ictat_na_{temp}": 100.0, f"ibias_na_{temp}": 100.0,
                                 f"vref_mv_{temp}": 250.0})
         current = {20: 80.0, 35: 100.0, 50: 125.0}[temp]
@@ -35,7 +36,7 @@ def flat_results():
 
 def with_series(results, group, name, values):
     results = copy.deepcopy(results)
-    for temp, value in zip(fit.TEMPERATURES, values):
+    for temp, value in zip(BOW_TEMPERATURES, values):
         results[group][f"{name}_{temp}"] = value
     return results
 
@@ -118,10 +119,10 @@ def test_delay_by_hand():
 
 def test_pulse_slope_by_hand():
     results = flat_results()
-    for code in fit.CODES:
+    for code in CODES:
         slope = 0.001 if code % 2 else 0.003
         base = 800.0 * 4 / (4 + code)
-        for temp in fit.TEMPERATURES:
+        for temp in BOW_TEMPERATURES:
             results["pulse"][f"wp_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
     table = fit.fit_corner(results, 8)
     assert table["beta_w"] == pytest.approx(0.002)

@@ -2,10 +2,9 @@ import math
 
 import pytest
 
-from rimtas import RimtasError, model
+from rimtas import RimtasError, curvature, model
 from rimtas.benches import pulse
-
-CODES = model.CODES
+from rimtas.curvature import BOW_TEMPERATURES, CODES
 
 # EXTRACTED TSENSE_BIAS AT 35 DEGC
 CORNERS = {              # K_B1 (1/K), K_B2 (1/K^2), own I_BIAS0 (A)
@@ -134,7 +133,7 @@ def test_printed_equation7_holds_to_first_order_only():
 
     # at 0.3 to 1.1 us K_d I_BIAS0 is 0.18 to 0.66, and the printed form puts the null near 7.5 in place of 4.9
     params = parameters()
-    printed = model.crossing_code([model.equation7(params, code)[2] for code in CODES])
+    printed = curvature.null_code([model.equation7(params, code)[2] for code in CODES])
     assert model.null_code(params) == pytest.approx(4.86, abs=0.01)
     assert printed - model.null_code(params) > 2
 
@@ -170,8 +169,8 @@ def test_signs_with_own_bias_current(corner):
 @pytest.mark.parametrize("code", [0, 7])
 def test_bow_as_the_bench_defines_it(code):
     params = full()
-    frequencies = {temp: model.f_osc(params, temp, code) for temp in pulse.TEMPERATURES}
-    assert model.bow(params, code) == pytest.approx(pulse.bow(frequencies))
+    frequencies = [model.f_osc(params, temp, code) for temp in BOW_TEMPERATURES]
+    assert model.bow(params, code) == pytest.approx(curvature.bow(*frequencies))
     assert math.copysign(1, model.bow(params, code)) == math.copysign(1, model.curvature(params, code))
 
 
@@ -208,7 +207,7 @@ def test_rppd_leaves_no_null():
     ([-3, -2, -1, 0, 1, 2, 3, 4], 3.0),
 ])
 def test_crossing_between_codes(coefficients, expected):
-    assert model.crossing_code(coefficients) == pytest.approx(expected)
+    assert curvature.null_code(coefficients) == pytest.approx(expected)
 
 
 def linear(null, slope=0.5):
@@ -217,20 +216,31 @@ def linear(null, slope=0.5):
 
 @pytest.mark.parametrize("null, expected", [(0.01, 0), (6.99, 7), (3.49, 3), (3.51, 4)])
 def test_pick_inside(null, expected):
-    assert model.nearest_code(linear(null)) == expected
+    assert model.pick(linear(null)) == expected
 
 
 @pytest.mark.parametrize("null", [-0.01, 7.01])
 @pytest.mark.parametrize("slope", [0.5, -0.5])
 def test_no_pick_just_past_each_end(null, slope):
-    assert model.crossing_code(linear(null, slope)) == pytest.approx(null)
+    assert curvature.null_code(linear(null, slope)) == pytest.approx(null)
     with pytest.raises(RimtasError, match="no TRIM code"):
-        model.nearest_code(linear(null, slope))
+        model.pick(linear(null, slope))
+
+
+def test_no_pick_where_every_code_is_equal():
+    with pytest.raises(RimtasError, match="no TRIM code"):
+        model.pick([-0.5] * len(CODES))
 
 
 def test_crossing_needs_every_code():
     with pytest.raises(RimtasError, match="one per code"):
-        model.crossing_code([1.0, -1.0])
+        curvature.null_code([1.0, -1.0])
+
+
+def test_bow_of_a_falling_model_is_none():
+    params = full(k_b1=-0.02)
+    assert model.f_osc(params, 50, 3) < model.f_osc(params, 20, 3)
+    assert model.bow(params, 3) is None
 
 
 # FIT TABLE

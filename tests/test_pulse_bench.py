@@ -6,11 +6,9 @@ import pytest
 from rimtas import RimtasError, ngspice
 from rimtas.benches import comparator, pulse
 from rimtas.benches.common import Setup
+from rimtas.curvature import BOW_TEMPERATURES as TEMPERATURES, CODES, bow
 from rimtas.render import render_all
 from rimtas.spec import ROOT, corners, design_point, kit_path
-
-TEMPERATURES = pulse.TEMPERATURES
-CODES = pulse.CODES
 
 # HAND-BUILT OSCILLATOR
 CAPACITANCE = 0.75e-12
@@ -112,34 +110,9 @@ def passes(row, value):
 
 # FIGURE CODE BY HAND
 
-def test_bow_by_hand():
-    assert pulse.bow({20: 100, 35: 130, 50: 170}) == pytest.approx(((100 + 170) / 2 - 130) / ((170 - 100) / 30))
-    assert pulse.bow({20: 100, 35: 130, 50: 170}) == pytest.approx(2.142857, rel=1e-6)
-    assert pulse.bow({20: 100, 35: 140, 50: 170}) == pytest.approx(-2.142857, rel=1e-6)
-
-
 def test_period_by_hand():
     point = {"capacitance": 0.75e-12, "vref": 0.255, "ibias": 100e-9, "delay": 75e-9, "latch": 30e-9}
     assert pulse.period(point, 500e-9) == pytest.approx(1.9125e-6 + 75e-9 + 30e-9 + 500e-9)
-
-
-def test_null_code_between_neighbours():
-    bows = {0: -0.5, 1: -0.1, 2: 0.2, 3: 0.4, 4: 0.6, 5: 0.8, 6: 1.0, 7: 1.2}
-    assert pulse.null_code(bows) == pytest.approx(1 + 0.1 / 0.3)
-
-
-def test_null_code_on_a_code():
-    bows = {code: 0.1 * (code - 4) for code in CODES}
-    bows[4] = 0.0
-    assert pulse.null_code(bows) == 4.0
-
-
-@pytest.mark.parametrize("bows, expected", [
-    ({code: -1 + 0.1 * code for code in CODES}, 10.0),    # every bow negative, null above code 7
-    ({code: 0.3 + 0.1 * code for code in CODES}, -3.0),   # every bow positive, null below code 0
-])
-def test_null_code_without_crossing(bows, expected):
-    assert pulse.null_code(bows) == pytest.approx(expected)
 
 
 def test_oscillator_point_by_hand():
@@ -183,8 +156,9 @@ def test_longer_pulse_bends_down():
     assert bows[0] < 0 < bows[-1]
     assert bows == sorted(bows)
     assert 0 < values["null_code"] < 7
-    assert values["bow_c0"] < pulse.bow({temp: 1 / pulse.period(dict(point, latch=LATCH), WIDTH / 2)
-                                         for temp, point in oscillators().items()})
+    points = oscillators()
+    assert values["bow_c0"] < bow(*(1 / pulse.period(dict(points[temp], latch=LATCH), WIDTH / 2)
+                                    for temp in TEMPERATURES))
 
 
 def test_bows_by_construction():
@@ -374,17 +348,17 @@ def test_fall_before_rise_raises(rise, fall, gap):
         pulse.figures(values, oscillators())
 
 
-@pytest.mark.parametrize("frequencies", [{20: 170, 35: 130, 50: 100}, {20: 130, 35: 130, 50: 130}])
-def test_bow_without_rising_frequency_raises(frequencies):
-    with pytest.raises(RimtasError, match="does not rise"):
-        pulse.bow(frequencies)
-
-
 def test_falling_bias_raises_through_figures():
     points = oscillators(bend=0)
     points[20], points[50] = points[50], points[20]
-    with pytest.raises(RimtasError, match="does not rise"):
+    with pytest.raises(RimtasError, match="code 0: f_osc does not rise"):
         pulse.figures(results(), points)
+
+
+def test_equal_bows_raise_through_figures():
+    width = {(temp, code): hand_width(0) for temp in TEMPERATURES for code in CODES}
+    with pytest.raises(RimtasError, match="no null code"):
+        figures(width=width)
 
 
 @pytest.mark.parametrize("name", ["ibias_a", "vref_a", "tvref_a", "tout_a", "tlow_a", "thigh_a"])

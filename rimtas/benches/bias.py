@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from .. import RimtasError
 from .. import ngspice
+from ..curvature import BOW_TEMPERATURES, CALIBRATION_TEMPERATURES
 from ..netlist import spice_number, subckt
 from ..render import cell_netlist
 from .common import add_local_options, publish, setup_for
@@ -15,8 +16,7 @@ CELL = "tsense_bias"
 PROBE_CELL = "tsense_bias_probe"
 RATIO_ONE_CELL = "tsense_bias_ratio_one"
 
-TEMPERATURES = (20, 35, 50)
-START_TEMPERATURES = (20, 50)
+START_TEMPERATURES = CALIBRATION_TEMPERATURES   # the ends of the range
 LEAK_TEMPERATURE = 50
 RATIO_ONE_TEMPERATURE = 50
 
@@ -193,7 +193,7 @@ def _deck(results, temp):
 def figures(results, leak_groups):
     """Figures from the measured values of each temperature's deck, {temperature: {name: value}}."""
     out = {}
-    settled = {temp: _get(_deck(results, temp), "ibias", f"{temp} degC") for temp in TEMPERATURES}
+    settled = {temp: _get(_deck(results, temp), "ibias", f"{temp} degC") for temp in BOW_TEMPERATURES}
 
     # start-up
     percents, times = {}, {}
@@ -232,7 +232,7 @@ def figures(results, leak_groups):
     for quantity, name, scale in (("iptat", "iptat_na", 1e9), ("ictat", "ictat_na", 1e9), ("ibias", "ibias_na", 1e9),
                                   ("vref", "vref_mv", 1e3), ("iref", "iref_na", 1e9),
                                   ("istarve", "istarve_na", 1e9)):
-        for temp in TEMPERATURES:
+        for temp in BOW_TEMPERATURES:
             out[f"{name}_{temp}"] = scale * _get(results[temp], quantity, f"{temp} degC")
 
     # record
@@ -242,7 +242,7 @@ def figures(results, leak_groups):
         out[f"startup_us_{key}"] = value
     for group, value in leaks.items():
         out[f"leak_{group}_na"] = 1e9 * value
-    for temp in TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         out[f"idd_na_{temp}"] = -1e9 * _get(results[temp], "idd", f"{temp} degC")
     for temp in START_TEMPERATURES:
         out[f"idd_off_na_{temp}"] = -1e9 * _get(results[temp], "idd_off", f"{temp} degC")
@@ -250,8 +250,9 @@ def figures(results, leak_groups):
                            for name in ("g3_before", "g3_peak", "g3_after"))
     if after > before:
         out["ctat_overshoot_pct"] = 100 * (peak - after) / (after - before)
-    ripple = [_get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in TEMPERATURES if settled[temp] > 0]
-    drift = [_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1 for temp in TEMPERATURES if settled[temp] > 0]
+    running = [temp for temp in BOW_TEMPERATURES if settled[temp] > 0]
+    ripple = [_get(results[temp], "ibias_pp", f"{temp} degC") / settled[temp] for temp in running]
+    drift = [_get(results[temp], "ibias_early", f"{temp} degC") / settled[temp] - 1 for temp in running]
     if ripple:
         out["ripple_pct"] = 100 * max(ripple)
         out["settle_drift_pct"] = 100 * max(map(abs, drift))
@@ -319,7 +320,7 @@ def run_decks(setup, jobs):
     one_chains = {"r1": resistor_chain(read_subckt(one_text, RATIO_ONE_CELL)[1], "r1")}
 
     decks = {}
-    for temp in TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         decks[temp] = deck(temp, setup.corner, setup.header, setup.netlist, dut_chains,
                            probe=(probe_path, leak_groups) if temp == LEAK_TEMPERATURE else None,
                            ratio_one=(one_path, one_chains) if temp == RATIO_ONE_TEMPERATURE else None)
@@ -335,7 +336,7 @@ def run_decks(setup, jobs):
         return temp, measured
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, sorted(TEMPERATURES, key=lambda temp: -len(decks[temp]))))
+        results = dict(pool.map(one, sorted(BOW_TEMPERATURES, key=lambda temp: -len(decks[temp]))))
     for temp in START_TEMPERATURES:
         for case in CASES:
             if f"t90_{case}" not in results[temp]:

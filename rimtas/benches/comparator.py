@@ -6,12 +6,11 @@ from dataclasses import dataclass
 
 from .. import ROOT, RimtasError
 from .. import ngspice
+from ..curvature import BOW_TEMPERATURES, REFERENCE_C
 from .common import add_local_options, need, publish, setup_for
 
 CELL = "tsense_comparator"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
-TEMPERATURES = (20, 35, 50)
-REFERENCE_TEMPERATURE = 35
 
 # OSCILLATOR STAND-INS
 CAP_SIDE = 22.3         # um, a cap_cmim square of 0.75 pF at cap_typ, as C of tsense_core
@@ -79,11 +78,11 @@ PERIOD_NAMES = ("idd_p",)
 
 def figures(results):
     """results: {temp: measures of the edge and period decks} -> printed figures."""
-    missing = [temp for temp in TEMPERATURES if temp not in results]
+    missing = [temp for temp in BOW_TEMPERATURES if temp not in results]
     if missing:
         raise RimtasError(f"comparator: no run at {', '.join(map(str, missing))} degC")
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
-    for temp in TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         measured = results[temp]
         vref, ibias, tvref, tout, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
@@ -109,8 +108,9 @@ def figures(results):
         values[f"vc_at_edge_mv_{temp}"] = vcout * 1e3
         values[f"trip_offset_mv_{temp}"] = offsets[temp]
         values[f"idd_na_{temp}"] = currents[temp]
-    values["trip_shift_mv_k"] = (offsets[TEMPERATURES[-1]] - offsets[TEMPERATURES[0]]) / (TEMPERATURES[-1] - TEMPERATURES[0])
-    values["trip_offset_abs_mv"] = abs(offsets[REFERENCE_TEMPERATURE])
+    cold, hot = BOW_TEMPERATURES[0], BOW_TEMPERATURES[-1]
+    values["trip_shift_mv_k"] = (offsets[hot] - offsets[cold]) / (hot - cold)
+    values["trip_offset_abs_mv"] = abs(offsets[REFERENCE_C])
     values["vref_shift_mv"] = max(shifts.values())
     values["delay_max_ns"] = max(delays.values())
     values["idd_max_na"] = max(currents.values())
@@ -133,7 +133,7 @@ def run_decks(setup, jobs):
         return temp, {**edge, **timed}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, TEMPERATURES))
+        results = dict(pool.map(one, BOW_TEMPERATURES))
     return figures(results)
 
 

@@ -5,12 +5,13 @@ import time
 
 from .. import RimtasError
 from .. import model
+from ..curvature import BENCH_TEMPERATURES, BOW_TEMPERATURES, CALIBRATION_TEMPERATURES
 from . import core
 from .common import add_local_options, publish, setup_for
 
-TEMPERATURES = (20, 25, 30, 35, 40, 45, 50)
-SAMPLE_TEMPERATURES = (20, 35, 50)   # mismatch samples, to keep CI within its time
-CALIBRATION = (20, 50)
+TEMPERATURES = BENCH_TEMPERATURES
+SAMPLE_TEMPERATURES = BOW_TEMPERATURES   # mismatch samples, to keep CI within its time
+CALIBRATION = CALIBRATION_TEMPERATURES
 STOPPED_ERROR = 30.0      # degC, the whole range, where no calibration line exists
 
 

@@ -8,6 +8,7 @@ from dataclasses import replace
 
 from .. import ROOT, RimtasError
 from .. import ngspice
+from ..curvature import BOW_TEMPERATURES, CODES, bow, null_code
 from ..spec import design_point
 from . import comparator
 from .common import add_local_options, need, publish, setup_for
@@ -15,8 +16,6 @@ from .common import add_local_options, need, publish, setup_for
 CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
 COMPARATOR_NETLIST = ROOT / "build" / "spice" / "tsense_comparator.spice"
-TEMPERATURES = (20, 35, 50)
-CODES = tuple(range(8))
 SPAN_CODES = (1, 6)      # codes that must bracket the null of every corner
 
 # DRIVE AND LOADS
@@ -105,35 +104,10 @@ def pulse_names(code):
     return [f"{name}_{code}" for name in PULSE_NAMES]
 
 
-def bow(frequencies):
-    """Error at 35 degC after a two-point line through 20 and 50 degC, in degC; f in any unit."""
-    missing = [temp for temp in TEMPERATURES if temp not in frequencies]
-    if missing:
-        raise RimtasError(f"no f_osc at {', '.join(map(str, missing))} degC")
-    low, middle, high = (frequencies[temp] for temp in TEMPERATURES)
-    if high <= low:
-        raise RimtasError("f_osc does not rise from 20 to 50 degC, so there is no calibration line")
-    return ((low + high) / 2 - middle) / ((high - low) / (TEMPERATURES[-1] - TEMPERATURES[0]))
-
-
 def period(oscillator, pulse_width):
     """One period of the oscillator: C·V_REF/I_BIAS, the comparator delay, the latch and the pulse."""
     return (oscillator["capacitance"] * oscillator["vref"] / oscillator["ibias"]
             + oscillator["delay"] + oscillator["latch"] + pulse_width)
-
-
-def null_code(bows):
-    """Code where the bow crosses zero, between neighbours; outside 0 to 7 where no code crosses."""
-    codes = sorted(bows)
-    for low, high in zip(codes, codes[1:]):
-        if bows[low] == 0:
-            return float(low)
-        if (bows[low] < 0) != (bows[high] < 0) or bows[high] == 0:
-            return low + bows[low] / (bows[low] - bows[high])
-    first, last = codes[0], codes[-1]
-    if bows[last] == bows[first]:
-        return math.copysign(99.0, -bows[first])
-    return first + bows[first] * (last - first) / (bows[first] - bows[last])
 
 
 def oscillator_point(edge):
@@ -147,11 +121,11 @@ def oscillator_point(edge):
 
 def figures(results, oscillators):
     """results: {temp: pulse deck measures}; oscillators: {temp: oscillator_point(...)}."""
-    missing = [temp for temp in TEMPERATURES if temp not in results or temp not in oscillators]
+    missing = [temp for temp in BOW_TEMPERATURES if temp not in results or temp not in oscillators]
     if missing:
         raise RimtasError(f"pulse: no run at {', '.join(map(str, missing))} degC")
     values, widths, shorts, currents, latches, levels = {}, {}, {}, {}, {}, {}
-    for temp in TEMPERATURES:
+    for temp in BOW_TEMPERATURES:
         measured = results[temp]
         for code in CODES:
             rise, fall, start, idd, held_rise, held_fall = need(measured, pulse_names(code), f"pulse {temp} degC")
@@ -167,20 +141,26 @@ def figures(results, oscillators):
             values[f"wp_ns_c{code}_{temp}"] = width * 1e9
             values[f"wp_short_ns_c{code}_{temp}"] = short * 1e9
 
+    low, middle, high = BOW_TEMPERATURES
     steps = [(widths[temp, code] - widths[temp, code + 1]) / widths[temp, code] * 100
-             for temp in TEMPERATURES for code in CODES[:-1]]
-    slopes = [abs(widths[50, code] - widths[20, code]) / (30 * widths[35, code]) * 100 for code in CODES]
+             for temp in BOW_TEMPERATURES for code in CODES[:-1]]
+    slopes = [abs(widths[high, code] - widths[low, code]) / ((high - low) * widths[middle, code]) * 100
+              for code in CODES]
     latch = max(latches.values())
 
+    # A missing bow or null raises here, because f_osc is built from the measured I_BIAS, which must rise.
     bows = {}
     for code in CODES:
-        frequencies = {}
-        for temp in TEMPERATURES:
-            point = dict(oscillators[temp], latch=latch)
-            frequencies[temp] = 1 / period(point, widths[temp, code])
-        bows[code] = bow(frequencies)
+        frequencies = [1 / period(dict(oscillators[temp], latch=latch), widths[temp, code])
+                       for temp in BOW_TEMPERATURES]
+        bows[code] = bow(*frequencies)
+        if bows[code] is None:
+            raise RimtasError(f"pulse: code {code}: f_osc does not rise from {low} to {high} degC, "
+                              "so there is no calibration line")
         values[f"bow_c{code}"] = bows[code]
     null = null_code(bows)
+    if null is None:
+        raise RimtasError("pulse: the bows of the end codes are equal and cross nowhere, so there is no null code")
     inside = min(max(int(math.floor(null)), CODES[0]), CODES[-2])
 
     values["wp_step_min_pct"] = min(steps)
@@ -217,10 +197,10 @@ def run_decks(setup, jobs):
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
-    results = {temp: {} for temp in TEMPERATURES}
+    results = {temp: {} for temp in BOW_TEMPERATURES}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        oscillators = pool.map(edge, TEMPERATURES)
-        for temp, measured in pool.map(width, [(temp, code) for temp in TEMPERATURES for code in CODES]):
+        oscillators = pool.map(edge, BOW_TEMPERATURES)
+        for temp, measured in pool.map(width, [(temp, code) for temp in BOW_TEMPERATURES for code in CODES]):
             results[temp].update(measured)
         oscillators = dict(oscillators)
     return figures(results, oscillators)

@@ -2,10 +2,11 @@ import argparse
 import time
 
 from .. import RimtasError
+from ..curvature import CALIBRATION_TEMPERATURES
 from . import core
 from .common import add_local_options, publish, setup_for
 
-TEMPERATURES = (20, 50)
+TEMPERATURES = CALIBRATION_TEMPERATURES   # the ends of the range
 SLOW_RAMP = 1e-3
 EN_OFF = 5e-6            # EN is held low this long, after the reference window
 REFERENCE_SPAN = 1.5     # the reference window, in corner windows, since it cannot be extended

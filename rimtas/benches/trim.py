@@ -1,85 +1,55 @@
 import argparse
-import math
 import sys
 import time
 
 from .. import RimtasError
 from .. import model
+from ..curvature import BOW_TEMPERATURES, CODES, NO_NULL, bow, nearest_code, null_code
 from . import core
 from .common import add_local_options, publish, setup_for
 
-TEMPERATURES = (20, 35, 50)
-CODES = tuple(range(8))
-NO_BOW = -1.0            # null_code where some code has no bow, outside 0 to 7 so that the row fails
 
-
-def bow(f20, f35, f50):
-    """((f(20) + f(50))/2 - f(35)) over the slope (f(50) - f(20))/30, in degC; None without a rising slope."""
-    slope = (f50 - f20) / (TEMPERATURES[-1] - TEMPERATURES[0])
-    if not slope > 0:
-        return None
-    return ((f20 + f50) / 2 - f35) / slope
-
-
-def null_code(bows):
-    """Code at which the bow crosses zero, interpolated between neighbours.
-
-    bows: {code: bow in degC, or None}. Where no neighbours change sign, the
-    line through the end codes is extended to zero, which lies outside 0 to 7.
-    """
-    codes = sorted(bows)
-    if len(codes) < 2:
-        raise RimtasError("trim: the null code needs at least two codes")
-    if any(bows[code] is None for code in codes):
-        return NO_BOW
-    for lower, upper in zip(codes, codes[1:]):
-        low, high = bows[lower], bows[upper]
-        if low == 0:
-            return float(lower)
-        if (low < 0) != (high < 0) or high == 0:
-            return lower + (upper - lower) * low / (low - high)
-    first, last = codes[0], codes[-1]
-    if bows[last] == bows[first]:
-        return NO_BOW
-    return first - bows[first] * (last - first) / (bows[last] - bows[first])
-
-
-def figures(fosc):
-    """fosc: {code: {temp: Hz}} -> printed figures."""
-    missing = [(code, temp) for code in CODES for temp in TEMPERATURES if temp not in fosc.get(code, {})]
+def sweep(fosc):
+    """fosc: {code: {temp: Hz}} -> printed figures, and the null code or None where the sweep has none."""
+    missing = [(code, temp) for code in CODES for temp in BOW_TEMPERATURES if temp not in fosc.get(code, {})]
     if missing:
         raise RimtasError("trim: no f_osc for " + ", ".join(f"code {code} at {temp} degC" for code, temp in missing))
     values, bows = {}, {}
     for code in CODES:
         row = fosc[code]
-        for temp in TEMPERATURES:
-            frequency = row[temp]
-            if not isinstance(frequency, (int, float)) or math.isnan(frequency) or frequency < 0:
-                raise RimtasError(f"trim: f_osc of code {code} at {temp} degC is {frequency!r}")
-            values[f"fosc_khz_c{code}_{temp}"] = frequency / 1e3
-        bows[code] = bow(*(row[temp] for temp in TEMPERATURES))
+        try:
+            bows[code] = bow(*(row[temp] for temp in BOW_TEMPERATURES))
+        except RimtasError as error:
+            raise RimtasError(f"trim: code {code}: {error}") from None
+        for temp in BOW_TEMPERATURES:
+            values[f"fosc_khz_c{code}_{temp}"] = row[temp] / 1e3
         if bows[code] is not None:
             values[f"bow_c_c{code}"] = bows[code]
-    values["null_code"] = null_code(bows)
-    return values
+    null = null_code(bows)
+    values["null_code"] = NO_NULL if null is None else null
+    return values, null
 
 
-def nearest_code(null):
-    """The code in 0 to 7 nearest a null code, which may lie outside the range."""
-    return min(max(int(math.floor(null + 0.5)), CODES[0]), CODES[-1])
+def figures(fosc):
+    return sweep(fosc)[0]
 
 
 def model_figures(null, params):
     """The model's code against the code nearest the sweep's null.
 
     Where the model finds no null in 0 to 7, its code is the end code nearer
-    its extrapolated null, and model_null_inside is 0.
+    its extrapolated null, and model_null_inside is 0. Where the sweep has no
+    null (None), code_distance is left out so that its row fails.
     """
     predicted = model.null_code(params)
-    inside = CODES[0] <= predicted <= CODES[-1]
+    if predicted is None:
+        raise RimtasError("the model's dT^2 coefficient is the same at codes 0 and 7 and crosses nowhere")
     code = nearest_code(predicted)
-    return {"model_null_code": predicted, "model_null_inside": int(inside), "model_code": code,
-            "code_distance": abs(code - nearest_code(null))}
+    values = {"model_null_code": predicted, "model_null_inside": int(CODES[0] <= predicted <= CODES[-1]),
+              "model_code": code}
+    if null is not None:
+        values["code_distance"] = abs(code - nearest_code(null))
+    return values
 
 
 def measure(run, times, osc, current, stop):
@@ -87,20 +57,21 @@ def measure(run, times, osc, current, stop):
 
 
 def run_bench(setup, jobs, codes=CODES):
-    runs = [core.Run(f"c{code}_t{temp}", temp, code, title=f"trim code {code}") for code in codes for temp in TEMPERATURES]
+    runs = [core.Run(f"c{code}_t{temp}", temp, code, title=f"trim code {code}")
+            for code in codes for temp in BOW_TEMPERATURES]
     measured = core.run_all(runs, setup, core.corner_window(setup.corner), measure, jobs)
     fosc = {}
     for run in runs:
         fosc.setdefault(run.code, {})[run.temp] = measured[run.name].fosc
-    values = figures(fosc)
+    values, null = sweep(fosc)
+    if null is None:
+        print("trim: some code has no bow or the bows cross nowhere, so there is no null code", file=sys.stderr)
 
     # A missing or stale fit leaves code_distance unprinted, so the model row fails and the others stand.
     try:
-        params = core.corner_model(setup.corner)
+        values.update(model_figures(null, core.corner_model(setup.corner)))
     except RimtasError as error:
         print(f"trim: no model figures: {error}", file=sys.stderr)
-    else:
-        values.update(model_figures(values["null_code"], params))
     return values
 
 
