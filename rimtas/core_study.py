@@ -5,9 +5,10 @@ import time
 from dataclasses import dataclass
 
 from . import RimtasError
-from .benches import core, trim
+from .benches import core
+from .curvature import BOW_TEMPERATURES, bow
 
-TEMPERATURES = (20, 35, 50)
+TEMPERATURES = BOW_TEMPERATURES
 STUDY_PERIODS = 4        # periods of each study run, so that the first core.PERIODS can be held to them
 BOW_TOLERANCE = 0.02     # degC, a tenth of the 0.2 degC that separates neighbouring codes' bows
 FOSC_TOLERANCE = 0.05    # % of f_osc
@@ -63,10 +64,10 @@ def compare(results, periods=core.PERIODS):
     for name, runs in results.items():
         fosc = {temp: frequency(runs[temp].edges, periods) for temp in TEMPERATURES}
         longer = {temp: frequency(runs[temp].edges, STUDY_PERIODS) for temp in TEMPERATURES}
-        bow = trim.bow(*(fosc[temp] for temp in TEMPERATURES))
-        if bow is None:
+        curve = bow(*(fosc[temp] for temp in TEMPERATURES))
+        if curve is None:
             raise RimtasError(f"convergence: f_osc of the {name} setting does not rise from 20 to 50 degC")
-        figures[name] = {"fosc": fosc, "bow": bow, "cpu": sum(run.cpu for run in runs.values()),
+        figures[name] = {"fosc": fosc, "bow": curve, "cpu": sum(run.cpu for run in runs.values()),
                          "periods_pct": max(abs(fosc[temp] - longer[temp]) / longer[temp] * 100 for temp in TEMPERATURES)}
     reference = figures["reference"]
     for name, row in figures.items():
