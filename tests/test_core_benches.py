@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from rimtas import RimtasError, curvature, model
 from rimtas.spec import design_point, limits
 from rimtas.benches import conversion, core, startup, supply, trim
+
+CASES = Path(__file__).parent / "cases"
 
 
 # WAVEFORM
@@ -451,3 +454,20 @@ def test_run_that_ends_at_its_last_edge_is_measured(monkeypatch, tmp_path):
     times, osc, _, stop = core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
     found = core.oscillation(times, osc, 5e-6, stop, 1.2)
     assert found.fosc == pytest.approx(500e3, rel=1e-6) and not found.short
+
+
+# 1 MS RAMP AT FAST AND 50 DEGC
+
+def test_ramp_deck_drives_en_and_trim_from_the_supply(tmp_path):
+    # The kept case stopped on a time step too small at xcore.istarve, 0.707 ms
+    # into the ramp; it differs from the bench's deck in the EN and TRIM sources.
+    from rimtas.benches.common import Setup
+    case = (CASES / "ramp_fast50_en_before_supply.sp").read_text().splitlines()
+    assert "ven en 0 {vdd}" in case and "vtrim0 trim0 0 {vdd}" in case
+
+    setup = Setup("fast", "header.spice", "tsense_core.spice", tmp_path, "given")
+    run = startup.runs_at(50, 5)["ramp"]
+    text = core.deck(run, setup, 1.015e-3, run.max_step).splitlines()
+    assert "ven en vdd 0" in text and "vtrim0 trim0 vdd 0" in text and "vtrim2 trim2 vdd 0" in text
+    assert "vtrim1 trim1 0 0" in text and "vdd vdd 0 pwl 0 0 0.001 {vdd}" in text
+    assert not any(line.startswith("ven en 0") for line in text)
