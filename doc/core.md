@@ -51,16 +51,18 @@ The cell box is 185 µm by 98.6 µm (18,240 µm²), of which the children and th
 
 ## Testbenches
 
-Every core bench renders templates/bench_core.sp.j2, starts the core from a VDD ramp and reads f_osc from the rising edges of OSC. The runs use gear integration, reltol 1e-4 and steps of at most 20 ns. A run that stops on a time step too small is run again with 13 ns, then 5 ns, then 20 ns with reltol 1e-3.
+Every core bench renders templates/bench_core.sp.j2 and starts the core from a VDD ramp. EN and the TRIM bits that are high are driven from the supply node itself, as logic on the same supply would drive them, except in the start-up bench's EN cycle. The runs use gear integration, reltol 1e-4 and steps of at most 5 ns, the setting that the convergence study below holds to the reference.
 
 | bench | runs | figures |
 |---|---|---|
 | supply | 1 µs ramp at 27 °C, the average supply current over the counted periods | idd_ua, power_uw |
 | conversion | 20 to 50 °C in 5 °C steps at the corner's TRIM code; mismatch samples at 20, 35 and 50 °C | error_c, resolution_c, rate_sps, fosc_error_pct |
 | trim | every code at 20, 35 and 50 °C | null_code, code_distance |
-| startup | 1 µs ramp with an EN cycle, and 1 ms ramp, at 20 and 50 °C | startup_fosc_error_pct |
+| startup | at 20 and 50 °C, a 1 µs ramp, a 1 µs ramp with EN low for 5 µs once the sensor has settled, and a 1 ms ramp | startup_fosc_error_pct |
 
-f_osc is the mean over at least five whole periods after 4 µs of settling, in a window of 16 µs at tt, 45 µs at slow and 10 µs at fast. A run with too few edges is extended by doubling, up to four windows, and one with fewer than two edges is a stopped oscillator (f_osc = 0).
+A run ends by count. f_osc is taken from the first two whole periods after the settling time, which is 4 µs after the end of the ramp or after the rise of EN. Every run carries a measure on each of the three rising edges of OSC, and ngspice's autostop ends the run at the last of them. The simulated time is bounded by the settling time plus 3 × 2 of the longest model period over the bench's codes and temperatures (design/fit.toml), since a mismatch sample or a planted fault can run at twice the model's period. A run that reaches the bound with two edges is measured from them, and the bench says so on its error output and counts it in short_runs. A run with fewer than two edges is a stopped oscillator (f_osc = 0).
+
+A run that stops on a time step too small is run again once with steps of at most 2.5 ns. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
 
 ## Results
 
