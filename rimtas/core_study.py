@@ -132,3 +132,50 @@ def table(rows):
                          + "/".join(f"{row['fosc'][temp] / 1e3:.3f}" for temp in TEMPERATURES)
                          + f" | {row['bow']:+.4f} | {row['fosc_pct']:.4f} | {row['bow_c']:.4f} | {row['cpu']:.0f} |")
     return lines
+
+
+# 1 MS RAMPS
+
+RAMP_TOLERANCE = 0.1     # % of f_osc, a tenth of the start-up row
+
+
+def ramp_case(setup, code, temperatures, steps, jobs):
+    """The 1 ms ramp and its 1 us reference at each step: {step: {temp: ramp error in %}}, and the CPU seconds."""
+    from .benches import startup
+    period = core.bench_period(setup.corner, [code], temperatures)
+    jobs_list = [(step, temp, kind) for step in steps for temp in temperatures for kind in ("ramp", "reference")]
+
+    def one(job):
+        step, temp, kind = job
+        name = f"{kind}_t{temp}_s{step * 1e9:g}"
+        if kind == "ramp":
+            run = core.Run(name, temp, code, ramp=startup.SLOW_RAMP, title=f"convergence, 1 ms ramp at {step * 1e9:g} ns",
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=())
+        else:
+            run = core.Run(name, temp, code, title=f"convergence, 1 us ramp at {step * 1e9:g} ns",
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=())
+        times, osc, _, stop = core.simulate(run, setup, period)
+        found = core.oscillation(times, osc, run.start, stop, core.vdd_of(setup), run.periods)
+        if found.short:
+            raise RimtasError(f"convergence: {name} gave {found.count} edges, fewer than {run.periods + 1}")
+        return step, temp, kind, found.fosc, analysis_time(setup.folder / name)
+
+    fosc, cpu = {}, 0.0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for step, temp, kind, value, seconds in pool.map(one, jobs_list):
+            fosc.setdefault(step, {}).setdefault(temp, {})[kind] = value
+            cpu += seconds
+    errors = {step: {temp: abs(row["ramp"] - row["reference"]) / row["reference"] * 100 for temp, row in rows.items()}
+              for step, rows in fosc.items()}
+    return errors, fosc, cpu
+
+
+def ramp_verdict(errors, steps):
+    """Failures: the figure at the coarser step against the halved one, per temperature."""
+    coarse, fine = steps
+    failures = []
+    for temp in sorted(errors[coarse]):
+        moved = abs(errors[coarse][temp] - errors[fine][temp])
+        if moved >= RAMP_TOLERANCE:
+            failures.append(f"{temp} degC: the ramp's error moves {moved:.3f} % when the step is halved")
+    return failures

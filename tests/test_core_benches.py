@@ -238,23 +238,53 @@ def test_trim_rejects_a_garbled_frequency(value):
 
 # STARTUP AND SUPPLY
 
+def start(reference, enable, ramp, ramp_reference=None):
+    return {"reference": reference, "enable": enable, "ramp": ramp,
+            "ramp_reference": reference if ramp_reference is None else ramp_reference}
+
+
 def test_startup_takes_the_worst_start_in_either_order():
-    first = {20: {"reference": 400e3, "enable": 404e3, "ramp": 401e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
-    second = {20: {"reference": 400e3, "enable": 401e3, "ramp": 404e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
+    first = {20: start(400e3, 404e3, 401e3), 50: start(460e3, 460e3, 460e3)}
+    second = {20: start(400e3, 401e3, 404e3), 50: start(460e3, 460e3, 460e3)}
     assert startup.figures(first)["startup_fosc_error_pct"] == pytest.approx(1.0)
     assert startup.figures(second)["startup_fosc_error_pct"] == pytest.approx(1.0)
 
 
+def test_startup_holds_the_ramp_to_its_own_reference():
+    # the 1 ms ramp at its own step against the 1 us ramp at that step: 0.5 %, not the 1.5 % from the bench step
+    measured = {20: start(400e3, 400e3, 396e3, ramp_reference=398e3), 50: start(460e3, 460e3, 460e3)}
+    values = startup.figures(measured)
+    assert values["ramp_error_pct_20"] == pytest.approx(100 * 2 / 398)
+    assert values["startup_fosc_error_pct"] == pytest.approx(100 * 2 / 398)
+
+
+def test_startup_just_past_the_limit():
+    inside = {20: start(400e3, 403.96e3, 400e3), 50: start(460e3, 460e3, 460e3)}
+    outside = {20: start(400e3, 404.04e3, 400e3), 50: start(460e3, 460e3, 460e3)}
+    assert startup.figures(inside)["startup_fosc_error_pct"] < 1 < startup.figures(outside)["startup_fosc_error_pct"]
+
+
 def test_startup_that_stopped_is_a_full_error():
-    measured = {20: {"reference": 400e3, "enable": 0.0, "ramp": 400e3}, 50: {"reference": 460e3, "enable": 460e3, "ramp": 460e3}}
+    measured = {20: start(400e3, 0.0, 400e3), 50: start(460e3, 460e3, 460e3)}
     assert startup.figures(measured)["startup_fosc_error_pct"] == pytest.approx(100.0)
 
 
 def test_startup_needs_every_run():
     with pytest.raises(RimtasError, match="no f_osc after ramp"):
-        startup.figures({20: {"reference": 400e3, "enable": 400e3}, 50: {"reference": 1, "enable": 1, "ramp": 1}})
+        startup.figures({20: {"reference": 400e3, "enable": 400e3, "ramp_reference": 400e3}, 50: start(1, 1, 1)})
+    with pytest.raises(RimtasError, match="at the step of the 1 ms ramp"):
+        startup.figures({20: {"reference": 400e3, "enable": 400e3, "ramp": 400e3}, 50: start(1, 1, 1)})
     with pytest.raises(RimtasError, match="did not oscillate"):
-        startup.figures({20: {"reference": 0.0, "enable": 0.0, "ramp": 0.0}, 50: {"reference": 1, "enable": 1, "ramp": 1}})
+        startup.figures({20: start(0.0, 0.0, 0.0), 50: start(1, 1, 1)})
+
+
+def test_ramp_runs_take_their_own_step_and_periods():
+    runs = startup.runs_at(20, 4)
+    assert runs["ramp"].max_step == startup.RAMP_MAX_STEP == runs["ramp_reference"].max_step
+    assert runs["ramp"].periods == startup.RAMP_PERIODS == runs["ramp_reference"].periods
+    assert all(step < startup.RAMP_MAX_STEP for step in startup.RAMP_RETRY_STEPS)
+    assert runs["reference"].max_step == core.MAX_STEP and runs["reference"].periods == core.PERIODS
+    assert startup.ramp_reference(20, 4, 5e-9).max_step == 5e-9
 
 
 def test_supply_of_a_stopped_oscillator_is_an_error():
@@ -431,8 +461,10 @@ def fake_runs(monkeypatch, tmp_path, failures, edges=3, end=2e-5):
 
 def test_stopped_step_runs_again_with_a_shorter_step_only(monkeypatch, tmp_path):
     calls, setup = fake_runs(monkeypatch, tmp_path, 1)
-    core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+    run = core.Run("t20", 20, 0)
+    core.simulate(run, setup, 2e-6)
     assert calls == [f"{core.MAX_STEP} {core.OPTIONS}"] + [f"{step} {core.OPTIONS}" for step in core.RETRY_STEPS]
+    assert run.used_step == core.RETRY_STEPS[0]
     assert all(step < core.MAX_STEP for step in core.RETRY_STEPS)
 
 

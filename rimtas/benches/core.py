@@ -44,6 +44,9 @@ class Run:
     en_high: float = None
     title: str = "run"
     max_step: float = MAX_STEP
+    periods: int = PERIODS
+    retry_steps: tuple = RETRY_STEPS
+    used_step: float = None  # the largest step of the attempt that finished, set by simulate
 
     @property
     def start(self):
@@ -221,22 +224,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def simulate(run, setup, period, periods=PERIODS, options=OPTIONS):
+def simulate(run, setup, period, periods=None, options=OPTIONS):
     """Run one deck up to its bound, or until ngspice's autostop after the last measured edge.
 
-    A run that stops on a time step too small is run again with each step
-    of RETRY_STEPS below the run's own, and a run that still fails raises
-    with its deck named.
+    A run that stops on a time step too small is run again with each of the
+    run's retry steps below its own, and a run that still fails raises with
+    its deck named.
     """
     started = time.monotonic()
+    periods = run.periods if periods is None else periods
     stop = bound(run, period, periods)
     folder = setup.folder / run.name
-    steps = [run.max_step] + [step for step in RETRY_STEPS if step < run.max_step]
+    steps = [run.max_step] + [step for step in run.retry_steps if step < run.max_step]
     may_fail = tuple(f"{EDGE_NAME}{index}" for index in range(1, periods + 2))
     for attempt, max_step in enumerate(steps):
         try:
             ngspice.run(deck(run, setup, stop, max_step, options, periods), folder, expect=("points",),
                         may_fail=may_fail)
+            run.used_step = max_step
             break
         except ngspice.NgspiceError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
