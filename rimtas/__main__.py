@@ -59,6 +59,11 @@ def verb_bench(args):
     run_bench(args.name, args.rest)
 
 
+def verb_convergence(args):
+    from .convergence import main as convergence
+    return convergence(args)
+
+
 def verb_coupling(args):
     from .coupling import check
     return check(args.netlist, args.limit)
@@ -83,6 +88,18 @@ def main(argv=None):
     bench = verbs.add_parser("bench", help="run a signoff bench and print its figures")
     bench.add_argument("name", help="bench name, such as bias")
     bench.add_argument("rest", nargs=argparse.REMAINDER, help="options of the bench")
+    study = verbs.add_parser("convergence", help="run a bench's decks at its own time step, at half of it and "
+                             "against a reference, and print the table with PASS or FAIL per corner")
+    study.add_argument("study", help="study name, such as pulse")
+    study.add_argument("--corner", action="append", help="corner to study, repeatable (default: every corner)")
+    study.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3, at most 3)")
+    source = study.add_mutually_exclusive_group()
+    source.add_argument("--netlist", help="simulate this netlist of the study's cell "
+                        "(default build/extracted/CELL.spice)")
+    source.add_argument("--schematic", action="store_true", help="simulate build/spice/CELL.spice")
+    study.add_argument("--step", type=float, help="largest step in ns of the setting under study "
+                       "(default: the bench's own)")
+    study.add_argument("--reltol", type=float, help="reltol of the setting under study (default: the bench's own)")
     coupling = verbs.add_parser("coupling", help="print the wiring coupling of switching nets onto the core's "
                                 "high-impedance nets in an extracted flat netlist")
     coupling.add_argument("netlist", help="flat netlist with Magic's wiring capacitors, such as "
@@ -92,7 +109,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return {"render": verb_render, "draw": verb_draw, "picture": verb_picture, "plot": verb_plot,
-         "fit": verb_fit, "bench": verb_bench, "coupling": verb_coupling}[args.verb](args) or 0
+         "fit": verb_fit, "bench": verb_bench, "convergence": verb_convergence,
+         "coupling": verb_coupling}[args.verb](args) or 0
     except RimtasError as error:
         print(f"rimtas: {error}", file=sys.stderr)
         return 2

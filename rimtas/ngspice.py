@@ -1,7 +1,11 @@
+import contextlib
 import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -21,6 +25,45 @@ PASSIVE_LIB = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 class NgspiceError(RimtasError):
     pass
+
+
+# CPU TIME
+
+@dataclass
+class Meter:
+    seconds: float = 0.0
+    runs: int = 0
+
+
+_metered = threading.local()
+
+
+@contextlib.contextmanager
+def cpu_meter():
+    """Add up the CPU seconds of the ngspice runs that this thread starts inside the block."""
+    meter, outer = Meter(), getattr(_metered, "meter", None)
+    _metered.meter = meter
+    try:
+        yield meter
+    finally:
+        _metered.meter = outer
+        if outer is not None:
+            outer.seconds += meter.seconds
+            outer.runs += meter.runs
+
+
+def execute(folder, name, kit=KIT):
+    """Run batch ngspice on one deck; return its exit code, output, error output and CPU seconds."""
+    with (tempfile.TemporaryFile("w+", errors="replace") as out,
+          tempfile.TemporaryFile("w+", errors="replace") as err):
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=run_env(kit),
+                                   stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        # wait4 rather than wait, for the CPU time of this child alone while other threads run theirs
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime
 
 
 def environment():
@@ -94,19 +137,22 @@ def run(deck, folder, expect=(), may_fail=(), kit=KIT):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=run_env(kit),
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + "\n" + result.stderr
+    returncode, stdout, stderr, seconds = execute(folder, path.name, kit)
+    meter = getattr(_metered, "meter", None)
+    if meter is not None:
+        meter.seconds += seconds
+        meter.runs += 1
+    log = stdout + "\n" + stderr
     (folder / "ngspice.log").write_text(log)
     problems = [line.strip() for line in log.splitlines()
                 if ERROR.search(line) and not any(name in line for name in may_fail)]
     # A stopped time step comes first, since the failed measures that follow it name no cause.
     problems.sort(key=lambda line: "timestep too small" not in line.lower())
-    if result.returncode != 0:
-        problems.insert(0, f"exit code {result.returncode}")
+    if returncode != 0:
+        problems.insert(0, f"exit code {returncode}")
     if problems:
         raise NgspiceError(f"{path}: ngspice failed: " + "; ".join(problems[:5]))
-    figures = parse_figures(result.stdout)
+    figures = parse_figures(stdout)
     missing = [name for name in expect if name not in figures]
     if missing:
         raise NgspiceError(f"{path}: no figure printed for {', '.join(missing)}")

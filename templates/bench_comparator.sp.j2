@@ -36,8 +36,8 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
-tran {{ step }} {{ stop }} 0 {{ step }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12
+tran {{ '%.6g'|format(numerics.step) }} {{ stop }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 {%- for unit in units %}
 {%- set n = unit.name %}

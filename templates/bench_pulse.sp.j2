@@ -23,8 +23,8 @@ vvc vc 0 0.1
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
-tran {{ step }} {{ stop }} 0 {{ step }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12
+tran {{ '%.6g'|format(numerics.step) }} {{ stop }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}

@@ -217,7 +217,7 @@ def ideal_deck(header, netlist, ibias, iref, vref, capacitance, vdd):
         ".control",
         "set num_threads=1",
         "option temp=35 method=gear reltol=1e-4 rshunt=1e14",
-        f"tran {comparator.STEP} {START + 4e-6:.6g} 0 {comparator.STEP}",
+        f"tran {comparator.NUMERICS.step} {START + 4e-6:.6g} 0 {comparator.NUMERICS.step}",
         f"meas tran vref_ideal avg v(vref) {hold}",
         f"meas tran iref_ideal avg i(vr3) {hold}",
         f"meas tran tvref_ideal when v(vc)=vref_ideal rise=1 from={START}",

@@ -12,6 +12,16 @@ def test_figure_printed(tmp_path):
     assert (tmp_path / ".spiceinit").is_file()
 
 
+def test_cpu_meter_counts_each_run(tmp_path):
+    with ngspice.cpu_meter() as outer:
+        ngspice.run((CASES / "divider.sp").read_text(), tmp_path / "first")
+        with ngspice.cpu_meter() as inner:
+            with pytest.raises(ngspice.NgspiceError):
+                ngspice.run((CASES / "bad_deck.sp").read_text(), tmp_path / "second")
+    assert inner.runs == 1 and outer.runs == 2
+    assert outer.seconds > 0 and outer.seconds >= inner.seconds
+
+
 def test_missing_figure_raises(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="no figure printed for vout"):
         ngspice.run((CASES / "divider.sp").read_text(), tmp_path, expect=["vout"])

@@ -1,12 +1,31 @@
 import datetime
 import os
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import ROOT, RimtasError
 from .. import ngspice
 from ..spec import corners
+
+
+@dataclass(frozen=True)
+class Numerics:
+    method: str          # integration, gear or trap
+    reltol: float
+    step: float          # largest time step (s)
+
+    def __post_init__(self):
+        if self.method not in ("gear", "trap"):
+            raise RimtasError(f"integration '{self.method}' is neither gear nor trap")
+        if not self.reltol > 0 or not self.step > 0:
+            raise RimtasError(f"reltol {self.reltol} and largest step {self.step} s must be positive")
+
+    def halved(self):
+        return replace(self, step=self.step / 2)
+
+    def label(self):
+        return f"{self.method}, reltol {self.reltol:.0e}, {self.step * 1e9:g} ns"
 
 
 @dataclass
@@ -35,6 +54,13 @@ def local_setup(bench, cell, args):
     if args.corner not in table:
         raise RimtasError(f"unknown corner '{args.corner}' (known: {', '.join(table)})")
     corner = table[args.corner]
+    netlist, kind = pick_netlist(cell, args)
+    folder = ROOT / "build" / "bench" / bench / args.corner / kind
+    return Setup(args.corner, write_header(folder, corner), netlist, folder, kind)
+
+
+def pick_netlist(cell, args):
+    """The netlist of --netlist, of --schematic or the extracted one, and which of the three it is."""
     if args.netlist:
         netlist, kind = Path(args.netlist), "given"
     elif args.schematic:
@@ -44,12 +70,16 @@ def local_setup(bench, cell, args):
     if not netlist.is_file():
         hint = "run 'python3 -m rimtas render'" if kind == "schematic" else "extract the layout or give --schematic"
         raise RimtasError(f"{netlist} not found ({hint})")
-    folder = ROOT / "build" / "bench" / bench / args.corner / kind
+    return netlist.resolve(), kind
+
+
+def write_header(folder, corner):
+    """Model libraries, seed, temperature and supply of one corner of signoff/tsense.limits.toml."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(ngspice.model_header(corner.get("process", "tt"), corner.get("res", "typ"), corner.get("cap", "typ"))
                       + f".option seed=1\n.temp {corner.get('temp', 27)}\n.param vdd={corner['vdd']}\n")
-    return Setup(args.corner, header, netlist.resolve(), folder, kind)
+    return header
 
 
 def setup_for(bench, cell, args):

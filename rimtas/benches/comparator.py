@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .. import ROOT, RimtasError
 from .. import ngspice
-from .common import add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, need, publish, setup_for
 
 CELL = "tsense_comparator"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -29,8 +29,8 @@ SETTLE_SPAN = 2e-6
 FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
 FORCED_TOP = 0.4
 KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
-STEP = 2e-9
 CHARGE_STOP = 44e-6
+NUMERICS = Numerics("gear", 1e-4, 2e-9)
 
 UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
               ("b", "forced", "V_C forced through the trip point"),
@@ -44,7 +44,7 @@ class Unit:
     title: str
 
 
-def deck(kind, temp, setup, period=None):
+def deck(kind, temp, setup, period=None, numerics=NUMERICS):
     if kind == "edge":
         units = [Unit(*unit) for unit in UNITS_EDGE]
         stop = CHARGE_STOP
@@ -59,7 +59,7 @@ def deck(kind, temp, setup, period=None):
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=START,
                           settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
                           cap_side=CAP_SIDE, slope_from=SLOPE_FROM, slope_to=SLOPE_TO, reset_width=RESET_WIDTH, period=period, diode=DIODE,
-                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, step=STEP, stop=stop)
+                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop)
 
 
 def operating_period(edge):
@@ -77,6 +77,12 @@ EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "th
 PERIOD_NAMES = ("idd_p",)
 
 
+def edge_delay(measured, where):
+    """Delay of unit a, from V_C crossing V_REF to OUT crossing VDD/2, in s."""
+    tvref, tout = need(measured, ("tvref_a", "tout_a"), where)
+    return tout - tvref
+
+
 def figures(results):
     """results: {temp: measures of the edge and period decks} -> printed figures."""
     missing = [temp for temp in TEMPERATURES if temp not in results]
@@ -85,7 +91,7 @@ def figures(results):
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
     for temp in TEMPERATURES:
         measured = results[temp]
-        vref, ibias, tvref, tout, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
+        vref, ibias, _, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
         for unit, current in (("charged", ibias), ("forced", ibias_forced)):
@@ -95,7 +101,7 @@ def figures(results):
         if thigh <= tlow:
             raise RimtasError(f"comparator {temp} degC: V_C reached {SLOPE_TO} V no later than {SLOPE_FROM} V")
         capacitance = ibias * (thigh - tlow) / (SLOPE_TO - SLOPE_FROM)
-        delay = tout - tvref
+        delay = edge_delay(measured, f"comparator {temp} degC")
         offsets[temp] = (trip - vref_forced) * 1e3
         shifts[temp] = abs(vref - vref_bench) * 1e3
         delays[temp] = delay * 1e9

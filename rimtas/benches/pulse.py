@@ -10,7 +10,7 @@ from .. import ROOT, RimtasError
 from .. import ngspice
 from ..spec import design_point
 from . import comparator
-from .common import add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, need, publish, setup_for
 
 CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -31,16 +31,16 @@ SHORT = 20e-9
 EDGE = 1e-9
 HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
-STEP = 10e-9
 LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, with margin
 HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
+NUMERICS = Numerics("gear", 1e-4, 10e-9)
 
 
 FAILED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 RETRIES = 3
 
 
-def run_width_deck(text, folder):
+def run_width_deck(text, folder, changes=None):
     """Run a width deck again where ngspice gives up on a time step.
 
     ngspice now and then stops on one of the deck's fast edges with a time step
@@ -48,7 +48,7 @@ def run_width_deck(text, folder):
     failure after that, before the input is held, is run once more with gear
     and half the largest step. One while the input is held cuts the run 50 ns
     before it, so the pulses before it still count. Any other failure, or more
-    than RETRIES reruns, is raised.
+    than RETRIES reruns, is raised. Each change made is appended to changes.
     """
     halved = False
     for attempt in range(RETRIES + 1):
@@ -75,6 +75,8 @@ def run_width_deck(text, folder):
             else:
                 raise
             print(f"pulse: {folder.name}: time step too small at {moment * 1e6:.3f} us, {change}", file=sys.stderr)
+            if changes is not None:
+                changes.append(f"{moment * 1e6:.3f} us, {change}")
 
 
 def stop_time(code, design=None):
@@ -87,13 +89,13 @@ def stop_time(code, design=None):
     return HELD + HELD_PULSES * LONGEST * base / (base + code)
 
 
-def deck(temp, code, setup):
+def deck(temp, code, setup, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP, stop=stop_time(code),
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
-                          diode=DIODE, switch=SWITCH, step=STEP)
+                          diode=DIODE, switch=SWITCH, numerics=numerics)
 
 
 # FIGURES
@@ -145,6 +147,15 @@ def oscillator_point(edge):
     return {"ibias": ibias, "vref": vref, "delay": tout - tvref, "capacitance": capacitance}
 
 
+def widths_of(measured, code, where):
+    """W_p of the held input and of the short input, in s, from one code's measures."""
+    rise, fall, held_rise, held_fall = need(measured, [f"{name}_{code}" for name in ("rs", "fs", "rh1", "fh1")], where)
+    width, short = held_fall - held_rise, fall - rise
+    if not width > 0 or not short > 0:
+        raise RimtasError(f"{where}, code {code}: no pulse on RST")
+    return width, short
+
+
 def figures(results, oscillators):
     """results: {temp: pulse deck measures}; oscillators: {temp: oscillator_point(...)}."""
     missing = [temp for temp in TEMPERATURES if temp not in results or temp not in oscillators]
@@ -154,10 +165,8 @@ def figures(results, oscillators):
     for temp in TEMPERATURES:
         measured = results[temp]
         for code in CODES:
-            rise, fall, start, idd, held_rise, held_fall = need(measured, pulse_names(code), f"pulse {temp} degC")
-            width, short = held_fall - held_rise, fall - rise
-            if width <= 0 or short <= 0:
-                raise RimtasError(f"pulse {temp} degC, code {code}: no pulse on RST")
+            rise, _, start, idd, _, _ = need(measured, pulse_names(code), f"pulse {temp} degC")
+            width, short = widths_of(measured, code, f"pulse {temp} degC")
             widths[temp, code], shorts[temp, code] = width, short
             currents[temp, code] = -idd * 1e9
             latches[temp, code] = rise - start
