@@ -113,17 +113,20 @@ def judge(figures, names, tolerance):
                 continue
             result.against_reference[role][name] = (value - base) / abs(base)
         result.against_reference["reference"][name] = 0.0
-        if name in result.against_reference["bench"]:
-            difference = result.against_reference["bench"][name]
-            if abs(difference) > tolerance:
-                result.problems.append(f"bench: {name} is {difference * 100:+.3f} % off the reference, "
-                                       f"limit {tolerance * 100:g} %")
         if usable(bench.get(name)) and usable(halved.get(name)):
-            moved = (halved[name] - bench[name]) / abs(base)
-            result.moved[name] = moved
-            if not abs(moved) < tolerance * HALVED_SHARE:
-                result.problems.append(f"halved: {name} moves {moved * 100:+.3f} % from the bench setting, "
-                                       f"limit under {tolerance * HALVED_SHARE * 100:g} %")
+            result.moved[name] = (halved[name] - bench[name]) / abs(base)
+
+    past = {name: share for name, share in result.against_reference["bench"].items() if abs(share) > tolerance}
+    if past:
+        name, share = worst(past)
+        result.problems.append(f"bench: {len(past)} of {len(names)} figures off the reference by more than "
+                               f"{tolerance * 100:g} %, worst {name} at {share * 100:+.3f} %")
+    limit = tolerance * HALVED_SHARE
+    unsettled = {name: share for name, share in result.moved.items() if not abs(share) < limit}
+    if unsettled:
+        name, share = worst(unsettled)
+        result.problems.append(f"halved: {len(unsettled)} of {len(names)} figures move {limit * 100:g} % or more, "
+                               f"worst {name} by {share * 100:+.3f} %")
     return result
 
 
@@ -199,10 +202,10 @@ def revision():
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
-def report(study, corner, rows, judgement, command, netlist, stamp):
+def report(study, corner, rows, judgement, command, netlist, stamp, commit):
     retries = [f"{row.role} {note}" for row in rows for note in row.notes]
     failures = [f"{row.role}: {error}" for row in rows for error in row.errors]
-    text = [f"Study {study.name} at {corner}: `{command}` on {netlist}, run {stamp} at {revision()}.", "",
+    text = [f"Study {study.name} at {corner}: `{command}` on {netlist}, run {stamp} at {commit}.", "",
             table(study, rows, judgement),
             f"Limits: the bench setting within {study.tolerance * 100:g} % of the reference "
             f"({REFERENCE.label()}), and the halved step moving each figure by under "
@@ -243,6 +246,7 @@ def run_study(study, names, netlist_args, jobs=JOBS, numerics=None, command=None
     setups = study_setups(study, names, netlist_args)
     chosen = settings(study, numerics)
     rows = {(corner, role): Row(role, chosen[role]) for corner in names for role in ROLES}
+    commit = revision()
     work = [(corner, role, case) for role in reversed(ROLES) for case in study.cases for corner in names]
     print(f"convergence: {study.name} at {', '.join(names)}, {len(work)} runs, {jobs} at once", file=sys.stderr)
 
@@ -281,7 +285,7 @@ def run_study(study, names, netlist_args, jobs=JOBS, numerics=None, command=None
         netlist = setups[corner].netlist
         shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
         text = report(study, corner, corner_rows, judgement, command or f"python3 -m rimtas convergence {study.name}",
-                      shown, stamp)
+                      shown, stamp, commit)
         (OUTPUT / f"{study.name}_{corner}.md").write_text(text)
         results[corner] = text, judgement
     return results

@@ -46,6 +46,8 @@ meas tran vref_{{ n }} avg v(vref_{{ n }}) from={{ '%.6g'|format(start - settle_
 meas tran ibias_{{ n }} avg i(vcap_{{ n }}) from={{ '%.6g'|format(start + 0.2e-6) }} to={{ '%.6g'|format(start + 0.6e-6) }}
 meas tran tvref_{{ n }} when v(vc_{{ n }})=vref_{{ n }} rise=1 from={{ start }}
 meas tran tout_{{ n }} when v(out_{{ n }})=half rise=1 from={{ start }}
+let outhalf_{{ n }} = v(out_{{ n }}) - half
+meas tran delay_{{ n }} trig v(vc_{{ n }}) val=vref_{{ n }} rise=1 td={{ start }} targ outhalf_{{ n }} val=0 rise=1 td={{ start }}
 meas tran vcout_{{ n }} find v(vc_{{ n }}) at=tout_{{ n }}
 meas tran tlow_{{ n }} when v(vc_{{ n }})={{ slope_from }} rise=1 from={{ start }}
 meas tran thigh_{{ n }} when v(vc_{{ n }})={{ slope_to }} rise=1 from={{ start }}

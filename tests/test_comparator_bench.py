@@ -14,8 +14,8 @@ TVREF = 21.875e-6
 
 def measures(delay=75e-9, offset=-2.5e-3, loading=0.2e-3, idd=15e-9):
     """One temperature of the edge and period decks: 100 nA into 0.75 pF, V_REF of 250 mV."""
-    return {"vref_a": 0.25, "ibias_a": 100e-9, "tvref_a": TVREF, "tout_a": TVREF + delay, "vcout_a": 0.2575,
-            "tlow_a": 20.75e-6, "thigh_a": 21.5e-6, "vref_b": 0.2502, "ibias_b": 104e-9, "trip_b": 0.2502 + offset,
+    return {"vref_a": 0.25, "ibias_a": 100e-9, "tvref_a": TVREF, "tout_a": TVREF + delay, "delay_a": delay,
+            "vcout_a": 0.2575, "tlow_a": 20.75e-6, "thigh_a": 21.5e-6, "vref_b": 0.2502, "ibias_b": 104e-9, "trip_b": 0.2502 + offset,
             "vref_r": 0.25 - loading, "idd_p": -idd}
 
 
@@ -46,6 +46,13 @@ def test_figures_at_35_degc():
     assert values["idd_na_35"] == pytest.approx(15)
     assert values["idd_max_na"] == pytest.approx(15)
     assert values["ibias_na_35"] == pytest.approx(100)
+
+
+def test_delay_from_its_own_measure():
+    # tout_a and tvref_a come printed to 10 ps, delay_a to seven digits of the delay
+    edge = {**measures(delay=6.93e-9), "delay_a": 6.934041e-9}
+    values = comparator.figures({temp: edge for temp in comparator.TEMPERATURES})
+    assert values["delay_ns_35"] == pytest.approx(6.934041)
 
 
 def test_operating_period():

@@ -38,7 +38,9 @@ def test_bench_just_past_fails(study, sign):
     value = BASE * (1 + sign * study.tolerance * 1.001)
     result = judge(rows(bench=value), study.tolerance)
     assert not result.passed
-    assert any(problem.startswith("bench: figure is") for problem in result.problems)
+    assert len(result.problems) == 1
+    assert result.problems[0].startswith(f"bench: 1 of 1 figures off the reference by more than "
+                                         f"{study.tolerance * 100:g} %, worst figure at {'+' if sign > 0 else '-'}")
 
 
 def test_negative_reference_is_measured_by_its_size():
@@ -63,7 +65,7 @@ def test_halved_just_past_fails(study, sign):
     halved = BASE * (1 + sign * limit * 1.001)
     result = judge(rows(halved=halved), study.tolerance)
     assert not result.passed
-    assert any(problem.startswith("halved: figure moves") for problem in result.problems)
+    assert len(result.problems) == 1 and result.problems[0].startswith("halved: 1 of 1 figures move")
 
 
 def test_halved_move_is_counted_from_the_bench():
@@ -171,7 +173,8 @@ def test_study_failing_bench_fails(tmp_path, output):
     bench = comparator.NUMERICS
     study = fake_study({bench: 50.6, bench.halved(): 50.6, convergence.REFERENCE: 50.0})
     text, judgement = convergence.run_study(study, ["tt"], netlist_args(tmp_path), jobs=1)["tt"]
-    assert not judgement.passed and "comparator tt: FAIL (bench: delay_ns_35 is +1.200 %" in text
+    assert not judgement.passed
+    assert "comparator tt: FAIL (bench: 1 of 1 figures off the reference by more than 1 %, worst delay_ns_35 at +1.200 %)" in text
 
 
 def test_study_failed_run_fails(tmp_path, output):
@@ -208,8 +211,8 @@ def test_command_fails_on_fail(tmp_path, output, monkeypatch, capsys):
     monkeypatch.setitem(convergence.STUDIES, "comparator", study)
     netlist = netlist_args(tmp_path).netlist
     assert main(["convergence", "comparator", "--corner", "tt", "--netlist", netlist]) == 1
-    assert capsys.readouterr().out.rstrip().endswith("comparator tt: FAIL (halved: delay_ns_35 moves +0.400 % "
-                                                     "from the bench setting, limit under 0.1 %)")
+    assert capsys.readouterr().out.rstrip().endswith("comparator tt: FAIL (halved: 1 of 1 figures move 0.1 % or more, "
+                                                     "worst delay_ns_35 by +0.400 %)")
 
 
 def test_command_passes(tmp_path, output, monkeypatch, capsys):
@@ -308,7 +311,7 @@ def test_comparator_run_renders_setting_and_reads_delay(tmp_path, monkeypatch):
 
     def fake(text, folder, expect=(), may_fail=()):
         texts.append(text)
-        return {"tvref_a": 21.5e-6, "tout_a": 21.5752e-6}
+        return {"tvref_a": 21.5e-6, "tout_a": 21.5752e-6, "delay_a": 75.2e-9}
 
     monkeypatch.setattr(ngspice, "run", fake)
     values = convergence.comparator_run(setup(tmp_path, comparator.CELL), TRIAL, 50, tmp_path / "run", [])

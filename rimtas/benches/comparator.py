@@ -73,14 +73,18 @@ def operating_period(edge):
 # FIGURES
 
 EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "thigh_a",
-              "vref_b", "ibias_b", "trip_b", "vref_r")
+              "vref_b", "ibias_b", "trip_b", "vref_r", "delay_a")
 PERIOD_NAMES = ("idd_p",)
 
 
 def edge_delay(measured, where):
-    """Delay of unit a, from V_C crossing V_REF to OUT crossing VDD/2, in s."""
-    tvref, tout = need(measured, ("tvref_a", "tout_a"), where)
-    return tout - tvref
+    """Delay of unit a, from V_C crossing V_REF to OUT crossing VDD/2, in s.
+
+    ngspice prints a measured time to seven digits, 10 ps at 20 us, so the
+    delay is taken from its own trig-targ measure and not from tout_a - tvref_a.
+    """
+    (delay,) = need(measured, ("delay_a",), where)
+    return delay
 
 
 def figures(results):
@@ -91,7 +95,7 @@ def figures(results):
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
     for temp in TEMPERATURES:
         measured = results[temp]
-        vref, ibias, _, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
+        vref, ibias, _, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench, _ = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
         for unit, current in (("charged", ibias), ("forced", ibias_forced)):
