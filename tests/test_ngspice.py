@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import pytest
 
 from rimtas import ngspice
@@ -20,6 +22,19 @@ def test_cpu_meter_counts_each_run(tmp_path):
                 ngspice.run((CASES / "bad_deck.sp").read_text(), tmp_path / "second")
     assert inner.runs == 1 and outer.runs == 2
     assert outer.seconds > 0 and outer.seconds >= inner.seconds
+
+
+def test_cpu_meter_shared_between_threads(tmp_path):
+    total = ngspice.Meter()
+
+    def one(index):
+        with ngspice.cpu_meter(total) as meter:
+            ngspice.run((CASES / "divider.sp").read_text(), tmp_path / f"run{index}")
+        return meter.seconds
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        seconds = list(pool.map(one, range(2)))
+    assert total.runs == 2 and total.seconds == pytest.approx(sum(seconds))
 
 
 def test_missing_figure_raises(tmp_path):

@@ -133,18 +133,22 @@ def run_decks(setup, jobs):
     if not BIAS_NETLIST.is_file():
         raise RimtasError(f"{BIAS_NETLIST} not found (run 'python3 -m rimtas render')")
 
+    cpu = ngspice.Meter()
+
     def one(temp):
         started = time.monotonic()
-        edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
-        period = operating_period(edge)
-        timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}", expect=PERIOD_NAMES)
+        with ngspice.cpu_meter(cpu):
+            edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
+            period = operating_period(edge)
+            timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}",
+                                expect=PERIOD_NAMES)
         print(f"comparator: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s, "
               f"period {period * 1e6:.2f} us", file=sys.stderr)
         return temp, {**edge, **timed}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, TEMPERATURES))
-    return figures(results)
+    return {**figures(results), "cpu_s": cpu.seconds}
 
 
 def main(argv):

@@ -211,18 +211,21 @@ def run_decks(setup, jobs):
         if not path.is_file():
             raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
     oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
+    cpu = ngspice.Meter()
 
     def width(job):
         temp, code = job
         started = time.monotonic()
-        measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
+        with ngspice.cpu_meter(cpu):
+            measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
         print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
         return temp, {f"{name}_{code}": value for name, value in measured.items()}
 
     def edge(temp):
-        measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
-                               expect=comparator.EDGE_NAMES)
+        with ngspice.cpu_meter(cpu):
+            measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
+                                   expect=comparator.EDGE_NAMES)
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
@@ -232,7 +235,7 @@ def run_decks(setup, jobs):
         for temp, measured in pool.map(width, [(temp, code) for temp in TEMPERATURES for code in CODES]):
             results[temp].update(measured)
         oscillators = dict(oscillators)
-    return figures(results, oscillators)
+    return {**figures(results, oscillators), "cpu_s": cpu.seconds}
 
 
 def main(argv):
