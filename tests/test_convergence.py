@@ -163,8 +163,8 @@ def test_study_writes_passing_table(tmp_path, output):
     text, judgement = results["tt"]
     assert judgement.passed and text.rstrip().endswith("comparator tt: PASS")
     assert (output / "comparator_tt.md").read_text() == text
-    assert "| bench | gear | 1e-04 | 2 | delay_ns_35 | 50.2 | +0.400 % |" in text
-    assert "| halved | gear | 1e-04 | 1 | delay_ns_35 | 50.21 | +0.420 % | +0.020 % |" in text
+    assert "| bench | gear | 1e-05 | 2 | delay_ns_35 | 50.2 | +0.400 % |" in text
+    assert "| halved | gear | 1e-05 | 1 | delay_ns_35 | 50.21 | +0.420 % | +0.020 % |" in text
     assert "| reference | gear | 1e-06 | 2 | delay_ns_35 | 50 | +0.000 % |" in text
     assert "reference t35: 1.000 us, run again with trap" in text
 
@@ -184,7 +184,7 @@ def test_study_failed_run_fails(tmp_path, output):
     text, judgement = convergence.run_study(study, ["tt"], netlist_args(tmp_path), jobs=1)["tt"]
     assert not judgement.passed
     assert "failed run, halved 35 degC: deck.sp: ngspice failed" in text
-    assert "| halved | gear | 1e-04 | 1 |  | missing |" in text
+    assert "| halved | gear | 1e-05 | 1 |  | missing |" in text
 
 
 def test_study_of_another_setting(tmp_path, output):
@@ -241,8 +241,8 @@ def test_unusable_setting_is_clear(tmp_path, option, capsys):
 
 def test_settings_of_a_bench():
     chosen = convergence.settings(convergence.PULSE)
-    assert chosen["bench"] == Numerics("gear", 1e-4, 10e-9)
-    assert chosen["halved"] == Numerics("gear", 1e-4, 5e-9)
+    assert chosen["bench"] == Numerics("gear", 1e-6, 10e-9)
+    assert chosen["halved"] == Numerics("gear", 1e-6, 5e-9)
     assert chosen["reference"] == Numerics("gear", 1e-6, 2e-9)
 
 
@@ -264,7 +264,7 @@ def option_line(text):
 
 def test_pulse_deck_renders_bench_setting(tmp_path):
     options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL)))
-    assert options == "option temp=20 method=gear reltol=0.0001 rshunt=1e12"
+    assert options == "option temp=20 method=gear reltol=1e-06 rshunt=1e12"
     assert tran == f"tran 1e-08 {pulse.stop_time(4)} 0 1e-08"
 
 
@@ -278,7 +278,7 @@ def test_pulse_deck_renders_given_setting(tmp_path):
 def test_comparator_deck_renders_setting(tmp_path, kind, period):
     folder = setup(tmp_path, comparator.CELL)
     options, tran = option_line(comparator.deck(kind, 35, folder, period))
-    assert options == "option temp=35 method=gear reltol=0.0001 rshunt=1e12"
+    assert options == "option temp=35 method=gear reltol=1e-05 rshunt=1e12"
     assert tran.startswith("tran 2e-09 ") and tran.endswith(" 0 2e-09")
     options, tran = option_line(comparator.deck(kind, 35, folder, period, numerics=TRIAL))
     assert options == "option temp=35 method=trap reltol=1e-05 rshunt=1e12"

@@ -30,7 +30,7 @@ FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
 FORCED_TOP = 0.4
 KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
 CHARGE_STOP = 44e-6
-NUMERICS = Numerics("gear", 1e-4, 2e-9)
+NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and 50 degC read 3 % short
 
 UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
               ("b", "forced", "V_C forced through the trip point"),

@@ -33,7 +33,7 @@ HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
 LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, with margin
 HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
-NUMERICS = Numerics("gear", 1e-4, 10e-9)
+NUMERICS = Numerics("gear", 1e-6, 10e-9)  # at reltol 1e-4 the starved edges were stepped over, W_p 1.3 % long
 
 
 FAILED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
