@@ -35,6 +35,7 @@ The Python packages are numpy, scipy, sympy, jinja2 and pytest, all served as na
 | `python -m rimtas bench bias --corner tt --schematic` | runs the bias bench on the schematic, as signoff runs it on the extracted cell |
 | `python -m rimtas bench comparator --corner tt --schematic` | runs the comparator bench (delay, trip point, V_REF loading, supply current) |
 | `python -m rimtas bench pulse --corner tt --schematic` | runs the pulse bench (W_p of every code at 20, 35 and 50 °C, the null code, supply current) |
+| `python -m rimtas convergence pulse --corner tt` | runs a bench's decks at its own time step, at half of it and at the reference step, writes build/convergence/STUDY_CORNER.md and ends with PASS or FAIL per corner (studies pulse and comparator) |
 
 ## Layout of the repository
 

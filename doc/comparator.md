@@ -32,6 +32,45 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
 
+The delay is one trig-targ measure of the deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.14 % of the delay at fast and 50 °C.
+
+## Time step
+
+The charging and period decks run at gear, reltol 1e-5 and a largest step of 2 ns. `python3 -m rimtas convergence comparator` runs the charging deck at 20, 35 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. At every corner the bench's delay_ns must lie within 1 % of the reference, and halving its step must move it by under a tenth of that, 0.1 %.
+
+At the former reltol of 1e-4 the delay at fast and 50 °C read 3.2 % short of the reference (6.717 against 6.936 ns). Reltol 1e-5 brings every delay within 0.04 % of the reference, for the same CPU time, so the bench now uses it. Its largest step stays at 2 ns.
+
+| setting | worst delay against the reference, tt / slow / fast | worst move at half the step, tt / slow / fast | CPU of the three decks at tt | result |
+|---|---|---|---|---|
+| gear, reltol 1e-4, 2 ns | −0.16 / −0.04 / −3.17 % | +0.15 / +0.05 / +2.16 % | 114 s | fail at tt and fast |
+| gear, reltol 1e-5, 2 ns | −0.02 / −0.01 / −0.03 % | +0.04 / +0.00 / +0.17 % | 117 s | fail at fast |
+
+Both rows were run at commit 24c95f3 on build/extracted/tsense_comparator.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, the first with `python3 -m rimtas convergence comparator --reltol 1e-4` (2026-12-24 03:33 UTC) and the second with the command at the bench's new setting (03:19 UTC). The second run gave:
+
+| corner | setting | reltol | largest step (ns) | worst figure | delay (ns) | against reference | against bench | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | bench | 1e-05 | 2 | delay_ns_50 | 71.6398 | −0.016 % | | 117 |
+| tt | halved | 1e-05 | 1 | delay_ns_50 | 71.6661 | +0.021 % | +0.037 % | 266 |
+| tt | reference | 1e-06 | 2 | | | | | 146 |
+| slow | bench | 1e-05 | 2 | delay_ns_35 | 468.116 | −0.010 % | | 117 |
+| slow | halved | 1e-05 | 1 | delay_ns_50 | 288.667 | −0.005 % | +0.003 % | 265 |
+| slow | reference | 1e-06 | 2 | | | | | 137 |
+| fast | bench | 1e-05 | 2 | delay_ns_50 | 6.93404 | −0.034 % | | 117 |
+| fast | halved | 1e-05 | 1 | delay_ns_50 | 6.94595 | +0.137 % | +0.172 % | 252 |
+| fast | reference | 1e-06 | 2 | | | | | 140 |
+
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed.
+
+The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the step is halved, against a limit of 7 ps. The delay there is small because the trip point lies 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spends 62.7 ns rising from the trip point to V_REF, and delay_ns is the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench can afford meets the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %.
+
+`python3 -m rimtas bench comparator` on the same extracted cell took 66 s and 179 s of CPU at tt with the new setting, against 56 s and 162 s at reltol 1e-4, and 54 s and 157 s at fast against 49 s and 143 s. The runs at reltol 1e-4 were made at commit 75704b9 (2026-12-24 03:02 and 03:03 UTC), those at 1e-5 at 24c95f3 (03:24 and 03:25 UTC). Other runs shared the machine's eight cores, so the wall times are only a guide.
+
+| figure | tt, reltol 1e-4 | tt, reltol 1e-5 | fast, reltol 1e-4 | fast, reltol 1e-5 |
+|---|---|---|---|---|
+| delay_ns at 20 / 35 / 50 °C | 197.17 / 121.81 / 71.60 | 197.23 / 121.99 / 71.64 | 52.54 / 26.78 / 6.72 | 52.75 / 26.91 / 6.93 |
+| delay_trip_ns at 20 / 35 / 50 °C | 195.06 / 158.68 / 132.04 | 195.12 / 158.87 / 132.08 | 95.75 / 81.50 / 69.41 | 95.95 / 81.63 / 69.63 |
+| idd_max_na | 18.22 | 18.28 | 34.67 | 34.72 |
+
 ## Results
 
 The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_comparator of commit d7c43ea, whose design point and layout of the comparator are those of main (run in a working clone on 2026-12-23 at about 09:05 UTC, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.

@@ -34,6 +34,49 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 Each pulse that the held input fires is a burst of fast edges, and ngspice now and then stops on one with a time step too small. Such a deck is first run again with trapezoidal integration. A failure after that, while the input is held, cuts the run 50 ns before it, so the pulses before it still count. At most three such reruns are made, and the bench says so on its error output.
 
+## Time step
+
+The width decks run at gear, reltol 1e-6 and a largest step of 10 ns. `python3 -m rimtas convergence pulse` runs the decks of codes 0, 4 and 7 (both ends of the trim and the code nearest the null at tt) at 20 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. It compares W_p of the held input and of the 20 ns input. At every corner the bench's W_p must lie within 0.5 % of the reference, and halving its step must move W_p by under a tenth of that, 0.05 %.
+
+At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and halving the step still moved it by up to 0.9 %. The error came from the slow edges of the starved chain, which that tolerance let ngspice step over. Reltol 1e-5 was not enough. With reltol 1e-6 the largest step can stay at 10 ns, because the tolerance itself shortens the steps on those edges.
+
+| setting | worst W_p against the reference, tt / slow / fast | worst move at half the step, tt / slow / fast | CPU of the six decks at tt | result |
+|---|---|---|---|---|
+| gear, reltol 1e-4, 10 ns | +1.26 / +1.16 / +0.89 % | −0.91 / −0.83 / −0.65 % | 46 s | fail |
+| gear, reltol 1e-5, 10 ns | +0.36 / +0.53 / +0.26 % | −0.19 / −0.33 / −0.16 % | 61 s | fail |
+| gear, reltol 1e-6, 10 ns | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.01 % | 111 s | pass |
+
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC) and from the command at commit 24c95f3 with the new setting (03:10 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+
+| corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.27 | +0.069 % | | 111 |
+| tt | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1061.69 | +0.048 % | −0.019 % | 116 |
+| tt | reference | 1e-06 | 2 | | | | | 145 |
+| slow | bench | 1e-06 | 10 | wp_ns_c0_20 | 1087.96 | +0.098 % | | 101 |
+| slow | halved | 1e-06 | 5 | wp_short_ns_c0_50 | 1185.93 | +0.063 % | −0.030 % | 113 |
+| slow | reference | 1e-06 | 2 | | | | | 138 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 123 |
+| fast | halved | 1e-06 | 5 | wp_short_ns_c7_20 | 318.06 | −0.006 % | −0.006 % | 128 |
+| fast | reference | 1e-06 | 2 | | | | | 158 |
+
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case at the new setting, and its W_p lies within 1.1 ns of the reference.
+
+The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other two runs.
+
+`python3 -m rimtas bench pulse --corner tt` on the same extracted cell took 221 s and 648 s of CPU at the new setting (03:23 UTC, commit 24c95f3), against 106 s and 311 s at reltol 1e-4 (03:00 UTC, commit 75704b9). Both include the bench's three charging decks of the comparator, which now run at the comparator's reltol of 1e-5. Other runs shared the machine's eight cores, so the wall times are only a guide. At reltol 1e-4 two decks (codes 1 and 2 at 50 °C) had run again with trap, and at the new setting none did.
+
+| figure at tt | reltol 1e-4 | reltol 1e-6 |
+|---|---|---|
+| W_p at code 0, 35 °C (ns) | 1048.07 | 1044.39 |
+| W_p at code 7, 35 °C (ns) | 382.43 | 378.42 |
+| bow of code 1, 2, 4 (°C) | −0.464, −0.251, −0.068 | −0.538, −0.325, −0.053 |
+| null_code | 4.770 | 4.726 |
+| step_error_c (°C) | 0.088 | 0.073 |
+| wp_tc_pct_k (%/K) | 0.190 | 0.193 |
+| short_input_pct | 4.32 | 4.39 |
+| idd_max_na | 243.0 | 242.4 |
+
 ## Budget of the rows
 
 - Span: codes 1 to 6 must bracket the null of every corner, each code's bow computed with its own W_p(T). The null codes are kept at least one code from either end, so that mismatch can move them without leaving the range.
