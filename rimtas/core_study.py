@@ -150,11 +150,13 @@ def ramp_case(setup, code, temperatures, steps, jobs):
         name = f"{kind}_t{temp}_s{step * 1e9:g}"
         if kind == "ramp":
             run = core.Run(name, temp, code, ramp=startup.SLOW_RAMP, title=f"convergence, 1 ms ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=())
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=(step / 2,))
         else:
             run = core.Run(name, temp, code, title=f"convergence, 1 us ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=())
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=(step / 2,))
         times, osc, _, stop = core.simulate(run, setup, period)
+        if run.used_step != step:
+            print(f"convergence: {name} finished only at {run.used_step * 1e9:g} ns", file=sys.stderr)
         found = core.oscillation(times, osc, run.start, stop, core.vdd_of(setup), run.periods)
         if found.short:
             raise RimtasError(f"convergence: {name} gave {found.count} edges, fewer than {run.periods + 1}")

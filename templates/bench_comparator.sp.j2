@@ -36,8 +36,8 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 
 .control
 set num_threads=1
-option temp={{ temp }} method=gear reltol=1e-4 rshunt=1e12
-tran {{ step }} {{ stop }} 0 {{ step }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12
+tran {{ '%.6g'|format(numerics.step) }} {{ stop }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 {%- for unit in units %}
 {%- set n = unit.name %}
@@ -46,6 +46,8 @@ meas tran vref_{{ n }} avg v(vref_{{ n }}) from={{ '%.6g'|format(start - settle_
 meas tran ibias_{{ n }} avg i(vcap_{{ n }}) from={{ '%.6g'|format(start + 0.2e-6) }} to={{ '%.6g'|format(start + 0.6e-6) }}
 meas tran tvref_{{ n }} when v(vc_{{ n }})=vref_{{ n }} rise=1 from={{ start }}
 meas tran tout_{{ n }} when v(out_{{ n }})=half rise=1 from={{ start }}
+let outhalf_{{ n }} = v(out_{{ n }}) - half
+meas tran delay_{{ n }} trig v(vc_{{ n }}) val=vref_{{ n }} rise=1 td={{ start }} targ outhalf_{{ n }} val=0 rise=1 td={{ start }}
 meas tran vcout_{{ n }} find v(vc_{{ n }}) at=tout_{{ n }}
 meas tran tlow_{{ n }} when v(vc_{{ n }})={{ slope_from }} rise=1 from={{ start }}
 meas tran thigh_{{ n }} when v(vc_{{ n }})={{ slope_to }} rise=1 from={{ start }}

@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import pytest
 
 from rimtas import ngspice
@@ -10,6 +12,29 @@ def test_figure_printed(tmp_path):
     figures = ngspice.run((CASES / "divider.sp").read_text(), tmp_path, expect=["vmid"])
     assert figures["vmid"] == pytest.approx(0.5, rel=1e-6)
     assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_cpu_meter_counts_each_run(tmp_path):
+    with ngspice.cpu_meter() as outer:
+        ngspice.run((CASES / "divider.sp").read_text(), tmp_path / "first")
+        with ngspice.cpu_meter() as inner:
+            with pytest.raises(ngspice.NgspiceError):
+                ngspice.run((CASES / "bad_deck.sp").read_text(), tmp_path / "second")
+    assert inner.runs == 1 and outer.runs == 2
+    assert outer.seconds > 0 and outer.seconds >= inner.seconds
+
+
+def test_cpu_meter_shared_between_threads(tmp_path):
+    total = ngspice.Meter()
+
+    def one(index):
+        with ngspice.cpu_meter(total) as meter:
+            ngspice.run((CASES / "divider.sp").read_text(), tmp_path / f"run{index}")
+        return meter.seconds
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        seconds = list(pool.map(one, range(2)))
+    assert total.runs == 2 and total.seconds == pytest.approx(sum(seconds))
 
 
 def test_missing_figure_raises(tmp_path):

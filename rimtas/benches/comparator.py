@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .. import ROOT, RimtasError
 from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, REFERENCE_C
-from .common import add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, need, publish, setup_for
 
 CELL = "tsense_comparator"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -28,8 +28,8 @@ SETTLE_SPAN = 2e-6
 FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
 FORCED_TOP = 0.4
 KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
-STEP = 2e-9
 CHARGE_STOP = 44e-6
+NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and 50 degC read 3 % short
 
 UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
               ("b", "forced", "V_C forced through the trip point"),
@@ -43,7 +43,7 @@ class Unit:
     title: str
 
 
-def deck(kind, temp, setup, period=None):
+def deck(kind, temp, setup, period=None, numerics=NUMERICS):
     if kind == "edge":
         units = [Unit(*unit) for unit in UNITS_EDGE]
         stop = CHARGE_STOP
@@ -58,7 +58,7 @@ def deck(kind, temp, setup, period=None):
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=START,
                           settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
                           cap_side=CAP_SIDE, slope_from=SLOPE_FROM, slope_to=SLOPE_TO, reset_width=RESET_WIDTH, period=period, diode=DIODE,
-                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, step=STEP, stop=stop)
+                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop)
 
 
 def operating_period(edge):
@@ -72,8 +72,18 @@ def operating_period(edge):
 # FIGURES
 
 EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "thigh_a",
-              "vref_b", "ibias_b", "trip_b", "vref_r")
+              "vref_b", "ibias_b", "trip_b", "vref_r", "delay_a")
 PERIOD_NAMES = ("idd_p",)
+
+
+def edge_delay(measured, where):
+    """Delay of unit a, from V_C crossing V_REF to OUT crossing VDD/2, in s.
+
+    ngspice prints a measured time to seven digits, 10 ps at 20 us, so the
+    delay is taken from its own trig-targ measure and not from tout_a - tvref_a.
+    """
+    (delay,) = need(measured, ("delay_a",), where)
+    return delay
 
 
 def figures(results):
@@ -84,7 +94,7 @@ def figures(results):
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
     for temp in BOW_TEMPERATURES:
         measured = results[temp]
-        vref, ibias, tvref, tout, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench = \
+        vref, ibias, _, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench, _ = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
         for unit, current in (("charged", ibias), ("forced", ibias_forced)):
@@ -94,7 +104,7 @@ def figures(results):
         if thigh <= tlow:
             raise RimtasError(f"comparator {temp} degC: V_C reached {SLOPE_TO} V no later than {SLOPE_FROM} V")
         capacitance = ibias * (thigh - tlow) / (SLOPE_TO - SLOPE_FROM)
-        delay = tout - tvref
+        delay = edge_delay(measured, f"comparator {temp} degC")
         offsets[temp] = (trip - vref_forced) * 1e3
         shifts[temp] = abs(vref - vref_bench) * 1e3
         delays[temp] = delay * 1e9
@@ -123,18 +133,22 @@ def run_decks(setup, jobs):
     if not BIAS_NETLIST.is_file():
         raise RimtasError(f"{BIAS_NETLIST} not found (run 'python3 -m rimtas render')")
 
+    cpu = ngspice.Meter()
+
     def one(temp):
         started = time.monotonic()
-        edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
-        period = operating_period(edge)
-        timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}", expect=PERIOD_NAMES)
+        with ngspice.cpu_meter(cpu):
+            edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
+            period = operating_period(edge)
+            timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}",
+                                expect=PERIOD_NAMES)
         print(f"comparator: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s, "
               f"period {period * 1e6:.2f} us", file=sys.stderr)
         return temp, {**edge, **timed}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, BOW_TEMPERATURES))
-    return figures(results)
+    return {**figures(results), "cpu_s": cpu.seconds}
 
 
 def main(argv):

@@ -11,7 +11,7 @@ from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, CODES, bow, null_code
 from ..spec import design_point
 from . import comparator
-from .common import add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, need, publish, setup_for
 
 CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -30,16 +30,16 @@ SHORT = 20e-9
 EDGE = 1e-9
 HELD = 16e-6             # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
-STEP = 10e-9
 LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, with margin
 HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
+NUMERICS = Numerics("gear", 1e-6, 10e-9)  # at reltol 1e-4 the starved edges were stepped over, W_p 1.3 % long
 
 
 FAILED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 RETRIES = 3
 
 
-def run_width_deck(text, folder):
+def run_width_deck(text, folder, changes=None):
     """Run a width deck again where ngspice gives up on a time step.
 
     ngspice now and then stops on one of the deck's fast edges with a time step
@@ -47,7 +47,7 @@ def run_width_deck(text, folder):
     failure after that, before the input is held, is run once more with gear
     and half the largest step. One while the input is held cuts the run 50 ns
     before it, so the pulses before it still count. Any other failure, or more
-    than RETRIES reruns, is raised.
+    than RETRIES reruns, is raised. Each change made is appended to changes.
     """
     halved = False
     for attempt in range(RETRIES + 1):
@@ -74,6 +74,8 @@ def run_width_deck(text, folder):
             else:
                 raise
             print(f"pulse: {folder.name}: time step too small at {moment * 1e6:.3f} us, {change}", file=sys.stderr)
+            if changes is not None:
+                changes.append(f"{moment * 1e6:.3f} us, {change}")
 
 
 def stop_time(code, design=None):
@@ -86,13 +88,13 @@ def stop_time(code, design=None):
     return HELD + HELD_PULSES * LONGEST * base / (base + code)
 
 
-def deck(temp, code, setup):
+def deck(temp, code, setup, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP, stop=stop_time(code),
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
-                          diode=DIODE, switch=SWITCH, step=STEP)
+                          diode=DIODE, switch=SWITCH, numerics=numerics)
 
 
 # FIGURES
@@ -119,6 +121,15 @@ def oscillator_point(edge):
     return {"ibias": ibias, "vref": vref, "delay": tout - tvref, "capacitance": capacitance}
 
 
+def widths_of(measured, code, where):
+    """W_p of the held input and of the short input, in s, from one code's measures."""
+    rise, fall, held_rise, held_fall = need(measured, [f"{name}_{code}" for name in ("rs", "fs", "rh1", "fh1")], where)
+    width, short = held_fall - held_rise, fall - rise
+    if not width > 0 or not short > 0:
+        raise RimtasError(f"{where}, code {code}: no pulse on RST")
+    return width, short
+
+
 def figures(results, oscillators):
     """results: {temp: pulse deck measures}; oscillators: {temp: oscillator_point(...)}."""
     missing = [temp for temp in BOW_TEMPERATURES if temp not in results or temp not in oscillators]
@@ -128,10 +139,8 @@ def figures(results, oscillators):
     for temp in BOW_TEMPERATURES:
         measured = results[temp]
         for code in CODES:
-            rise, fall, start, idd, held_rise, held_fall = need(measured, pulse_names(code), f"pulse {temp} degC")
-            width, short = held_fall - held_rise, fall - rise
-            if width <= 0 or short <= 0:
-                raise RimtasError(f"pulse {temp} degC, code {code}: no pulse on RST")
+            rise, _, start, idd, _, _ = need(measured, pulse_names(code), f"pulse {temp} degC")
+            width, short = widths_of(measured, code, f"pulse {temp} degC")
             widths[temp, code], shorts[temp, code] = width, short
             currents[temp, code] = -idd * 1e9
             latches[temp, code] = rise - start
@@ -182,18 +191,21 @@ def run_decks(setup, jobs):
         if not path.is_file():
             raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
     oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
+    cpu = ngspice.Meter()
 
     def width(job):
         temp, code = job
         started = time.monotonic()
-        measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
+        with ngspice.cpu_meter(cpu):
+            measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
         print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
         return temp, {f"{name}_{code}": value for name, value in measured.items()}
 
     def edge(temp):
-        measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
-                               expect=comparator.EDGE_NAMES)
+        with ngspice.cpu_meter(cpu):
+            measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
+                                   expect=comparator.EDGE_NAMES)
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
@@ -203,7 +215,7 @@ def run_decks(setup, jobs):
         for temp, measured in pool.map(width, [(temp, code) for temp in BOW_TEMPERATURES for code in CODES]):
             results[temp].update(measured)
         oscillators = dict(oscillators)
-    return figures(results, oscillators)
+    return {**figures(results, oscillators), "cpu_s": cpu.seconds}
 
 
 def main(argv):
