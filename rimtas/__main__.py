@@ -100,6 +100,9 @@ def main(argv=None):
     study.add_argument("--step", type=float, help="largest step in ns of the setting under study "
                        "(default: the bench's own)")
     study.add_argument("--reltol", type=float, help="reltol of the setting under study (default: the bench's own)")
+    study.add_argument("--code", type=int, help="TRIM code of the core and ramp studies (default: the corner's)")
+    study.add_argument("--sample", type=int, default=1,
+                       help="mismatch sample that the core study runs beside the nominal case (default 1, 0 for none)")
     coupling = verbs.add_parser("coupling", help="print the wiring coupling of switching nets onto the core's "
                                 "high-impedance nets in an extracted flat netlist")
     coupling.add_argument("netlist", help="flat netlist with Magic's wiring capacitors, such as "

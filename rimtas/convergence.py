@@ -307,8 +307,11 @@ def command_line(args):
 
 
 def main(args):
+    from . import core_study
+    if args.study in core_study.STUDIES:
+        return core_study.main(args)
     if args.study not in STUDIES:
-        raise RimtasError(f"unknown study '{args.study}' (known: {', '.join(STUDIES)})")
+        raise RimtasError(f"unknown study '{args.study}' (known: {', '.join([*STUDIES, *core_study.STUDIES])})")
     study = STUDIES[args.study]
     numerics = None
     if args.step is not None or args.reltol is not None:

@@ -1,11 +1,13 @@
+import argparse
 import concurrent.futures
+import datetime
 import re
 import sys
-import time
 from dataclasses import dataclass
 
-from . import RimtasError
+from . import ROOT, RimtasError
 from .benches import core
+from .benches.common import local_setup
 from .curvature import BOW_TEMPERATURES, bow
 
 TEMPERATURES = BOW_TEMPERATURES
@@ -181,3 +183,100 @@ def ramp_verdict(errors, steps):
         if moved >= RAMP_TOLERANCE:
             failures.append(f"{temp} degC: the ramp's error moves {moved:.3f} % when the step is halved")
     return failures
+
+
+# COMMAND
+
+STUDIES = ("core", "ramp")
+OUTPUT = ROOT / "build" / "convergence"
+
+
+def corner_setup(name, corner, args, sample=None):
+    local = argparse.Namespace(corner=corner, schematic=getattr(args, "schematic", False),
+                               netlist=getattr(args, "netlist", None), sample=sample)
+    return local_setup(name, core.CELL, local)
+
+
+def stamp_line(command):
+    from .convergence import revision
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"`{command}`, run {stamp} at {revision()}."
+
+
+def core_main(args, corners, command):
+    for name in ("step", "reltol"):
+        if getattr(args, name, None) is not None:
+            raise RimtasError(f"the core study takes the core benches' own setting; --{name} is not used")
+    if args.sample is not None and args.sample < 0:
+        raise RimtasError(f"--sample must be 0 (none) or a sample number, not {args.sample}")
+    failed, outputs = [], []
+    for corner in corners:
+        code = core.trim_code(corner) if args.code is None else args.code
+        cases = [("nominal", None)] + ([(f"sample {args.sample}", args.sample)] if args.sample else [])
+        rows = []
+        for case, sample in cases:
+            setup = corner_setup("convergence_core", corner, args, sample)
+            print(f"convergence: core {corner} {case} code {code}", file=sys.stderr)
+            figures = compare(run_case(setup, code, min(max(1, args.jobs), 3)))
+            problems = verdict(figures)
+            rows.append((corner, case, code, figures, settings()))
+            failed += [f"core {corner} {case}: {problem}" for problem in problems]
+            outputs.append(f"core {corner} {case}: " + ("PASS" if not problems else "FAIL (" + "; ".join(problems) + ")"))
+        text = "\n".join([stamp_line(command), "", *table(rows), "",
+                          f"Limits: f_osc within {FOSC_TOLERANCE:g} % and the bow within {BOW_TOLERANCE:g} degC of the "
+                          f"reference, at the bench step and at half of it, and between the two; f_osc from "
+                          f"{core.PERIODS} periods within {FOSC_TOLERANCE:g} % of f_osc from {STUDY_PERIODS}.", ""]
+                         + [line for line in outputs if line.startswith(f"core {corner} ")]) + "\n"
+        OUTPUT.mkdir(parents=True, exist_ok=True)
+        (OUTPUT / f"core_{corner}.md").write_text(text)
+        print(text)
+    return failed
+
+
+def ramp_main(args, corners, command):
+    from .benches import startup
+    step = startup.RAMP_MAX_STEP if args.step is None else args.step * 1e-9
+    if args.reltol is not None:
+        raise RimtasError("the ramp study takes the core benches' tolerance; --reltol is not used")
+    steps = (step, step / 2)
+    failed = []
+    for corner in corners:
+        code = core.trim_code(corner) if args.code is None else args.code
+        setup = corner_setup("convergence_ramp", corner, args)
+        errors, fosc, cpu = ramp_case(setup, code, startup.TEMPERATURES, steps, min(max(1, args.jobs), 3))
+        problems = ramp_verdict(errors, steps)
+        failed += [f"ramp {corner}: {problem}" for problem in problems]
+        lines = [stamp_line(command), "",
+                 "| corner | code | temperature (degC) | largest step (ns) | f_osc after the 1 ms ramp (kHz) | "
+                 "after the 1 us ramp (kHz) | error (%) |", "|---|---|---|---|---|---|---|"]
+        for temp in startup.TEMPERATURES:
+            for each in steps:
+                row = fosc[each][temp]
+                lines.append(f"| {corner} | {code} | {temp} | {each * 1e9:g} | {row['ramp'] / 1e3:.3f} | "
+                             f"{row['reference'] / 1e3:.3f} | {errors[each][temp]:.4f} |")
+        lines += ["", f"Limit: the error moves by under {RAMP_TOLERANCE:g} % of f_osc when the step is halved. "
+                  f"CPU {cpu:.0f} s.", "", f"ramp {corner}: " + ("PASS" if not problems else "FAIL (" + "; ".join(problems) + ")")]
+        text = "\n".join(lines) + "\n"
+        OUTPUT.mkdir(parents=True, exist_ok=True)
+        (OUTPUT / f"ramp_{corner}.md").write_text(text)
+        print(text)
+    return failed
+
+
+def main(args):
+    from .convergence import command_line
+    from .spec import corners as table
+    known = list(table())
+    names = args.corner or known
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise RimtasError(f"unknown corner {', '.join(unknown)} (known: {', '.join(known)})")
+    if args.code is not None and not 0 <= args.code <= 7:
+        raise RimtasError(f"--code must be 0 to 7, not {args.code}")
+    command = command_line(args)
+    if args.code is not None:
+        command += f" --code {args.code}"
+    failed = (core_main if args.study == "core" else ramp_main)(args, names, command)
+    for line in failed:
+        print(f"convergence: FAIL {line}", file=sys.stderr)
+    return 1 if failed else 0
