@@ -22,6 +22,7 @@ cload osc 0 {{ load }}
 
 .control
 set num_threads=1
+save v(osc) i(vdd)
 option temp={{ temp }} {{ options }} autostop
 tran {{ step }} {{ '%.6g'|format(stop) }} 0 {{ max_step }}
 wrdata wave.txt v(osc) i(vdd)
