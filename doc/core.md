@@ -62,7 +62,9 @@ Every core bench renders templates/bench_core.sp.j2 and starts the core from a V
 
 A run ends by count. f_osc is taken from the first two whole periods after the settling time, which is 4 µs after the end of the ramp or after the rise of EN. Every run carries a measure on each of the three rising edges of OSC, and ngspice's autostop ends the run at the last of them. The simulated time is bounded by the settling time plus 3 × 2 of the longest model period over the bench's codes and temperatures (design/fit.toml), since a mismatch sample or a planted fault can run at twice the model's period. A run that reaches the bound with two edges is measured from them, and the bench says so on its error output and counts it in short_runs. A run with fewer than two edges is a stopped oscillator (f_osc = 0).
 
-A run that stops on a time step too small is run again once with steps of at most 2.5 ns. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
+The 1 ms ramps cost most per run, because the sensor oscillates through most of the ramp (from about 0.4 V at fast and 50 °C), so they take a largest step of 20 ns from their own study below. Each ramp is held to a 1 µs ramp run at the same step, so that the step's own error in f_osc cancels, and both take f_osc from eight periods, which averages the period jitter of the coarser step.
+
+A run that stops on a time step too small is run again with a shorter largest step, 2.5 ns for the 5 ns runs and 10 ns, then 5 ns, for the ramps. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
 
 ## Results
 
