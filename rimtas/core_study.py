@@ -36,6 +36,11 @@ class Result:
     cpu: float           # s, ngspice's analysis time
 
 
+def retries(step):
+    """Shorter steps for a study run that stops on a time step too small, as the benches retry."""
+    return (0.8 * step, 0.5 * step)
+
+
 def frequency(edges, periods):
     """f_osc from the first periods + 1 edges; the study needs them all."""
     if len(edges) < periods + 1:
@@ -108,8 +113,10 @@ def run_case(setup, code, jobs, steps=None):
     def one(job):
         setting, temp = job
         run = core.Run(f"{setting.name}_t{temp}", temp, code, title=f"convergence, {setting.name}",
-                       max_step=setting.max_step)
+                       max_step=setting.max_step, retry_steps=retries(setting.max_step))
         times, osc, _, stop = core.simulate(run, setup, period, STUDY_PERIODS, setting.options)
+        if run.used_step != setting.max_step:
+            print(f"convergence: {setup.corner} {run.name} finished only at {run.used_step * 1e9:g} ns", file=sys.stderr)
         edges = [edge for edge in core.rising_edges(times, osc, core.vdd_of(setup) / 2) if run.start <= edge <= stop]
         return setting.name, temp, Result(edges, analysis_time(setup.folder / run.name))
 
@@ -152,10 +159,10 @@ def ramp_case(setup, code, temperatures, steps, jobs):
         name = f"{kind}_t{temp}_s{step * 1e9:g}"
         if kind == "ramp":
             run = core.Run(name, temp, code, ramp=startup.SLOW_RAMP, title=f"convergence, 1 ms ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=(step / 2,))
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step))
         else:
             run = core.Run(name, temp, code, title=f"convergence, 1 us ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=(step / 2,))
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step))
         times, osc, _, stop = core.simulate(run, setup, period)
         if run.used_step != step:
             print(f"convergence: {name} finished only at {run.used_step * 1e9:g} ns", file=sys.stderr)

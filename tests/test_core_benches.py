@@ -460,11 +460,12 @@ def fake_runs(monkeypatch, tmp_path, failures, edges=3, end=2e-5):
 
 
 def test_stopped_step_runs_again_with_a_shorter_step_only(monkeypatch, tmp_path):
-    calls, setup = fake_runs(monkeypatch, tmp_path, 1)
+    calls, setup = fake_runs(monkeypatch, tmp_path, len(core.RETRY_STEPS))
     run = core.Run("t20", 20, 0)
     core.simulate(run, setup, 2e-6)
     assert calls == [f"{core.MAX_STEP} {core.OPTIONS}"] + [f"{step} {core.OPTIONS}" for step in core.RETRY_STEPS]
-    assert run.used_step == core.RETRY_STEPS[0]
+    assert run.used_step == core.RETRY_STEPS[-1]
+    assert list(core.RETRY_STEPS) == sorted(core.RETRY_STEPS, reverse=True)
     assert all(step < core.MAX_STEP for step in core.RETRY_STEPS)
 
 

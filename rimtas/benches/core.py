@@ -28,9 +28,11 @@ STEP = 1e-9
 # INTEGRATION
 # The largest step and the options come from the convergence study. A run
 # that stops on a time step too small is run again with the smaller largest
-# steps of RETRY_STEPS, in turn, and never with a looser tolerance.
+# steps of RETRY_STEPS, in turn, and never with a looser tolerance. The stops
+# seen so far land at a comparator trip or a latch clear, and a step a little
+# shorter passes them, so the first retry is not a halving.
 MAX_STEP = 5e-9
-RETRY_STEPS = (2.5e-9,)
+RETRY_STEPS = (4e-9, 2.5e-9)
 OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 
 

@@ -15,7 +15,7 @@ EN_OFF = 5e-6            # EN is held low this long, once the sensor has settled
 # 1 us ramp run at the step that the ramp finished with, so that the step's
 # own error in f_osc cancels and its jitter is averaged over the periods.
 RAMP_MAX_STEP = 20e-9
-RAMP_RETRY_STEPS = (10e-9, 5e-9)
+RAMP_RETRY_STEPS = (16e-9, 10e-9, 5e-9)
 RAMP_PERIODS = 8
 
 
