@@ -66,6 +66,18 @@ The 1 ms ramps cost most per run, because the sensor oscillates through most of 
 
 A run that stops on a time step too small is run again with a shorter largest step, 2.5 ns for the 5 ns runs and 10 ns, then 5 ns, for the ramps. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
 
+## Stopped time steps
+
+Some runs stop on "timestep too small", and ngspice names xcore.istarve every time. Runs of the 1 ms ramp at fast and 50 °C stopped this way at steps of 20, 13 and 5 ns, and in the first `.ci/run` of the present benches (a clean clone, 2026-12-24 02:06 UTC) three of the six 1 ms ramps stopped at 5 ns (fast at 20 and 50 °C, tt at 50 °C). We took these decks apart as follows (working runs on 2026-12-24, 01:50 to 04:00 UTC):
+
+- istarve is the first internal node of the flat extracted netlist, and with the first two device lines swapped the same deck passed the instant where it had stopped. The named node is therefore the first row of the matrix, not the node at fault.
+- The stops land where the comparator trips or the latch clears. A short deck of mismatch sample 1 at fast, 35 °C and 2.5 ns stops 73 ns after the end of the ramp, while cmp rises by 0.2 V in one step, and it becomes our fastest case.
+- In that deck the stopping instant stayed exactly where it was with option itl4=40, klu or gmin=1e-11, and so did a 1 ms ramp with itl4=40 or cshunt=1e-17. A step of 2 or 3 ns instead of 2.5 ns, trap instead of gear, reltol 1e-5 or another rshunt let the short deck pass, while trap at 5 ns still stopped a 1 ms ramp at fast and 20 °C. The step is cut because one instant of the trajectory cannot be passed, not because Newton runs out of iterations, which points at a device model at that bias rather than at the circuit.
+- The drain of an off trim leg floats within 23 mV of 0 V. A 100 MΩ pull-up on it let two stopped ramps pass, but with the switches moved under the legs (so that an off leg keeps its drain on vp) a ramp at 100 ns still stopped, so that change was not kept.
+- EN and the TRIM bits at 1.2 V from t = 0, ahead of the supply (tests/cases/ramp_fast50_en_before_supply.sp), stopped at 0.707 ms at 20 ns. Driven from the supply, as the benches now do, the same ramp passed at 20 ns.
+
+The cause is not found, and no change to the circuit or the source removed every stop. A retry at a slightly shorter step passes the instant, so the benches retry at 4 ns and then 2.5 ns for their 5 ns runs, and at 16, 10 and 5 ns for the ramps. A retry never loosens the tolerance.
+
 ## Results
 
 The table comes from `.ci/run` on a clean clone of commit ff6626b, on the extracted tsense_core (2026-12-23 between 20:50 and 21:20 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks.
