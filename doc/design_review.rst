@@ -106,19 +106,19 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - At gear, reltol 1e-4 and steps of at most 20 ns the slow edges of the starved chain are stepped over, and single reset pulses jump between two widths 23 ns apart. At the fast corner and code 5 the bow reads +0.13 °C against −0.04 °C at 5 ns steps or reltol 1e-5, and mismatch samples 1 and 10 read 0.81 and 0.52 °C against 0.16 and 0.09 °C. error_mc, the error at the fast corner, the nulls of the trim sweep and model_trim were judged on that noise.
      - high
      - Each transient bench whose figure hangs on edge timing takes its step from a convergence study at each corner. Halving the step must move the figure by less than a tenth of its row's limit (0.02 °C for the bow), against a reference run at reltol 1e-6 and 2 ns steps.
-     - Not built yet. The convergence study (`python3 -m rimtas convergence`, with its table in the core note), and the conversion and trim benches at the step it resolves.
+     - The convergence studies: `python3 -m rimtas convergence core` for the conversion and trim decks at each corner and on mismatch sample 1 (core note, section Time step), and `convergence pulse` and `convergence comparator` (their notes). Their rules are tested in tests/test_core_study.py and tests/test_convergence.py. The core benches run at the step they resolve, 5 ns at reltol 1e-4.
    * - 20
      - The 1 ms VDD ramp at the fast corner and 50 °C stops on a time step too small at maximum steps of 20, 13 and 5 ns with reltol 1e-4, and ends only at reltol 1e-3. Once a retry may only shorten the step, that deck is a failed run and signoff fails on every landing.
      - high
      - The deck is diagnosed at the node where the step collapses and mended in the circuit or the source, never by a looser tolerance, and it is kept as a case. The 1 ms ramps take their step from a study of their own against the 1 % row of the start-up bench.
-     - Not built yet. The start-up bench at the fast corner and 50 °C with its 1 ms ramp, that deck kept as a case in tests/cases, and the retry rule in rimtas/benches/core.py, under which a retry only shortens the step.
+     - The start-up bench's 1 ms ramps at every corner, at 20 ns from their own study (`python3 -m rimtas convergence ramp`). The stopped deck is tests/cases/ramp_fast50_en_before_supply.sp, and test_ramp_deck_drives_en_and_trim_from_the_supply holds the bench to driving EN and TRIM from the supply. test_stopped_step_runs_again_with_a_shorter_step_only and test_stopped_step_on_every_attempt_fails_with_the_deck hold the retry rule. The stop itself was not traced to the circuit (core note, section Stopped time steps), and a retry at a slightly shorter step passes it.
    * - 21
      - The model's period is 6 to 8 % short. A sample with I_BIAS 40 % low runs at about 1.7 times the model's period (1.95 times at 2.5 sigma), and starving_widened on the line device runs code 0 at 50 °C at 2.3 times. A time bound of a few nominal periods ends such runs before their k-th edge. A working sample then reads error_c = 30 °C, a fault is caught as a stopped oscillator instead of by its row, and the bow divides by a negative f(50) − f(20).
      - high
      - The bound is the settling time plus 3·k times the longest model period over the run's codes. A run that reaches the bound with two or more edges is measured from them and says so, and only fewer than two edges is N = 0. The bow module gives no bow where f(50) ≤ f(20).
-     - Not built yet. Tests of the core bench's edge reading at the bound in tests/test_core_benches.py (two edges, one edge, and a sample at twice the nominal period), and the faults on every landing.
+     - test_oscillation_at_the_bound_with_two_edges_is_measured_and_short, test_oscillation_with_one_edge_is_stopped, test_sample_at_twice_the_model_period_is_measured_within_the_bound and test_run_that_ends_early_without_its_edges_fails in tests/test_core_benches.py, the bow of a falling f_osc in tests/test_curvature.py, and the faults on every landing.
    * - 22
      - At 5 ns steps (1.4 times the CPU) and runs of 5 to 15 µs of settling and periods, the 192 short runs and the six 1 ms ramps take 5,100 to 8,100 s of CPU, or 43 to 67 minutes on two cores before DRC, extraction and pytest.
      - medium
      - Converged runs need only 2 or 3 periods, and the ramps take their step from their own study against the 1 % row, which brings the estimate to about 4,400 s (37 minutes). Each bench prints its CPU time, and a table per bench comes before any further cut. No row, corner, sample or temperature that a row reads is dropped.
-     - Not built yet. The cpu_s figure that each core bench prints, and the CI time on two cores in each closing note.
+     - The cpu_s figure that every bench prints, the per-bench table in the core note, and the two-core CI time in each closing note.
