@@ -10,7 +10,7 @@ from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, CALIBRATION_TEMPERATURES
 from ..netlist import spice_number, subckt
 from ..render import cell_netlist
-from .common import add_local_options, publish, setup_for
+from .common import add_local_options, cpu_seconds, publish, setup_for
 
 CELL = "tsense_bias"
 PROBE_CELL = "tsense_bias_probe"
@@ -351,4 +351,6 @@ def main(argv):
     args = parser.parse_args(argv)
     setup = setup_for("bias", CELL, args)
     started = time.monotonic()
-    publish(setup, run_decks(setup, max(1, min(args.jobs, 3))), started)
+    values = run_decks(setup, max(1, min(args.jobs, 3)))
+    values["cpu_s"] = cpu_seconds()
+    publish(setup, values, started)

@@ -1,5 +1,6 @@
 import datetime
 import os
+import resource
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -118,3 +119,10 @@ def need(values, names, where):
     if missing:
         raise RimtasError(f"{where}: no value for {', '.join(missing)}")
     return [values[name] for name in names]
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -1,7 +1,6 @@
 import concurrent.futures
 import math
 import os
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -9,6 +8,7 @@ from dataclasses import dataclass
 from .. import RimtasError
 from .. import ngspice
 from ..spec import design_point
+from .common import cpu_seconds
 
 CELL = "tsense_core"
 REFCLK_HZ = 32768
@@ -217,13 +217,6 @@ def vdd_of(setup):
         return float(value)
     except ValueError:
         raise RimtasError(f"SIGNOFF_VDD is not a number: {value!r}") from None
-
-
-def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def simulate(run, setup, period, periods=None, options=OPTIONS):
