@@ -26,6 +26,7 @@ class Setting:
 
 
 def settings(max_step=core.MAX_STEP, options=core.OPTIONS):
+    """The bench's setting, its halved step and the reference."""
     return (Setting("bench", options, max_step), Setting("halved", options, max_step / 2),
             Setting("reference", *REFERENCE))
 
@@ -38,7 +39,7 @@ class Result:
 
 def retries(step):
     """Shorter steps for a study run that stops on a time step too small, as the benches retry."""
-    return (0.8 * step, 0.5 * step)
+    return tuple(share * step for share in core.RETRY_SHARES)
 
 
 def frequency(edges, periods):
@@ -108,7 +109,8 @@ def verdict(figures):
 def run_case(setup, code, jobs, steps=None):
     """Every setting at the bow temperatures, for one corner and netlist; returns {setting: {temp: Result}}."""
     period = core.bench_period(setup.corner, [code], TEMPERATURES)
-    jobs_list = [(setting, temp) for setting in (steps or settings()) for temp in TEMPERATURES]
+    jobs_list = [(setting, temp) for setting in (steps or settings(core.corner_step(setup.corner)))
+                 for temp in TEMPERATURES]
 
     def one(job):
         setting, temp = job
@@ -226,7 +228,7 @@ def core_main(args, corners, command):
             print(f"convergence: core {corner} {case} code {code}", file=sys.stderr)
             figures = compare(run_case(setup, code, min(max(1, args.jobs), 3)))
             problems = verdict(figures)
-            rows.append((corner, case, code, figures, settings()))
+            rows.append((corner, case, code, figures, settings(core.corner_step(corner))))
             failed += [f"core {corner} {case}: {problem}" for problem in problems]
             outputs.append(f"core {corner} {case}: " + ("PASS" if not problems else "FAIL (" + "; ".join(problems) + ")"))
         text = "\n".join([stamp_line(command), "", *table(rows), "",

@@ -283,7 +283,8 @@ def test_ramp_runs_take_their_own_step_and_periods():
     assert runs["ramp"].max_step == startup.RAMP_MAX_STEP == runs["ramp_reference"].max_step
     assert runs["ramp"].periods == startup.RAMP_PERIODS == runs["ramp_reference"].periods
     assert all(step < startup.RAMP_MAX_STEP for step in startup.RAMP_RETRY_STEPS)
-    assert runs["reference"].max_step == core.MAX_STEP and runs["reference"].periods == core.PERIODS
+    assert runs["reference"].max_step is None and runs["reference"].periods == core.PERIODS
+    assert core.corner_step("tt") == core.MAX_STEP and core.corner_step("fast") < core.MAX_STEP
     assert startup.ramp_reference(20, 4, 5e-9).max_step == 5e-9
 
 
@@ -460,20 +461,30 @@ def fake_runs(monkeypatch, tmp_path, failures, edges=3, end=2e-5):
 
 
 def test_stopped_step_runs_again_with_a_shorter_step_only(monkeypatch, tmp_path):
-    calls, setup = fake_runs(monkeypatch, tmp_path, len(core.RETRY_STEPS))
+    calls, setup = fake_runs(monkeypatch, tmp_path, len(core.RETRY_SHARES))
     run = core.Run("t20", 20, 0)
     core.simulate(run, setup, 2e-6)
-    assert calls == [f"{core.MAX_STEP} {core.OPTIONS}"] + [f"{step} {core.OPTIONS}" for step in core.RETRY_STEPS]
-    assert run.used_step == core.RETRY_STEPS[-1]
-    assert list(core.RETRY_STEPS) == sorted(core.RETRY_STEPS, reverse=True)
-    assert all(step < core.MAX_STEP for step in core.RETRY_STEPS)
+    steps = [core.MAX_STEP * share for share in core.RETRY_SHARES]
+    assert calls == [f"{core.MAX_STEP} {core.OPTIONS}"] + [f"{step} {core.OPTIONS}" for step in steps]
+    assert run.used_step == steps[-1]
+    assert list(core.RETRY_SHARES) == sorted(core.RETRY_SHARES, reverse=True)
+    assert all(0 < share < 1 for share in core.RETRY_SHARES)
+
+
+def test_fast_corner_runs_at_its_own_step(monkeypatch, tmp_path):
+    calls, setup = fake_runs(monkeypatch, tmp_path, 1)
+    setup.corner = "fast"
+    run = core.Run("t20", 20, 0)
+    core.simulate(run, setup, 2e-6)
+    step = core.corner_step("fast")
+    assert calls == [f"{step} {core.OPTIONS}", f"{step * core.RETRY_SHARES[0]} {core.OPTIONS}"]
 
 
 def test_stopped_step_on_every_attempt_fails_with_the_deck(monkeypatch, tmp_path):
-    calls, setup = fake_runs(monkeypatch, tmp_path, 1 + len(core.RETRY_STEPS))
+    calls, setup = fake_runs(monkeypatch, tmp_path, 1 + len(core.RETRY_SHARES))
     with pytest.raises(RimtasError, match="deck.sp.*Timestep too small"):
         core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
-    assert len(calls) == 1 + len(core.RETRY_STEPS)
+    assert len(calls) == 1 + len(core.RETRY_SHARES)
 
 
 def test_run_that_ends_early_without_its_edges_fails(monkeypatch, tmp_path):

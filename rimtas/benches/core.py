@@ -26,14 +26,22 @@ EN_EDGE = 10e-9
 STEP = 1e-9
 
 # INTEGRATION
-# The largest step and the options come from the convergence study. A run
-# that stops on a time step too small is run again with the smaller largest
-# steps of RETRY_STEPS, in turn, and never with a looser tolerance. The stops
-# seen so far land at a comparator trip or a latch clear, and a step a little
-# shorter passes them, so the first retry is not a halving.
+# The largest steps and the options come from the convergence study. At the
+# fast corner the periods are shortest, and a mismatch sample with a high
+# I_BIAS read its bow 0.03 degC off at 5 ns, so that corner runs at 3 ns. A
+# run that stops on a time step too small is run again at RETRY_SHARES of its
+# step, in turn, and never with a looser tolerance. The stops seen so far land
+# at a comparator trip or a latch clear, and a step a little shorter passes
+# them, so the first retry is not a halving.
 MAX_STEP = 5e-9
-RETRY_STEPS = (4e-9, 2.5e-9)
+CORNER_MAX_STEP = {"fast": 3e-9}
+RETRY_SHARES = (0.8, 0.5)
 OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
+
+
+def corner_step(corner):
+    """The largest step of a corner's runs."""
+    return CORNER_MAX_STEP.get(corner, MAX_STEP)
 
 
 @dataclass
@@ -45,9 +53,9 @@ class Run:
     en_low: float = None     # EN falls here and rises again at en_high
     en_high: float = None
     title: str = "run"
-    max_step: float = MAX_STEP
+    max_step: float = None   # the corner's step where none is given
     periods: int = PERIODS
-    retry_steps: tuple = RETRY_STEPS
+    retry_steps: tuple = None  # RETRY_SHARES of the step where none are given
     used_step: float = None  # the largest step of the attempt that finished, set by simulate
 
     @property
@@ -230,7 +238,9 @@ def simulate(run, setup, period, periods=None, options=OPTIONS):
     periods = run.periods if periods is None else periods
     stop = bound(run, period, periods)
     folder = setup.folder / run.name
-    steps = [run.max_step] + [step for step in run.retry_steps if step < run.max_step]
+    first = run.max_step if run.max_step is not None else corner_step(setup.corner)
+    retries = run.retry_steps if run.retry_steps is not None else tuple(share * first for share in RETRY_SHARES)
+    steps = [first] + [step for step in retries if step < first]
     may_fail = tuple(f"{EDGE_NAME}{index}" for index in range(1, periods + 2))
     for attempt, max_step in enumerate(steps):
         try:
