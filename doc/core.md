@@ -66,6 +66,35 @@ The 1 ms ramps cost most per run, because the sensor oscillates through most of 
 
 A run that stops on a time step too small is run again with a shorter largest step, 2.5 ns for the 5 ns runs and 10 ns, then 5 ns, for the ramps. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
 
+## Time step
+
+`python3 -m rimtas convergence core` runs the conversion bench's deck at 20, 35 and 50 °C at a corner's TRIM code, on the nominal netlist and on mismatch sample 1, at the bench's setting, at half its step and at the reference (gear, reltol 1e-6, 2 ns). Each run measures four periods, so that f_osc from the benches' two periods can be held to it. The bench setting passes where f_osc lies within 0.05 % and the bow within 0.02 °C of the reference, at the bench step and at half of it, and between the two.
+
+| corner | case | code | setting | largest step (ns) | reltol | f_osc 20/35/50 (kHz) | bow (°C) | f_osc from reference (%) | bow from reference (°C) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 4 | bench | 5 | 1e-4 | 323.321/392.747/461.718 | -0.0494 | 0.0100 | 0.0033 | 77 |
+| tt | nominal | 4 | halved | 2.5 | 1e-4 | 323.384/392.791/461.778 | -0.0455 | 0.0096 | 0.0006 | 162 |
+| tt | nominal | 4 | reference | 2 | 1e-6 | 323.353/392.769/461.759 | -0.0460 | 0.0000 | 0.0000 | 183 |
+| tt | sample 1 | 4 | bench | 5 | 1e-4 | 486.611/548.156/608.417 | -0.1581 | 0.0191 | 0.0061 | 81 |
+| tt | sample 1 | 4 | halved | 2.5 | 1e-4 | 486.750/548.315/608.517 | -0.1679 | 0.0163 | 0.0159 | 116 |
+| tt | sample 1 | 4 | reference | 2 | 1e-6 | 486.683/548.226/608.534 | -0.1520 | 0.0000 | 0.0000 | 143 |
+| slow | nominal | 5 | bench | 5 | 1e-4 | 137.565/191.831/248.669 | +0.3474 | 0.0076 | 0.0001 | 101 |
+| slow | nominal | 5 | halved | 2.5 | 1e-4 | 137.577/191.845/248.697 | +0.3489 | 0.0053 | 0.0016 | 206 |
+| slow | nominal | 5 | reference | 2 | 1e-6 | 137.576/191.844/248.684 | +0.3473 | 0.0000 | 0.0000 | 306 |
+| slow | sample 1 | 5 | bench | 5 | 1e-4 | 266.162/318.169/371.914 | +0.2466 | 0.0149 | 0.0033 | 74 |
+| slow | sample 1 | 5 | halved | 2.5 | 1e-4 | 266.210/318.204/371.961 | +0.2500 | 0.0028 | 0.0002 | 69 |
+| slow | sample 1 | 5 | reference | 2 | 1e-6 | 266.202/318.203/371.965 | +0.2498 | 0.0000 | 0.0000 | 99 |
+| fast | nominal | 5 | bench | 3 | 1e-4 | 641.105/734.708/828.840 | +0.0422 | 0.0100 | 0.0053 | 43 |
+| fast | nominal | 5 | halved | 1.5 | 1e-4 | 641.107/734.728/828.941 | +0.0474 | 0.0131 | 0.0002 | 54 |
+| fast | nominal | 5 | reference | 2 | 1e-6 | 641.041/734.639/828.833 | +0.0476 | 0.0000 | 0.0000 | 92 |
+| fast | sample 1 | 5 | bench | 3 | 1e-4 | 848.781/925.890/1004.306 | +0.1260 | 0.0075 | 0.0098 | 41 |
+| fast | sample 1 | 5 | halved | 1.5 | 1e-4 | 848.842/925.924/1004.329 | +0.1276 | 0.0112 | 0.0082 | 54 |
+| fast | sample 1 | 5 | reference | 2 | 1e-6 | 848.755/925.821/1004.296 | +0.1358 | 0.0000 | 0.0000 | 101 |
+
+The rows of tt and slow come from the run of 2026-12-24 04:04 UTC at commit 62d7119, and those of fast from the run of 04:11 UTC at commit 61dbf80, both on the extracted core of those commits (build/convergence/core_CORNER.md). At 5 ns the fast corner passed on the nominal netlist, but mismatch sample 1, whose I_BIAS is about 40 % high, read its bow 0.028 °C from the reference and 0.030 °C from the halved step (run of 04:04 UTC). The fast corner therefore runs at 3 ns, where both cases pass. In every case the study also held f_osc from two periods within 0.05 % of f_osc from four, so two periods suffice (working runs of the same decks before the commits above put the difference under 0.0001 %).
+
+The settling time was checked with runs of 35 µs at 5 ns at each corner, 20 and 50 °C (working decks, 2026-12-24 01:59 UTC). Every period that starts 3.5 µs or more after the end of the ramp lies within 0.01 % of the last one, except the first period at slow and 20 °C, which starts 3.5 µs after the ramp and is 0.058 % short. With 4 µs of settling the first counted edge there is the second one.
+
 ## Stopped time steps
 
 Some runs stop on "timestep too small", and ngspice names xcore.istarve every time. Runs of the 1 ms ramp at fast and 50 °C stopped this way at steps of 20, 13 and 5 ns, and in the first `.ci/run` of the present benches (a clean clone, 2026-12-24 02:06 UTC) three of the six 1 ms ramps stopped at 5 ns (fast at 20 and 50 °C, tt at 50 °C). We took these decks apart as follows (working runs on 2026-12-24, 01:50 to 04:00 UTC):
