@@ -37,9 +37,12 @@ class Result:
     cpu: float           # s, ngspice's analysis time
 
 
-def retries(step):
+def retries(step, shares=core.RETRY_SHARES):
     """Shorter steps for a study run that stops on a time step too small, as the benches retry."""
-    return tuple(share * step for share in core.RETRY_SHARES)
+    return tuple(share * step for share in shares)
+
+
+RAMP_RETRY_SHARES = (0.8, 0.6, 0.4)
 
 
 def frequency(edges, periods):
@@ -161,26 +164,33 @@ def ramp_case(setup, code, temperatures, steps, jobs):
         name = f"{kind}_t{temp}_s{step * 1e9:g}"
         if kind == "ramp":
             run = core.Run(name, temp, code, ramp=startup.SLOW_RAMP, title=f"convergence, 1 ms ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step))
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step, RAMP_RETRY_SHARES))
         else:
             run = core.Run(name, temp, code, title=f"convergence, 1 us ramp at {step * 1e9:g} ns",
-                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step))
-        times, osc, _, stop = core.simulate(run, setup, period)
+                           max_step=step, periods=startup.RAMP_PERIODS, retry_steps=retries(step, RAMP_RETRY_SHARES))
+        try:
+            times, osc, _, stop = core.simulate(run, setup, period)
+        except RimtasError as error:
+            print(f"convergence: {name} failed: {error}", file=sys.stderr)
+            return step, temp, kind, None, 0.0, f"{name}: {str(error)[-160:]}"
         if run.used_step != step:
             print(f"convergence: {name} finished only at {run.used_step * 1e9:g} ns", file=sys.stderr)
         found = core.oscillation(times, osc, run.start, stop, core.vdd_of(setup), run.periods)
         if found.short:
             raise RimtasError(f"convergence: {name} gave {found.count} edges, fewer than {run.periods + 1}")
-        return step, temp, kind, found.fosc, analysis_time(setup.folder / name)
+        note = f"{name} finished at {run.used_step * 1e9:g} ns" if run.used_step != step else None
+        return step, temp, kind, found.fosc, analysis_time(setup.folder / name), note
 
-    fosc, cpu = {}, 0.0
+    fosc, cpu, notes = {}, 0.0, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for step, temp, kind, value, seconds in pool.map(one, jobs_list):
+        for step, temp, kind, value, seconds, note in pool.map(one, jobs_list):
             fosc.setdefault(step, {}).setdefault(temp, {})[kind] = value
             cpu += seconds
-    errors = {step: {temp: abs(row["ramp"] - row["reference"]) / row["reference"] * 100 for temp, row in rows.items()}
-              for step, rows in fosc.items()}
-    return errors, fosc, cpu
+            if note:
+                notes.append(note)
+    errors = {step: {temp: None if None in row.values() else abs(row["ramp"] - row["reference"]) / row["reference"] * 100
+                     for temp, row in rows.items()} for step, rows in fosc.items()}
+    return errors, fosc, cpu, notes
 
 
 def ramp_verdict(errors, steps):
@@ -188,6 +198,9 @@ def ramp_verdict(errors, steps):
     coarse, fine = steps
     failures = []
     for temp in sorted(errors[coarse]):
+        if errors[coarse][temp] is None or errors[fine][temp] is None:
+            failures.append(f"{temp} degC: a run stopped, so the step's effect is not shown")
+            continue
         moved = abs(errors[coarse][temp] - errors[fine][temp])
         if moved >= RAMP_TOLERANCE:
             failures.append(f"{temp} degC: the ramp's error moves {moved:.3f} % when the step is halved")
@@ -252,7 +265,7 @@ def ramp_main(args, corners, command):
     for corner in corners:
         code = core.trim_code(corner) if args.code is None else args.code
         setup = corner_setup("convergence_ramp", corner, args)
-        errors, fosc, cpu = ramp_case(setup, code, startup.TEMPERATURES, steps, min(max(1, args.jobs), 3))
+        errors, fosc, cpu, notes = ramp_case(setup, code, startup.TEMPERATURES, steps, min(max(1, args.jobs), 3))
         problems = ramp_verdict(errors, steps)
         failed += [f"ramp {corner}: {problem}" for problem in problems]
         lines = [stamp_line(command), "",
@@ -261,10 +274,13 @@ def ramp_main(args, corners, command):
         for temp in startup.TEMPERATURES:
             for each in steps:
                 row = fosc[each][temp]
-                lines.append(f"| {corner} | {code} | {temp} | {each * 1e9:g} | {row['ramp'] / 1e3:.3f} | "
-                             f"{row['reference'] / 1e3:.3f} | {errors[each][temp]:.4f} |")
+                shown = [("stopped" if row.get(kind) is None else f"{row[kind] / 1e3:.3f}") for kind in ("ramp", "reference")]
+                error = errors[each][temp]
+                lines.append(f"| {corner} | {code} | {temp} | {each * 1e9:g} | {shown[0]} | {shown[1]} | "
+                             f"{'' if error is None else f'{error:.4f}'} |")
         lines += ["", f"Limit: the error moves by under {RAMP_TOLERANCE:g} % of f_osc when the step is halved. "
-                  f"CPU {cpu:.0f} s.", "", f"ramp {corner}: " + ("PASS" if not problems else "FAIL (" + "; ".join(problems) + ")")]
+                  f"Retries: {'; '.join(notes) if notes else 'none'}. CPU {cpu:.0f} s.", "",
+                  f"ramp {corner}: " + ("PASS" if not problems else "FAIL (" + "; ".join(problems) + ")")]
         text = "\n".join(lines) + "\n"
         OUTPUT.mkdir(parents=True, exist_ok=True)
         (OUTPUT / f"ramp_{corner}.md").write_text(text)

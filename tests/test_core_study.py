@@ -106,3 +106,8 @@ def test_settings_halve_the_bench_step_and_keep_its_tolerance():
     assert halved.max_step == bench.max_step / 2 == core.MAX_STEP / 2
     assert halved.options == bench.options == core.OPTIONS
     assert "reltol=1e-6" in reference.options and reference.max_step == 2e-9
+
+
+def test_ramp_verdict_of_a_stopped_run_fails():
+    failures = core_study.ramp_verdict({20e-9: {20: 0.01, 50: 0.01}, 10e-9: {20: 0.01, 50: None}}, (20e-9, 10e-9))
+    assert failures == ["50 degC: a run stopped, so the step's effect is not shown"]
