@@ -2,7 +2,7 @@ import concurrent.futures
 
 import pytest
 
-from rimtas import ngspice
+from rimtas import RimtasError, ngspice
 from rimtas.spec import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -65,3 +65,17 @@ def test_parse_figures_skips_text():
 def test_unknown_corner():
     with pytest.raises(ngspice.RimtasError, match="unknown MOS corner"):
         ngspice.model_header(process="xx")
+
+
+def test_sample_header_loads_the_mismatch_sections_in_signoff_order():
+    text = ngspice.model_header("ff", "bcs", "bcs", sample=3).splitlines()
+    assert text[:4] == [".lib cornerMOSlv.lib mos_ff_mismatch", ".lib cornerMOShv.lib mos_ff_mismatch",
+                        ".lib cornerRES.lib res_bcs_mismatch", ".lib cornerCAP.lib cap_bcs_mismatch"]
+    assert ".option seed=3" in text and ".lib cornerDIO.lib dio_ff" in text
+    assert not any("mismatch" in line for line in ngspice.model_header("tt").splitlines())
+
+
+@pytest.mark.parametrize("sample", (0, -1, True, 1.5, "2"))
+def test_sample_header_rejects_a_garbled_sample(sample):
+    with pytest.raises(RimtasError, match="mismatch sample"):
+        ngspice.model_header("tt", sample=sample)
