@@ -95,6 +95,25 @@ The rows of tt and slow come from the run of 2026-12-24 04:04 UTC at commit 62d7
 
 The settling time was checked with runs of 35 µs at 5 ns at each corner, 20 and 50 °C (working decks, 2026-12-24 01:59 UTC). Every period that starts 3.5 µs or more after the end of the ramp lies within 0.01 % of the last one, except the first period at slow and 20 °C, which starts 3.5 µs after the ramp and is 0.058 % short. With 4 µs of settling the first counted edge there is the second one.
 
+The 1 ms ramps have their own study, `python3 -m rimtas convergence ramp`, against the start-up row of 1 %. It runs each ramp and its 1 µs reference at the ramps' step of 20 ns and at 10 ns, and the error of f_osc after the ramp must move by under 0.1 % of f_osc when the step is halved.
+
+| corner | code | temperature (°C) | largest step (ns) | f_osc after the 1 ms ramp (kHz) | after the 1 µs ramp (kHz) | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 20 | 20 | 322.516 | 322.522 | 0.0018 |
+| tt | 4 | 20 | 10 | 323.063 | 323.068 | 0.0014 |
+| tt | 4 | 50 | 20 | 459.686 | 459.827 | 0.0307 |
+| tt | 4 | 50 | 10 | 461.216 | 461.233 | 0.0036 |
+| slow | 5 | 20 | 20 | 137.508 | 137.515 | 0.0052 |
+| slow | 5 | 20 | 10 | 137.512 | 137.514 | 0.0015 |
+| slow | 5 | 50 | 20 | 248.199 | 248.173 | 0.0105 |
+| slow | 5 | 50 | 10 | 248.539 | 248.528 | 0.0045 |
+| fast | 5 | 20 | 20 | 639.922 | 639.920 | 0.0003 |
+| fast | 5 | 20 | 10 | 640.510 | 640.265 | 0.0383 |
+| fast | 5 | 50 | 20 | 825.337 | 824.470 | 0.1052 |
+| fast | 5 | 50 | 10 | 828.395 | 827.873 | 0.0630 |
+
+The runs were made on 2026-12-24 at 04:26 (slow) and 04:28 UTC (tt) at commit aeae8fc and at 04:59 UTC (fast) at commit e0cb8b9 (build/convergence/ramp_CORNER.md). Every corner passes, the largest move being 0.042 % at fast and 50 °C. At fast the two ramps at 10 ns stopped on a time step too small and finished at 8 ns (20 °C) and 6 ns (50 °C), while their references ran at 10 ns, so those two errors also hold the small difference between the steps. The study's CPU time was 1,325 s at tt, 1,049 s at slow and 1,971 s at fast.
+
 ## Stopped time steps
 
 Some runs stop on "timestep too small", and ngspice names xcore.istarve every time. Runs of the 1 ms ramp at fast and 50 °C stopped this way at steps of 20, 13 and 5 ns, and in the first `.ci/run` of the present benches (a clean clone, 2026-12-24 02:06 UTC) three of the six 1 ms ramps stopped at 5 ns (fast at 20 and 50 °C, tt at 50 °C). We took these decks apart as follows (working runs on 2026-12-24, 01:50 to 04:00 UTC):
