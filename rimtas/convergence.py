@@ -60,8 +60,7 @@ PULSE = Study(
 # COMPARATOR BENCH
 
 def comparator_run(setup, numerics, temp, folder, notes):
-    measured = ngspice.run(comparator.deck("edge", temp, setup, numerics=numerics), folder,
-                           expect=comparator.EDGE_NAMES)
+    measured = comparator.run_edge(temp, setup, folder, numerics)
     return {f"delay_ns_{temp}": comparator.edge_delay(measured, f"comparator {temp} degC") * 1e9}
 
 

@@ -34,10 +34,18 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 {%- endif %}
 {%- endfor %}
 
+{%- if kind == "edge" %}
+
+* The run ends at the last of these edges, by autostop, once every figure below has been passed.
+{%- for unit in units if unit.kind != "reference" %}
+.meas tran stop_{{ unit.name }} when v(out_{{ unit.name }})={vdd/2} rise=1 from={{ '%.6g'|format(start) }}
+{%- endfor %}
+{%- endif %}
+
 .control
 set num_threads=1
-option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12
-tran {{ '%.6g'|format(numerics.step) }} {{ stop }} 0 {{ '%.6g'|format(numerics.step) }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12{{ ' autostop' if kind == 'edge' else '' }}
+tran {{ '%.6g'|format(numerics.step) }} {{ '%.6g'|format(stop) }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 {%- for unit in units %}
 {%- set n = unit.name %}

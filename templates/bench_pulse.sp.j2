@@ -21,10 +21,14 @@ xdut vddp 0 in istarve_dut trim0 trim1 trim2 rst tsense_pulse
 xswitch vc rst 0 0 sg13_lv_nmos {{ switch }}
 vvc vc 0 0.1
 
+* The run ends at this rise, the third of the held input, by autostop. It is
+* printed to six digits only, so the figures come from the measures below.
+.meas tran stop_rise when v(rst)={vdd/2} rise=3 from={{ '%.6g'|format(held) }}
+
 .control
 set num_threads=1
-option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12
-tran {{ '%.6g'|format(numerics.step) }} {{ stop }} 0 {{ '%.6g'|format(numerics.step) }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12 autostop
+tran {{ '%.6g'|format(numerics.step) }} {{ '%.6g'|format(stop) }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}

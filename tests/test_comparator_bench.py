@@ -1,3 +1,4 @@
+import re
 import tomllib
 
 import pytest
@@ -10,13 +11,14 @@ from rimtas.render import render_all
 from rimtas.spec import ROOT, corners, design_point
 
 START = comparator.START
-TVREF = 21.875e-6
+TVREF = START + 1.875e-6
 
 
 def measures(delay=75e-9, offset=-2.5e-3, loading=0.2e-3, idd=15e-9):
     """One temperature of the edge and period decks: 100 nA into 0.75 pF, V_REF of 250 mV."""
     return {"vref_a": 0.25, "ibias_a": 100e-9, "tvref_a": TVREF, "tout_a": TVREF + delay, "delay_a": delay,
-            "vcout_a": 0.2575, "tlow_a": 20.75e-6, "thigh_a": 21.5e-6, "vref_b": 0.2502, "ibias_b": 104e-9, "trip_b": 0.2502 + offset,
+            "vcout_a": 0.2575, "tlow_a": START + 0.75e-6, "thigh_a": START + 1.5e-6, "vref_b": 0.2502, "ibias_b": 104e-9,
+            "trip_b": 0.2502 + offset,
             "vref_r": 0.25 - loading, "idd_p": -idd}
 
 
@@ -175,7 +177,7 @@ def test_decks_render(tmp_path):
     for unit in ("a", "b", "r"):
         assert f"xbias_{unit} vdd 0 vdd ibias_{unit} iref_{unit} vref_{unit}" in edge
     assert "xdut_a vddc_a 0 vc_a ibias_a" in edge and "xdut_b vddc_b 0 vc_b ibias_b" in edge
-    assert "vvc_b vc_b 0 pwl 0 0 2e-05 0 4e-05 0.4" in edge
+    assert f"vvc_b vc_b 0 pwl 0 0 {START:.6g} 0 {START + comparator.FORCED_SPAN:.6g} 0.4" in edge
     assert "s_a vc_a 0 reset_a 0 reset_switch" in edge and ".model reset_switch sw" in edge
     for name in comparator.EDGE_NAMES:
         assert f"meas tran {name} " in edge, name
@@ -184,8 +186,40 @@ def test_decks_render(tmp_path):
     timed = comparator.deck("period", 35, setup, period)
     assert "xdut_p vddc_p 0 vc_p ibias_p" in timed
     assert "s_p vc_p 0 reset_p 0 reset_switch" in timed
-    assert f"vreset_p reset_p 0 pulse 1 0 2e-05 1n 1n 2e-06 {period:.6g}" in timed
+    assert f"vreset_p reset_p 0 pulse 1 0 {comparator.PERIOD_START:.6g} 1n 1n {period - comparator.RESET_WIDTH:.6g} {period:.6g}" in timed
     assert "meas tran idd_p avg i(vdc_p)" in timed
+
+
+def tran_stop(text):
+    return float(re.search(r"(?m)^tran \S+ (\S+) 0 ", text).group(1))
+
+
+def test_edge_deck_ends_at_the_last_edge(tmp_path):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    edge = comparator.deck("edge", 35, setup)
+    assert re.search(r"(?m)^option .*$", edge).group(0).endswith(" autostop")
+    for unit in ("a", "b"):
+        assert f".meas tran stop_{unit} when v(out_{unit})={{vdd/2}} rise=1 from={START:.6g}" in edge
+    assert "stop_r" not in edge
+    assert tran_stop(edge) == pytest.approx(START + comparator.FORCED_SPAN + 4e-6)
+
+    timed = comparator.deck("period", 35, setup, 3e-6)
+    assert "autostop" not in timed and ".meas" not in timed
+    assert tran_stop(timed) == pytest.approx(comparator.PERIOD_START + 9e-6)
+    assert f"from={comparator.PERIOD_START + 3e-6:.6g} to={comparator.PERIOD_START + 9e-6:.6g}" in timed
+
+
+def test_edge_run_lets_the_stop_edges_fail(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(text, folder, expect=(), may_fail=()):
+        calls.append((expect, may_fail))
+        return measures()
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    assert comparator.run_edge(35, setup, tmp_path / "run") == measures()
+    assert calls == [(comparator.EDGE_NAMES, ("stop_a", "stop_b"))]
 
 
 @pytest.mark.parametrize("period", [None, comparator.RESET_WIDTH])

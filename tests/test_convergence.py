@@ -264,24 +264,25 @@ def option_line(text):
 
 def test_pulse_deck_renders_bench_setting(tmp_path):
     options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL)))
-    assert options == "option temp=20 method=gear reltol=1e-06 rshunt=1e12"
-    assert tran == f"tran 1e-08 {pulse.stop_time(4)} 0 1e-08"
+    assert options == "option temp=20 method=gear reltol=1e-06 rshunt=1e12 autostop"
+    assert tran == f"tran 1e-08 {pulse.stop_time('tt', 20, 4):.6g} 0 1e-08"
 
 
 def test_pulse_deck_renders_given_setting(tmp_path):
     options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL), TRIAL))
-    assert options == "option temp=20 method=trap reltol=1e-05 rshunt=1e12"
-    assert tran == f"tran 2.5e-09 {pulse.stop_time(4)} 0 2.5e-09"
+    assert options == "option temp=20 method=trap reltol=1e-05 rshunt=1e12 autostop"
+    assert tran == f"tran 2.5e-09 {pulse.stop_time('tt', 20, 4):.6g} 0 2.5e-09"
 
 
 @pytest.mark.parametrize("kind, period", [("edge", None), ("period", 2e-6)])
 def test_comparator_deck_renders_setting(tmp_path, kind, period):
     folder = setup(tmp_path, comparator.CELL)
+    ending = " autostop" if kind == "edge" else ""
     options, tran = option_line(comparator.deck(kind, 35, folder, period))
-    assert options == "option temp=35 method=gear reltol=1e-05 rshunt=1e12"
+    assert options == "option temp=35 method=gear reltol=1e-05 rshunt=1e12" + ending
     assert tran.startswith("tran 2e-09 ") and tran.endswith(" 0 2e-09")
     options, tran = option_line(comparator.deck(kind, 35, folder, period, numerics=TRIAL))
-    assert options == "option temp=35 method=trap reltol=1e-05 rshunt=1e12"
+    assert options == "option temp=35 method=trap reltol=1e-05 rshunt=1e12" + ending
     assert tran.startswith("tran 2.5e-09 ") and tran.endswith(" 0 2.5e-09")
 
 

@@ -499,6 +499,15 @@ def test_width_against_stage_charge_with_leg_gain(stage_run):
 
 # CUT SHORT WHERE NGSPICE GIVES UP
 
+def held_measures(width, rises=3):
+    """Measures of a width deck whose held input fires rises pulses of width, RECOVERY apart."""
+    rise = pulse.HELD + LATCH
+    measured = {"rs": TIN + LATCH, "fs": TIN + LATCH + width, "tin": TIN, "idd": -IDD, "rh1": rise, "fh1": rise + width}
+    for count in range(2, rises + 1):
+        measured[f"rh{count}"] = rise + (count - 1) * (width + RECOVERY)
+    return measured
+
+
 def test_width_deck_cut_before_failed_step(monkeypatch, tmp_path):
     texts = []
 
@@ -507,11 +516,11 @@ def test_width_deck_cut_before_failed_step(monkeypatch, tmp_path):
         if len(texts) == 1:
             raise ngspice.NgspiceError("deck.sp: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 2.0e-05, "
                                        "timestep = 1.25e-20")
-        return {"rs": 1.0}
+        return held_measures(WIDTH, rises=1)
 
     monkeypatch.setattr(pulse.ngspice, "run", fake_run)
-    assert pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run") == {"rs": 1.0}
-    assert "tran 1e-08 1.995e-05 0 1e-08" in texts[1]
+    assert pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run") == held_measures(WIDTH, 1)
+    assert len(texts) == 2 and "tran 1e-08 1.995e-05 0 1e-08" in texts[1]
 
 
 def test_width_deck_gear_failure_runs_trap_first(monkeypatch, tmp_path):
@@ -521,7 +530,7 @@ def test_width_deck_gear_failure_runs_trap_first(monkeypatch, tmp_path):
         texts.append(text)
         if len(texts) < 3:
             raise ngspice.NgspiceError("Timestep too small; time = 2.0e-05, timestep = 1e-20")
-        return {"rs": 1.0}
+        return held_measures(WIDTH, rises=1)
 
     monkeypatch.setattr(pulse.ngspice, "run", fake_run)
     pulse.run_width_deck("* deck\noption method=gear\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
@@ -554,3 +563,123 @@ def test_width_deck_other_failure_raises(monkeypatch, tmp_path):
     with pytest.raises(ngspice.NgspiceError):
         pulse.run_width_deck("* deck\ntran 1e-08 2.5e-05 0 1e-08\n", tmp_path / "run")
     assert len(calls) == 1
+
+
+# BOUND FROM THE EXPECTED WIDTH
+
+def fit_tables(**changes):
+    """The tt table of design/fit.toml with some entries changed, as {corner: table}."""
+    with open(ROOT / "design" / "fit.toml", "rb") as handle:
+        table = dict(tomllib.load(handle)["fit"]["tt"])
+    table.update(changes)
+    return {"tt": table}
+
+
+def test_expected_width_by_hand():
+    fit = fit_tables(wp0=[800e-9 - 50e-9 * code for code in CODES], beta_w=0.002)
+    assert pulse.expected_width("tt", 50, 3, fit) == pytest.approx(650e-9 * 1.03)
+    assert pulse.expected_width("tt", 20, 3, fit) == pytest.approx(650e-9 * 0.97)
+    assert pulse.stop_time("tt", 50, 3, fit) == pytest.approx(pulse.HELD + 10 * 1.5 * 650e-9 * 1.03)
+
+
+def test_expected_width_unknown_corner_raises():
+    with pytest.raises(RimtasError, match="no fit for corner 'nocorner'"):
+        pulse.expected_width("nocorner", 35, 0, fit_tables())
+
+
+def test_expected_width_not_positive_raises():
+    with pytest.raises(RimtasError, match="W_p of code 0 at 20 degC"):
+        pulse.expected_width("tt", 20, 0, fit_tables(beta_w=0.1))
+
+
+@pytest.mark.parametrize("widths", [[1e-6] * 7, [1e-6] * 7 + ["long"]])
+def test_expected_width_garbled_fit_raises(widths):
+    with pytest.raises(RimtasError, match="wp0"):
+        pulse.expected_width("tt", 35, 0, fit_tables(wp0=widths))
+
+
+def test_deck_ends_by_autostop_at_its_bound(tmp_path):
+    text = pulse.deck(35, 6, local_setup(tmp_path))
+    options = re.search(r"(?m)^option .*$", text).group(0)
+    assert options.endswith(" autostop")
+    assert re.search(r"(?m)^tran 1e-08 (\S+) 0 1e-08$", text).group(1) == f"{pulse.stop_time('tt', 35, 6):.6g}"
+    assert f".meas tran stop_rise when v(rst)={{vdd/2}} rise=3 from={pulse.HELD:.6g}" in text
+    assert pulse.stop_time("tt", 35, 6) > pulse.HELD + pulse.LEVEL_SPAN * pulse.expected_width("tt", 35, 6)
+
+
+def test_pulses_keep_their_spacing():
+    assert [later - earlier for earlier, later in zip(pulse.PULSES, pulse.PULSES[1:])] == pytest.approx([2.5e-6] * 3)
+    assert pulse.HELD - pulse.PULSES[-1] == pytest.approx(2.5e-6)
+    assert pulse.PULSES[0] - pulse.RAMP >= 2e-6
+
+
+# RUNS THAT END BEFORE LEVEL_SPAN WIDTHS
+
+def test_level_stop_three_rises_need_no_more():
+    assert pulse.level_stop(held_measures(WIDTH), pulse.HELD + WIDTH) is None
+
+
+@pytest.mark.parametrize("rises", [1, 2])
+def test_level_stop_just_past_the_span(rises):
+    measured = held_measures(WIDTH, rises)
+    width = measured["fh1"] - measured["rh1"]
+    span = pulse.HELD + pulse.LEVEL_SPAN * width
+    assert pulse.level_stop(measured, span) is None
+    assert pulse.level_stop(measured, span * (1 - 1e-9)) == pytest.approx(pulse.HELD + 10 * 1.5 * WIDTH)
+
+
+@pytest.mark.parametrize("name", ["rh1", "fh1"])
+def test_level_stop_missing_held_pulse_raises(name):
+    measured = held_measures(WIDTH, 1)
+    del measured[name]
+    with pytest.raises(RimtasError, match=name):
+        pulse.level_stop(measured, pulse.HELD + WIDTH)
+
+
+def fake_runs(monkeypatch, answers):
+    """Replace ngspice.run by one that returns answers in turn; returns the texts and may_fail it was given."""
+    calls = []
+
+    def fake_run(text, folder, expect=(), may_fail=()):
+        calls.append((text, may_fail))
+        return answers[len(calls) - 1]
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    return calls
+
+
+def test_width_deck_with_three_rises_runs_once(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [held_measures(WIDTH)])
+    assert pulse.run_width_deck(f"* deck\ntran 1e-08 {pulse.HELD + WIDTH:.6g} 0 1e-08\n", tmp_path / "run") \
+        == held_measures(WIDTH)
+    assert len(calls) == 1
+    assert {"rh2", "rh3", "stop_rise"} <= set(calls[0][1])
+
+
+def test_width_deck_short_of_the_span_runs_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [held_measures(WIDTH, 1), held_measures(WIDTH, 1)])
+    changes = []
+    text = f"* deck\ntran 1e-08 {pulse.HELD + 5 * WIDTH:.6g} 0 1e-08\n"
+    assert pulse.run_width_deck(text, tmp_path / "run", changes) == held_measures(WIDTH, 1)
+    assert len(calls) == 2 and len(changes) == 1
+    assert f"tran 1e-08 {pulse.HELD + 15 * WIDTH:.6g} 0 1e-08" in calls[1][0]
+
+
+def test_width_deck_still_short_raises(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [held_measures(WIDTH, 2), held_measures(2 * WIDTH, 2)])
+    with pytest.raises(RimtasError, match="still ends before 10 W_p"):
+        pulse.run_width_deck(f"* deck\ntran 1e-08 {pulse.HELD + 5 * WIDTH:.6g} 0 1e-08\n", tmp_path / "run")
+
+
+def test_width_deck_without_held_fall_raises(monkeypatch, tmp_path):
+    measured = held_measures(WIDTH, 1)
+    del measured["fh1"]
+    fake_runs(monkeypatch, [measured])
+    with pytest.raises(RimtasError, match="fh1"):
+        pulse.run_width_deck(f"* deck\ntran 1e-08 {pulse.HELD + 5 * WIDTH:.6g} 0 1e-08\n", tmp_path / "run")
+
+
+def test_width_deck_without_tran_line_raises(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [held_measures(WIDTH, 1)])
+    with pytest.raises(RimtasError, match="no tran line"):
+        pulse.run_width_deck("* deck\n", tmp_path / "run")

@@ -23,12 +23,17 @@ LOAD_P, LOAD_N = "w=0.3u l=0.13u", "w=0.15u l=0.13u"  # the pulse generator's in
 
 # TIMING (s)
 RAMP = 1e-6
-START = 20e-6            # the bias has settled by then, and V_C is released
+# V_REF and I_BIAS settle within 2 us of the ramp, but the node min_n1 of the
+# first inverter floats while IBIAS is low and leaks down for about 30 us at
+# fast. A release at 5 us moved the trip offsets at fast by up to 0.17 mV, so
+# the edge deck still releases V_C at START.
+START = 20e-6
+PERIOD_START = 5e-6      # first release of the period deck, whose figures follow the first trip
 SETTLE_SPAN = 2e-6
 FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
 FORCED_TOP = 0.4
 KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
-CHARGE_STOP = 44e-6
+CHARGE_STOP = START + FORCED_SPAN + 4e-6  # bound of the edge deck, which autostop ends at the last OUT edge
 NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and 50 degC read 3 % short
 
 UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
@@ -46,19 +51,26 @@ class Unit:
 def deck(kind, temp, setup, period=None, numerics=NUMERICS):
     if kind == "edge":
         units = [Unit(*unit) for unit in UNITS_EDGE]
-        stop = CHARGE_STOP
+        start, stop = START, CHARGE_STOP
     elif kind == "period":
         if not period or period <= RESET_WIDTH:
             raise RimtasError(f"period {period} s is no longer than the reset pulse")
         units = [Unit("p", "period", "periodic reset at the operating rate")]
-        stop = START + 3 * period
+        start = PERIOD_START
+        stop = start + 3 * period
     else:
         raise RimtasError(f"unknown comparator deck '{kind}'")
     return ngspice.render("bench_comparator.sp.j2", kind=kind, temp=temp, corner=setup.corner, header=setup.header,
-                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=START,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=start,
                           settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
                           cap_side=CAP_SIDE, slope_from=SLOPE_FROM, slope_to=SLOPE_TO, reset_width=RESET_WIDTH, period=period, diode=DIODE,
                           ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop)
+
+
+def run_edge(temp, setup, folder, numerics=NUMERICS):
+    """Measures of the edge deck. A unit whose OUT never rises runs the deck to its bound."""
+    return ngspice.run(deck("edge", temp, setup, numerics=numerics), folder, expect=EDGE_NAMES,
+                       may_fail=tuple(f"stop_{name}" for name, kind, _ in UNITS_EDGE if kind != "reference"))
 
 
 def operating_period(edge):
@@ -138,7 +150,7 @@ def run_decks(setup, jobs):
     def one(temp):
         started = time.monotonic()
         with ngspice.cpu_meter(cpu):
-            edge = ngspice.run(deck("edge", temp, setup), setup.folder / f"edge_t{temp}", expect=EDGE_NAMES)
+            edge = run_edge(temp, setup, setup.folder / f"edge_t{temp}")
             period = operating_period(edge)
             timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}",
                                 expect=PERIOD_NAMES)

@@ -25,13 +25,14 @@ SWITCH = "w=1u l=0.13u"  # gate of the reset switch of tsense_core
 
 # TIMING (s)
 RAMP = 1e-6
-PULSES = (6e-6, 8.5e-6, 11e-6, 13.5e-6)  # short input pulses, one per 2.5 us
+FIRST = 3e-6             # first short input pulse; ISTARVE and the starving lines have settled by then
+SPACING = 2.5e-6         # one short pulse per SPACING, and the held input SPACING after the last
+PULSES = tuple(FIRST + index * SPACING for index in range(4))
 SHORT = 20e-9
 EDGE = 1e-9
-HELD = 16e-6             # the input is held high from here
+HELD = PULSES[-1] + SPACING  # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
-LONGEST = 4e-6           # code-0 W_p of the extracted cell at the slow corner, with margin
-HELD_PULSES = 2.3        # the held input runs this many of its code's longest pulses
+BOUND_SHARE = 1.5        # the bound gives LEVEL_SPAN widths of this share more than the expected W_p
 NUMERICS = Numerics("gear", 1e-6, 10e-9)  # at reltol 1e-4 the starved edges were stepped over, W_p 1.3 % long
 
 
@@ -40,23 +41,25 @@ RETRIES = 3
 
 
 def run_width_deck(text, folder, changes=None):
-    """Run a width deck again where ngspice gives up on a time step.
+    """Run a width deck again where ngspice gives up on a time step or ends too soon.
 
     ngspice now and then stops on one of the deck's fast edges with a time step
     too small. The deck is first run again with trapezoidal integration. A
     failure after that, before the input is held, is run once more with gear
     and half the largest step. One while the input is held cuts the run 50 ns
     before it, so the pulses before it still count. Any other failure, or more
-    than RETRIES reruns, is raised. Each change made is appended to changes.
+    than RETRIES reruns, is raised. A run that reached its bound with fewer
+    than three held pulses before LEVEL_SPAN of its own W_p is run once more up
+    to a bound from that W_p. Each change made is appended to changes.
     """
-    halved = False
-    for attempt in range(RETRIES + 1):
+    halved = cut = extended = False
+    for attempt in range(RETRIES + 2):
+        name = folder if attempt == 0 else folder.with_name(f"{folder.name}_retry{attempt}")
         try:
-            return ngspice.run(text, folder if attempt == 0 else folder.with_name(f"{folder.name}_retry{attempt}"),
-                               expect=PULSE_NAMES, may_fail=("rh2", "rh3"))
+            measured = ngspice.run(text, name, expect=PULSE_NAMES, may_fail=("rh2", "rh3", "stop_rise"))
         except ngspice.NgspiceError as error:
             failed = FAILED_AT.search(str(error))
-            if not failed or attempt == RETRIES:
+            if not failed or attempt >= RETRIES:
                 raise
             moment = float(failed.group(1))
             if "method=gear" in text and not halved:
@@ -68,31 +71,99 @@ def run_width_deck(text, folder, changes=None):
                 halved = True
                 change = "run again with gear and half the largest step"
             elif moment > HELD:
-                stop = moment - 50e-9
-                text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
-                change = f"run again up to {stop * 1e6:.3f} us"
+                text = with_stop(text, moment - 50e-9)
+                cut = True
+                change = f"run again up to {(moment - 50e-9) * 1e6:.3f} us"
             else:
                 raise
-            print(f"pulse: {folder.name}: time step too small at {moment * 1e6:.3f} us, {change}", file=sys.stderr)
-            if changes is not None:
-                changes.append(f"{moment * 1e6:.3f} us, {change}")
+            report(folder, changes, f"time step too small at {moment * 1e6:.3f} us, {change}")
+            continue
+
+        if cut:
+            return measured
+        stop = level_stop(measured, stop_of(text))
+        if stop is None:
+            return measured
+        if extended:
+            raise RimtasError(f"{name / 'deck.sp'}: the run up to {stop_of(text) * 1e6:.3f} us still ends before "
+                              f"{LEVEL_SPAN} W_p of the held input")
+        report(folder, changes, f"{stop_of(text) * 1e6:.3f} us is short of {LEVEL_SPAN} W_p of the held input, "
+                                f"run again up to {stop * 1e6:.3f} us")
+        text = with_stop(text, stop)
+        extended = True
+    raise RimtasError(f"{folder / 'deck.sp'}: no run finished after {RETRIES + 1} reruns")
 
 
-def stop_time(code, design=None):
-    """End of a width deck: two pulses of the held input, and few more.
+def report(folder, changes, change):
+    print(f"pulse: {folder.name}: {change}", file=sys.stderr)
+    if changes is not None:
+        changes.append(change)
 
-    Each pulse that a held input fires is a burst of fast edges, and ngspice
-    fails on them now and then, so the run stops soon after the second.
+
+def stop_of(text):
+    """End of simulated time of a deck's tran line, in s."""
+    found = re.search(r"(?m)^tran \S+ (\S+) ", text)
+    if not found:
+        raise RimtasError("the width deck has no tran line")
+    return float(found.group(1))
+
+
+def with_stop(text, stop):
+    return re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:.6g} ", text, count=1)
+
+
+def level_stop(measured, stop):
+    """None where a run up to stop counted every held pulse, else a later stop that will.
+
+    The count needs the rises within LEVEL_SPAN W_p of the held input. A run
+    that saw three of them needs no more, and one that ended before the
+    span is given LEVEL_SPAN widths of BOUND_SHARE times its measured W_p.
     """
-    base = (design or design_point())["tsense_pulse"]["base_units"]
-    return HELD + HELD_PULSES * LONGEST * base / (base + code)
+    if "rh3" in measured:
+        return None
+    rise, fall = need(measured, ("rh1", "fh1"), "pulse width deck")
+    width = fall - rise
+    if not width > 0 or stop >= HELD + LEVEL_SPAN * width:
+        return None
+    return HELD + LEVEL_SPAN * BOUND_SHARE * width
+
+
+def expected_width(corner, temp, code, fit=None):
+    """W_p of a code at temp from the fit of design/fit.toml, W_0·(1 + beta_w·(T − T0)).
+
+    It only bounds simulated time, so the fit is read without holding it to the
+    design digest, and a planted fault still runs to a bound.
+    """
+    from ..fit import FIT_PATH, load_fit
+    from ..model import Parameters
+    from ..spec import read_toml
+    if fit is None:
+        written = read_toml(FIT_PATH).get("fit", {}).get("design_digest")
+        fit = load_fit(digest=written)
+    if corner not in fit:
+        raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(fit)})")
+    params = Parameters.from_fit(fit[corner], where=f"design/fit.toml [fit.{corner}]")
+    width = params.wp0[code] * (1 + params.beta_w * (temp - params.reference_c))
+    if not width > 0:
+        raise RimtasError(f"design/fit.toml [fit.{corner}]: W_p of code {code} at {temp} degC is {width:.4g} s")
+    return width
+
+
+def stop_time(corner, temp, code, fit=None):
+    """Bound of a width deck: LEVEL_SPAN widths of the held input, each BOUND_SHARE of the expected W_p.
+
+    A cell whose held input fires three pulses ends far sooner, by autostop at
+    the third rise.
+    """
+    return HELD + LEVEL_SPAN * BOUND_SHARE * expected_width(corner, temp, code, fit)
 
 
 def deck(temp, code, setup, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
-                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP, stop=stop_time(code),
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP,
+                          stop=stop_time(setup.corner, temp, code),
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
                           diode=DIODE, switch=SWITCH, numerics=numerics)
 
@@ -204,8 +275,7 @@ def run_decks(setup, jobs):
 
     def edge(temp):
         with ngspice.cpu_meter(cpu):
-            measured = ngspice.run(comparator.deck("edge", temp, oscillator_setup), setup.folder / f"edge_t{temp}",
-                                   expect=comparator.EDGE_NAMES)
+            measured = comparator.run_edge(temp, oscillator_setup, setup.folder / f"edge_t{temp}")
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
