@@ -25,7 +25,9 @@ signoff: draw
 pytest: render
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+# pytest runs on one core, so it runs beside signoff.
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 clean:
 	rm -rf build

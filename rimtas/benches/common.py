@@ -97,7 +97,10 @@ def add_local_options(parser, cell):
     parser.add_argument("--corner", default="tt", help="corner of signoff/tsense.limits.toml (default tt)")
     parser.add_argument("--schematic", action="store_true", help=f"simulate build/spice/{cell}.spice")
     parser.add_argument("--netlist", help=f"simulate this netlist of {cell}")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    # Signoff already runs one bench command for each core it has, and runs
+    # beyond that cost about a third more CPU each on a full machine.
+    jobs = 1 if "SIGNOFF_DIR" in os.environ else 3
+    parser.add_argument("--jobs", type=int, default=jobs, help="ngspice runs at once (default 3, or 1 under signoff)")
     parser.add_argument("--sample", type=int, help="mismatch sample of this seed, as signoff's sample N")
 
 
