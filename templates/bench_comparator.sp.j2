@@ -34,17 +34,23 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 {%- endif %}
 {%- endfor %}
 
-{%- if kind == "edge" %}
+{%- if kind != "period" %}
 
 * The run ends at the last of these edges, by autostop, once every figure below has been passed.
+* OUT can rise before V_C reaches V_REF, so the charged unit waits for both. Only autostop
+* reads these measures: ngspice prints them again after the control block, where vref_a is
+* the measure below and no longer the node.
 {%- for unit in units if unit.kind != "reference" %}
-.meas tran stop_{{ unit.name }} when v(out_{{ unit.name }})={vdd/2} rise=1 from={{ '%.6g'|format(start) }}
+.meas tran stop_out_{{ unit.name }} when v(out_{{ unit.name }})={vdd/2} rise=1 from={{ '%.6g'|format(start) }}
+{%- if unit.kind == "charge" %}
+.meas tran stop_vc_{{ unit.name }} when v(vc_{{ unit.name }})=v(vref_{{ unit.name }}) rise=1 from={{ '%.6g'|format(start) }}
+{%- endif %}
 {%- endfor %}
 {%- endif %}
 
 .control
 set num_threads=1
-option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12{{ ' autostop' if kind == 'edge' else '' }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12{{ '' if kind == 'period' else ' autostop' }}
 tran {{ '%.6g'|format(numerics.step) }} {{ '%.6g'|format(stop) }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 {%- for unit in units %}

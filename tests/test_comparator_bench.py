@@ -199,9 +199,17 @@ def test_edge_deck_ends_at_the_last_edge(tmp_path):
     edge = comparator.deck("edge", 35, setup)
     assert re.search(r"(?m)^option .*$", edge).group(0).endswith(" autostop")
     for unit in ("a", "b"):
-        assert f".meas tran stop_{unit} when v(out_{unit})={{vdd/2}} rise=1 from={START:.6g}" in edge
-    assert "stop_r" not in edge
+        assert f".meas tran stop_out_{unit} when v(out_{unit})={{vdd/2}} rise=1 from={START:.6g}" in edge
+    assert f".meas tran stop_vc_a when v(vc_a)=v(vref_a) rise=1 from={START:.6g}" in edge
+    assert "stop_out_r" not in edge and "stop_vc_b" not in edge
     assert tran_stop(edge) == pytest.approx(START + comparator.FORCED_SPAN + 4e-6)
+
+    charge = comparator.deck("charge", 35, setup)
+    assert re.search(r"(?m)^option .*$", charge).group(0).endswith(" autostop")
+    assert "xdut_a " in charge and "xdut_b " not in charge and "xbias_r " not in charge
+    assert ".meas tran stop_out_a " in charge and ".meas tran stop_vc_a " in charge
+    for name in comparator.CHARGE_NAMES:
+        assert f"meas tran {name} " in charge, name
 
     timed = comparator.deck("period", 35, setup, 3e-6)
     assert "autostop" not in timed and ".meas" not in timed
@@ -219,7 +227,27 @@ def test_edge_run_lets_the_stop_edges_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake)
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
     assert comparator.run_edge(35, setup, tmp_path / "run") == measures()
-    assert calls == [(comparator.EDGE_NAMES, ("stop_a", "stop_b"))]
+    assert comparator.run_edge(35, setup, tmp_path / "run", kind="charge") == measures()
+    assert calls == [(comparator.EDGE_NAMES, ("stop_out_a", "stop_vc_a", "stop_out_b")),
+                     (comparator.CHARGE_NAMES, ("stop_out_a", "stop_vc_a"))]
+
+
+@pytest.mark.parametrize("kind", ["charge", "edge"])
+def test_edge_run_missing_measure_raises(tmp_path, monkeypatch, kind):
+    deck_text = {}
+
+    def fake_execute(folder, name, kit=None):
+        deck_text["text"] = (folder / name).read_text()
+        printed = "".join(f"{name} = {value:.6e}\n" for name, value in measures().items() if name != "tout_a")
+        return 0, printed, "", 1.0
+
+    monkeypatch.setattr(ngspice, "execute", fake_execute)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: "/bin/true")
+    monkeypatch.setattr(ngspice, "prepare", lambda folder, kit=None: folder.mkdir(parents=True, exist_ok=True) or folder)
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    with pytest.raises(ngspice.NgspiceError, match="tout_a"):
+        comparator.run_edge(35, setup, tmp_path / "run", kind=kind)
+    assert "autostop" in deck_text["text"]
 
 
 @pytest.mark.parametrize("period", [None, comparator.RESET_WIDTH])

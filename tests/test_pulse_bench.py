@@ -361,6 +361,11 @@ def test_equal_bows_raise_through_figures():
         figures(width=width)
 
 
+def test_oscillator_point_from_the_charge_deck():
+    measured = {name: value for name, value in edge(35).items() if name in comparator.CHARGE_NAMES}
+    assert pulse.oscillator_point(measured) == pulse.oscillator_point(edge(35))
+
+
 @pytest.mark.parametrize("name", ["ibias_a", "vref_a", "tvref_a", "tout_a", "tlow_a", "thigh_a"])
 def test_oscillator_point_missing_measure_raises(name):
     measured = edge(35)

@@ -39,6 +39,7 @@ NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and
 UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
               ("b", "forced", "V_C forced through the trip point"),
               ("r", "reference", "bias cell loaded as on the bias bench"))
+UNITS = {"edge": UNITS_EDGE, "charge": UNITS_EDGE[:1]}  # the charge deck is unit a alone, for the pulse bench
 
 
 @dataclass
@@ -49,8 +50,8 @@ class Unit:
 
 
 def deck(kind, temp, setup, period=None, numerics=NUMERICS):
-    if kind == "edge":
-        units = [Unit(*unit) for unit in UNITS_EDGE]
+    if kind in UNITS:
+        units = [Unit(*unit) for unit in UNITS[kind]]
         start, stop = START, CHARGE_STOP
     elif kind == "period":
         if not period or period <= RESET_WIDTH:
@@ -67,10 +68,21 @@ def deck(kind, temp, setup, period=None, numerics=NUMERICS):
                           ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop)
 
 
-def run_edge(temp, setup, folder, numerics=NUMERICS):
-    """Measures of the edge deck. A unit whose OUT never rises runs the deck to its bound."""
-    return ngspice.run(deck("edge", temp, setup, numerics=numerics), folder, expect=EDGE_NAMES,
-                       may_fail=tuple(f"stop_{name}" for name, kind, _ in UNITS_EDGE if kind != "reference"))
+def run_edge(temp, setup, folder, numerics=NUMERICS, kind="edge"):
+    """Measures of the edge or charge deck. A unit whose OUT never rises runs the deck to its bound."""
+    expect = EDGE_NAMES if kind == "edge" else CHARGE_NAMES
+    return ngspice.run(deck(kind, temp, setup, numerics=numerics), folder, expect=expect, may_fail=stop_names(kind))
+
+
+def stop_names(kind):
+    """The deck's autostop measures, which a unit that never trips leaves missing."""
+    names = []
+    for name, role, _ in UNITS[kind]:
+        if role != "reference":
+            names.append(f"stop_out_{name}")
+        if role == "charge":
+            names.append(f"stop_vc_{name}")
+    return tuple(names)
 
 
 def operating_period(edge):
@@ -86,6 +98,7 @@ def operating_period(edge):
 EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "thigh_a",
               "vref_b", "ibias_b", "trip_b", "vref_r", "delay_a")
 PERIOD_NAMES = ("idd_p",)
+CHARGE_NAMES = tuple(name for name in EDGE_NAMES if name.endswith("_a"))
 
 
 def edge_delay(measured, where):

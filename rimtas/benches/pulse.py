@@ -32,7 +32,7 @@ SHORT = 20e-9
 EDGE = 1e-9
 HELD = PULSES[-1] + SPACING  # the input is held high from here
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
-BOUND_SHARE = 1.5        # the bound gives LEVEL_SPAN widths of this share more than the expected W_p
+BOUND_SHARE = 1.5        # the bound allows LEVEL_SPAN widths of this many times the expected W_p
 NUMERICS = Numerics("gear", 1e-6, 10e-9)  # at reltol 1e-4 the starved edges were stepped over, W_p 1.3 % long
 
 
@@ -275,7 +275,7 @@ def run_decks(setup, jobs):
 
     def edge(temp):
         with ngspice.cpu_meter(cpu):
-            measured = comparator.run_edge(temp, oscillator_setup, setup.folder / f"edge_t{temp}")
+            measured = comparator.run_edge(temp, oscillator_setup, setup.folder / f"charge_t{temp}", kind="charge")
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
