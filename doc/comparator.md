@@ -23,12 +23,14 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 
 ## Testbench
 
-`python3 -m rimtas bench comparator` runs two decks at each of 20, 35 and 50 °C (templates/bench_comparator.sp.j2). Each instance of the comparator is fed by its own copy of tsense_bias, rendered from the design point (build/spice/tsense_bias.spice), started from a 1 µs VDD ramp. V_C is released at 20 µs.
+`python3 -m rimtas bench comparator` runs two decks at each of 20, 35 and 50 °C (templates/bench_comparator.sp.j2). Each instance of the comparator is fed by its own copy of tsense_bias, rendered from the design point (build/spice/tsense_bias.spice), started from a 1 µs VDD ramp. V_C is released at 20 µs in the charging deck and at 5 µs in the period deck.
 
 - Unit a charges a cap_cmim of 22.3 µm by 22.3 µm (0.75 pF at cap_typ) from I_BIAS through the comparator, as in the oscillator. The delay runs from V_C crossing V_REF to OUT crossing VDD/2. C is read from the time V_C takes from 0.1 V to 0.2 V, so the capacitor corner is in every figure. OUT drives an inverter of the pulse generator's input size.
 - Unit b forces V_C from 0 to 0.4 V in 20 µs. The trip point is V_C where the current of the V_C source falls to 99 % of I_BIAS, which is read at 40 to 80 mV.
 - Unit r loads a second bias copy as the bias bench does (IBIAS at 0.3 V, a 1 µm by 2 µm diode in the IREF path). vref_shift_mv is the largest difference of V_REF between units a and r.
-- The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over two periods. I_BIAS and the V_REF mix do not flow from that supply.
+- The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over the second and third periods. I_BIAS and the V_REF mix do not flow from that supply.
+
+The charging deck ends by autostop once OUT of units a and b has risen, which is after every one of its measures. A unit whose OUT never rises runs the deck to its bound at 44 µs.
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
 
@@ -44,22 +46,23 @@ At the former reltol of 1e-4 the delay at fast and 50 °C read 3.2 % short of th
 |---|---|---|---|---|
 | gear, reltol 1e-4, 2 ns | −0.16 / −0.04 / −3.17 % | +0.15 / +0.05 / +2.16 % | 114 s | fail at tt and fast |
 | gear, reltol 1e-5, 2 ns | −0.02 / −0.01 / −0.03 % | +0.04 / +0.00 / +0.17 % | 117 s | fail at fast |
+| the same, on the deck that ends by autostop | −0.02 / −0.01 / −0.03 % | +0.04 / +0.00 / +0.17 % | 97 s | fail at fast |
 
-Both rows were run at commit 24c95f3 on build/extracted/tsense_comparator.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, the first with `python3 -m rimtas convergence comparator --reltol 1e-4` (2026-12-24 03:33 UTC) and the second with the command at the bench's new setting (03:19 UTC). The second run gave:
+The first two rows were run at commit 24c95f3 on build/extracted/tsense_comparator.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, the first with `python3 -m rimtas convergence comparator --reltol 1e-4` (2026-12-24 03:33 UTC) and the second with the command at the bench's new setting (03:19 UTC). The third is the command on the same kind of netlist at commit 41b4353 (04:52 UTC), whose charging deck ends by autostop. The tree of that run also held the edits of this note and of one row's description in signoff/tsense.toml, which no deck reads. Its bench delays equal those of the former deck (the bench at commit c4af833) to the six digits printed, and so do the worst figures of its halved and reference rows against the second run, because autostop only cuts the deck after its last measure. The third run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | delay (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-05 | 2 | delay_ns_50 | 71.6398 | −0.016 % | | 117 |
-| tt | halved | 1e-05 | 1 | delay_ns_50 | 71.6661 | +0.021 % | +0.037 % | 266 |
-| tt | reference | 1e-06 | 2 | | | | | 146 |
-| slow | bench | 1e-05 | 2 | delay_ns_35 | 468.116 | −0.010 % | | 117 |
-| slow | halved | 1e-05 | 1 | delay_ns_50 | 288.667 | −0.005 % | +0.003 % | 265 |
-| slow | reference | 1e-06 | 2 | | | | | 137 |
-| fast | bench | 1e-05 | 2 | delay_ns_50 | 6.93404 | −0.034 % | | 117 |
-| fast | halved | 1e-05 | 1 | delay_ns_50 | 6.94595 | +0.137 % | +0.172 % | 252 |
-| fast | reference | 1e-06 | 2 | | | | | 140 |
+| tt | bench | 1e-05 | 2 | delay_ns_50 | 71.6398 | −0.016 % | | 97 |
+| tt | halved | 1e-05 | 1 | delay_ns_50 | 71.6661 | +0.021 % | +0.037 % | 210 |
+| tt | reference | 1e-06 | 2 | | | | | 110 |
+| slow | bench | 1e-05 | 2 | delay_ns_35 | 468.116 | −0.010 % | | 108 |
+| slow | halved | 1e-05 | 1 | delay_ns_50 | 288.667 | −0.005 % | +0.003 % | 229 |
+| slow | reference | 1e-06 | 2 | | | | | 119 |
+| fast | bench | 1e-05 | 2 | delay_ns_50 | 6.93404 | −0.034 % | | 94 |
+| fast | halved | 1e-05 | 1 | delay_ns_50 | 6.94595 | +0.137 % | +0.172 % | 200 |
+| fast | reference | 1e-06 | 2 | | | | | 114 |
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed.
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of the three runs.
 
 The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the step is halved, against a limit of 7 ps. The delay there is small because the trip point lies 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spends 62.7 ns rising from the trip point to V_REF, and delay_ns is the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench can afford meets the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %.
 

@@ -28,9 +28,11 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 `python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. One copy of tsense_bias (build/spice/tsense_bias.spice) feeds each deck from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch.
 
-- IN gets four 20 ns pulses 2.5 µs apart from 6 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 8.5 to 13.5 µs.
-- IN is held high from 16 µs. The first pulse gives W_p, and the rises of RST within 10 W_p (or up to the end of the run at 19.5 µs) are counted.
-- The bench also runs the comparator's charging deck at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
+- IN gets four 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
+- IN is held high from 13 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
+- The bench also runs unit a of the comparator's charging deck alone at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
+
+A cell whose held input does not fire three pulses runs to the deck's bound, which gives 10 widths of 1.5 times the W_p that design/fit.toml expects for the code, corner and temperature (wp0 and beta_w). The fit only sets this bound, so it is read without holding it to the design digest. A deck that reaches its bound with fewer than three rises and less than 10 of its own measured W_p is run once more, up to 15 of them, and a second shortfall fails the bench.
 
 Each pulse that the held input fires is a burst of fast edges, and ngspice now and then stops on one with a time step too small. Such a deck is first run again with trapezoidal integration. A failure after that, while the input is held, cuts the run 50 ns before it, so the pulses before it still count. At most three such reruns are made, and the bench says so on its error output.
 
@@ -45,24 +47,25 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | gear, reltol 1e-4, 10 ns | +1.26 / +1.16 / +0.89 % | −0.91 / −0.83 / −0.65 % | 46 s | fail |
 | gear, reltol 1e-5, 10 ns | +0.36 / +0.53 / +0.26 % | −0.19 / −0.33 / −0.16 % | 61 s | fail |
 | gear, reltol 1e-6, 10 ns | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.01 % | 111 s | pass |
+| the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
 
-The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC) and from the command at commit 24c95f3 with the new setting (03:10 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the present deck timing (04:45 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.27 | +0.069 % | | 111 |
-| tt | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1061.69 | +0.048 % | −0.019 % | 116 |
-| tt | reference | 1e-06 | 2 | | | | | 145 |
-| slow | bench | 1e-06 | 10 | wp_ns_c0_20 | 1087.96 | +0.098 % | | 101 |
-| slow | halved | 1e-06 | 5 | wp_short_ns_c0_50 | 1185.93 | +0.063 % | −0.030 % | 113 |
-| slow | reference | 1e-06 | 2 | | | | | 138 |
-| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 123 |
-| fast | halved | 1e-06 | 5 | wp_short_ns_c7_20 | 318.06 | −0.006 % | −0.006 % | 128 |
-| fast | reference | 1e-06 | 2 | | | | | 158 |
+| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.24 | +0.067 % | | 70 |
+| tt | halved | 1e-06 | 5 | wp_ns_c0_20 | 1017.07 | +0.050 % | −0.017 % | 81 |
+| tt | reference | 1e-06 | 2 | | | | | 113 |
+| slow | bench | 1e-06 | 10 | wp_short_ns_c0_20 | 1141.91 | +0.101 % | | 70 |
+| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.51 | +0.066 % | −0.035 % | 83 |
+| slow | reference | 1e-06 | 2 | | | | | 112 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 71 |
+| fast | halved | 1e-06 | 5 | wp_ns_c7_50 | 318.59 | +0.006 % | +0.013 % | 82 |
+| fast | reference | 1e-06 | 2 | | | | | 116 |
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case at the new setting, and its W_p lies within 1.1 ns of the reference.
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.2 ns of the reference.
 
-The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other two runs.
+The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other three runs, and no deck of the last one was run again for the level count.
 
 `python3 -m rimtas bench pulse --corner tt` on the same extracted cell took 221 s and 648 s of CPU at the new setting (03:23 UTC, commit 24c95f3), against 106 s and 311 s at reltol 1e-4 (03:00 UTC, commit 75704b9). Both include the bench's three charging decks of the comparator, which now run at the comparator's reltol of 1e-5. Other runs shared the machine's eight cores, so the wall times are only a guide. At reltol 1e-4 two decks (codes 1 and 2 at 50 °C) had run again with trap, and at the new setting none did.
 
