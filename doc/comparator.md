@@ -30,7 +30,7 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 - Unit r loads a second bias copy as the bias bench does (IBIAS at 0.3 V, a 1 µm by 2 µm diode in the IREF path). vref_shift_mv is the largest difference of V_REF between units a and r.
 - The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over the second and third periods. I_BIAS and the V_REF mix do not flow from that supply.
 
-The charging deck ends by autostop once OUT of units a and b has risen, which is after every one of its measures. A unit whose OUT never rises runs the deck to its bound at 44 µs.
+The charging deck ends by autostop once OUT of units a and b has risen and V_C of unit a has passed V_REF, which is after every one of its measures. A unit that never trips runs the deck to its bound at 44 µs. The pulse bench runs unit a of this deck alone.
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
 
@@ -48,21 +48,23 @@ At the former reltol of 1e-4 the delay at fast and 50 °C read 3.2 % short of th
 | gear, reltol 1e-5, 2 ns | −0.02 / −0.01 / −0.03 % | +0.04 / +0.00 / +0.17 % | 117 s | fail at fast |
 | the same, on the deck that ends by autostop | −0.02 / −0.01 / −0.03 % | +0.04 / +0.00 / +0.17 % | 97 s | fail at fast |
 
-The first two rows were run at commit 24c95f3 on build/extracted/tsense_comparator.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, the first with `python3 -m rimtas convergence comparator --reltol 1e-4` (2026-12-24 03:33 UTC) and the second with the command at the bench's new setting (03:19 UTC). The third is the command on the same kind of netlist at commit 41b4353 (04:52 UTC), whose charging deck ends by autostop. The tree of that run also held the edits of this note and of one row's description in signoff/tsense.toml, which no deck reads. Its bench delays equal those of the former deck (the bench at commit c4af833) to the six digits printed, and so do the worst figures of its halved and reference rows against the second run, because autostop only cuts the deck after its last measure. The third run gave:
+The first two rows were run at commit 24c95f3 on build/extracted/tsense_comparator.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, the first with `python3 -m rimtas convergence comparator --reltol 1e-4` (2026-12-24 03:33 UTC) and the second with the command at the bench's new setting (03:19 UTC). The third is the command at commit 41b4353 (04:52 UTC), whose charging deck ended by autostop at the OUT edges. The command was run again at commit ae8dbbf (05:56 UTC), on the present deck, which also waits for V_C to pass V_REF. Both gave the bench delays of the former deck (the bench at commit c4af833) to the six digits printed, and the worst figures of the second run in the halved and reference rows, because autostop only cuts the deck after its last measure. The run at ae8dbbf shared the machine with other runs at a load average of about 8, and took more CPU than the one at 41b4353 for decks that end at the same time. It gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | delay (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-05 | 2 | delay_ns_50 | 71.6398 | −0.016 % | | 97 |
-| tt | halved | 1e-05 | 1 | delay_ns_50 | 71.6661 | +0.021 % | +0.037 % | 210 |
-| tt | reference | 1e-06 | 2 | | | | | 110 |
-| slow | bench | 1e-05 | 2 | delay_ns_35 | 468.116 | −0.010 % | | 108 |
-| slow | halved | 1e-05 | 1 | delay_ns_50 | 288.667 | −0.005 % | +0.003 % | 229 |
-| slow | reference | 1e-06 | 2 | | | | | 119 |
-| fast | bench | 1e-05 | 2 | delay_ns_50 | 6.93404 | −0.034 % | | 94 |
-| fast | halved | 1e-05 | 1 | delay_ns_50 | 6.94595 | +0.137 % | +0.172 % | 200 |
-| fast | reference | 1e-06 | 2 | | | | | 114 |
+| tt | bench | 1e-05 | 2 | delay_ns_50 | 71.6398 | −0.016 % | | 129 |
+| tt | halved | 1e-05 | 1 | delay_ns_50 | 71.6661 | +0.021 % | +0.037 % | 245 |
+| tt | reference | 1e-06 | 2 | | | | | 128 |
+| slow | bench | 1e-05 | 2 | delay_ns_35 | 468.116 | −0.010 % | | 135 |
+| slow | halved | 1e-05 | 1 | delay_ns_50 | 288.667 | −0.005 % | +0.003 % | 266 |
+| slow | reference | 1e-06 | 2 | | | | | 133 |
+| fast | bench | 1e-05 | 2 | delay_ns_50 | 6.93404 | −0.034 % | | 115 |
+| fast | halved | 1e-05 | 1 | delay_ns_50 | 6.94595 | +0.137 % | +0.172 % | 237 |
+| fast | reference | 1e-06 | 2 | | | | | 120 |
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of the three runs.
+At 41b4353 the bench, halved and reference rows took 97, 210 and 110 s at tt, 108, 229 and 119 s at slow, and 94, 200 and 114 s at fast.
+
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of the four runs.
 
 The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the step is halved, against a limit of 7 ps. The delay there is small because the trip point lies 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spends 62.7 ns rising from the trip point to V_REF, and delay_ns is the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench can afford meets the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %.
 
@@ -73,6 +75,25 @@ The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the
 | delay_ns at 20 / 35 / 50 °C | 197.17 / 121.81 / 71.60 | 197.23 / 121.99 / 71.64 | 52.54 / 26.78 / 6.72 | 52.75 / 26.91 / 6.93 |
 | delay_trip_ns at 20 / 35 / 50 °C | 195.06 / 158.68 / 132.04 | 195.12 / 158.87 / 132.08 | 95.75 / 81.50 / 69.41 | 95.95 / 81.63 / 69.63 |
 | idd_max_na | 18.22 | 18.28 | 34.67 | 34.72 |
+
+### Deck timing
+
+The charging deck ends by autostop once OUT of units a and b has risen and V_C of unit a has passed V_REF, 11 to 15 µs after the release instead of the former fixed 24 µs. V_C is still released at 20 µs. V_REF, and I_BIAS of the bias copy that feeds no comparator, settle within 50 ppm by 2 µs at every corner, but the node min_n1 between the two series NMOS of the first inverter floats while IBIAS is low, and the first charge after the release depends on its voltage. At fast and 35 °C it leaks from 0.32 V at 3 µs to 0.08 V at 20 µs and 0.039 V at 30 µs. Released at 5 µs, the charging deck gave trip offsets at fast 0.02 to 0.17 mV higher and an I_BIAS of unit a up to 0.14 % lower than released at 20 µs, and released at 10 µs the offset at 35 °C was still 0.13 mV higher. The deck therefore keeps its release at 20 µs, where that offset lies 0.035 mV from its value after a hold of 60 µs or 100 µs (−15.327 mV). These were single runs of the deck on 2026-12-24, not kept. The oscillator discharges min_n1 at every trip, so a charging deck that trips the comparator once before the charge it measures would be closer to operation, and could be released sooner.
+
+The period deck releases V_C at 5 µs, because its current is averaged over the second and third periods, after the first trip has discharged min_n1.
+
+`python3 -m rimtas bench comparator` on the extracted cell gave these figures with the former timing (commit c4af833) and the present one (commit 6b428ed), run one after the other at each corner on 2026-12-24 between 05:42 and 05:48 UTC, while the load average of the machine was about 7. The time points are the sum of the data rows of every deck.
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| vref_shift_mv | ≤ 2 mV | 0.1814 / 0.1814 | 0.2055 / 0.2055 | 0.1657 / 0.1657 |
+| idd_max_na | ≤ 50 nA | 18.2845 / 18.2845 | 8.17098 / 8.17093 | 34.7227 / 34.7219 |
+| delay_max_ns | | 197.229 / 197.229 | 801.354 / 801.354 | 52.7497 / 52.7497 |
+| trip_offset_mv at 20 / 35 / 50 °C | | 0.24 / −5.32 / −10.66, the same | 13.79 / 4.89 / 1.57, the same | −10.06 / −15.29 / −20.72, the same |
+| CPU (s) | | 214 / 139 | 234 / 181 | 198 / 156 |
+| time points | | 108,600 / 69,264 | 120,908 / 84,122 | 104,092 / 62,719 |
+
+Each cell gives the former value and then the present one. Every figure of the charging deck is the same to the six digits printed. Only the supply current of the period deck moved, by at most 0.011 nA. The decks take 30 to 40 % fewer time points, and the bench took 42 to 75 s less CPU at a corner. An earlier pair made the same way at about 05:10 to 05:17 UTC, at load averages of 3.5 to 7 and with a charging deck that lacked only the marker on V_C, took 154 / 110, 158 / 145 and 193 / 145 s at tt, slow and fast, with the same time points.
 
 ## Results
 

@@ -80,6 +80,26 @@ The retry path fired once in these runs, in the first one: at fast, 20 °C and c
 | short_input_pct | 4.32 | 4.39 |
 | idd_max_na | 243.0 | 242.4 |
 
+### Deck timing
+
+The width decks are cut to where their figures are settled, at the numerics above. By 3 µs, when the first pulse comes, ISTARVE of the bias copy is within 5 ppm of its value at 6 µs and the starving lines vn and vp within 120 ppm, at every corner and temperature (runs of the code-0 deck up to 6 µs with measures over 0.25 µs windows, 2026-12-24, not kept). The supply current is averaged from 5.5 µs, where the lines are within 2 ppm. The four short pulses and their spacing stay. The supply current is periodic from the first period, but the short-input width needs two pulses before it to settle: at slow, 50 °C and code 0 the four short pulses gave 1161.00, 1184.25, 1186.12 and 1186.19 ns. The held input now ends at its third rise, about 2 W_p after it is raised, where the former decks ran 9.2 µs · 4/(4 + code) past it. The bench's three comparator decks are unit a of the charging deck alone, which ends by autostop once OUT has risen and V_C has passed V_REF.
+
+`python3 -m rimtas bench pulse` on the extracted cell gave these figures with the former timing (commit c4af833) and the present one (commit 6b428ed). At each corner the two were run one after the other on 2026-12-24 between 05:22 and 05:41 UTC, while other runs kept the load average of the machine between 5 and 9, so the CPU times are only comparable within a corner. The time points are the sum of the data rows of every deck, which do not depend on the load.
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| wp_step_min_pct | ≥ 1 % | 8.197 / 8.200 | 8.041 / 8.037 | 8.296 / 8.295 |
+| span_margin_codes | ≥ 0 | 1.2744 / 1.2740 | 0.1703 / 0.1679 | 2.1251 / 2.1209 |
+| step_error_c | ≤ 0.3 °C | 0.0733 / 0.0729 | 0.1486 / 0.1482 | 0.1236 / 0.1242 |
+| level_set_pulses | ≥ 2 | 3 / 3 | 3 / 3 | 3 / 3 |
+| short_input_pct | ≤ 2 % | 4.386 / 4.385 | 4.951 / 4.961 | 3.882 / 3.881 |
+| idd_max_na | ≤ 150 nA | 242.43 / 242.43 | 203.92 / 203.92 | 316.54 / 316.54 |
+| null_code | | 4.7256 / 4.7260 | 1.1703 / 1.1679 | 3.1251 / 3.1209 |
+| CPU (s) | | 607 / 369 | 663 / 388 | 773 / 399 |
+| time points | | 251,285 / 156,205 | 240,631 / 160,602 | 266,595 / 154,295 |
+
+Each cell gives the former value and then the present one. No figure moved by as much as a tenth of its row's limit. The span row's limit is 0 codes, and its figure moved by under 0.005 codes. Every W_p moved by under 0.02 % and every bow by under 0.01 °C. The decks now take 33 to 42 % fewer time points, and the bench took 238 to 375 s less CPU at a corner. No deck was run again, either for a time step or for the level count.
+
 ## Budget of the rows
 
 - Span: codes 1 to 6 must bracket the null of every corner, each code's bow computed with its own W_p(T). The null codes are kept at least one code from either end, so that mismatch can move them without leaving the range.
