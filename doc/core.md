@@ -128,25 +128,51 @@ The cause is not found, and no change to the circuit or the source removed every
 
 ## Results
 
-The table comes from `.ci/run` on a clean clone of commit ff6626b, on the extracted tsense_core (2026-12-23 between 20:50 and 21:20 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks.
+The tables come from `.ci/run` on a clean clone of commit eab16b9 under `taskset -c 0,1`, on the extracted tsense_core (2026-12-24 between 05:59 and 06:50 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks, and the benches ran at the settings above.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
 | TRIM code | | 4 | 5 | 5 |
-| idd_ua at 27 °C | ≤ 4 µA | 1.27 | 0.94 | 1.87 |
-| power_uw at 27 °C | ≤ 2 µW, stretch | 1.52 | 1.13 | 2.25 |
-| error_c | ≤ 0.5 °C | 0.056 | 0.329 | 0.366 |
-| resolution_c | ≤ 0.1 °C/LSB | 0.028 | 0.036 | 0.022 |
+| idd_ua at 27 °C | ≤ 4 µA | 1.27 | 0.94 | 1.89 |
+| power_uw at 27 °C | ≤ 2 µW, stretch | 1.52 | 1.13 | 2.27 |
+| error_c | ≤ 0.5 °C | 0.055 | 0.346 | 0.061 |
+| resolution_c | ≤ 0.1 °C/LSB | 0.028 | 0.036 | 0.021 |
 | rate_sps | ≥ 100 | 127.0 | 127.0 | 127.0 |
-| null_code of the sweep | 0 to 7 | 4.67 | 1.01 | 2.39 |
-| startup_fosc_error_pct | ≤ 1 % | 0.014 | 0.017 | 0.42 |
+| null_code of the sweep | 0 to 7 | 4.80 | 1.02 | 4.12 |
+| code_distance | ≤ 1 | 1 | 4 | 1 |
+| fosc_error_pct | ≤ 10 % | 6.9 | 6.7 | 7.3 |
+| startup_fosc_error_pct | ≤ 1 % | 0.031 | 0.011 | 0.105 |
 
 ![f_osc](img/core_fosc.svg)
 
 ![error after calibration](img/core_error.svg)
 
-Over the 30 mismatch samples at tt, error_c runs from 0 to 0.81 °C, and two samples exceed 0.5 °C (0.81 and 0.52 °C). One TRIM code per corner does not null a curvature that moves with each sample's I_BIAS, whose sigma is about 20 %. resolution_c stays under 0.034 °C/LSB on every sample.
+The bow of each code in the trim sweep, in °C:
 
-The sweep's null at fast comes from bows that do not fall monotonically with the code, and doc/model.md shows that the bows are not resolved at the benches' 20 ns steps. The null codes are therefore no better than about a code.
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | −0.798 | −0.543 | −0.325 | −0.180 | −0.049 | +0.012 | +0.114 | +0.171 |
+| slow | −0.178 | −0.003 | +0.128 | +0.220 | +0.302 | +0.347 | +0.405 | +0.441 |
+| fast | −0.929 | −0.583 | −0.327 | −0.191 | −0.006 | +0.042 | +0.162 | +0.213 |
 
-The whole `.ci/run` used 8,170 s of CPU (31 minutes on the eight cores of the working machine), so it cannot end within 60 minutes on two cores. By run count and simulated length, the largest parts are the trim sweep (72 runs), the 90 runs of the mismatch samples and the six 1 ms ramps of the start-up bench. One conversion run at tt and 20 °C costs 21 s of CPU, one at slow 50 s.
+The bows now rise with the code at every corner. At slow the null lies at code 1.02, four codes from the model's pick, so the error at slow (0.346 °C) is that of code 5 and model_trim fails there.
+
+Over the 30 mismatch samples at tt, error_c runs from 0 to 0.243 °C (sample 22), with a median of 0.101 °C, so error_mc is met. resolution_c stays under 0.038 °C/LSB on every sample. At 20 ns steps, before the study, samples 1 and 10 had read 0.81 and 0.52 °C, and they read 0.158 and 0.086 °C now.
+
+## CPU time
+
+The run above took 50 minutes 27 s on two cores and 5,960 s of CPU. Each bench printed its cpu_s, the bench process and its ngspice runs together:
+
+| bench | runs per corner | tt | slow | fast | all |
+|---|---|---|---|---|---|
+| supply | 1 | 10 | 11 | 9 | 30 |
+| conversion, corners | 7 | 65 | 66 | 76 | 207 |
+| conversion, 30 samples at tt | 3 each | | | | 835 |
+| trim | 24 | 228 | 261 | 244 | 733 |
+| startup | 8, two of them 1 ms ramps | 550 | 426 | 940 | 1,916 |
+| pulse | 24 width decks and 3 charge decks | 379 | 371 | 348 | 1,098 |
+| comparator | 6 | 125 | 161 | 136 | 422 |
+| bias | 3 | 30 | 25 | 30 | 85 |
+
+The benches take 5,325 s, and pytest (181 s, beside signoff), extraction and the four faults (269 s of wall time after the benches) the rest. The 1 ms ramps alone cost 140 to 480 s each, because the sensor oscillates through most of the ramp, and at reltol 1e-4 the cost is set by the edges, not by the largest step (a ramp at fast and 50 °C took 574, 386 and 351 s of CPU at 5, 20 and 50 ns). The run therefore misses the 45 minutes that the plan holds CI to, although it ends within the 60 minutes of the rule. No run that a row reads was dropped to shorten it.
+
