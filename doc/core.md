@@ -51,7 +51,7 @@ The cell box is 185 µm by 98.6 µm (18,240 µm²), of which the children and th
 
 ## Testbenches
 
-Every core bench renders templates/bench_core.sp.j2 and starts the core from a VDD ramp. EN and the TRIM bits that are high are driven from the supply node itself, as logic on the same supply would drive them, except in the start-up bench's EN cycle. The runs use gear integration, reltol 1e-4 and steps of at most 5 ns, the setting that the convergence study below holds to the reference.
+Every core bench renders templates/bench_core.sp.j2 and starts the core from a VDD ramp. EN and the TRIM bits that are high are driven from the supply node itself, as logic on the same supply would drive them, except in the start-up bench's EN cycle. The runs use gear integration, reltol 1e-4 and steps of at most 5 ns, or 3 ns at the fast corner, the settings that the convergence study below holds to the reference.
 
 | bench | runs | figures |
 |---|---|---|
@@ -64,7 +64,7 @@ A run ends by count. f_osc is taken from the first two whole periods after the s
 
 The 1 ms ramps cost most per run, because the sensor oscillates through most of the ramp (from about 0.4 V at fast and 50 °C), so they take a largest step of 20 ns from their own study below. Each ramp is held to a 1 µs ramp run at the same step, so that the step's own error in f_osc cancels, and both take f_osc from eight periods, which averages the period jitter of the coarser step.
 
-A run that stops on a time step too small is run again with a shorter largest step, 2.5 ns for the 5 ns runs and 10 ns, then 5 ns, for the ramps. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
+A run that stops on a time step too small is run again with a shorter largest step, 0.8 and then 0.5 of its own (4 and 2.5 ns for the 5 ns runs), and 16, 10 and then 5 ns for the ramps. The tolerance is never loosened, and a run that still fails ends the bench with its deck named. Each bench prints its CPU seconds as cpu_s, the bench process and its ngspice runs together.
 
 ## Time step
 
@@ -124,7 +124,7 @@ Some runs stop on "timestep too small", and ngspice names xcore.istarve every ti
 - The drain of an off trim leg floats within 23 mV of 0 V. A 100 MΩ pull-up on it let two stopped ramps pass, but with the switches moved under the legs (so that an off leg keeps its drain on vp) a ramp at 100 ns still stopped, so that change was not kept.
 - EN and the TRIM bits at 1.2 V from t = 0, ahead of the supply (tests/cases/ramp_fast50_en_before_supply.sp), stopped at 0.707 ms at 20 ns. Driven from the supply, as the benches now do, the same ramp passed at 20 ns.
 
-The cause is not found, and no change to the circuit or the source removed every stop. A retry at a slightly shorter step passes the instant, so the benches retry at 4 ns and then 2.5 ns for their 5 ns runs, and at 16, 10 and 5 ns for the ramps. A retry never loosens the tolerance.
+The cause is not found, and no change to the circuit or the source removed every stop. A retry at a slightly shorter step passes the instant, so the benches retry at 0.8 and then 0.5 of a run's step, and at 16, 10 and 5 ns for the ramps. A retry never loosens the tolerance.
 
 ## Results
 
