@@ -34,7 +34,7 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 {%- endif %}
 {%- endfor %}
 
-{%- if kind != "period" %}
+{%- if kind in ("charge", "forced") %}
 
 * The run ends at the last of these edges, by autostop, once every figure below has been passed.
 * OUT can rise before V_C reaches V_REF, so the charged unit waits for both. Only autostop
@@ -50,7 +50,7 @@ vreset_{{ n }} reset_{{ n }} 0 pulse 1 0 {{ start }} 1n 1n {{ '%.6g'|format(peri
 
 .control
 set num_threads=1
-option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12{{ '' if kind == 'period' else ' autostop' }}
+option temp={{ temp }} method={{ numerics.method }} reltol={{ '%g'|format(numerics.reltol) }} rshunt=1e12{{ ' autostop' if kind in ('charge', 'forced') else '' }}
 tran {{ '%.6g'|format(numerics.step) }} {{ '%.6g'|format(stop) }} 0 {{ '%.6g'|format(numerics.step) }}
 let half = {vdd}/2
 {%- for unit in units %}

@@ -29,17 +29,20 @@ RAMP = 1e-6
 # the edge deck still releases V_C at START.
 START = 20e-6
 PERIOD_START = 5e-6      # first release of the period deck, whose figures follow the first trip
+REFERENCE_STOP = 5e-6    # end of the reference deck, whose V_REF has settled 2 us before
 SETTLE_SPAN = 2e-6
 FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
 FORCED_TOP = 0.4
 KNEE = 0.99              # trip: the V_C source current falls to this share of I_BIAS
-CHARGE_STOP = START + FORCED_SPAN + 4e-6  # bound of the edge deck, which autostop ends at the last OUT edge
+EDGE_STOP = START + FORCED_SPAN + 4e-6  # bound of the charge and forced decks, which autostop ends at the last edge
 NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and 50 degC read 3 % short
 
-UNITS_EDGE = (("a", "charge", "V_C charged by I_BIAS into C"),
-              ("b", "forced", "V_C forced through the trip point"),
-              ("r", "reference", "bias cell loaded as on the bias bench"))
-UNITS = {"edge": UNITS_EDGE, "charge": UNITS_EDGE[:1]}  # the charge deck is unit a alone, for the pulse bench
+# The units share no node, and each deck holds one of them, so that it ends at its
+# own last edge. Unit a alone gives the delay of the former deck of all three to 1e-6.
+UNITS = {"charge": (("a", "charge", "V_C charged by I_BIAS into C"),),
+         "forced": (("b", "forced", "V_C forced through the trip point"),),
+         "reference": (("r", "reference", "bias cell loaded as on the bias bench"),)}
+EDGE_DECKS = tuple(UNITS)
 
 
 @dataclass
@@ -50,9 +53,12 @@ class Unit:
 
 
 def deck(kind, temp, setup, period=None, numerics=NUMERICS):
-    if kind in UNITS:
+    if kind == "reference":
         units = [Unit(*unit) for unit in UNITS[kind]]
-        start, stop = START, CHARGE_STOP
+        start = stop = REFERENCE_STOP
+    elif kind in UNITS:
+        units = [Unit(*unit) for unit in UNITS[kind]]
+        start, stop = START, EDGE_STOP
     elif kind == "period":
         if not period or period <= RESET_WIDTH:
             raise RimtasError(f"period {period} s is no longer than the reset pulse")
@@ -69,9 +75,19 @@ def deck(kind, temp, setup, period=None, numerics=NUMERICS):
 
 
 def run_edge(temp, setup, folder, numerics=NUMERICS, kind="edge"):
-    """Measures of the edge or charge deck. A unit whose OUT never rises runs the deck to its bound."""
-    expect = EDGE_NAMES if kind == "edge" else CHARGE_NAMES
-    return ngspice.run(deck(kind, temp, setup, numerics=numerics), folder, expect=expect, may_fail=stop_names(kind))
+    """Measures of the charge, forced and reference decks, each in its own folder under folder, or of one of them in folder.
+
+    A unit whose OUT never rises runs its deck to the bound.
+    """
+    if kind == "edge":
+        measured = {}
+        for part in EDGE_DECKS:
+            measured.update(run_edge(temp, setup, folder / part, numerics, part))
+        return measured
+    if kind not in UNITS:
+        raise RimtasError(f"unknown comparator deck '{kind}'")
+    return ngspice.run(deck(kind, temp, setup, numerics=numerics), folder, expect=DECK_NAMES[kind],
+                       may_fail=stop_names(kind))
 
 
 def stop_names(kind):
@@ -98,7 +114,9 @@ def operating_period(edge):
 EDGE_NAMES = ("vref_a", "ibias_a", "tvref_a", "tout_a", "vcout_a", "tlow_a", "thigh_a",
               "vref_b", "ibias_b", "trip_b", "vref_r", "delay_a")
 PERIOD_NAMES = ("idd_p",)
-CHARGE_NAMES = tuple(name for name in EDGE_NAMES if name.endswith("_a"))
+DECK_NAMES = {kind: tuple(name for name in EDGE_NAMES if name.endswith("_" + units[0][0]))
+              for kind, units in UNITS.items()}
+CHARGE_NAMES = DECK_NAMES["charge"]
 
 
 def edge_delay(measured, where):
