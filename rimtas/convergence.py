@@ -60,7 +60,7 @@ PULSE = Study(
 # COMPARATOR BENCH
 
 def comparator_run(setup, numerics, temp, folder, notes):
-    measured = comparator.run_edge(temp, setup, folder, numerics)
+    measured = comparator.run_edge(temp, setup, folder, numerics, kind="charge")
     return {f"delay_ns_{temp}": comparator.edge_delay(measured, f"comparator {temp} degC") * 1e9}
 
 
