@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from rimtas import RimtasError, ngspice
+from rimtas import RimtasError, convergence, ngspice
 from rimtas.benches import comparator
 from rimtas.benches.common import Setup
 from rimtas.curvature import BOW_TEMPERATURES
@@ -172,15 +172,20 @@ def test_edge_before_release_raises(tout):
 
 def test_decks_render(tmp_path):
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
-    edge = comparator.deck("edge", 35, setup)
-    assert f'.include "{setup.header}"' in edge and "option temp=35" in edge
-    for unit in ("a", "b", "r"):
-        assert f"xbias_{unit} vdd 0 vdd ibias_{unit} iref_{unit} vref_{unit}" in edge
-    assert "xdut_a vddc_a 0 vc_a ibias_a" in edge and "xdut_b vddc_b 0 vc_b ibias_b" in edge
-    assert f"vvc_b vc_b 0 pwl 0 0 {START:.6g} 0 {START + comparator.FORCED_SPAN:.6g} 0.4" in edge
-    assert "s_a vc_a 0 reset_a 0 reset_switch" in edge and ".model reset_switch sw" in edge
-    for name in comparator.EDGE_NAMES:
-        assert f"meas tran {name} " in edge, name
+    decks = {kind: comparator.deck(kind, 35, setup) for kind in comparator.EDGE_DECKS}
+    for kind, unit in (("charge", "a"), ("forced", "b"), ("reference", "r")):
+        text = decks[kind]
+        assert f'.include "{setup.header}"' in text and "option temp=35" in text
+        assert f"xbias_{unit} vdd 0 vdd ibias_{unit} iref_{unit} vref_{unit}" in text
+        assert text.count("xbias_") == 1, kind
+        for name in comparator.DECK_NAMES[kind]:
+            assert f"meas tran {name} " in text, name
+    assert "xdut_a vddc_a 0 vc_a ibias_a" in decks["charge"] and "xdut_b vddc_b 0 vc_b ibias_b" in decks["forced"]
+    assert f"vvc_b vc_b 0 pwl 0 0 {START:.6g} 0 {START + comparator.FORCED_SPAN:.6g} 0.4" in decks["forced"]
+    assert "s_a vc_a 0 reset_a 0 reset_switch" in decks["charge"] and ".model reset_switch sw" in decks["charge"]
+    assert "xdut_" not in decks["reference"] and "vib_r ibias_r 0 0.3" in decks["reference"]
+    assert sorted(name for kind in comparator.EDGE_DECKS for name in comparator.DECK_NAMES[kind]) == \
+        sorted(comparator.EDGE_NAMES)
 
     period = comparator.operating_period(measures())
     timed = comparator.deck("period", 35, setup, period)
@@ -194,27 +199,35 @@ def tran_stop(text):
     return float(re.search(r"(?m)^tran \S+ (\S+) 0 ", text).group(1))
 
 
-def test_edge_deck_ends_at_the_last_edge(tmp_path):
+def test_edge_decks_end_at_their_last_edge(tmp_path):
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
-    edge = comparator.deck("edge", 35, setup)
-    assert re.search(r"(?m)^option .*$", edge).group(0).endswith(" autostop")
-    for unit in ("a", "b"):
-        assert f".meas tran stop_out_{unit} when v(out_{unit})={{vdd/2}} rise=1 from={START:.6g}" in edge
-    assert f".meas tran stop_vc_a when v(vc_a)=v(vref_a) rise=1 from={START:.6g}" in edge
-    assert "stop_out_r" not in edge and "stop_vc_b" not in edge
-    assert tran_stop(edge) == pytest.approx(START + comparator.FORCED_SPAN + 4e-6)
+    charge, forced = (comparator.deck(kind, 35, setup) for kind in ("charge", "forced"))
+    for text in (charge, forced):
+        assert re.search(r"(?m)^option .*$", text).group(0).endswith(" autostop")
+        assert tran_stop(text) == pytest.approx(START + comparator.FORCED_SPAN + 4e-6)
+    assert f".meas tran stop_out_a when v(out_a)={{vdd/2}} rise=1 from={START:.6g}" in charge
+    assert f".meas tran stop_vc_a when v(vc_a)=v(vref_a) rise=1 from={START:.6g}" in charge
+    assert f".meas tran stop_out_b when v(out_b)={{vdd/2}} rise=1 from={START:.6g}" in forced
+    assert "stop_vc_b" not in forced and "stop_out_a" not in forced
 
-    charge = comparator.deck("charge", 35, setup)
-    assert re.search(r"(?m)^option .*$", charge).group(0).endswith(" autostop")
-    assert "xdut_a " in charge and "xdut_b " not in charge and "xbias_r " not in charge
-    assert ".meas tran stop_out_a " in charge and ".meas tran stop_vc_a " in charge
-    for name in comparator.CHARGE_NAMES:
-        assert f"meas tran {name} " in charge, name
+    reference = comparator.deck("reference", 35, setup)
+    assert "autostop" not in reference and ".meas" not in reference
+    assert tran_stop(reference) == pytest.approx(comparator.REFERENCE_STOP)
+    window = f"from={comparator.REFERENCE_STOP - comparator.SETTLE_SPAN:.6g} to={comparator.REFERENCE_STOP:.6g}"
+    assert f"meas tran vref_r avg v(vref_r) {window}" in reference
 
     timed = comparator.deck("period", 35, setup, 3e-6)
     assert "autostop" not in timed and ".meas" not in timed
     assert tran_stop(timed) == pytest.approx(comparator.PERIOD_START + 9e-6)
     assert f"from={comparator.PERIOD_START + 3e-6:.6g} to={comparator.PERIOD_START + 9e-6:.6g}" in timed
+
+
+def test_charge_deck_is_the_pulse_benchs_unit(tmp_path):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    charge = comparator.deck("charge", 35, setup)
+    assert "xdut_a " in charge and "xdut_b " not in charge and "xbias_r " not in charge
+    assert comparator.CHARGE_NAMES == comparator.DECK_NAMES["charge"]
+    assert {"vref_a", "ibias_a", "tvref_a", "tout_a", "tlow_a", "thigh_a", "delay_a"} <= set(comparator.CHARGE_NAMES)
 
 
 def test_edge_run_lets_the_stop_edges_fail(tmp_path, monkeypatch):
@@ -228,26 +241,48 @@ def test_edge_run_lets_the_stop_edges_fail(tmp_path, monkeypatch):
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
     assert comparator.run_edge(35, setup, tmp_path / "run") == measures()
     assert comparator.run_edge(35, setup, tmp_path / "run", kind="charge") == measures()
-    assert calls == [(comparator.EDGE_NAMES, ("stop_out_a", "stop_vc_a", "stop_out_b")),
-                     (comparator.CHARGE_NAMES, ("stop_out_a", "stop_vc_a"))]
+    charge = (comparator.CHARGE_NAMES, ("stop_out_a", "stop_vc_a"))
+    assert calls == [charge, (("vref_b", "ibias_b", "trip_b"), ("stop_out_b",)), (("vref_r",), ()), charge]
 
 
-@pytest.mark.parametrize("kind", ["charge", "edge"])
-def test_edge_run_missing_measure_raises(tmp_path, monkeypatch, kind):
+@pytest.mark.parametrize("kind, missing", [("charge", "tout_a"), ("edge", "tout_a"), ("edge", "trip_b"),
+                                           ("edge", "vref_r"), ("forced", "trip_b"), ("reference", "vref_r")])
+def test_edge_run_missing_measure_raises(tmp_path, monkeypatch, kind, missing):
     deck_text = {}
 
     def fake_execute(folder, name, kit=None):
         deck_text["text"] = (folder / name).read_text()
-        printed = "".join(f"{name} = {value:.6e}\n" for name, value in measures().items() if name != "tout_a")
+        printed = "".join(f"{name} = {value:.6e}\n" for name, value in measures().items() if name != missing)
         return 0, printed, "", 1.0
 
     monkeypatch.setattr(ngspice, "execute", fake_execute)
     monkeypatch.setattr(ngspice.shutil, "which", lambda name: "/bin/true")
     monkeypatch.setattr(ngspice, "prepare", lambda folder, kit=None: folder.mkdir(parents=True, exist_ok=True) or folder)
     setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
-    with pytest.raises(ngspice.NgspiceError, match="tout_a"):
+    with pytest.raises(ngspice.NgspiceError, match=missing):
         comparator.run_edge(35, setup, tmp_path / "run", kind=kind)
-    assert "autostop" in deck_text["text"]
+    assert ("autostop" in deck_text["text"]) is (missing != "vref_r")
+
+
+@pytest.mark.parametrize("kind", ["period", "nokind"])
+def test_edge_run_unknown_kind_raises(tmp_path, kind):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    with pytest.raises(RimtasError, match=f"unknown comparator deck '{kind}'"):
+        comparator.run_edge(35, setup, tmp_path / "run", kind=kind)
+
+
+def test_convergence_runs_the_charge_deck_alone(tmp_path, monkeypatch):
+    texts = []
+
+    def fake(text, folder, expect=(), may_fail=()):
+        texts.append(text)
+        return measures(delay=6.934041e-9)
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    setup = Setup("fast", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    values = convergence.comparator_run(setup, comparator.NUMERICS, 50, tmp_path / "run", [])
+    assert values == {"delay_ns_50": pytest.approx(6.934041)}
+    assert len(texts) == 1 and "xdut_a " in texts[0] and "xbias_b " not in texts[0] and "xbias_r " not in texts[0]
 
 
 @pytest.mark.parametrize("period", [None, comparator.RESET_WIDTH])
@@ -259,13 +294,13 @@ def test_period_no_longer_than_reset_raises(tmp_path, period):
 
 # DELAY AGAINST IDEAL BIAS SOURCES
 
-def ideal_deck(header, netlist, ibias, iref, vref, capacitance, vdd):
+def ideal_deck(header, netlist, ibias, iref, vref, capacitance, vdd, start):
     """Unit a of the edge deck with tsense_bias replaced by ideal sources and R3 by a resistor.
 
     Every measure ends in _ideal because ngspice replaces a node's vector
     by a measure of the same name.
     """
-    hold = f"from={START - comparator.SETTLE_SPAN:.6g} to={START}"
+    hold = f"from={start - comparator.SETTLE_SPAN:.6g} to={start}"
     return "\n".join([
         "* tsense_comparator delay with ideal bias sources",
         f'.include "{header}"',
@@ -283,49 +318,55 @@ def ideal_deck(header, netlist, ibias, iref, vref, capacitance, vdd):
         "vcap vc cap 0",
         f"c cap 0 {capacitance:.6g}",
         "s vc 0 reset 0 reset_switch",
-        f"vreset reset 0 pwl 0 1 {START} 1 {START + 1e-9:.6g} 0",
+        f"vreset reset 0 pwl 0 1 {start} 1 {start + 1e-9:.6g} 0",
         ".control",
         "set num_threads=1",
         "option temp=35 method=gear reltol=1e-4 rshunt=1e14",
-        f"tran {comparator.NUMERICS.step} {START + 4e-6:.6g} 0 {comparator.NUMERICS.step}",
+        f"tran {comparator.NUMERICS.step} {start + 4e-6:.6g} 0 {comparator.NUMERICS.step}",
         f"meas tran vref_ideal avg v(vref) {hold}",
         f"meas tran iref_ideal avg i(vr3) {hold}",
-        f"meas tran tvref_ideal when v(vc)=vref_ideal rise=1 from={START}",
-        f"meas tran tout_ideal when v(out)={vdd / 2} rise=1 from={START}",
+        f"meas tran tvref_ideal when v(vc)=vref_ideal rise=1 from={start}",
+        f"meas tran tout_ideal when v(out)={vdd / 2} rise=1 from={start}",
         ".endc",
         ".end", ""])
+
+
+IDEAL_START = 5e-6  # release of both decks, early to keep the test short
 
 
 def test_delay_against_ideal_sources(tmp_path, monkeypatch):
     """Delay from V_C crossing V_REF to OUT crossing VDD/2, with tsense_bias and with ideal sources.
 
-    The edge deck has no probe on IREF, so I_REF is read from the channel
-    current of the MD diode units. 25 % still fails a factor of 2 or an edge
-    taken from the wrong crossing.
+    The charge deck has no probe on IREF, so I_REF is read from the channel
+    current of the MD diode units. Both decks release V_C at IDEAL_START,
+    and gave the same delays to 0.1 ns when released at 20 us as the bench is.
+    25 % still fails a factor of 2 or an edge taken from the wrong crossing.
     """
     spice = tmp_path / "spice"
     render_all(spice)
     monkeypatch.setattr(comparator, "BIAS_NETLIST", spice / "tsense_bias.spice")
+    monkeypatch.setattr(comparator, "START", IDEAL_START)
     vdd = corners()["tt"]["vdd"]
     header = tmp_path / "header.spice"
     header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
     setup = Setup("tt", header, spice / "tsense_comparator.spice", tmp_path, "schematic")
 
-    # bench deck with tsense_bias
+    # charge deck with tsense_bias
     units = range(design_point()["tsense_comparator"]["diode_units"])
     probes = [f"@n.xdut_a.xmd_{index}.nsg13_lv_nmos[ids]" for index in units]
-    hold = f"from={START - comparator.SETTLE_SPAN:.6g} to={START}"
+    hold = f"from={IDEAL_START - comparator.SETTLE_SPAN:.6g} to={IDEAL_START:.6g}"
     extra = [f"meas tran iref{index}_a avg {probe} {hold}" for index, probe in zip(units, probes)]
-    deck = comparator.deck("edge", 35, setup)
+    deck = comparator.deck("charge", 35, setup)
     deck = deck.replace("set num_threads=1", "set num_threads=1\nsave all " + " ".join(probes), 1)
     deck = deck.replace(".endc", "\n".join(extra) + "\n.endc", 1)
-    edge = ngspice.run(deck, tmp_path / "bias", expect=comparator.EDGE_NAMES + tuple(f"iref{index}_a" for index in units))
+    edge = ngspice.run(deck, tmp_path / "bias", expect=comparator.CHARGE_NAMES + tuple(f"iref{index}_a" for index in units),
+                       may_fail=comparator.stop_names("charge"))
     iref = sum(edge[f"iref{index}_a"] for index in units)
     capacitance = edge["ibias_a"] * (edge["thigh_a"] - edge["tlow_a"]) / (comparator.SLOPE_TO - comparator.SLOPE_FROM)
-    delay_bias = edge["tout_a"] - edge["tvref_a"]
+    delay_bias = comparator.edge_delay(edge, "charge deck")
 
     # same unit with ideal sources
-    deck = ideal_deck(header, setup.netlist, edge["ibias_a"], iref, edge["vref_a"], capacitance, vdd)
+    deck = ideal_deck(header, setup.netlist, edge["ibias_a"], iref, edge["vref_a"], capacitance, vdd, IDEAL_START)
     ideal = ngspice.run(deck, tmp_path / "ideal", expect=("vref_ideal", "iref_ideal", "tvref_ideal", "tout_ideal"))
     delay_ideal = ideal["tout_ideal"] - ideal["tvref_ideal"]
     print(f"delay at tt, 35 degC: {delay_bias * 1e9:.1f} ns with tsense_bias, {delay_ideal * 1e9:.1f} ns with ideal sources")

@@ -26,9 +26,9 @@ RAMP = 1e-6
 # V_REF and I_BIAS settle within 2 us of the ramp, but the node min_n1 of the
 # first inverter floats while IBIAS is low and leaks down for about 30 us at
 # fast. A release at 5 us moved the trip offsets at fast by up to 0.17 mV, so
-# the edge deck still releases V_C at START.
+# the charge and forced decks still release V_C at START.
 START = 20e-6
-PERIOD_START = 5e-6      # first release of the period deck, whose figures follow the first trip
+PERIOD_START = 3e-6      # first release of the period deck, whose figures follow the first trip
 REFERENCE_STOP = 5e-6    # end of the reference deck, whose V_REF has settled 2 us before
 SETTLE_SPAN = 2e-6
 FORCED_SPAN = 20e-6      # forced ramp of V_C from 0 to FORCED_TOP
@@ -37,8 +37,8 @@ KNEE = 0.99              # trip: the V_C source current falls to this share of I
 EDGE_STOP = START + FORCED_SPAN + 4e-6  # bound of the charge and forced decks, which autostop ends at the last edge
 NUMERICS = Numerics("gear", 1e-5, 2e-9)   # at reltol 1e-4 the delay at fast and 50 degC read 3 % short
 
-# The units share no node, and each deck holds one of them, so that it ends at its
-# own last edge. Unit a alone gives the delay of the former deck of all three to 1e-6.
+# Each unit has a deck of its own, which ends at that unit's last edge. The units
+# share no node, and unit a alone gives the figures of the former deck of all three.
 UNITS = {"charge": (("a", "charge", "V_C charged by I_BIAS into C"),),
          "forced": (("b", "forced", "V_C forced through the trip point"),),
          "reference": (("r", "reference", "bias cell loaded as on the bias bench"),)}
@@ -53,12 +53,9 @@ class Unit:
 
 
 def deck(kind, temp, setup, period=None, numerics=NUMERICS):
-    if kind == "reference":
+    if kind in UNITS:
         units = [Unit(*unit) for unit in UNITS[kind]]
-        start = stop = REFERENCE_STOP
-    elif kind in UNITS:
-        units = [Unit(*unit) for unit in UNITS[kind]]
-        start, stop = START, EDGE_STOP
+        start, stop = (REFERENCE_STOP, REFERENCE_STOP) if kind == "reference" else (START, EDGE_STOP)
     elif kind == "period":
         if not period or period <= RESET_WIDTH:
             raise RimtasError(f"period {period} s is no longer than the reset pulse")
@@ -75,7 +72,7 @@ def deck(kind, temp, setup, period=None, numerics=NUMERICS):
 
 
 def run_edge(temp, setup, folder, numerics=NUMERICS, kind="edge"):
-    """Measures of the charge, forced and reference decks, each in its own folder under folder, or of one of them in folder.
+    """Measures of the charge, forced and reference decks in subfolders of folder, or of the one deck kind in folder.
 
     A unit whose OUT never rises runs its deck to the bound.
     """
