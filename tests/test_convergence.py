@@ -274,10 +274,10 @@ def test_pulse_deck_renders_given_setting(tmp_path):
     assert tran == f"tran 2.5e-09 {pulse.stop_time('tt', 20, 4):.6g} 0 2.5e-09"
 
 
-@pytest.mark.parametrize("kind, period", [("edge", None), ("period", 2e-6)])
+@pytest.mark.parametrize("kind, period", [("charge", None), ("period", 2e-6)])
 def test_comparator_deck_renders_setting(tmp_path, kind, period):
     folder = setup(tmp_path, comparator.CELL)
-    ending = " autostop" if kind == "edge" else ""
+    ending = " autostop" if kind == "charge" else ""
     options, tran = option_line(comparator.deck(kind, 35, folder, period))
     assert options == "option temp=35 method=gear reltol=1e-05 rshunt=1e12" + ending
     assert tran.startswith("tran 2e-09 ") and tran.endswith(" 0 2e-09")

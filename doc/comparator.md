@@ -23,22 +23,22 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 
 ## Testbench
 
-`python3 -m rimtas bench comparator` runs two decks at each of 20, 35 and 50 °C (templates/bench_comparator.sp.j2). Each instance of the comparator is fed by its own copy of tsense_bias, rendered from the design point (build/spice/tsense_bias.spice), started from a 1 µs VDD ramp. V_C is released at 20 µs in the charging deck and at 5 µs in the period deck.
+`python3 -m rimtas bench comparator` runs four decks at each of 20, 35 and 50 °C (templates/bench_comparator.sp.j2), one for each of the units a, b and r and one for the supply current. Each instance of the comparator is fed by its own copy of tsense_bias, rendered from the design point (build/spice/tsense_bias.spice), started from a 1 µs VDD ramp. V_C is released at 20 µs in the charge and forced decks and at 3 µs in the period deck.
 
-- Unit a charges a cap_cmim of 22.3 µm by 22.3 µm (0.75 pF at cap_typ) from I_BIAS through the comparator, as in the oscillator. The delay runs from V_C crossing V_REF to OUT crossing VDD/2. C is read from the time V_C takes from 0.1 V to 0.2 V, so the capacitor corner is in every figure. OUT drives an inverter of the pulse generator's input size.
-- Unit b forces V_C from 0 to 0.4 V in 20 µs. The trip point is V_C where the current of the V_C source falls to 99 % of I_BIAS, which is read at 40 to 80 mV.
-- Unit r loads a second bias copy as the bias bench does (IBIAS at 0.3 V, a 1 µm by 2 µm diode in the IREF path). vref_shift_mv is the largest difference of V_REF between units a and r.
-- The second deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over the second and third periods. I_BIAS and the V_REF mix do not flow from that supply.
+- Unit a (charge deck) charges a cap_cmim of 22.3 µm by 22.3 µm (0.75 pF at cap_typ) from I_BIAS through the comparator, as in the oscillator. The delay runs from V_C crossing V_REF to OUT crossing VDD/2. C is read from the time V_C takes from 0.1 V to 0.2 V, so the capacitor corner is in every figure. OUT drives an inverter of the pulse generator's input size.
+- Unit b (forced deck) forces V_C from 0 to 0.4 V in 20 µs. The trip point is V_C where the current of the V_C source falls to 99 % of I_BIAS, which is read at 40 to 80 mV.
+- Unit r (reference deck) loads a second bias copy as the bias bench does (IBIAS at 0.3 V, a 1 µm by 2 µm diode in the IREF path). Its deck ends at 5 µs, and V_REF is averaged over the last 2 µs of it. vref_shift_mv is the largest difference of V_REF between units a and r.
+- The period deck resets C every period of unit a (charge time, 50 ns for the latch and a 0.5 µs reset) and averages the comparator's own supply current over the second and third periods. I_BIAS and the V_REF mix do not flow from that supply.
 
-The charging deck ends by autostop once OUT of units a and b has risen and V_C of unit a has passed V_REF, which is after every one of its measures. A unit that never trips runs the deck to its bound at 44 µs. The pulse bench runs unit a of this deck alone.
+The units share no node, so each has a deck of its own, which ends at that unit's last edge. The charge deck ends by autostop once OUT has risen and V_C has passed V_REF, which is after every one of its measures, and the forced deck once OUT of unit b has risen. A unit that never trips runs its deck to the bound at 44 µs. The pulse bench runs the charge deck.
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
 
-The delay is one trig-targ measure of the deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.14 % of the delay at fast and 50 °C.
+The delay is one trig-targ measure of the charge deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.14 % of the delay at fast and 50 °C.
 
 ## Time step
 
-The charging and period decks run at gear, reltol 1e-5 and a largest step of 2 ns. `python3 -m rimtas convergence comparator` runs the charging deck at 20, 35 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. At every corner the bench's delay_ns must lie within 1 % of the reference, and halving its step must move it by under a tenth of that, 0.1 %.
+Every deck runs at gear, reltol 1e-5 and a largest step of 2 ns. `python3 -m rimtas convergence comparator` runs the charge deck at 20, 35 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. At every corner the bench's delay_ns must lie within 1 % of the reference, and halving its step must move it by under a tenth of that, 0.1 %.
 
 At the former reltol of 1e-4 the delay at fast and 50 °C read 3.2 % short of the reference (6.717 against 6.936 ns). Reltol 1e-5 brings every delay within 0.04 % of the reference, for the same CPU time, so the bench now uses it. Its largest step stays at 2 ns.
 
@@ -64,7 +64,9 @@ The first two rows were run at commit 24c95f3 on build/extracted/tsense_comparat
 
 At 41b4353 the bench, halved and reference rows took 97, 210 and 110 s at tt, 108, 229 and 119 s at slow, and 94, 200 and 114 s at fast.
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of the four runs.
+Since commit cab466a the study runs the charge deck alone, because delay_ns is a figure of unit a only. The command at commit 16a484d (2026-12-24 08:09 UTC, on the tsense_comparator that `.ci/run` extracted at commit 6097ac0) gave every delay of the table above to the six digits printed, except 6.94594 against 6.94595 ns in the halved row at fast, and the same verdicts. Its bench, halved and reference rows took 20, 41 and 21 s of CPU at tt, 23, 47 and 24 s at slow, and 20, 39 and 21 s at fast, at a load average of about 5.
+
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of these runs.
 
 The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the step is halved, against a limit of 7 ps. The delay there is small because the trip point lies 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spends 62.7 ns rising from the trip point to V_REF, and delay_ns is the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench can afford meets the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %.
 
@@ -78,22 +80,30 @@ The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the
 
 ### Deck timing
 
-The charging deck ends by autostop once OUT of units a and b has risen and V_C of unit a has passed V_REF, 11 to 15 µs after the release instead of the former fixed 24 µs. V_C is still released at 20 µs. V_REF, and I_BIAS of the bias copy that feeds no comparator, settle within 50 ppm by 2 µs at every corner, but the node min_n1 between the two series NMOS of the first inverter floats while IBIAS is low, and the first charge after the release depends on its voltage. At fast and 35 °C it leaks from 0.32 V at 3 µs to 0.08 V at 20 µs and 0.039 V at 30 µs. Released at 5 µs, the charging deck gave trip offsets at fast 0.02 to 0.17 mV higher and an I_BIAS of unit a up to 0.14 % lower than released at 20 µs, and released at 10 µs the offset at 35 °C was still 0.13 mV higher. The deck therefore keeps its release at 20 µs, where that offset lies 0.035 mV from its value after a hold of 60 µs or 100 µs (−15.327 mV). These were single runs of the deck on 2026-12-24, not kept. The oscillator discharges min_n1 at every trip, so a charging deck that trips the comparator once before the charge it measures would be closer to operation, and could be released sooner.
+V_REF, and I_BIAS of the bias copy that feeds no comparator, settle within 50 ppm by 2 µs at every corner, but the node min_n1 between the two series NMOS of the first inverter floats while IBIAS is low, and the first charge after the release depends on its voltage. At fast and 35 °C it leaks from 0.32 V at 3 µs to 0.08 V at 20 µs and 0.039 V at 30 µs, and at fast and 50 °C it has reached 0.038 V by 20 µs. At slow and 20 °C it stays near 0.36 V, where the supply ramp leaves it, up to the release. Released at 5 µs, the deck of all three units gave trip offsets at fast 0.02 to 0.17 mV higher and an I_BIAS of unit a up to 0.14 % lower than released at 20 µs, and released at 10 µs the offset at 35 °C was still 0.13 mV higher. The charge and forced decks therefore keep their release at 20 µs, where that offset lies 0.035 mV from its value after a hold of 60 µs or 100 µs (−15.327 mV). These were single runs of the deck on 2026-12-24, not kept.
 
-The period deck releases V_C at 5 µs, because its current is averaged over the second and third periods, after the first trip has discharged min_n1.
+We tried to set min_n1 by the circuit itself, as the oscillator does at every trip. V_C of units a and b was held at 0.4 V from 1.5 to 2.5 µs, through the reset switch of unit a and by the source of unit b, so that the comparator tripped once, and was released at 6 µs. min_n1 then lay at 0.10 to 0.18 V at the release. Against the release at 20 µs, the trip offset moved by +0.017 mV at fast and 50 °C, +0.063 mV at fast and 35 °C and +0.64 mV at slow and 20 °C, and the delay at slow and 20 °C by −0.84 % (801.35 to 794.63 ns), so the decks were left as they are. The figures at slow therefore hold for the min_n1 that the supply ramp leaves, which the oscillator discharges at its first trip.
 
-`python3 -m rimtas bench comparator` on the extracted cell gave these figures with the former timing (commit c4af833) and the present one (commit 6b428ed), run one after the other at each corner on 2026-12-24 between 05:42 and 05:48 UTC, while the load average of the machine was about 7. The time points are the sum of the data rows of every deck.
+A forced ramp that crosses 0 to 0.03 V and 0.08 to 0.17 V four times faster, at 20 mV/µs over the I_BIAS window and the trip point, ends 4.5 µs sooner. It moved the trip offset by +0.020 mV at fast and 35 °C, +0.002 mV at fast and 50 °C and −0.015 mV at slow and 20 °C, because min_n1 discharges along the ramp, so the ramp was kept too. Both trials were single runs on 2026-12-24 with a script outside the command, not kept.
+
+The period deck releases V_C at 3 µs, 2 µs after the supply ramp, because its current is averaged over the second and third periods, after the first trip has discharged min_n1.
+
+The three units used to share one deck, which ran to the last edge of all three. Unit b trips 11 to 14 µs after the release and unit a 1 to 6 µs after it, and V_REF of unit r has settled by 3 µs, so most of every unit's time points were spent waiting for the others. The units share no node, and a deck of unit a alone gave the figures of the deck of all three to the six digits printed, apart from delay_ns at slow and 20 °C (801.353 against 801.354 ns). The unit time points below count the time points of a deck once for every unit in it, and fell by a third.
+
+`python3 -m rimtas bench comparator --netlist` on the tsense_comparator that `.ci/run` extracted at commit 6097ac0 gave these figures with the former decks (commit 6097ac0) and the present ones (commit 16a484d), run one after the other at each corner on 2026-12-24 between 08:02 and 08:05 UTC, at a load average of 4.3 to 5.6.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| vref_shift_mv | ≤ 2 mV | 0.1814 / 0.1814 | 0.2055 / 0.2055 | 0.1657 / 0.1657 |
-| idd_max_na | ≤ 50 nA | 18.2845 / 18.2845 | 8.17098 / 8.17093 | 34.7227 / 34.7219 |
-| delay_max_ns | | 197.229 / 197.229 | 801.354 / 801.354 | 52.7497 / 52.7497 |
-| trip_offset_mv at 20 / 35 / 50 °C | | 0.24 / −5.32 / −10.66, the same | 13.79 / 4.89 / 1.57, the same | −10.06 / −15.29 / −20.72, the same |
-| CPU (s) | | 214 / 139 | 234 / 181 | 198 / 156 |
-| time points | | 108,600 / 69,264 | 120,908 / 84,122 | 104,092 / 62,719 |
+| vref_shift_mv | ≤ 2 mV | 0.1814, the same | 0.2055, the same | 0.1657, the same |
+| idd_max_na | ≤ 50 nA | 18.2845 → 18.281 | 8.17093 → 8.17125 | 34.7219, the same |
+| delay_ns at 20 / 35 / 50 °C |  | 197.229 / 121.989 / 71.6398, the same | 801.354 / 468.116 / 288.66 → 801.353 / 468.116 / 288.66 | 52.7497 / 26.9123 / 6.93404, the same |
+| delay_trip_ns at 20 / 35 / 50 °C |  | 195.12 / 158.865 / 132.084 → 195.122 / 158.865 / 132.084 | 514.773 / 396.029 / 271.143, the same | 95.9514 / 81.6297 / 69.6333 → 95.9531 / 81.6297 / 69.6321 |
+| trip_offset_mv at 20 / 35 / 50 °C |  | 0.2419 / −5.3164 / −10.6564 → 0.2417 / −5.3164 / −10.6563 | 13.7931 / 4.8917 / 1.5672, the same | −10.0572 / −15.2919 / −20.7243 → −10.0576 / −15.2919 / −20.7239 |
+| cap_pf at 20 / 35 / 50 °C |  | 0.748477 / 0.748937 / 0.749523, the same | 0.822427 / 0.82267 / 0.822916, the same | 0.67563 / 0.674944 / 0.675085, the same |
+| CPU (s) | | 106 → 73 | 112 → 79 | 99 → 65 |
+| unit time points | | 167,946 → 106,670 | 187,848 → 125,675 | 157,345 → 98,610 |
 
-Each cell gives the former value and then the present one. Every figure of the charging deck is the same to the six digits printed. Only the supply current of the period deck moved, by at most 0.011 nA. The decks take 30 to 40 % fewer time points, and the bench took 42 to 75 s less CPU at a corner. An earlier pair made the same way at about 05:10 to 05:17 UTC, at load averages of 3.5 to 7 and with a charging deck that lacked only the marker on V_C, took 154 / 110, 158 / 145 and 193 / 145 s at tt, slow and fast, with the same time points.
+Each cell gives the former value and then the present one. The largest moves are 0.4 µV of trip offset, 0.002 % of delay_trip_ns and 0.0001 % of delay_ns, and cap_pf did not move. Of the figures not in the table, only idd_na (by up to 0.0035 nA) and trip_shift_mv_k (by up to 3e-5 mV/K) moved. The bench took 30 to 35 % less CPU at a corner. The former change to autostop (commit 6b428ed against c4af833) had taken 42 to 75 s off at a corner, with every figure of the charging deck the same.
 
 ## Results
 
@@ -117,7 +127,7 @@ The trip offset and the trip shift are printed figures without a row. The model 
 
 The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. That took the supply current at fast to 38.5 nA.
 
-The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the bench measured at tt and 35 °C on the schematic. It gives 76.9 ns against the bench's 75.0 ns.
+The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the charge deck measured at tt and 35 °C on the schematic. Both decks release V_C at 5 µs to keep the test short. At commit 16a484d (pytest on 2026-12-24 at 08:10 UTC) it gave 82.1 ns against the charge deck's 80.8 ns. The same test with both decks released at 20 µs (08:01 UTC) gave both delays to 0.1 ns.
 
 ## Layout
 
