@@ -43,7 +43,8 @@ PULSE_CODES = (0, 4, 7)  # both ends of the trim and the code nearest the null a
 
 def pulse_run(setup, numerics, case, folder, notes):
     temp, code = case
-    measured = pulse.run_width_deck(pulse.deck(temp, code, setup, numerics), folder, notes)
+    istarve = pulse.starving_current(temp, setup, folder.with_name(f"{folder.name}_starve"), numerics)
+    measured = pulse.run_width_deck(pulse.deck(temp, code, setup, istarve, numerics), folder, notes)
     held, short = pulse.widths_of({f"{name}_{code}": value for name, value in measured.items()}, code,
                                   f"pulse {temp} degC")
     return {f"wp_ns_c{code}_{temp}": held * 1e9, f"wp_short_ns_c{code}_{temp}": short * 1e9}

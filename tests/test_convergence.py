@@ -263,13 +263,13 @@ def option_line(text):
 
 
 def test_pulse_deck_renders_bench_setting(tmp_path):
-    options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL)))
+    options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL), 7e-8))
     assert options == "option temp=20 method=gear reltol=1e-06 rshunt=1e12 autostop"
     assert tran == f"tran 1e-08 {pulse.stop_time('tt', 20, 4):.6g} 0 1e-08"
 
 
 def test_pulse_deck_renders_given_setting(tmp_path):
-    options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL), TRIAL))
+    options, tran = option_line(pulse.deck(20, 4, setup(tmp_path, pulse.CELL), 7e-8, TRIAL))
     assert options == "option temp=20 method=trap reltol=1e-05 rshunt=1e12 autostop"
     assert tran == f"tran 2.5e-09 {pulse.stop_time('tt', 20, 4):.6g} 0 2.5e-09"
 
@@ -293,16 +293,24 @@ def test_pulse_run_renders_setting_and_reads_widths(tmp_path, monkeypatch):
         texts.append(text)
         return {"rs": 13.501e-6, "fs": 14.101e-6, "rh1": 16.001e-6, "fh1": 16.581e-6}
 
+    def fake_starve(temp, where, folder, numerics):
+        texts.append(pulse.starve_deck(temp, where, numerics))
+        return 7e-8
+
     monkeypatch.setattr(pulse, "run_width_deck", fake)
+    monkeypatch.setattr(pulse, "starving_current", fake_starve)
     values = convergence.pulse_run(setup(tmp_path, pulse.CELL), TRIAL, (50, 7), tmp_path / "run", [])
     assert values == {"wp_ns_c7_50": pytest.approx(580), "wp_short_ns_c7_50": pytest.approx(600)}
-    assert "method=trap reltol=1e-05" in texts[0] and "\ntran 2.5e-09 " in texts[0]
-    assert "code 7 at 50 degC" in texts[0].splitlines()[0]
+    for text in texts:
+        assert "method=trap reltol=1e-05" in text and "\ntran 2.5e-09 " in text
+    assert "starving current" in texts[0].splitlines()[0] and "iis vdd istarve 7e-08" in texts[1]
+    assert "code 7 at 50 degC" in texts[1].splitlines()[0]
 
 
 def test_pulse_run_without_pulse_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(pulse, "run_width_deck", lambda text, folder, changes=None: {"rs": 1e-6, "fs": 1e-6,
                                                                                       "rh1": 2e-6, "fh1": 3e-6})
+    monkeypatch.setattr(pulse, "starving_current", lambda temp, where, folder, numerics: 7e-8)
     with pytest.raises(RimtasError, match="no pulse on RST"):
         convergence.pulse_run(setup(tmp_path, pulse.CELL), TRIAL, (20, 0), tmp_path / "run", [])
 

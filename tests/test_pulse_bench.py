@@ -382,6 +382,9 @@ def test_oscillator_point_unusable_raises(change):
 
 # DECKS
 
+ISTARVE = 7.36781e-08   # A, the bias cell's ISTARVE at tt and 35 degC
+
+
 def local_setup(folder):
     return Setup("tt", folder / "header.spice", folder / "tsense_pulse.spice", folder, "schematic")
 
@@ -389,18 +392,52 @@ def local_setup(folder):
 @pytest.mark.parametrize("code", [-1, 8])
 def test_deck_code_outside_range_raises(tmp_path, code):
     with pytest.raises(RimtasError, match=f"TRIM code {code} is outside 0 to 7"):
-        pulse.deck(35, code, local_setup(tmp_path))
+        pulse.deck(35, code, local_setup(tmp_path), ISTARVE)
 
 
 def test_deck_sets_trim_bits(tmp_path):
-    text = pulse.deck(35, 6, local_setup(tmp_path))
+    text = pulse.deck(35, 6, local_setup(tmp_path), ISTARVE)
     assert "option temp=35" in text and f'.include "{tmp_path / "header.spice"}"' in text
     assert "vtrim0 trim0 0 0" in text
     assert "vtrim1 trim1 0 {vdd}" in text
     assert "vtrim2 trim2 0 {vdd}" in text
     assert "xdut vddp 0 in istarve_dut trim0 trim1 trim2 rst tsense_pulse" in text
+    assert "iis vdd istarve 7.36781e-08" in text and "xbias" not in text
     for name in pulse.PULSE_NAMES + ("istarve", "rh2", "rh3"):
         assert f"meas tran {name} " in text, name
+
+
+@pytest.mark.parametrize("current", [0, -1e-9, None, "74n", True])
+def test_deck_without_a_usable_istarve_raises(tmp_path, current):
+    with pytest.raises(RimtasError, match="ISTARVE of the width deck"):
+        pulse.deck(35, 4, local_setup(tmp_path), current)
+
+
+def test_starve_deck_loads_the_bias_cell_with_the_pulse_generator(tmp_path):
+    text = pulse.starve_deck(20, local_setup(tmp_path))
+    assert f'.include "{pulse.BIAS_NETLIST}"' in text
+    assert "xbias vdd 0 vdd ibias iref vref istarve tsense_bias" in text
+    assert "xdut vddp 0 in istarve_dut trim0 trim1 trim2 rst tsense_pulse" in text
+    assert "vin in 0 0" in text and "option temp=20 method=gear reltol=1e-06 rshunt=1e12" in text
+    assert re.search(r"(?m)^tran 1e-08 3e-06 0 1e-08$", text)
+    assert "meas tran istarve avg i(vis) from=2e-06 to=3e-06" in text
+
+
+@pytest.mark.parametrize("printed, message", [({"istarve": 0.0}, "ISTARVE is 0 A"),
+                                              ({"istarve": -7e-8}, "ISTARVE is -7e-08 A")])
+def test_starving_current_not_positive_raises(monkeypatch, tmp_path, printed, message):
+    monkeypatch.setattr(pulse.ngspice, "run", lambda text, folder, expect=(): printed)
+    with pytest.raises(RimtasError, match=message):
+        pulse.starving_current(35, local_setup(tmp_path), tmp_path / "starve")
+
+
+def test_starving_current_missing_measure_raises(monkeypatch, tmp_path):
+    def fake_run(text, folder, expect=()):
+        raise ngspice.NgspiceError(f"{folder / 'deck.sp'}: ngspice printed no {', '.join(expect)}")
+
+    monkeypatch.setattr(pulse.ngspice, "run", fake_run)
+    with pytest.raises(ngspice.NgspiceError, match="printed no istarve"):
+        pulse.starving_current(35, local_setup(tmp_path), tmp_path / "starve")
 
 
 # W_P AGAINST THE CHARGE OF THE STARVED STAGES
@@ -444,7 +481,8 @@ def stage_run(tmp_path_factory):
     window = f"from={pulse.PULSES[0] - 1e-6:.6g} to={pulse.PULSES[0]:.6g}"
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(pulse, "BIAS_NETLIST", spice / "tsense_bias.spice")
-        text = pulse.deck(35, CODE, setup)
+        istarve = pulse.starving_current(35, setup, folder / "starve")
+    text = pulse.deck(35, CODE, setup, istarve)
     text = text.replace("set num_threads=1", "set num_threads=1\nsave all " + " ".join(probes.values()), 1)
     text = text.replace(".endc", "\n".join(f"meas tran {name} avg {probe} {window}"
                                            for name, probe in probes.items()) + "\n.endc", 1)
@@ -604,7 +642,7 @@ def test_expected_width_garbled_fit_raises(widths):
 
 
 def test_deck_ends_by_autostop_at_its_bound(tmp_path):
-    text = pulse.deck(35, 6, local_setup(tmp_path))
+    text = pulse.deck(35, 6, local_setup(tmp_path), ISTARVE)
     options = re.search(r"(?m)^option .*$", text).group(0)
     assert options.endswith(" autostop")
     assert re.search(r"(?m)^tran 1e-08 (\S+) 0 1e-08$", text).group(1) == f"{pulse.stop_time('tt', 35, 6):.6g}"

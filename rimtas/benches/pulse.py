@@ -31,6 +31,7 @@ PULSES = tuple(FIRST + index * SPACING for index in range(4))
 SHORT = 20e-9
 EDGE = 1e-9
 HELD = PULSES[-1] + SPACING  # the input is held high from here
+STARVE_WINDOW = 1e-6     # ISTARVE is averaged over this span before FIRST
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
 BOUND_SHARE = 1.5        # the bound allows LEVEL_SPAN widths of this many times the expected W_p
 NUMERICS = Numerics("gear", 1e-6, 10e-9)  # at reltol 1e-4 the starved edges were stepped over, W_p 1.3 % long
@@ -158,14 +159,32 @@ def stop_time(corner, temp, code, fit=None):
     return HELD + LEVEL_SPAN * BOUND_SHARE * expected_width(corner, temp, code, fit)
 
 
-def deck(temp, code, setup, numerics=NUMERICS):
+def deck(temp, code, setup, istarve, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
+    if isinstance(istarve, bool) or not isinstance(istarve, (int, float)) or not istarve > 0:
+        raise RimtasError(f"ISTARVE of the width deck must be a current above 0 A, not {istarve!r}")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
-                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP,
+                          netlist=setup.netlist, istarve=istarve, ramp=RAMP,
                           stop=stop_time(setup.corner, temp, code),
-                          pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, ibias_voltage=IBIAS_VOLTAGE,
-                          diode=DIODE, switch=SWITCH, numerics=numerics)
+                          pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, switch=SWITCH, numerics=numerics)
+
+
+def starve_deck(temp, setup, numerics=NUMERICS):
+    return ngspice.render("bench_pulse_starve.sp.j2", temp=temp, corner=setup.corner, header=setup.header,
+                          netlist=setup.netlist, bias_netlist=BIAS_NETLIST, ramp=RAMP, stop=FIRST,
+                          window=STARVE_WINDOW, ibias_voltage=IBIAS_VOLTAGE, diode=DIODE, switch=SWITCH,
+                          numerics=numerics)
+
+
+def starving_current(temp, setup, folder, numerics=NUMERICS):
+    """ISTARVE in A that tsense_bias gives the pulse generator at temp, averaged up to FIRST."""
+    measured = ngspice.run(starve_deck(temp, setup, numerics), folder, expect=("istarve",))
+    current = measured["istarve"]
+    if not current > 0:
+        raise RimtasError(f"{folder / 'deck.sp'}: ISTARVE is {current:.4g} A; the bias cell gives the pulse generator "
+                          "no current")
+    return current
 
 
 # FIGURES
@@ -264,11 +283,15 @@ def run_decks(setup, jobs):
     oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
     cpu = ngspice.Meter()
 
+    def starve(temp):
+        with ngspice.cpu_meter(cpu):
+            return temp, starving_current(temp, setup, setup.folder / f"starve_t{temp}")
+
     def width(job):
         temp, code = job
         started = time.monotonic()
         with ngspice.cpu_meter(cpu):
-            measured = run_width_deck(deck(temp, code, setup), setup.folder / f"t{temp}_c{code}")
+            measured = run_width_deck(deck(temp, code, setup, starving[temp]), setup.folder / f"t{temp}_c{code}")
         print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
         return temp, {f"{name}_{code}": value for name, value in measured.items()}
@@ -281,6 +304,7 @@ def run_decks(setup, jobs):
 
     results = {temp: {} for temp in BOW_TEMPERATURES}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        starving = dict(pool.map(starve, BOW_TEMPERATURES))
         oscillators = pool.map(edge, BOW_TEMPERATURES)
         for temp, measured in pool.map(width, [(temp, code) for temp in BOW_TEMPERATURES for code in CODES]):
             results[temp].update(measured)
