@@ -7,8 +7,8 @@ vin in 0 pwl 0 0{% for start in pulses %} {{ '%.6g'|format(start) }} 0 {{ '%.6g'
 
 * STARVING CURRENT
 * A source at the ISTARVE that the bias cell gives this cell at this
-* temperature, from the starving deck. The bias cell's own devices took half
-* of each deck's time, and W_p moved by under 0.01 % without them.
+* temperature, from the starving deck. The bias cell's devices took about
+* half of each deck's time, and W_p moved by under 0.02 % without them.
 iis vdd istarve {{ '%.7g'|format(istarve) }}
 vis istarve istarve_dut 0
 

@@ -26,7 +26,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 ## Testbench
 
-`python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. One copy of tsense_bias (build/spice/tsense_bias.spice) feeds each deck from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch.
+`python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. Each starts from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch. ISTARVE comes from a current source. Its value is read at each temperature from a starving deck (templates/bench_pulse_starve.sp.j2), in which one copy of tsense_bias (build/spice/tsense_bias.spice) feeds the pulse generator at code 0 with IN low, and ISTARVE is averaged from 2 to 3 µs.
 
 - IN gets four 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
 - IN is held high from 13 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
@@ -99,6 +99,25 @@ The width decks are cut to where their figures are settled, at the numerics abov
 | time points | | 251,285 / 156,205 | 240,631 / 160,602 | 266,595 / 154,295 |
 
 Each cell gives the former value and then the present one. No figure moved by as much as a tenth of its row's limit. The span row's limit is 0 codes, and its figure moved by under 0.005 codes. Every W_p moved by under 0.02 % and every bow by under 0.01 °C. The decks now take 33 to 42 % fewer time points, and the bench took 238 to 375 s less CPU at a corner. No deck was run again, either for a time step or for the level count.
+
+### Starving current source
+
+The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 3 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
+
+`python3 -m rimtas bench pulse` with the source (commit d66758b) against the bench of main with its bias copies (commit 6097ac0, the clean `.ci/run` of 2026-12-24 at 06:52 UTC), both on the extracted cell of that run:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| largest move of W_p, held input | +0.020 % | +0.009 % | +0.016 % |
+| largest move of W_p, 20 ns input | +0.013 % | +0.020 % | +0.011 % |
+| largest move of a bow (°C) | −0.0004 | +0.0001 | +0.0029 |
+| null_code | 4.7260 / 4.7263 | 1.1679 / 1.1676 | 3.1209 / 3.0999 |
+| short_input_pct | 4.3854 / 4.3855 | 4.9608 / 4.9577 | 3.8812 / 3.8800 |
+| idd_max_na | 242.426 / 242.426 | 203.917 / 203.914 | 316.536 / 316.535 |
+| step_error_c | 0.0729 / 0.0725 | 0.1482 / 0.1482 | 0.1242 / 0.1215 |
+| cpu_s | 286 / 170 | 287 / 169 | 300 / 164 |
+
+Pairs give the bias copies first and then the source. The runs with the source were made on 2026-12-24 between 07:47 and 08:00 UTC, two decks at a time, while other runs shared the machine. The level count stayed at 3 everywhere. The moves are of the size that halving the step gives at reltol 1e-6 (Time step above), and each is under a tenth of its row's limit.
 
 ## Budget of the rows
 
