@@ -102,15 +102,15 @@ Each cell gives the former value and then the present one. No figure moved by as
 
 ### Starving current source
 
-The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 3 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
+The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 25 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA in the `.ci/run` of 2026-12-24 at 05:59 UTC), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
 
 `python3 -m rimtas bench pulse` with the source (commit d66758b) against the bench of main with its bias copies (commit 6097ac0, the clean `.ci/run` of 2026-12-24 at 06:52 UTC), both on the extracted cell of that run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| largest move of W_p, held input | +0.020 % | +0.009 % | +0.016 % |
-| largest move of W_p, 20 ns input | +0.013 % | +0.020 % | +0.011 % |
-| largest move of a bow (°C) | −0.0004 | +0.0001 | +0.0029 |
+| largest move of W_p, held input | +0.019 % | +0.009 % | +0.016 % |
+| largest move of W_p, 20 ns input | +0.012 % | +0.020 % | +0.011 % |
+| largest move of a bow (°C) | +0.0014 | −0.0004 | −0.0048 |
 | null_code | 4.7260 / 4.7263 | 1.1679 / 1.1676 | 3.1209 / 3.0999 |
 | short_input_pct | 4.3854 / 4.3855 | 4.9608 / 4.9577 | 3.8812 / 3.8800 |
 | idd_max_na | 242.426 / 242.426 | 203.917 / 203.914 | 316.536 / 316.535 |
