@@ -48,8 +48,9 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | gear, reltol 1e-5, 10 ns | +0.36 / +0.53 / +0.26 % | −0.19 / −0.33 / −0.16 % | 61 s | fail |
 | gear, reltol 1e-6, 10 ns | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.01 % | 111 s | pass |
 | the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
+| the same, with ISTARVE from a source | +0.07 / +0.10 / +0.04 % | −0.03 / −0.03 / +0.01 % | 46 s | pass |
 
-The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the present deck timing (04:45 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the deck timing of that commit (04:45 UTC), and from the command at commit c5e36c7 with ISTARVE from a source (08:01 UTC, on the extracted cell of the `.ci/run` of 06:52 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
