@@ -50,19 +50,19 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
 | the same, with ISTARVE from a source | +0.07 / +0.10 / +0.04 % | −0.03 / −0.03 / +0.01 % | 46 s | pass |
 
-The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the deck timing of that commit (04:45 UTC), and from the command at commit c5e36c7 with ISTARVE from a source (08:01 UTC, on the extracted cell of the `.ci/run` of 06:52 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC), from the command at commit 41b4353 on the deck timing of that commit (04:45 UTC), and from the command at commit c5e36c7 with ISTARVE from a source (08:01 UTC). The first four ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, and the last on the extracted cell of the `.ci/run` of 06:52 UTC. The last run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.24 | +0.067 % | | 70 |
-| tt | halved | 1e-06 | 5 | wp_ns_c0_20 | 1017.07 | +0.050 % | −0.017 % | 81 |
-| tt | reference | 1e-06 | 2 | | | | | 113 |
-| slow | bench | 1e-06 | 10 | wp_short_ns_c0_20 | 1141.91 | +0.101 % | | 70 |
-| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.51 | +0.066 % | −0.035 % | 83 |
-| slow | reference | 1e-06 | 2 | | | | | 112 |
-| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 71 |
-| fast | halved | 1e-06 | 5 | wp_ns_c7_50 | 318.59 | +0.006 % | +0.013 % | 82 |
-| fast | reference | 1e-06 | 2 | | | | | 116 |
+| tt | bench | 1e-06 | 10 | wp_ns_c0_50 | 1077.96 | +0.073 % | | 46 |
+| tt | halved | 1e-06 | 5 | wp_ns_c0_50 | 1077.69 | +0.048 % | −0.025 % | 54 |
+| tt | reference | 1e-06 | 2 | | | | | 75 |
+| slow | bench | 1e-06 | 10 | wp_ns_c0_20 | 1088.00 | +0.101 % | | 48 |
+| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.57 | +0.068 % | −0.032 % | 52 |
+| slow | reference | 1e-06 | 2 | | | | | 76 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.43 | +0.038 % | | 45 |
+| fast | halved | 1e-06 | 5 | wp_short_ns_c4_50 | 449.51 | +0.020 % | +0.011 % | 52 |
+| fast | reference | 1e-06 | 2 | | | | | 80 |
 
 The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.2 ns of the reference.
 
