@@ -26,7 +26,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 ## Testbench
 
-`python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. One copy of tsense_bias (build/spice/tsense_bias.spice) feeds each deck from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch.
+`python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. Each starts from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch. ISTARVE comes from a current source. Its value is read at each temperature from a starving deck (templates/bench_pulse_starve.sp.j2), in which one copy of tsense_bias (build/spice/tsense_bias.spice) feeds the pulse generator at code 0 with IN low, and ISTARVE is averaged from 2 to 3 µs.
 
 - IN gets four 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
 - IN is held high from 13 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
@@ -48,20 +48,21 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | gear, reltol 1e-5, 10 ns | +0.36 / +0.53 / +0.26 % | −0.19 / −0.33 / −0.16 % | 61 s | fail |
 | gear, reltol 1e-6, 10 ns | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.01 % | 111 s | pass |
 | the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
+| the same, with ISTARVE from a source | +0.07 / +0.10 / +0.04 % | −0.03 / −0.03 / +0.01 % | 46 s | pass |
 
-The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the present deck timing (04:45 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC), from the command at commit 41b4353 on the deck timing of that commit (04:45 UTC), and from the command at commit c5e36c7 with ISTARVE from a source (08:01 UTC). The first four ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, and the last on the extracted cell of the `.ci/run` of 06:52 UTC. The last run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.24 | +0.067 % | | 70 |
-| tt | halved | 1e-06 | 5 | wp_ns_c0_20 | 1017.07 | +0.050 % | −0.017 % | 81 |
-| tt | reference | 1e-06 | 2 | | | | | 113 |
-| slow | bench | 1e-06 | 10 | wp_short_ns_c0_20 | 1141.91 | +0.101 % | | 70 |
-| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.51 | +0.066 % | −0.035 % | 83 |
-| slow | reference | 1e-06 | 2 | | | | | 112 |
-| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 71 |
-| fast | halved | 1e-06 | 5 | wp_ns_c7_50 | 318.59 | +0.006 % | +0.013 % | 82 |
-| fast | reference | 1e-06 | 2 | | | | | 116 |
+| tt | bench | 1e-06 | 10 | wp_ns_c0_50 | 1077.96 | +0.073 % | | 46 |
+| tt | halved | 1e-06 | 5 | wp_ns_c0_50 | 1077.69 | +0.048 % | −0.025 % | 54 |
+| tt | reference | 1e-06 | 2 | | | | | 75 |
+| slow | bench | 1e-06 | 10 | wp_ns_c0_20 | 1088.00 | +0.101 % | | 48 |
+| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.57 | +0.068 % | −0.032 % | 52 |
+| slow | reference | 1e-06 | 2 | | | | | 76 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.43 | +0.038 % | | 45 |
+| fast | halved | 1e-06 | 5 | wp_short_ns_c4_50 | 449.51 | +0.020 % | +0.011 % | 52 |
+| fast | reference | 1e-06 | 2 | | | | | 80 |
 
 The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.2 ns of the reference.
 
@@ -99,6 +100,25 @@ The width decks are cut to where their figures are settled, at the numerics abov
 | time points | | 251,285 / 156,205 | 240,631 / 160,602 | 266,595 / 154,295 |
 
 Each cell gives the former value and then the present one. No figure moved by as much as a tenth of its row's limit. The span row's limit is 0 codes, and its figure moved by under 0.005 codes. Every W_p moved by under 0.02 % and every bow by under 0.01 °C. The decks now take 33 to 42 % fewer time points, and the bench took 238 to 375 s less CPU at a corner. No deck was run again, either for a time step or for the level count.
+
+### Starving current source
+
+The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 25 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA in the `.ci/run` of 2026-12-24 at 05:59 UTC), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
+
+`python3 -m rimtas bench pulse` with the source (commit d66758b) against the bench of main with its bias copies (commit 6097ac0, the clean `.ci/run` of 2026-12-24 at 06:52 UTC), both on the extracted cell of that run:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| largest move of W_p, held input | +0.019 % | +0.009 % | +0.016 % |
+| largest move of W_p, 20 ns input | +0.012 % | +0.020 % | +0.011 % |
+| largest move of a bow (°C) | +0.0014 | −0.0004 | −0.0048 |
+| null_code | 4.7260 / 4.7263 | 1.1679 / 1.1676 | 3.1209 / 3.0999 |
+| short_input_pct | 4.3854 / 4.3855 | 4.9608 / 4.9577 | 3.8812 / 3.8800 |
+| idd_max_na | 242.426 / 242.426 | 203.917 / 203.914 | 316.536 / 316.535 |
+| step_error_c | 0.0729 / 0.0725 | 0.1482 / 0.1482 | 0.1242 / 0.1215 |
+| cpu_s | 286 / 170 | 287 / 169 | 300 / 164 |
+
+Pairs give the bias copies first and then the source. The runs with the source were made on 2026-12-24 between 07:47 and 08:00 UTC, two decks at a time, while other runs shared the machine. The level count stayed at 3 everywhere. The moves are of the size that halving the step gives at reltol 1e-6 (Time step above), and each is under a tenth of its row's limit.
 
 ## Budget of the rows
 
