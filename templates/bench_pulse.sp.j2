@@ -33,7 +33,7 @@ let half = {vdd}/2
 meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran tin when v(in)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
-meas tran idd avg i(vdp) from={{ '%.6g'|format(pulses[1]) }} to={{ '%.6g'|format(pulses[-1]) }}
+meas tran idd avg i(vdp) from={{ '%.6g'|format(pulses[1]) }} to={{ '%.6g'|format(held) }}
 meas tran istarve avg i(vis) from={{ '%.6g'|format(pulses[0] - 1e-6) }} to={{ '%.6g'|format(pulses[0]) }}
 meas tran rh1 when v(rst)=half rise=1 from={{ '%.6g'|format(held) }}
 meas tran fh1 when v(rst)=half fall=1 from={{ '%.6g'|format(held) }}

@@ -27,7 +27,11 @@ SWITCH = "w=1u l=0.13u"  # gate of the reset switch of tsense_core
 RAMP = 1e-6
 FIRST = 3e-6             # first short input pulse; ISTARVE and the starving lines have settled by then
 SPACING = 2.5e-6         # one short pulse per SPACING, and the held input SPACING after the last
-PULSES = tuple(FIRST + index * SPACING for index in range(4))
+
+# The last short pulse gives the short-input W_p, which needs two pulses before
+# it to settle. W_p also grows when the chain has had less than SPACING to
+# recover, so the held input keeps the same spacing.
+PULSES = tuple(FIRST + index * SPACING for index in range(3))
 SHORT = 20e-9
 EDGE = 1e-9
 HELD = PULSES[-1] + SPACING  # the input is held high from here
