@@ -613,9 +613,19 @@ def test_deck_ends_by_autostop_at_its_bound(tmp_path):
 
 
 def test_pulses_keep_their_spacing():
-    assert [later - earlier for earlier, later in zip(pulse.PULSES, pulse.PULSES[1:])] == pytest.approx([2.5e-6] * 3)
+    assert [later - earlier for earlier, later in zip(pulse.PULSES, pulse.PULSES[1:])] == pytest.approx([2.5e-6] * 2)
     assert pulse.HELD - pulse.PULSES[-1] == pytest.approx(2.5e-6)
     assert pulse.PULSES[0] - pulse.RAMP >= 2e-6
+
+
+def test_deck_measures_the_last_short_pulse_and_two_periods_of_current(tmp_path):
+    text = pulse.deck(35, 6, local_setup(tmp_path))
+    last = pulse.PULSES[-1] - pulse.EDGE
+    for name in ("rs", "fs", "tin"):
+        assert re.search(rf"(?m)^meas tran {name} when .* from={last:.6g}$", text), name
+    assert f"meas tran idd avg i(vdp) from={pulse.PULSES[1]:.6g} to={pulse.HELD:.6g}" in text
+    assert pulse.HELD - pulse.PULSES[1] == pytest.approx(2 * pulse.SPACING)
+    assert f"meas tran istarve avg i(vis) from={pulse.PULSES[0] - 1e-6:.6g} to={pulse.PULSES[0]:.6g}" in text
 
 
 # RUNS THAT END BEFORE LEVEL_SPAN WIDTHS
