@@ -25,7 +25,7 @@ SWITCH = "w=1u l=0.13u"  # gate of the reset switch of tsense_core
 
 # TIMING (s)
 RAMP = 1e-6
-FIRST = 3e-6             # first short input pulse; ISTARVE and the starving lines have settled by then
+FIRST = 3e-6             # first short input pulse; ISTARVE has settled by then
 SPACING = 2.5e-6         # one short pulse per SPACING, and the held input SPACING after the last
 
 # The last short pulse gives the short-input W_p, which needs two pulses before

@@ -28,8 +28,8 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 `python3 -m rimtas bench pulse` runs one deck for each code at each of 20, 35 and 50 °C (templates/bench_pulse.sp.j2), 24 decks in all, at most three at once. One copy of tsense_bias (build/spice/tsense_bias.spice) feeds each deck from a 1 µs VDD ramp, and RST drives the gate of a 1 µm by 0.13 µm NMOS, the size of the reset switch.
 
-- IN gets four 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
-- IN is held high from 13 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
+- IN gets three 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
+- IN is held high from 10.5 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
 - The bench also runs unit a of the comparator's charging deck alone at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
 
 A cell whose held input does not fire three pulses runs to the deck's bound, which gives 10 widths of 1.5 times the W_p that design/fit.toml expects for the code, corner and temperature (wp0 and beta_w). The fit only sets this bound, so it is read without holding it to the design digest. A deck that reaches its bound with fewer than three rises and less than 10 of its own measured W_p is run once more, up to 15 of them, and a second shortfall fails the bench.
@@ -48,24 +48,25 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | gear, reltol 1e-5, 10 ns | +0.36 / +0.53 / +0.26 % | −0.19 / −0.33 / −0.16 % | 61 s | fail |
 | gear, reltol 1e-6, 10 ns | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.01 % | 111 s | pass |
 | the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
+| the same, with three short pulses | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.02 % | 61 s | pass |
 
-The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC) and from the command at commit 41b4353 on the present deck timing (04:45 UTC). Each ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch. The last run gave:
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC), from the command at commit 41b4353 on the deck timing with four short pulses (04:45 UTC) and from the command with `--netlist` at commit 56e565d on the present deck timing (08:06 UTC). The first four ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, and the last on the extracted cell of a clean `.ci/run` at commit 6097ac0. The last run gave:
 
 | corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.24 | +0.067 % | | 70 |
-| tt | halved | 1e-06 | 5 | wp_ns_c0_20 | 1017.07 | +0.050 % | −0.017 % | 81 |
-| tt | reference | 1e-06 | 2 | | | | | 113 |
-| slow | bench | 1e-06 | 10 | wp_short_ns_c0_20 | 1141.91 | +0.101 % | | 70 |
-| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.51 | +0.066 % | −0.035 % | 83 |
-| slow | reference | 1e-06 | 2 | | | | | 112 |
-| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.42 | +0.037 % | | 71 |
-| fast | halved | 1e-06 | 5 | wp_ns_c7_50 | 318.59 | +0.006 % | +0.013 % | 82 |
-| fast | reference | 1e-06 | 2 | | | | | 116 |
+| tt | bench | 1e-06 | 10 | wp_ns_c0_50 | 1077.94 | +0.071 % | | 61 |
+| tt | halved | 1e-06 | 5 | wp_ns_c0_50 | 1077.69 | +0.048 % | −0.023 % | 61 |
+| tt | reference | 1e-06 | 2 | | | | | 81 |
+| slow | bench | 1e-06 | 10 | wp_ns_c0_50 | 1132.84 | +0.095 % | | 61 |
+| slow | halved | 1e-06 | 5 | wp_ns_c0_50 | 1132.44 | +0.060 % | −0.035 % | 59 |
+| slow | reference | 1e-06 | 2 | | | | | 81 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.44 | +0.039 % | | 61 |
+| fast | halved | 1e-06 | 5 | wp_ns_c0_50 | 878.35 | +0.043 % | +0.015 % | 61 |
+| fast | reference | 1e-06 | 2 | | | | | 79 |
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.2 ns of the reference.
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.1 ns of the reference.
 
-The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other three runs, and no deck of the last one was run again for the level count.
+The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other four runs, and no deck of the last two was run again for the level count.
 
 `python3 -m rimtas bench pulse --corner tt` on the same extracted cell took 221 s and 648 s of CPU at the new setting (03:23 UTC, commit 24c95f3), against 106 s and 311 s at reltol 1e-4 (03:00 UTC, commit 75704b9). Both include the bench's three charging decks of the comparator, which now run at the comparator's reltol of 1e-5. Other runs shared the machine's eight cores, so the wall times are only a guide. At reltol 1e-4 two decks (codes 1 and 2 at 50 °C) had run again with trap, and at the new setting none did.
 
@@ -82,9 +83,42 @@ The retry path fired once in these runs, in the first one: at fast, 20 °C and c
 
 ### Deck timing
 
-The width decks are cut to where their figures are settled, at the numerics above. By 3 µs, when the first pulse comes, ISTARVE of the bias copy is within 5 ppm of its value at 6 µs and the starving lines vn and vp within 120 ppm, at every corner and temperature (runs of the code-0 deck up to 6 µs with measures over 0.25 µs windows, 2026-12-24, not kept). The supply current is averaged from 5.5 µs, where the lines are within 2 ppm. The four short pulses and their spacing stay. The supply current is periodic from the first period, but the short-input width needs two pulses before it to settle: at slow, 50 °C and code 0 the four short pulses gave 1161.00, 1184.25, 1186.12 and 1186.19 ns. The held input now ends at its third rise, about 2 W_p after it is raised, where the former decks ran 9.2 µs · 4/(4 + code) past it. The bench's three comparator decks are unit a of the charging deck alone, which ends by autostop once OUT has risen and V_C has passed V_REF.
+The width decks are cut to where their figures are settled, at the numerics above. IN gets three short pulses, because the short-input width needs two pulses before it to settle: at slow, 50 °C and code 0 they gave 1161.00, 1184.25 and 1186.12 ns, and a fourth pulse gave 1186.19 ns. ISTARVE of the bias copy has settled to 15 ppm by 1.75 µs, but the NMOS line vn still lies 0.5 % above its final value when the first pulse comes at 3 µs. That pulse brings it to within 130 ppm by the second pulse and to within 1 ppm by the third (tt, 20 °C, code 0). The supply current is averaged over the two periods from the second pulse to the held input, 5.5 to 10.5 µs. The held input ends at its third rise, about 2 W_p after it is raised. The bench's three comparator decks are unit a of the charging deck alone, which ends by autostop once OUT has risen and V_C has passed V_REF.
 
-`python3 -m rimtas bench pulse` on the extracted cell gave these figures with the former timing (commit c4af833) and the present one (commit 6b428ed). At each corner the two were run one after the other on 2026-12-24 between 05:22 and 05:41 UTC, while other runs kept the load average of the machine between 5 and 9, so the CPU times are only comparable within a corner. The time points are the sum of the data rows of every deck, which do not depend on the load.
+The short pulses and the held input keep their spacing of 2.5 µs, because W_p grows when the chain has had less time to recover from the pulse before. At slow, 50 °C and code 0 the held input gave 1479.8, 1221.4, 1132.8, 1112.8 and 1107.7 ns when it came 1.5, 2.0, 2.5, 3.0 and 4.0 µs after the last short pulse. Both widths are therefore those of a chain that recovers for 2.5 µs less one W_p, as at one pulse per 2.5 µs.
+
+Nearly all the CPU of a width deck goes to the matrix load, which evaluates the device models (12.5 of 13.9 s of analysis in the former deck at tt, 20 °C and code 0), so it follows the count of time points. That deck took 5115 time points and rejected 1450 more. Of the accepted points, 536 came before the first pulse, about 840 in each period of a short pulse and about 1230 after the held input. Within a period, about 250 points go to the 1 ns edges of IN and 250 to the end of the pulse and the recovery, and the rest are spread over the slow edges of the chain and the quiet time, at up to the largest step of 10 ns. Dropping the first short pulse was the only large cut found that keeps the numerics and the spacing. Two smaller ones were tried at slow, 50 °C and code 0 and not kept:
+
+- a first pulse at 2.5 µs saved 0.5 % of the Newton iterations and moved the held W_p by −0.012 %.
+- a first pulse at 2 µs saved 1.7 % and moved the short-input width by −0.011 %. It would also put the ISTARVE measure (the microsecond before the first pulse) at 1 to 2 µs, where ISTARVE is still settling.
+
+The held input cannot end before its third rise without counting fewer pulses than the former deck. These profiles and trials ran on 2026-12-24 between 07:46 and 07:58 UTC with `rusage all` and the waveforms written out, and were not kept.
+
+`python3 -m rimtas bench pulse --netlist` on the extracted cell of a clean `.ci/run` at commit 6097ac0 gave these figures with four short pulses (commit 6097ac0) and with three (commit 56e565d). At each corner the two were run one after the other, three times on 2026-12-24: from 07:52 to 08:02 UTC with the former deck first, from 08:08 to 08:17 UTC with the present deck first, and from 08:18 to 08:27 UTC with the former deck first. The figures of the three runs were the same to every printed digit. Other runs shared the machine, so the CPU of one bench moved by up to 30 % between its runs.
+
+| figure | row | tt | slow | fast |
+|---|---|---|---|---|
+| wp_step_min_pct | ≥ 1 % | 8.1995 / 8.2017 | 8.0367 / 8.0254 | 8.2951 / 8.2981 |
+| span_margin_codes | ≥ 0 | 1.2740 / 1.2785 | 0.1679 / 0.1694 | 2.1209 / 2.1019 |
+| step_error_c | ≤ 0.3 °C | 0.0729 / 0.0726 | 0.1482 / 0.1482 | 0.1242 / 0.1155 |
+| level_set_pulses | ≥ 2 | 3 / 3 | 3 / 3 | 3 / 3 |
+| short_input_pct | ≤ 2 % | 4.3854 / 4.3853 | 4.9608 / 4.9522 | 3.8812 / 3.8826 |
+| idd_max_na | ≤ 150 nA | 242.426 / 242.426 | 203.917 / 203.917 | 316.536 / 316.536 |
+| null_code | | 4.7260 / 4.7215 | 1.1679 / 1.1694 | 3.1209 / 3.1019 |
+| wp_tc_pct_k | | 0.1931 / 0.1937 | 0.1349 / 0.1352 | 0.1272 / 0.1271 |
+| latch_delay_ns | | 1.310 / 1.307 | 1.650 / 1.645 | 1.040 / 1.044 |
+| CPU (s), three runs | | 280 / 227, 313 / 233, 294 / 247 | 277 / 312, 297 / 244, 288 / 240 | 312 / 257, 269 / 230, 290 / 240 |
+| time points | | 156,205 / 135,492 | 160,602 / 140,093 | 154,295 / 133,524 |
+
+Each cell gives the former value and then the present one. The span row's limit is 0 codes, and its figure moved by up to 0.019 codes (fast), where one code step changes the bow by 0.12 °C. No figure of the other rows moved by as much as a tenth of its limit. Every bow moved by under 0.01 °C, by at most 0.0077 °C (code 0 at fast). The supply current is unchanged to every printed digit, because its window and the decks up to 10.5 µs are those of the former deck.
+
+Every W_p but one moved by under 0.02 %. The short-input width of code 4 at tt and 35 °C moved by +0.022 % (535.20 to 535.32 ns). The present deck runs as the former one up to 10.5 µs and takes its third pulse, and in the former deck the second to fourth pulses gave 535.21, 535.32 and 535.20 ns. That move is thus the scatter of the integration from pulse to pulse, of the size that halving the step makes (up to 0.035 %, see Time step), and not a pulse that has not settled. The held W_p moved by at most 0.018 % (code 0 at tt, 50 °C).
+
+The decks take 13 % fewer time points, and the median of the three runs took 61, 44 and 50 s less CPU at tt, slow and fast (21, 15 and 17 %). The first run of the present deck at slow took more CPU than the former one, at a load that the time points do not show. `python3 -m rimtas convergence pulse` still passes at every corner on the present deck (Time step). No deck was run again, either for a time step or for the level count.
+
+The first cut of the deck timing ended the width decks at the third rise of the held input, where they had run 9.2 µs · 4/(4 + code) past it, and cut the comparator decks to unit a alone.
+
+`python3 -m rimtas bench pulse` on the extracted cell gave these figures with the former timing (commit c4af833) and the cut one (commit 6b428ed). At each corner the two were run one after the other on 2026-12-24 between 05:22 and 05:41 UTC, while other runs kept the load average of the machine between 5 and 9, so the CPU times are only comparable within a corner. The time points are the sum of the data rows of every deck, which do not depend on the load.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
@@ -98,7 +132,7 @@ The width decks are cut to where their figures are settled, at the numerics abov
 | CPU (s) | | 607 / 369 | 663 / 388 | 773 / 399 |
 | time points | | 251,285 / 156,205 | 240,631 / 160,602 | 266,595 / 154,295 |
 
-Each cell gives the former value and then the present one. No figure moved by as much as a tenth of its row's limit. The span row's limit is 0 codes, and its figure moved by under 0.005 codes. Every W_p moved by under 0.02 % and every bow by under 0.01 °C. The decks now take 33 to 42 % fewer time points, and the bench took 238 to 375 s less CPU at a corner. No deck was run again, either for a time step or for the level count.
+Each cell gives the former value and then the cut one. No figure moved by as much as a tenth of its row's limit. The span row's limit is 0 codes, and its figure moved by under 0.005 codes. Every W_p moved by under 0.02 % and every bow by under 0.01 °C. The decks now take 33 to 42 % fewer time points, and the bench took 238 to 375 s less CPU at a corner. No deck was run again, either for a time step or for the level count.
 
 ## Budget of the rows
 
