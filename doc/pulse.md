@@ -50,9 +50,21 @@ At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and h
 | the same, on the decks from 3 µs that end by autostop | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.01 % | 70 s | pass |
 | the same, with three short pulses | +0.07 / +0.10 / +0.04 % | −0.02 / −0.04 / +0.02 % | 61 s | pass |
 | the same, with ISTARVE from a source (four short pulses) | +0.07 / +0.10 / +0.04 % | −0.03 / −0.03 / +0.01 % | 46 s | pass |
-| three short pulses and ISTARVE from a source | COMBINED |
+| the same, with three short pulses and ISTARVE from a source | +0.07 / +0.10 / +0.04 % | −0.02 / −0.03 / −0.02 % | 39 s | pass |
 
-RUNS_SENTENCE
+The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026-12-24 02:03 UTC), from the same command with `--reltol 1e-05` at commit 60268a1 (02:49 UTC), from the command at commit 24c95f3 with the new setting (03:10 UTC), from the command at commit 41b4353 on the deck timing with four short pulses (04:45 UTC), from the command with `--netlist` at commit 56e565d with three short pulses (08:06 UTC), from the same at commit c5e36c7 with ISTARVE from a source (08:01 UTC), and from the same at commit 9e4c9e2 with both (09:15 UTC). The first four ran on build/extracted/tsense_pulse.spice, which `signoff extract signoff/tsense.toml` wrote from the layout of the branch, and the last three on the extracted cell of a clean `.ci/run` at commit 6097ac0. The last run gave:
+
+| corner | setting | reltol | largest step (ns) | worst figure | W_p (ns) | against reference | against bench | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | bench | 1e-06 | 10 | wp_ns_c0_20 | 1017.27 | +0.071 % | | 39 |
+| tt | halved | 1e-06 | 5 | wp_ns_c0_20 | 1017.12 | +0.056 % | −0.015 % | 45 |
+| tt | reference | 1e-06 | 2 | | | | | 70 |
+| slow | bench | 1e-06 | 10 | wp_short_ns_c0_20 | 1141.82 | +0.097 % | | 39 |
+| slow | halved | 1e-06 | 5 | wp_short_ns_c0_20 | 1141.44 | +0.063 % | −0.034 % | 44 |
+| slow | reference | 1e-06 | 2 | | | | | 69 |
+| fast | bench | 1e-06 | 10 | wp_ns_c0_20 | 847.43 | +0.038 % | | 36 |
+| fast | halved | 1e-06 | 5 | wp_ns_c4_20 | 419.37 | −0.005 % | −0.017 % | 43 |
+| fast | reference | 1e-06 | 2 | | | | | 66 |
 
 The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.1 ns of the reference.
 
@@ -142,6 +154,21 @@ The width decks first carried their own copy of tsense_bias, whose 32 rhigh segm
 | cpu_s | 286 / 170 | 287 / 169 | 300 / 164 |
 
 Pairs give the bias copies first and then the source. The runs with the source were made on 2026-12-24 between 07:47 and 08:00 UTC, two decks at a time, while other runs shared the machine. The level count stayed at 3 everywhere. The moves are of the size that halving the step gives at reltol 1e-6 (Time step above), and each is under a tenth of its row's limit.
+
+With both cuts, three short pulses and the source (commit 9e4c9e2), the same bench against the same former one gave:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| largest move of W_p, held input | +0.011 % | +0.014 % | +0.016 % |
+| largest move of W_p, 20 ns input | −0.012 % | +0.019 % | −0.012 % |
+| largest move of a bow (°C) | −0.0018 | +0.0011 | −0.0049 |
+| null_code | 4.7260 / 4.7089 | 1.1679 / 1.1719 | 3.1209 / 3.1041 |
+| short_input_pct | 4.3854 / 4.3804 | 4.9608 / 4.9538 | 3.8812 / 3.8813 |
+| idd_max_na | 242.426 / 242.426 | 203.917 / 203.914 | 316.536 / 316.535 |
+| step_error_c | 0.0729 / 0.0745 | 0.1482 / 0.1487 | 0.1242 / 0.1202 |
+| cpu_s | 286 / 149 | 287 / 158 | 300 / 158 |
+
+These ran on 2026-12-24 from 09:14 to 09:19 UTC, one deck at a time at each corner, beside the convergence runs above. The level count stayed at 3. The bench now takes about half the CPU of the former one.
 
 ## Budget of the rows
 
