@@ -30,7 +30,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 
 - IN gets three 20 ns pulses 2.5 µs apart from 3 µs. The last gives the short-input width, so that it and the held input see the bias in the same state. The supply current of the cell is averaged over the two periods from 5.5 to 10.5 µs.
 - IN is held high from 10.5 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
-- The bench also runs unit a of the comparator's charging deck alone at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
+- The bench also runs the comparator's charge deck (unit a) at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
 
 A cell whose held input does not fire three pulses runs to the deck's bound, which gives 10 widths of 1.5 times the W_p that design/fit.toml expects for the code, corner and temperature (wp0 and beta_w). The fit only sets this bound, so it is read without holding it to the design digest. A deck that reaches its bound with fewer than three rises and less than 10 of its own measured W_p is run once more, up to 15 of them, and a second shortfall fails the bench.
 
@@ -85,7 +85,7 @@ The retry path fired once in these runs, in the first one: at fast, 20 °C and c
 
 ### Deck timing
 
-The width decks are cut to where their figures are settled, at the numerics above. IN gets three short pulses, because the short-input width needs two pulses before it to settle: at slow, 50 °C and code 0 they gave 1161.00, 1184.25 and 1186.12 ns, and a fourth pulse gave 1186.19 ns. ISTARVE of the bias copy has settled to 15 ppm by 1.75 µs, but the NMOS line vn still lies 0.5 % above its final value when the first pulse comes at 3 µs. That pulse brings it to within 130 ppm by the second pulse and to within 1 ppm by the third (tt, 20 °C, code 0). The supply current is averaged over the two periods from the second pulse to the held input, 5.5 to 10.5 µs. The held input ends at its third rise, about 2 W_p after it is raised. The bench's three comparator decks are unit a of the charging deck alone, which ends by autostop once OUT has risen and V_C has passed V_REF.
+The width decks are cut to where their figures are settled, at the numerics above. IN gets three short pulses, because the short-input width needs two pulses before it to settle: at slow, 50 °C and code 0 they gave 1161.00, 1184.25 and 1186.12 ns, and a fourth pulse gave 1186.19 ns. With the bias copy of the former decks, ISTARVE had settled to 15 ppm by 1.75 µs, but the NMOS line vn still lay 0.5 % above its final value when the first pulse comes at 3 µs. That pulse brought it to within 130 ppm by the second pulse and to within 1 ppm by the third (tt, 20 °C, code 0). The supply current is averaged over the two periods from the second pulse to the held input, 5.5 to 10.5 µs. The held input ends at its third rise, about 2 W_p after it is raised. The bench's three comparator decks are the charge deck (unit a), which ends by autostop once OUT has risen and V_C has passed V_REF.
 
 The short pulses and the held input keep their spacing of 2.5 µs, because W_p grows when the chain has had less time to recover from the pulse before. At slow, 50 °C and code 0 the held input gave 1479.8, 1221.4, 1132.8, 1112.8 and 1107.7 ns when it came 1.5, 2.0, 2.5, 3.0 and 4.0 µs after the last short pulse. Both widths are therefore those of a chain that recovers for 2.5 µs less one W_p, as at one pulse per 2.5 µs.
 
