@@ -128,7 +128,7 @@ The cause is not found, and no change to the circuit or the source removed every
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit eab16b9 under `taskset -c 0,1`, on the extracted tsense_core (2026-12-24 between 05:59 and 06:50 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks, and the benches ran at the settings above.
+The tables come from `.ci/run` on a clean clone of commit eab16b9 under `taskset -c 0,1`, on the extracted tsense_core (2026-12-24 between 05:59 and 06:50 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The run on a clean clone of commit aa42caf (09:30 to 10:09 UTC, see CPU time) gave every figure of the core benches again to the digits that signoff prints. The TRIM codes are the model's picks, and the benches ran at the settings above.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
@@ -161,18 +161,23 @@ Over the 30 mismatch samples at tt, error_c runs from 0 to 0.243 °C (sample 22)
 
 ## CPU time
 
-The run above took 50 minutes 27 s on two cores and 5,960 s of CPU. Each bench printed its cpu_s, the bench process and its ngspice runs together:
+`.ci/run` on a clean clone of commit aa42caf under `taskset -c 0,1`, with no other run on the machine, took 38 minutes 43 s and 4,579 s of CPU (2026-12-24 from 09:30 to 10:09 UTC). Each bench printed its cpu_s, the bench process and its ngspice runs together. The last column gives the totals of the former run, on a clean clone of commit eab16b9 (05:59 to 06:50 UTC, 50 minutes 27 s and 5,960 s of CPU):
 
-| bench | runs per corner | tt | slow | fast | all |
-|---|---|---|---|---|---|
-| supply | 1 | 10 | 11 | 9 | 30 |
-| conversion, corners | 7 | 65 | 66 | 76 | 207 |
-| conversion, 30 samples at tt | 3 each | | | | 835 |
-| trim | 24 | 228 | 261 | 244 | 733 |
-| startup | 8, two of them 1 ms ramps | 550 | 426 | 940 | 1,916 |
-| pulse | 24 width decks and 3 charge decks | 379 | 371 | 348 | 1,098 |
-| comparator | 6 | 125 | 161 | 136 | 422 |
-| bias | 3 | 30 | 25 | 30 | 85 |
+| bench | runs per corner | tt | slow | fast | all, aa42caf | all, eab16b9 |
+|---|---|---|---|---|---|---|
+| supply | 1 | 9 | 11 | 10 | 29 | 30 |
+| conversion, corners | 7 | 59 | 66 | 75 | 200 | 207 |
+| conversion, 30 samples at tt | 3 each | | | | 850 | 835 |
+| trim | 24 | 243 | 283 | 240 | 766 | 733 |
+| startup | 8, two of them 1 ms ramps | 461 | 326 | 734 | 1,520 | 1,916 |
+| pulse | 24 width decks, 3 starving decks and 3 charge decks | 140 | 144 | 147 | 431 | 1,098 |
+| comparator | 3 units at 3 temperatures and a period deck | 76 | 83 | 65 | 223 | 422 |
+| bias | 3 | 20 | 20 | 20 | 60 | 85 |
 
-The benches take 5,325 s, and pytest (181 s, beside signoff), extraction and the four faults (269 s of wall time after the benches) the rest. The 1 ms ramps alone cost 140 to 480 s each, because the sensor oscillates through most of the ramp, and at reltol 1e-4 the cost is set by the edges, not by the largest step (a ramp at fast and 50 °C took 574, 386 and 351 s of CPU at 5, 20 and 50 ns). The run therefore misses the 45 minutes that the plan holds CI to, although it ends within the 60 minutes of the rule. No run that a row reads was dropped to shorten it.
+The benches took 4,079 s, against 5,325 s before. pytest took 77 s beside signoff (181 s before), and the faults 222 s of wall time after the benches (269 s before).
 
+Two changes cut the CPU, and neither drops a run that a row reads. The pulse bench's width decks take ISTARVE from a current source at the bias cell's value, which a starving deck reads once per temperature, and they give three short pulses instead of four (pulse note, Deck timing). The comparator bench runs each unit in a deck of its own, which ends at that unit's last edge (comparator note). Their figures moved by under a tenth of each row's limit.
+
+The core benches did not change, yet the start-up bench took 1,520 s against 1,916 s, and the 1 ms ramps 117 to 392 s each against 142 to 476 s. The earlier run shared the machine with other simulations on the other six cores, which slowed each ngspice run by about a fifth; a clean run on all eight cores at commit 6097ac0 (06:52 UTC) had given 4,374 s for the benches. A CPU figure is therefore only comparable with one taken at the same load.
+
+The 1 ms ramps still cost most per run, because the sensor oscillates through most of the ramp, and at reltol 1e-4 the cost is set by the edges, not by the largest step. `python3 -m rimtas convergence ramp --step 40` (07:39 to 07:51 UTC, commit 6097ac0) showed that 40 ns steps do not serve: at tt and 20 °C the ramp finished only at 32 ns and its error moved by 0.308 % against the 20 ns run, over the 0.1 % limit, and at fast and 50 °C it stopped at 40 and 32 ns. At slow it passed and cut the ramps from 115 and 149 s to 77 and 113 s. The ramp at fast and 20 °C took 279 s at 40 ns against 290 s at 20 ns.
