@@ -36,15 +36,13 @@ class Meter:
 
 
 _metered = threading.local()
-_shared = threading.Lock()
 
 
 @contextlib.contextmanager
-def cpu_meter(into=None):
+def cpu_meter():
     """Add up the CPU seconds of the ngspice runs that this thread starts inside the block.
 
-    The sum is also added to the enclosing block of the same thread and to into,
-    a Meter that several threads may share.
+    The sum is also added to the enclosing block of the same thread.
     """
     meter, outer = Meter(), getattr(_metered, "meter", None)
     _metered.meter = meter
@@ -55,10 +53,6 @@ def cpu_meter(into=None):
         if outer is not None:
             outer.seconds += meter.seconds
             outer.runs += meter.runs
-        if into is not None:
-            with _shared:
-                into.seconds += meter.seconds
-                into.runs += meter.runs
 
 
 def execute(folder, name, kit=KIT):

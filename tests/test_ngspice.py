@@ -24,17 +24,17 @@ def test_cpu_meter_counts_each_run(tmp_path):
     assert outer.seconds > 0 and outer.seconds >= inner.seconds
 
 
-def test_cpu_meter_shared_between_threads(tmp_path):
-    total = ngspice.Meter()
-
-    def one(index):
-        with ngspice.cpu_meter(total) as meter:
-            ngspice.run((CASES / "divider.sp").read_text(), tmp_path / f"run{index}")
-        return meter.seconds
+def test_cpu_meter_apart_between_threads(tmp_path):
+    def one(runs):
+        with ngspice.cpu_meter() as meter:
+            for index in range(runs):
+                ngspice.run((CASES / "divider.sp").read_text(), tmp_path / f"runs{runs}_{index}")
+        return meter
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        seconds = list(pool.map(one, range(2)))
-    assert total.runs == 2 and total.seconds == pytest.approx(sum(seconds))
+        meters = list(pool.map(one, (1, 3)))
+    assert [meter.runs for meter in meters] == [1, 3]
+    assert all(meter.seconds > 0 for meter in meters)
 
 
 def test_missing_figure_raises(tmp_path):

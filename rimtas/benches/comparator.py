@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .. import ROOT, RimtasError
 from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, REFERENCE_C
-from .common import Numerics, add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, cpu_seconds, need, publish, setup_for
 
 CELL = "tsense_comparator"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -173,22 +173,19 @@ def run_decks(setup, jobs):
     if not BIAS_NETLIST.is_file():
         raise RimtasError(f"{BIAS_NETLIST} not found (run 'python3 -m rimtas render')")
 
-    cpu = ngspice.Meter()
-
     def one(temp):
         started = time.monotonic()
-        with ngspice.cpu_meter(cpu):
-            edge = run_edge(temp, setup, setup.folder / f"edge_t{temp}")
-            period = operating_period(edge)
-            timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}",
-                                expect=PERIOD_NAMES)
+        edge = run_edge(temp, setup, setup.folder / f"edge_t{temp}")
+        period = operating_period(edge)
+        timed = ngspice.run(deck("period", temp, setup, period), setup.folder / f"period_t{temp}",
+                            expect=PERIOD_NAMES)
         print(f"comparator: {setup.corner} {temp} degC done in {time.monotonic() - started:.0f} s, "
               f"period {period * 1e6:.2f} us", file=sys.stderr)
         return temp, {**edge, **timed}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, BOW_TEMPERATURES))
-    return {**figures(results), "cpu_s": cpu.seconds}
+    return {**figures(results), "cpu_s": cpu_seconds()}
 
 
 def main(argv):

@@ -11,7 +11,7 @@ from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, CODES, bow, null_code
 from ..spec import design_point
 from . import comparator
-from .common import Numerics, add_local_options, need, publish, setup_for
+from .common import Numerics, add_local_options, cpu_seconds, need, publish, setup_for
 
 CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -285,24 +285,20 @@ def run_decks(setup, jobs):
         if not path.is_file():
             raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
     oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
-    cpu = ngspice.Meter()
 
     def starve(temp):
-        with ngspice.cpu_meter(cpu):
-            return temp, starving_current(temp, setup, setup.folder / f"starve_t{temp}")
+        return temp, starving_current(temp, setup, setup.folder / f"starve_t{temp}")
 
     def width(job):
         temp, code = job
         started = time.monotonic()
-        with ngspice.cpu_meter(cpu):
-            measured = run_width_deck(deck(temp, code, setup, starving[temp]), setup.folder / f"t{temp}_c{code}")
+        measured = run_width_deck(deck(temp, code, setup, starving[temp]), setup.folder / f"t{temp}_c{code}")
         print(f"pulse: {setup.corner} {temp} degC code {code} done in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
         return temp, {f"{name}_{code}": value for name, value in measured.items()}
 
     def edge(temp):
-        with ngspice.cpu_meter(cpu):
-            measured = comparator.run_edge(temp, oscillator_setup, setup.folder / f"charge_t{temp}", kind="charge")
+        measured = comparator.run_edge(temp, oscillator_setup, setup.folder / f"charge_t{temp}", kind="charge")
         print(f"pulse: {setup.corner} {temp} degC oscillator point done", file=sys.stderr)
         return temp, oscillator_point(measured)
 
@@ -313,7 +309,7 @@ def run_decks(setup, jobs):
         for temp, measured in pool.map(width, [(temp, code) for temp in BOW_TEMPERATURES for code in CODES]):
             results[temp].update(measured)
         oscillators = dict(oscillators)
-    return {**figures(results, oscillators), "cpu_s": cpu.seconds}
+    return {**figures(results, oscillators), "cpu_s": cpu_seconds()}
 
 
 def main(argv):
