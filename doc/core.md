@@ -161,7 +161,7 @@ Over the 30 mismatch samples at tt, error_c runs from 0 to 0.243 °C (sample 22)
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit aa42caf under `taskset -c 0,1`, with no other run on the machine, took 38 minutes 43 s and 4,579 s of CPU (2026-12-24 from 09:30 to 10:09 UTC). Each bench printed its cpu_s, the bench process and its ngspice runs together. The last column gives the totals of the former run, on a clean clone of commit eab16b9 (05:59 to 06:50 UTC, 50 minutes 27 s and 5,960 s of CPU):
+`.ci/run` on a clean clone of commit aa42caf under `taskset -c 0,1`, with no other run on the machine, took 38 minutes 43 s and 4,579 s of CPU (2026-12-24 from 09:30 to 10:09 UTC). Each bench printed its cpu_s, the bench process and its ngspice runs together, except the pulse and comparator benches, which at that commit counted their ngspice runs alone. The last column gives the totals of the former run, on a clean clone of commit eab16b9 (05:59 to 06:50 UTC, 50 minutes 27 s and 5,960 s of CPU):
 
 | bench | runs per corner | tt | slow | fast | all, aa42caf | all, eab16b9 |
 |---|---|---|---|---|---|---|
