@@ -37,7 +37,7 @@ def verb_plot(args):
 
 def verb_fit(args):
     from .characterise import OUTPUT, RESULTS, characterise, netlist_paths
-    from .fit import fit_all, write_fit
+    from .fit import fit_all, measured_curvature, read_results, write_fit
     from .spec import corners
     known = list(corners())
     unknown = [corner for corner in args.corner or () if corner not in known]
@@ -51,7 +51,12 @@ def verb_fit(args):
     if missing:
         raise RimtasError(f"no characterisation of {', '.join(missing)} in {OUTPUT} "
                           f"(run 'python3 -m rimtas fit --corner {' --corner '.join(missing)}')")
-    print(f"fitted {write_fit(fit_all(results))}")
+    tables = fit_all(results)
+    print(f"fitted {write_fit(tables)}")
+    for corner, table in tables.items():
+        measured = measured_curvature(read_results(results[corner]), str(results[corner]))
+        print(f"{corner}: V_trip2 {table['vtrip2']:.4g} V/K^2 from n kT/q ln(I_REF/I_BIAS), "
+              f"{measured:.4g} V/K^2 through the three trip offsets")
 
 
 def verb_bench(args):

@@ -21,6 +21,12 @@ RESULTS = "results.toml"
 EXTRACT_COMMAND = ("python3 -m rimtas render && python3 -m rimtas draw && "
                    "signoff run signoff/tsense.toml --only pex")
 VC = "vc"                # integration node, whose wiring the core's extraction adds to C
+# bench: (cell, {deck port: (net of the cell, net of tsense_core)})
+CORE_PORTS = {
+    "comparator": ("tsense_comparator", {"vc": ("VC", "vc"), "ibias": ("IBIAS", "ibias"), "iref": ("IREF", "iref"),
+                                         "vref": ("VREF", "vref"), "out": ("OUT", "cmp")}),
+    "pulse": ("tsense_pulse", {"rst": ("RST", "rst"), "istarve": ("ISTARVE", "istarve")}),
+}
 CAP_FREQUENCY = 1e5      # Hz, where the reactance of 0.75 pF is about 2 Mohm
 BENCHES = {"bias": bias, "comparator": comparator, "pulse": pulse}
 
@@ -48,12 +54,36 @@ def netlist_paths(folder=None):
     return paths
 
 
-def wiring_capacitance(netlist, net):
+def wiring_capacitance(netlist, net, read=read_wiring):
     """Sum in F of the extracted wiring capacitors that touch a net of a flat extracted cell."""
-    nets, wiring = read_wiring(netlist)
+    nets, wiring = read(netlist)
     if net not in nets:
         raise RimtasError(f"{netlist}: net {net} not found")
     return 1e-15 * sum(value for pair, value in wiring.items() if net in pair)
+
+
+def core_wiring(core, cells):
+    """{bench: {port: F}}, the wiring that tsense_core hangs on each port net beyond the cell's own.
+
+    Coupling to other nets is counted as if to ground. The vc wiring goes
+    into C of the fit as well, so the charge deck sees the C of the model.
+    """
+    cache = {}
+
+    def read(path):
+        if path not in cache:
+            cache[path] = read_wiring(path)
+        return cache[path]
+
+    loads = {}
+    for bench, (cell, ports) in CORE_PORTS.items():
+        loads[bench] = {}
+        for port, (cell_net, core_net) in ports.items():
+            added = wiring_capacitance(core, core_net, read) - wiring_capacitance(cells[cell], cell_net, read)
+            if added < 0:
+                raise RimtasError(f"{core}: net {core_net} carries less wiring than {cell_net} of {cell} alone")
+            loads[bench][port] = added
+    return loads
 
 
 def corner_header(corner, folder):
@@ -161,10 +191,13 @@ def characterise(corner, netlists, jobs=3, output=OUTPUT):
     header = corner_header(corner, runs)
     jobs = max(1, min(jobs, 3))
 
-    groups = {}
+    core = Path(netlists["tsense_bias"]).parent / "tsense_core.spice"
+    loads = core_wiring(core, {cell: Path(path) for cell, path in netlists.items()})
+    groups = {"wiring": {f"{bench}_{port}_ff": 1e15 * farads
+                         for bench, ports in loads.items() for port, farads in ports.items()}}
     for name, module in BENCHES.items():
         cell = module.CELL
-        setup = Setup(corner, header, Path(netlists[cell]).resolve(), runs / name, "extracted")
+        setup = Setup(corner, header, Path(netlists[cell]).resolve(), runs / name, "extracted", loads.get(name, {}))
         setup.folder.mkdir(parents=True, exist_ok=True)
         begun = time.monotonic()
         say(f"{corner}: {name} bench on {setup.netlist}")
@@ -173,7 +206,6 @@ def characterise(corner, netlists, jobs=3, output=OUTPUT):
 
     begun = time.monotonic()
     groups["devices"] = run_devices(corner, header, Path(netlists["tsense_bias"]), groups["bias"], runs / "devices")
-    core = Path(netlists["tsense_bias"]).parent / "tsense_core.spice"
     groups["devices"]["vc_wiring_pf"] = 1e12 * wiring_capacitance(core, VC)
     say(f"{corner}: device decks done in {time.monotonic() - begun:.0f} s")
 

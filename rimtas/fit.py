@@ -28,8 +28,8 @@ COMMENTS = {
     "i_ptat0": "A at T0", "i_ctat0": "A at T0", "ibias0": "A at T0",
     "k_b1": "1/K", "k_b2": "1/K^2",
     "capacitance": "F, cap_cmim of tsense_core and the extracted wiring on vc",
-    "vtrip0": "V, comparator trip point at T0", "vtrip1": "V/K", "vtrip2": "V/K^2",
-    "wp0": "s, W_p at T0 for codes 0..7",
+    "vtrip0": "V, comparator trip point at T0", "vtrip1": "V/K", "vtrip2": "V/K^2, from n kT/q ln(I_REF/I_BIAS)",
+    "wp0": "s, W_p of a 20 ns input at T0 for codes 0..7",
     "beta_w": "1/K, relative slope of W_p over every code",
     "kappa": "A*s, comparator delay from the trip point times I_BIAS",
     "t_logic": "s, constant rest of the comparator delay plus the latch delay",
@@ -99,7 +99,29 @@ def series(group, name, where, scale):
     return values
 
 
-def fit_corner(results, pair_ratio, where="fit"):
+def trip_offsets(n, ibias, iref, measured, units, where):
+    """V_trip − V_REF at each temperature from the common-gate device against the diode, in V.
+
+    n·kT/q·ln of the current density of a diode unit over that of a
+    common-gate unit, plus one constant, the mean of the measured offsets less
+    the formula. Three offsets of the comparator bench alone would set the
+    curvature of V_trip from their few tens of microvolts of error.
+    """
+    common_gate, diode = units
+    if common_gate <= 0 or diode <= 0:
+        raise RimtasError(f"{where}: the comparator needs common-gate and diode units, not {common_gate} and {diode}")
+    formula = {}
+    for temp in BOW_TEMPERATURES:
+        if not ibias[temp] > 0 or not iref[temp] > 0:
+            raise RimtasError(f"{where}: I_BIAS {ibias[temp]:.3g} A and I_REF {iref[temp]:.3g} A at {temp} degC "
+                              "must both be positive")
+        thermal = BOLTZMANN * (temp + KELVIN) / CHARGE
+        formula[temp] = n * thermal * math.log((iref[temp] / diode) / (ibias[temp] / common_gate))
+    constant = sum(measured[temp] - formula[temp] for temp in BOW_TEMPERATURES) / len(BOW_TEMPERATURES)
+    return {temp: formula[temp] + constant for temp in BOW_TEMPERATURES}
+
+
+def fit_corner(results, pair_ratio, where="fit", units=(1, 2)):
     """One corner's table from the results of characterise; SI units."""
     groups = {}
     for name in ("bias", "comparator", "pulse", "devices"):
@@ -133,14 +155,16 @@ def fit_corner(results, pair_ratio, where="fit"):
             raise RimtasError(f"{where}: no value for {key}")
     table["capacitance"] = 1e-12 * (devices["cap_pf"] + devices["vc_wiring_pf"])
     vref = series(bias, "vref_mv", where, 1e-3)
-    offset = series(comparator, "trip_offset_mv", where, 1e-3)
+    offset = trip_offsets(table["n"], series(bias, "ibias_na", where, 1e-9), series(bias, "iref_na", where, 1e-9),
+                          series(comparator, "trip_offset_mv", where, 1e-3), units, where)
     table["vtrip0"], table["vtrip1"], table["vtrip2"] = quadratic(
         {temp: vref[temp] + offset[temp] for temp in BOW_TEMPERATURES}, f"{where} V_trip")
 
     # PULSE WIDTH
+    # The latch sees a 20 ns input in the core, so W_p is that of the short input.
     widths, slopes = [], []
     for code in CODES:
-        width = series(pulse, f"wp_ns_c{code}", where, 1e-9)
+        width = series(pulse, f"wp_short_ns_c{code}", where, 1e-9)
         if min(width.values()) <= 0:
             raise RimtasError(f"{where}: W_p of code {code} is not positive")
         widths.append(width[REFERENCE_C])
@@ -149,11 +173,15 @@ def fit_corner(results, pair_ratio, where="fit"):
     table["beta_w"] = sum(slopes) / len(slopes)
 
     # COMPARATOR AND LOGIC DELAY
-    # The delay is counted from the trip point, because V_trip and not V_REF is in the charge term.
+    # The delay is counted from the model's trip point, because V_trip and not V_REF is in the charge term,
+    # so the charge time and the delay add up to the charge deck's own time to OUT at each temperature.
     currents = series(comparator, "ibias_na", where, 1e-9)
     if min(currents.values()) <= 0:
         raise RimtasError(f"{where}: the comparator bench has no I_BIAS at every temperature")
-    kappa, constant = inverse_line(currents, series(comparator, "delay_trip_ns", where, 1e-9), f"{where} comparator")
+    delays = series(comparator, "delay_ns", where, 1e-9)
+    charges = series(comparator, "cap_pf", where, 1e-12)
+    from_trip = {temp: delays[temp] - charges[temp] * offset[temp] / currents[temp] for temp in BOW_TEMPERATURES}
+    kappa, constant = inverse_line(currents, from_trip, f"{where} comparator")
     if "latch_delay_ns" not in pulse:
         raise RimtasError(f"{where}: no value for latch_delay_ns")
     table["kappa"] = kappa
@@ -266,10 +294,19 @@ def read_results(path, digest=None):
     return results
 
 
+def measured_curvature(results, where="fit"):
+    """V_trip2 in V/K^2 of a parabola through V_REF plus the comparator bench's three trip offsets."""
+    vref = series(results["bias"], "vref_mv", where, 1e-3)
+    offset = series(results["comparator"], "trip_offset_mv", where, 1e-3)
+    return quadratic({temp: vref[temp] + offset[temp] for temp in BOW_TEMPERATURES}, f"{where} V_trip")[2]
+
+
 def fit_all(results_paths, digest=None):
     """{corner: table} from {corner: path of results.toml}."""
-    pair_ratio = design_point()["tsense_bias"]["pair_ratio"]
+    design = design_point()
+    pair_ratio = design["tsense_bias"]["pair_ratio"]
+    units = (design["tsense_comparator"]["common_gate_units"], design["tsense_comparator"]["diode_units"])
     tables = {}
     for corner, path in results_paths.items():
-        tables[corner] = fit_corner(read_results(path, digest), pair_ratio, f"{path}")
+        tables[corner] = fit_corner(read_results(path, digest), pair_ratio, f"{path}", units)
     return tables

@@ -19,6 +19,9 @@ vdc_{{ n }} vddc_{{ n }} vdd 0
 xdut_{{ n }} vddc_{{ n }} 0 vc_{{ n }} ibias_{{ n }} iref_{{ n }} vref_{{ n }} out_{{ n }} tsense_comparator
 xloadp_{{ n }} load_{{ n }} out_{{ n }} vdd vdd sg13_lv_pmos {{ load_p }}
 xloadn_{{ n }} load_{{ n }} out_{{ n }} 0 0 sg13_lv_nmos {{ load_n }}
+{%- for port, farads in wiring.items() %}
+cwire_{{ port }}_{{ n }} {{ port }}_{{ n }} 0 {{ '%.6g'|format(farads) }}
+{%- endfor %}
 {%- if unit.kind == "forced" %}
 vvc_{{ n }} vc_{{ n }} 0 pwl 0 0 {{ start }} 0 {{ '%.6g'|format(start + forced_span) }} {{ forced_top }}
 {%- else %}

@@ -20,6 +20,9 @@ vtrim{{ bit }} trim{{ bit }} 0 {{ '{vdd}' if (code // 2 ** bit) % 2 else 0 }}
 xdut vddp 0 in istarve_dut trim0 trim1 trim2 rst tsense_pulse
 xswitch vc rst 0 0 sg13_lv_nmos {{ switch }}
 vvc vc 0 0.1
+{%- for node, farads in wiring.items() %}
+cwire_{{ node }} {{ node }} 0 {{ '%.6g'|format(farads) }}
+{%- endfor %}
 
 * The run ends at this rise, the third of the held input, by autostop. It is
 * printed to six digits only, so the figures come from the measures below.

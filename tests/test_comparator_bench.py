@@ -195,6 +195,26 @@ def test_decks_render(tmp_path):
     assert "meas tran idd_p avg i(vdc_p)" in timed
 
 
+def test_decks_load_ports_with_core_wiring(tmp_path):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic",
+                  {"ibias": 7.4e-15, "out": 1.1e-14})
+    for kind, unit in (("charge", "a"), ("forced", "b")):
+        text = comparator.deck(kind, 35, setup)
+        assert f"cwire_ibias_{unit} ibias_{unit} 0 7.4e-15" in text
+        assert f"cwire_out_{unit} out_{unit} 0 1.1e-14" in text
+    assert "cwire_" not in comparator.deck("reference", 35, setup)
+    bare = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic")
+    assert "cwire_" not in comparator.deck("charge", 35, bare)
+
+
+@pytest.mark.parametrize("wiring, message", [({"cmp": 1e-15}, "no port cmp"), ({"out": -1e-15}, "0 to 1 pF"),
+                                             ({"out": "7f"}, "0 to 1 pF"), ({"vc": 2e-12}, "0 to 1 pF")])
+def test_decks_refuse_bad_wiring(tmp_path, wiring, message):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_comparator.spice", tmp_path, "schematic", wiring)
+    with pytest.raises(RimtasError, match=message):
+        comparator.deck("charge", 35, setup)
+
+
 def tran_stop(text):
     return float(re.search(r"(?m)^tran \S+ (\S+) 0 ", text).group(1))
 

@@ -22,14 +22,14 @@ def recorded():
 
 def flat_results():
     """Results of a made-up corner, with every series flat unless a test changes it."""
-    widths = {f"wp_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in CODES for temp in BOW_TEMPERATURES}
+    widths = {f"wp_short_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in CODES for temp in BOW_TEMPERATURES}
     results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75, "vc_wiring_pf": 0.0}}
     for temp in BOW_TEMPERATURES:
         results["bias"].update({f"iptat_na_{temp}": 70.0, f"ictat_na_{temp}": 100.0, f"ibias_na_{temp}": 100.0,
-                                f"vref_mv_{temp}": 250.0})
+                                f"iref_na_{temp}": 200.0, f"vref_mv_{temp}": 250.0})
         current = {20: 80.0, 35: 100.0, 50: 125.0}[temp]
         results["comparator"].update({f"ibias_na_{temp}": current, f"trip_offset_mv_{temp}": 0.0,
-                                      f"delay_trip_ns_{temp}": 1e4 / current + 10})
+                                      f"delay_ns_{temp}": 1e4 / current + 10, f"cap_pf_{temp}": 0.75})
         results["devices"].update({f"dvgs_mv_{temp}": 70.0, f"vgs_m3_mv_{temp}": 175.0, f"r1_kohm_{temp}": 1000.0})
     return results
 
@@ -100,20 +100,80 @@ def test_bias_current_by_hand():
 
 
 def test_trip_point_by_hand():
-    table = fit.fit_corner(with_series(flat_results(), "comparator", "trip_offset_mv", (0.0, -6.0, -11.0)), 8)
-    assert table["vtrip0"] == pytest.approx(0.244)
-    assert table["vtrip1"] == pytest.approx(-11e-3 / 30)
-    # ((0 - 11) / 2 + 6) mV / 225 K^2
-    assert table["vtrip2"] == pytest.approx(0.5e-3 / 225)
+    # One common-gate unit against two diode units at 100 nA of I_REF each: the formula is
+    # zero at 35 degC, so the measured offsets set only the constant.
+    results = with_series(flat_results(), "comparator", "trip_offset_mv", (0.0, -6.0, -11.0))
+    table = fit.fit_corner(results, 8)
+    assert table["vtrip0"] == pytest.approx(0.25 - 17e-3 / 3)
+    assert table["vtrip1"] == pytest.approx(0.0, abs=1e-12)
+    assert table["vtrip2"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_measured_curvature_by_hand():
+    results = with_series(flat_results(), "comparator", "trip_offset_mv", (0.0, -6.0, -11.0))
+    # ((0 - 11) / 2 + 6) mV / 225 K^2, printed beside the fitted V_trip2
+    assert fit.measured_curvature(results) == pytest.approx(0.5e-3 / 225)
+    assert fit.measured_curvature(with_series(results, "comparator", "trip_offset_mv", (-11.0, -6.0, 0.0))) == \
+        pytest.approx(0.5e-3 / 225)
+    del results["comparator"]["trip_offset_mv_35"]
+    with pytest.raises(RimtasError, match="trip_offset_mv_35"):
+        fit.measured_curvature(results)
+
+
+def test_trip_curvature_from_the_current_ratio():
+    results = with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0))
+    results = with_series(results, "comparator", "trip_offset_mv", (1.0, -5.0, -11.0))
+    table = fit.fit_corner(results, 8)
+    # n from 70 mV over 26.555 mV ln 8 is 1.26767.
+    # n kT/q ln(100 nA / I_BIAS): 7.1459 mV at 20 degC (25.262 mV, ln 1.25), 0 at 35 and
+    # -7.8773 mV at 50 degC (27.847 mV, ln 0.8).
+    assert table["n"] == pytest.approx(1.26767, rel=1e-4)
+    assert table["vtrip1"] == pytest.approx((-7.8773e-3 - 7.1459e-3) / 30, rel=1e-3)
+    assert table["vtrip2"] == pytest.approx((7.1459e-3 - 7.8773e-3) / 2 / 225, rel=1e-3)
+    # constant: the mean of (1 - 7.1459), (-5 - 0) and (-11 + 7.8773) mV
+    assert table["vtrip0"] == pytest.approx(0.25 - 4.7562e-3, rel=1e-5)
+
+
+def test_trip_units_follow_the_design():
+    results = with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0))
+    halved = fit.fit_corner(results, 8, units=(1, 2))
+    doubled = fit.fit_corner(results, 8, units=(2, 2))
+    # a fixed ratio of units only moves the constant, which the measured offsets set
+    assert doubled["vtrip0"] == pytest.approx(halved["vtrip0"])
+    assert doubled["vtrip2"] == pytest.approx(halved["vtrip2"])
+    with pytest.raises(RimtasError, match="common-gate and diode units"):
+        fit.fit_corner(results, 8, units=(0, 2))
+
+
+def test_trip_without_reference_current_fails():
+    results = with_series(flat_results(), "bias", "iref_na", (200.0, 0.0, 200.0))
+    with pytest.raises(RimtasError, match="I_REF"):
+        fit.fit_corner(results, 8)
+    results = flat_results()
+    del results["bias"]["iref_na_50"]
+    with pytest.raises(RimtasError, match="iref_na_50"):
+        fit.fit_corner(results, 8)
 
 
 def test_delay_by_hand():
     # kappa of 1e-14 A*s and 10 ns: 210, 110 and 60 ns at 50, 100 and 200 nA
     results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
-    results = with_series(results, "comparator", "delay_trip_ns", (210.0, 110.0, 60.0))
+    results = with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0))
     table = fit.fit_corner(results, 8)
     assert table["kappa"] == pytest.approx(1e-14)
     # 10 ns plus the latch delay of 1.5 ns
+    assert table["t_logic"] == pytest.approx(11.5e-9)
+
+
+def test_delay_counted_from_the_model_trip_point():
+    # A trip point 5 mV under V_REF at every temperature adds 0.75 pF times 5 mV over
+    # I_BIAS to the delay from V_REF: 75, 37.5 and 18.75 ns at 50, 100 and 200 nA.
+    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    results = with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0))
+    results = with_series(results, "comparator", "trip_offset_mv", (-5.0, -5.0, -5.0))
+    table = fit.fit_corner(results, 8)
+    assert table["vtrip0"] == pytest.approx(0.245)
+    assert table["kappa"] == pytest.approx(1e-14 + 0.75e-12 * 5e-3)
     assert table["t_logic"] == pytest.approx(11.5e-9)
 
 
@@ -123,11 +183,18 @@ def test_pulse_slope_by_hand():
         slope = 0.001 if code % 2 else 0.003
         base = 800.0 * 4 / (4 + code)
         for temp in BOW_TEMPERATURES:
-            results["pulse"][f"wp_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
+            results["pulse"][f"wp_short_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
     table = fit.fit_corner(results, 8)
     assert table["beta_w"] == pytest.approx(0.002)
     assert table["wp0"][0] == pytest.approx(800e-9)
     assert table["wp0"][7] == pytest.approx(800e-9 * 4 / 11)
+
+
+def test_held_widths_are_not_fitted():
+    results = flat_results()
+    held = {f"wp_ns_c{code}_{temp}": 1.0 for code in CODES for temp in BOW_TEMPERATURES}
+    results["pulse"].update(held)
+    assert fit.fit_corner(results, 8)["wp0"][0] == pytest.approx(800e-9)
 
 
 def test_slopes_of_loops_by_hand():
@@ -141,17 +208,24 @@ def test_slopes_of_loops_by_hand():
 
 
 
-def test_period_against_pulse_bench_formula():
+def test_period_against_charge_deck():
     table = fit.fit_corner(recorded(), 8)
-    # The pulse bench's period of code 6 at 35 degC from the comparator bench's own figures:
-    # 0.7492 pF times 250.45 mV over 107.94 nA, plus 127.1 ns of delay, 1.3 ns of latch and 416.3 ns of W_p.
-    bench = 0.7492e-12 * 0.25045 / 107.94e-9 + 127.1e-9 + 1.3e-9 + 416.3e-9
-    assert bench == pytest.approx(2.2830e-6, rel=1e-4)
-    current = 107.94e-9
-    wiring = 1e-12 * recorded()["devices"]["vc_wiring_pf"]    # the bench's capacitor has no core wiring
-    model = ((table["capacitance"] - wiring) * table["vtrip0"] / current + table["wp0"][6] + table["kappa"] / current
+    # The charge deck's own time from V_C at 0 to OUT at 35 degC: 0.748938 pF times 250.45 mV
+    # over 107.94 nA, plus 121.81 ns of delay from V_REF, is 1859.5 ns, and the latch adds 1.3 ns.
+    results = recorded()["comparator"]
+    bench = (results["cap_pf_35"] * 1e-12 * results["vref_mv_35"] * 1e-3 / (results["ibias_na_35"] * 1e-9)
+             + results["delay_ns_35"] * 1e-9)
+    assert bench == pytest.approx(1859.5e-9, rel=1e-3)
+    latch = recorded()["pulse"]["latch_delay_ns"] * 1e-9
+    current = results["ibias_na_35"] * 1e-9
+    wiring = 1e-12 * recorded()["devices"]["vc_wiring_pf"]    # the charge deck of this case has no core wiring
+    # V_REF of the bias bench against that of the charge deck, 0.2 mV apart
+    vref = recorded()["bias"]["vref_mv_35"] * 1e-3 - results["vref_mv_35"] * 1e-3
+    model = ((table["capacitance"] - wiring) * (table["vtrip0"] - vref) / current + table["kappa"] / current
              + table["t_logic"])
-    assert model == pytest.approx(bench, rel=5e-3)
+    # the line of kappa misses the delay at 35 degC by under 1 ns
+    assert model == pytest.approx(bench + latch, abs=1.5e-9)
+
 
 # ORDER OF THE TEMPERATURES
 
@@ -172,8 +246,8 @@ def test_order_of_entries_does_not_matter():
 
 def test_delay_falling_and_rising_with_current():
     results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
-    slowing = fit.fit_corner(with_series(results, "comparator", "delay_trip_ns", (210.0, 110.0, 60.0)), 8)
-    speeding = fit.fit_corner(with_series(results, "comparator", "delay_trip_ns", (60.0, 110.0, 210.0)), 8)
+    slowing = fit.fit_corner(with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0)), 8)
+    speeding = fit.fit_corner(with_series(results, "comparator", "delay_ns", (60.0, 110.0, 210.0)), 8)
     assert slowing["kappa"] > 0 > speeding["kappa"]
 
 
@@ -328,6 +402,7 @@ def test_failed_run_keeps_good_results(tmp_path, monkeypatch):
             raise RimtasError("ngspice failed")
 
     monkeypatch.setattr(characterise, "BENCHES", {"bias": Broken})
+    monkeypatch.setattr(characterise, "core_wiring", lambda core, cells: {})
     netlists = {cell: tmp_path / f"{cell}.spice" for cell in characterise.CELLS}
     with pytest.raises(RimtasError, match="ngspice failed"):
         characterise.characterise("tt", netlists, output=tmp_path)
@@ -384,6 +459,38 @@ def test_vc_wiring_of_a_missing_net_file_or_value_fails(tmp_path):
     garbled.write_text((CASES / "core_wiring.spice").read_text().replace("2.5e-15", "x2.5f"))
     with pytest.raises(RimtasError, match="cannot read the wiring capacitor"):
         characterise.wiring_capacitance(garbled, "vc")
+
+
+PORT_WIRING = CASES / "port_wiring"
+
+
+def port_cells(folder=PORT_WIRING):
+    return {cell: folder / f"{cell}.spice" for cell in ("tsense_comparator", "tsense_pulse")}
+
+
+def test_port_wiring_against_hand_sums():
+    loads = characterise.core_wiring(PORT_WIRING / "tsense_core.spice", port_cells())
+    femto = {bench: {port: farads * 1e15 for port, farads in ports.items()} for bench, ports in loads.items()}
+    # the core's wiring on each net less the cell's own on its port; 1 fF of ibias couples to rst
+    assert femto["comparator"] == pytest.approx({"vc": 29.5, "ibias": 7.0, "iref": 15.0, "vref": 17.0, "out": 10.5})
+    # cmp is the pulse generator's IN, which its width deck drives from a source, so only RST and ISTARVE load it
+    assert femto["pulse"] == pytest.approx({"rst": 36.0, "istarve": 13.0})
+
+
+def test_port_wiring_of_a_cell_above_the_core_fails(tmp_path):
+    cells = port_cells()
+    heavy = tmp_path / "tsense_pulse.spice"
+    heavy.write_text(cells["tsense_pulse"].read_text().replace("Cw2 RST VSS 15f", "Cw2 RST VSS 52f"))
+    cells["tsense_pulse"] = heavy
+    with pytest.raises(RimtasError, match="net rst carries less wiring than RST of tsense_pulse"):
+        characterise.core_wiring(PORT_WIRING / "tsense_core.spice", cells)
+
+
+def test_port_wiring_of_a_missing_net_fails(tmp_path):
+    core = tmp_path / "tsense_core.spice"
+    core.write_text((PORT_WIRING / "tsense_core.spice").read_text().replace("Cw5 cmp VSS 12f\n", ""))
+    with pytest.raises(RimtasError, match="net cmp not found"):
+        characterise.core_wiring(core, port_cells())
 
 
 def test_capacitance_adds_the_vc_wiring():

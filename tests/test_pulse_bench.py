@@ -389,6 +389,16 @@ def local_setup(folder):
     return Setup("tt", folder / "header.spice", folder / "tsense_pulse.spice", folder, "schematic")
 
 
+def test_deck_loads_rst_and_istarve_with_core_wiring(tmp_path):
+    setup = Setup("tt", tmp_path / "header.spice", tmp_path / "tsense_pulse.spice", tmp_path, "schematic",
+                  {"rst": 3.84e-14, "istarve": 1.34e-14})
+    text = pulse.deck(35, 4, setup, ISTARVE)
+    assert "cwire_rst rst 0 3.84e-14" in text and "cwire_istarve_dut istarve_dut 0 1.34e-14" in text
+    assert "cwire_" not in pulse.deck(35, 4, local_setup(tmp_path), ISTARVE)
+    with pytest.raises(RimtasError, match="no port cmp"):
+        pulse.deck(35, 4, Setup("tt", tmp_path / "h", tmp_path / "n", tmp_path, "schematic", {"cmp": 1e-15}), ISTARVE)
+
+
 @pytest.mark.parametrize("code", [-1, 8])
 def test_deck_code_outside_range_raises(tmp_path, code):
     with pytest.raises(RimtasError, match=f"TRIM code {code} is outside 0 to 7"):

@@ -2,7 +2,7 @@ import datetime
 import os
 import resource
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import ROOT, RimtasError
@@ -36,6 +36,7 @@ class Setup:
     netlist: Path
     folder: Path
     kind: str
+    wiring: dict = field(default_factory=dict)  # F to ground at a cell port, by port name; the characterisation sets it
 
 
 def signoff_setup():
@@ -122,6 +123,18 @@ def need(values, names, where):
     if missing:
         raise RimtasError(f"{where}: no value for {', '.join(missing)}")
     return [values[name] for name in names]
+
+
+def port_wiring(setup, ports, where):
+    """The setup's wiring capacitors in F, each at a port of ports and of 0 to 1 pF."""
+    wiring = getattr(setup, "wiring", None) or {}
+    unknown = sorted(set(wiring) - set(ports))
+    if unknown:
+        raise RimtasError(f"{where}: no port {', '.join(unknown)} to load (ports: {', '.join(ports)})")
+    for port, farads in wiring.items():
+        if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not 0 <= farads < 1e-12:
+            raise RimtasError(f"{where}: wiring on {port} must be 0 to 1 pF, not {farads!r}")
+    return dict(wiring)
 
 
 def cpu_seconds():

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .. import ROOT, RimtasError
 from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, REFERENCE_C
-from .common import Numerics, add_local_options, cpu_seconds, need, publish, setup_for
+from .common import Numerics, add_local_options, cpu_seconds, need, port_wiring, publish, setup_for
 
 CELL = "tsense_comparator"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -52,6 +52,9 @@ class Unit:
     title: str
 
 
+WIRED_PORTS = ("vc", "ibias", "iref", "vref", "out")
+
+
 def deck(kind, temp, setup, period=None, numerics=NUMERICS):
     if kind in UNITS:
         units = [Unit(*unit) for unit in UNITS[kind]]
@@ -68,7 +71,8 @@ def deck(kind, temp, setup, period=None, numerics=NUMERICS):
                           netlist=setup.netlist, bias_netlist=BIAS_NETLIST, units=units, ramp=RAMP, start=start,
                           settle_span=SETTLE_SPAN, forced_span=FORCED_SPAN, forced_top=FORCED_TOP, knee=KNEE,
                           cap_side=CAP_SIDE, slope_from=SLOPE_FROM, slope_to=SLOPE_TO, reset_width=RESET_WIDTH, period=period, diode=DIODE,
-                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop)
+                          ibias_voltage=IBIAS_VOLTAGE, load_p=LOAD_P, load_n=LOAD_N, numerics=numerics, stop=stop,
+                          wiring=port_wiring(setup, WIRED_PORTS, "comparator"))
 
 
 def run_edge(temp, setup, folder, numerics=NUMERICS, kind="edge"):

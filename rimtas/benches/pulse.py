@@ -11,7 +11,7 @@ from .. import ngspice
 from ..curvature import BOW_TEMPERATURES, CODES, bow, null_code
 from ..spec import design_point
 from . import comparator
-from .common import Numerics, add_local_options, cpu_seconds, need, publish, setup_for
+from .common import Numerics, add_local_options, cpu_seconds, need, port_wiring, publish, setup_for
 
 CELL = "tsense_pulse"
 BIAS_NETLIST = ROOT / "build" / "spice" / "tsense_bias.spice"
@@ -163,6 +163,9 @@ def stop_time(corner, temp, code, fit=None):
     return HELD + LEVEL_SPAN * BOUND_SHARE * expected_width(corner, temp, code, fit)
 
 
+WIRED_NODES = {"rst": "rst", "istarve": "istarve_dut"}  # port of the cell, node of the width deck
+
+
 def deck(temp, code, setup, istarve, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
@@ -171,7 +174,9 @@ def deck(temp, code, setup, istarve, numerics=NUMERICS):
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
                           netlist=setup.netlist, istarve=istarve, ramp=RAMP,
                           stop=stop_time(setup.corner, temp, code),
-                          pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, switch=SWITCH, numerics=numerics)
+                          pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, switch=SWITCH, numerics=numerics,
+                          wiring={WIRED_NODES[port]: farads
+                                  for port, farads in port_wiring(setup, tuple(WIRED_NODES), "pulse").items()})
 
 
 def starve_deck(temp, setup, numerics=NUMERICS):
@@ -284,7 +289,7 @@ def run_decks(setup, jobs):
     for path in (BIAS_NETLIST, COMPARATOR_NETLIST):
         if not path.is_file():
             raise RimtasError(f"{path} not found (run 'python3 -m rimtas render')")
-    oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST)
+    oscillator_setup = replace(setup, netlist=COMPARATOR_NETLIST, wiring={})
 
     def starve(temp):
         return temp, starving_current(temp, setup, setup.folder / f"starve_t{temp}")
