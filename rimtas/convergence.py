@@ -7,10 +7,13 @@ import time
 from dataclasses import dataclass, field, replace
 from typing import Callable
 
+import numpy
+
 from . import ROOT, RimtasError, ngspice
 from .benches import comparator, pulse
-from .benches.common import Numerics, Setup, pick_netlist, write_header
-from .curvature import BOW_TEMPERATURES
+from .benches.common import Numerics, Setup, need, pick_netlist, write_header
+from .curvature import BENCH_TEMPERATURES, BOW_TEMPERATURES, REFERENCE_C
+from .fit import quadratic
 from .spec import corners
 
 OUTPUT = ROOT / "build" / "convergence"
@@ -25,7 +28,7 @@ class Study:
     name: str
     cell: str
     numerics: Numerics   # the bench's own setting
-    tolerance: float     # largest difference from the reference, as a share of it
+    tolerance: float     # largest difference from the reference, as a share of it or in the unit
     cases: tuple
     names: tuple         # figures that every run of the study must give
     unit: str
@@ -33,6 +36,8 @@ class Study:
     label: Callable      # case -> name of its run folder
     about: Callable      # case -> words for the progress lines
     needs: tuple = ()    # files the decks include besides the cell
+    absolute: bool = False  # tolerance in the unit, for the bench and the halved step alike
+    analysis: Callable = None  # {role: figures} -> text added to the report
 
 
 # PULSE BENCH
@@ -71,7 +76,80 @@ COMPARATOR = Study(
     unit="ns", run=comparator_run, label=lambda temp: f"t{temp}", about=lambda temp: f"{temp} degC",
     needs=(comparator.BIAS_NETLIST,))
 
-STUDIES = {study.name: study for study in (PULSE, COMPARATOR)}
+
+# TRIP POINT
+
+def trip_run(setup, numerics, temp, folder, notes):
+    where = f"forced deck {temp} degC"
+    measured = comparator.run_edge(temp, setup, folder, numerics, kind="forced")
+    vref, ibias, trip = need(measured, ("vref_b", "ibias_b", "trip_b"), where)
+    if not ibias > 0:
+        raise RimtasError(f"{where}: I_BIAS is {ibias:.3g} A, the bias cell has not started")
+    return {f"trip_offset_mv_{temp}": (trip - vref) * 1e3, f"vtrip_mv_{temp}": trip * 1e3}
+
+
+@dataclass(frozen=True)
+class Parabola:
+    value: float         # at REFERENCE_C
+    slope: float         # per K
+    bend: float          # per K^2
+    bend_error: float = None  # standard error of bend from the residuals
+    rms: float = None    # of the residuals
+
+
+def least_squares(values):
+    """Parabola about REFERENCE_C through {temp: value} by least squares, at four temperatures or more."""
+    temps = sorted(values)
+    if len(temps) < 4:
+        raise RimtasError(f"a least-squares parabola needs four temperatures or more, not {len(temps)}")
+    offsets = numpy.array(temps, dtype=float) - REFERENCE_C
+    basis = numpy.column_stack([numpy.ones_like(offsets), offsets, offsets ** 2])
+    measured = numpy.array([values[temp] for temp in temps], dtype=float)
+    coefficients = numpy.linalg.lstsq(basis, measured, rcond=None)[0]
+    residuals = measured - basis @ coefficients
+    spread = float(residuals @ residuals)
+    covariance = numpy.linalg.inv(basis.T @ basis) * spread / (len(temps) - 3)
+    value, slope, bend = (float(coefficient) for coefficient in coefficients)
+    return Parabola(value, slope, bend, math.sqrt(covariance[2, 2]), math.sqrt(spread / len(temps)))
+
+
+TRIP_QUANTITIES = (("V_trip", "vtrip_mv"), ("trip offset", "trip_offset_mv"))
+
+
+def trip_fits(figures):
+    lines = [f"Parabolas V0 + V1·ΔT + V2·ΔT² about {REFERENCE_C} degC, by least squares over "
+             f"{', '.join(map(str, BENCH_TEMPERATURES))} degC and through "
+             f"{', '.join(map(str, BOW_TEMPERATURES))} degC alone (rimtas.fit.quadratic). "
+             "The standard error of V2 and the rms residual are those of the least-squares fit.", "",
+             "| setting | quantity | fit | V0 (V) | V1 (V/K) | V2 (V/K²) | standard error of V2 (V/K²) "
+             "| rms residual (µV) |", "|---|---|---|---|---|---|---|---|"]
+    for role in ("bench", "reference"):
+        for quantity, prefix in TRIP_QUANTITIES:
+            values = {temp: figures.get(role, {}).get(f"{prefix}_{temp}") for temp in BENCH_TEMPERATURES}
+            missing = [str(temp) for temp, value in values.items() if not usable(value)]
+            if missing:
+                lines.append(f"| {role} | {quantity} | none | no usable value at {', '.join(missing)} degC "
+                             "| | | | |")
+                continue
+            volts = {temp: value * 1e-3 for temp, value in values.items()}
+            fits = ((f"{len(volts)} points", least_squares(volts)),
+                    (f"{len(BOW_TEMPERATURES)} points", Parabola(*quadratic(volts, f"{role} {quantity}"))))
+            for name, fit in fits:
+                error = "" if fit.bend_error is None else f"{fit.bend_error:.3e}"
+                rms = "" if fit.rms is None else f"{fit.rms * 1e6:.1f}"
+                lines.append(f"| {role} | {quantity} | {name} | {fit.value:.6f} | {fit.slope:.4e} | {fit.bend:.3e} "
+                             f"| {error} | {rms} |")
+    return "\n".join(lines) + "\n"
+
+
+TRIP = Study(
+    name="trip", cell=comparator.CELL, numerics=comparator.NUMERICS, tolerance=0.05, absolute=True,
+    cases=BENCH_TEMPERATURES,
+    names=tuple(f"{prefix}_{temp}" for _, prefix in reversed(TRIP_QUANTITIES) for temp in BENCH_TEMPERATURES),
+    unit="mV", run=trip_run, label=lambda temp: f"t{temp}", about=lambda temp: f"{temp} degC",
+    needs=(comparator.BIAS_NETLIST,), analysis=trip_fits)
+
+STUDIES = {study.name: study for study in (PULSE, COMPARATOR, TRIP)}
 
 
 # PASS AND FAIL
@@ -83,20 +161,22 @@ def usable(value):
 @dataclass
 class Judgement:
     problems: list = field(default_factory=list)
-    against_reference: dict = field(default_factory=dict)  # role -> {figure: share of the reference}
-    moved: dict = field(default_factory=dict)              # figure -> halved minus bench, as a share of the reference
+    against_reference: dict = field(default_factory=dict)  # role -> {figure: difference from the reference}
+    moved: dict = field(default_factory=dict)              # figure -> halved minus bench
 
     @property
     def passed(self):
         return not self.problems
 
 
-def judge(figures, names, tolerance):
+def judge(figures, names, tolerance, unit=None):
     """figures: {role: {figure: value}} of the bench, halved and reference rows.
 
     The bench row must lie within tolerance of the reference, and the halved row
-    must move each figure by under HALVED_SHARE of that limit. A figure that is
-    missing or not a finite number, in any row, fails.
+    must move each figure by under HALVED_SHARE of that limit. With a unit, the
+    differences are kept in it, and tolerance is an absolute limit in that unit for
+    the bench and the halved row alike. A figure that is missing or not a finite
+    number, in any row, fails.
     """
     result = Judgement(against_reference={role: {} for role in ROLES})
     bench, halved, reference = (figures.get(role, {}) for role in ROLES)
@@ -104,31 +184,42 @@ def judge(figures, names, tolerance):
         result.problems.append("the study names no figure")
     for name in names:
         base = reference.get(name)
-        if not usable(base) or base == 0:
+        if not usable(base) or (base == 0 and unit is None):
             result.problems.append(f"reference: no usable {name} ({base!r})")
             continue
+        scale = abs(base) if unit is None else 1.0
         for role in ROLES[:2]:
             value = figures.get(role, {}).get(name)
             if not usable(value):
                 result.problems.append(f"{role}: no usable {name} ({value!r})")
                 continue
-            result.against_reference[role][name] = (value - base) / abs(base)
+            result.against_reference[role][name] = (value - base) / scale
         result.against_reference["reference"][name] = 0.0
         if usable(bench.get(name)) and usable(halved.get(name)):
-            result.moved[name] = (halved[name] - bench[name]) / abs(base)
+            result.moved[name] = (halved[name] - bench[name]) / scale
 
-    past = {name: share for name, share in result.against_reference["bench"].items() if abs(share) > tolerance}
+    past = {name: difference for name, difference in result.against_reference["bench"].items()
+            if abs(difference) > tolerance}
     if past:
-        name, share = worst(past)
+        name, difference = worst(past)
         result.problems.append(f"bench: {len(past)} of {len(names)} figures off the reference by more than "
-                               f"{tolerance * 100:g} %, worst {name} at {share * 100:+.3f} %")
-    limit = tolerance * HALVED_SHARE
-    unsettled = {name: share for name, share in result.moved.items() if not abs(share) < limit}
+                               f"{amount(tolerance, unit)}, worst {name} at {difference_text(difference, unit)}")
+    limit = halved_limit(tolerance, unit)
+    unsettled = {name: difference for name, difference in result.moved.items() if not abs(difference) < limit}
     if unsettled:
-        name, share = worst(unsettled)
-        result.problems.append(f"halved: {len(unsettled)} of {len(names)} figures move {limit * 100:g} % or more, "
-                               f"worst {name} by {share * 100:+.3f} %")
+        name, difference = worst(unsettled)
+        result.problems.append(f"halved: {len(unsettled)} of {len(names)} figures move {amount(limit, unit)} "
+                               f"or more, worst {name} by {difference_text(difference, unit)}")
     return result
+
+
+def halved_limit(tolerance, unit=None):
+    return tolerance * HALVED_SHARE if unit is None else tolerance
+
+
+def study_unit(study):
+    """The unit that judge() takes for the study, None where its tolerance is a share."""
+    return study.unit if study.absolute else None
 
 
 def worst(shares):
@@ -152,8 +243,14 @@ class Row:
     errors: list = field(default_factory=list)
 
 
-def percent(share):
-    return "" if share is None else f"{share * 100:+.3f} %"
+def amount(limit, unit=None):
+    return f"{limit * 100:g} %" if unit is None else f"{limit:g} {unit}"
+
+
+def difference_text(difference, unit=None):
+    if difference is None:
+        return ""
+    return f"{difference * 100:+.3f} %" if unit is None else f"{difference:+.4f} {unit}"
 
 
 def value_text(value):
@@ -161,6 +258,7 @@ def value_text(value):
 
 
 def table(study, rows, judgement):
+    unit = study_unit(study)
     lines = ["| setting | integration | reltol | largest step (ns) | figure | value "
              f"({study.unit}) | against reference | against bench | CPU (s) | runs |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -173,7 +271,7 @@ def table(study, rows, judgement):
         difference = judgement.against_reference[row.role].get(name) if name else None
         shown = value_text(row.figures.get(name)) if name else "missing"
         lines.append(f"| {row.role} | {row.numerics.method} | {row.numerics.reltol:.0e} | {row.numerics.step * 1e9:g} "
-                     f"| {name or ''} | {shown} | {percent(difference)} | {percent(moved)} "
+                     f"| {name or ''} | {shown} | {difference_text(difference, unit)} | {difference_text(moved, unit)} "
                      f"| {row.seconds:.0f} | {row.runs} |")
     lines += ["", f"| figure ({study.unit}) | reference | bench | halved | bench against reference "
               "| halved against bench |", "|---|---|---|---|---|---|"]
@@ -181,8 +279,8 @@ def table(study, rows, judgement):
     for name in study.names:
         lines.append(f"| {name} | {value_text(by_role['reference'].get(name))} "
                      f"| {value_text(by_role['bench'].get(name))} | {value_text(by_role['halved'].get(name))} "
-                     f"| {percent(judgement.against_reference['bench'].get(name))} "
-                     f"| {percent(judgement.moved.get(name))} |")
+                     f"| {difference_text(judgement.against_reference['bench'].get(name), unit)} "
+                     f"| {difference_text(judgement.moved.get(name), unit)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -206,14 +304,17 @@ def revision():
 def report(study, corner, rows, judgement, command, netlist, stamp, commit):
     retries = [f"{row.role} {note}" for row in rows for note in row.notes]
     failures = [f"{row.role}: {error}" for row in rows for error in row.errors]
+    unit = study_unit(study)
     text = [f"Study {study.name} at {corner}: `{command}` on {netlist}, run {stamp} at {commit}.", "",
             table(study, rows, judgement),
-            f"Limits: the bench setting within {study.tolerance * 100:g} % of the reference "
+            f"Limits: the bench setting within {amount(study.tolerance, unit)} of the reference "
             f"({REFERENCE.label()}), and the halved step moving each figure by under "
-            f"{study.tolerance * HALVED_SHARE * 100:g} % of it.", "",
+            f"{amount(halved_limit(study.tolerance, unit), unit)}{' of it' if unit is None else ''}.", "",
             "Reruns of the bench's own retry path: " + ("; ".join(retries) if retries else "none") + ".", ""]
     if failures:
         text += ["Failed runs: " + "; ".join(failures) + ".", ""]
+    if study.analysis:
+        text.append(study.analysis({row.role: row.figures for row in rows}))
     text.append(verdict(study, corner, judgement))
     return "\n".join(text) + "\n"
 
@@ -281,7 +382,8 @@ def run_study(study, names, netlist_args, jobs=JOBS, numerics=None, command=None
     results = {}
     for corner in names:
         corner_rows = [rows[corner, role] for role in ROLES]
-        judgement = judge({row.role: row.figures for row in corner_rows}, study.names, study.tolerance)
+        judgement = judge({row.role: row.figures for row in corner_rows}, study.names, study.tolerance,
+                          study_unit(study))
         judgement.problems += [f"failed run, {row.role} {error}" for row in corner_rows for error in row.errors]
         netlist = setups[corner].netlist
         shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist

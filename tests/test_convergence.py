@@ -11,7 +11,8 @@ from rimtas.benches import comparator, pulse
 from rimtas.benches.common import Numerics, Setup
 
 BASE = 100.0
-STUDIES = sorted(convergence.STUDIES.values(), key=lambda study: study.name)
+SHARE_STUDIES = sorted((study for study in convergence.STUDIES.values() if not study.absolute),
+                       key=lambda study: study.name)
 
 
 def rows(bench=BASE, halved=None, reference=BASE, name="figure"):
@@ -25,14 +26,14 @@ def judge(figures, tolerance, names=("figure",)):
 
 # BENCH AGAINST THE REFERENCE
 
-@pytest.mark.parametrize("study", STUDIES, ids=lambda study: study.name)
+@pytest.mark.parametrize("study", SHARE_STUDIES, ids=lambda study: study.name)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bench_just_inside_passes(study, sign):
     value = BASE * (1 + sign * study.tolerance * 0.999)
     assert judge(rows(bench=value), study.tolerance).passed
 
 
-@pytest.mark.parametrize("study", STUDIES, ids=lambda study: study.name)
+@pytest.mark.parametrize("study", SHARE_STUDIES, ids=lambda study: study.name)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bench_just_past_fails(study, sign):
     value = BASE * (1 + sign * study.tolerance * 1.001)
@@ -50,7 +51,7 @@ def test_negative_reference_is_measured_by_its_size():
 
 # HALVED STEP AGAINST THE BENCH
 
-@pytest.mark.parametrize("study", STUDIES, ids=lambda study: study.name)
+@pytest.mark.parametrize("study", SHARE_STUDIES, ids=lambda study: study.name)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halved_just_inside_passes(study, sign):
     limit = study.tolerance * convergence.HALVED_SHARE
@@ -58,7 +59,7 @@ def test_halved_just_inside_passes(study, sign):
     assert judge(rows(halved=halved), study.tolerance).passed
 
 
-@pytest.mark.parametrize("study", STUDIES, ids=lambda study: study.name)
+@pytest.mark.parametrize("study", SHARE_STUDIES, ids=lambda study: study.name)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halved_just_past_fails(study, sign):
     limit = study.tolerance * convergence.HALVED_SHARE
@@ -127,6 +128,84 @@ def test_zero_reference_fails():
 
 def test_no_figure_named_fails():
     assert not judge(rows(), 0.005, names=()).passed
+
+
+# ABSOLUTE TOLERANCE
+
+TRIP = convergence.TRIP
+TRIP_BASE = 245.0  # mV
+
+
+def judge_trip(figures, names=("figure",)):
+    return convergence.judge(figures, names, TRIP.tolerance, convergence.study_unit(TRIP))
+
+
+def test_trip_study_is_held_to_50_uv():
+    assert TRIP.absolute and TRIP.unit == "mV" and TRIP.tolerance == 0.05
+    assert convergence.halved_limit(TRIP.tolerance, "mV") == 0.05
+    assert convergence.settings(TRIP)["reference"] == Numerics("gear", 1e-6, 2e-9)
+    assert [convergence.study_unit(study) for study in SHARE_STUDIES] == [None, None]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trip_bench_just_inside_passes(sign):
+    assert judge_trip(rows(bench=TRIP_BASE + sign * 0.04995, reference=TRIP_BASE)).passed
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trip_bench_just_past_fails(sign):
+    result = judge_trip(rows(bench=TRIP_BASE + sign * 0.05005, reference=TRIP_BASE))
+    assert not result.passed and len(result.problems) == 1
+    assert result.problems[0].startswith("bench: 1 of 1 figures off the reference by more than 0.05 mV, "
+                                         f"worst figure at {'+' if sign > 0 else '-'}0.050")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trip_halved_just_inside_passes(sign):
+    assert judge_trip(rows(bench=TRIP_BASE, halved=TRIP_BASE + sign * 0.04995, reference=TRIP_BASE)).passed
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trip_halved_just_past_fails(sign):
+    result = judge_trip(rows(bench=TRIP_BASE, halved=TRIP_BASE + sign * 0.05005, reference=TRIP_BASE))
+    assert not result.passed and len(result.problems) == 1
+    assert result.problems[0].startswith("halved: 1 of 1 figures move 0.05 mV or more, worst figure by "
+                                         f"{'+' if sign > 0 else '-'}0.050")
+
+
+def test_trip_limit_does_not_scale_with_the_value():
+    # 40 uV is 16 % of a 0.25 mV offset and still inside, and a zero offset is a usable reference
+    assert judge_trip(rows(bench=0.29, halved=0.33, reference=0.25)).passed
+    assert judge_trip(rows(bench=0.04, halved=0.0, reference=0.0)).passed
+    assert not judge_trip(rows(bench=0.06, reference=0.0)).passed
+
+
+@pytest.mark.parametrize("role", ["bench", "halved"])
+@pytest.mark.parametrize("first, second", [(0.06, -0.07), (-0.07, 0.06), (0.07, -0.06), (-0.06, 0.07)])
+def test_trip_worst_takes_the_largest_size(role, first, second):
+    figures = {row: {"a": TRIP_BASE, "b": TRIP_BASE} for row in convergence.ROLES}
+    # a bench row that is off carries the halved row with it, so that only one rule fails
+    for row in (["bench", "halved"] if role == "bench" else ["halved"]):
+        figures[row]["a"] += first
+        figures[row]["b"] += second
+    result = judge_trip(figures, names=("a", "b"))
+    larger = "a" if abs(first) > abs(second) else "b"
+    assert not result.passed and len(result.problems) == 1
+    assert result.problems[0].startswith(f"{role}: 2 of 2 figures")
+    assert f"worst {larger} " in result.problems[0]
+    assert f"{max(first, second, key=abs):+.4f} mV" in result.problems[0]
+
+
+@pytest.mark.parametrize("role", convergence.ROLES)
+@pytest.mark.parametrize("garbled", [None, math.nan, math.inf, "245.0", True])
+def test_trip_missing_or_garbled_figure_fails(role, garbled):
+    figures = rows(reference=TRIP_BASE, bench=TRIP_BASE)
+    if garbled is None:
+        del figures[role]["figure"]
+    else:
+        figures[role]["figure"] = garbled
+    result = judge_trip(figures)
+    assert not result.passed and result.problems[0].startswith(f"{role}: no usable figure")
 
 
 # RUNNING A STUDY WITHOUT NGSPICE
@@ -331,3 +410,115 @@ def test_comparator_run_renders_setting_and_reads_delay(tmp_path, monkeypatch):
 def test_every_pulse_case_gives_its_figures():
     names = {f"{kind}_c{code}_{temp}" for temp, code in convergence.PULSE.cases for kind in ("wp_ns", "wp_short_ns")}
     assert set(convergence.PULSE.names) == names and len(names) == 12
+
+
+# TRIP POINT STUDY
+
+def curve(value, slope, bend, bump=0.0):
+    """{temp: value} on a parabola about 35 degC, with bump added at 35 degC alone."""
+    return {temp: value + slope * (temp - 35) + bend * (temp - 35) ** 2 + (bump if temp == 35 else 0.0)
+            for temp in convergence.BENCH_TEMPERATURES}
+
+
+def test_least_squares_through_an_exact_parabola():
+    fit = convergence.least_squares(curve(0.245, -3.8e-4, 1.2e-5))
+    assert (fit.value, fit.slope, fit.bend) == pytest.approx((0.245, -3.8e-4, 1.2e-5), rel=1e-9)
+    assert fit.bend_error == pytest.approx(0, abs=1e-15) and fit.rms == pytest.approx(0, abs=1e-12)
+
+
+def test_least_squares_by_hand():
+    # 30 uV added at 35 degC alone. Over -15..15 K in steps of 5 the squares of dT sum to 700
+    # with a spread of 52500 K^4 about their mean of 100, so the fit takes d/3 into V0 and
+    # -d/525 into V2, leaves residuals summing to 2d^2/3, and V2 has a standard error of
+    # sqrt((2d^2/3) / 4 / 52500).
+    bump = 30e-6
+    fit = convergence.least_squares(curve(0.245, -3.8e-4, 1.2e-5, bump))
+    assert fit.value == pytest.approx(0.245 + bump / 3, rel=1e-12)
+    assert fit.slope == pytest.approx(-3.8e-4, rel=1e-9)
+    assert fit.bend == pytest.approx(1.2e-5 - bump / 525, rel=1e-9)
+    assert fit.bend_error == pytest.approx(bump / math.sqrt(315000), rel=1e-9)
+    assert fit.rms == pytest.approx(bump * math.sqrt(2 / 21), rel=1e-9)
+
+
+def test_least_squares_needs_four_temperatures():
+    with pytest.raises(RimtasError, match="four temperatures or more"):
+        convergence.least_squares({20: 0.25, 35: 0.245, 50: 0.24})
+
+
+def trip_figures(trip, vref):
+    return {f"vtrip_mv_{temp}": trip[temp] * 1e3 for temp in trip} | \
+        {f"trip_offset_mv_{temp}": (trip[temp] - vref[temp]) * 1e3 for temp in trip}
+
+
+def fake_trip_study(figures_of):
+    def run(setup, numerics, temp, folder, notes):
+        figures = figures_of[numerics]
+        return {name: value for name, value in figures.items() if name.endswith(f"_{temp}")}
+
+    return replace(TRIP, run=run, needs=())
+
+
+TRIP_CURVE = curve(0.245, -3.8e-4, -5e-8, 30e-6)
+VREF_CURVE = curve(0.25, -2e-5, -5.5e-7)
+
+
+def test_trip_study_writes_both_parabolas(tmp_path, output):
+    bench = TRIP.numerics
+    figures = trip_figures(TRIP_CURVE, VREF_CURVE)
+    nudged = {name: value + 0.002 for name, value in figures.items()}
+    study = fake_trip_study({bench: figures, bench.halved(): nudged, convergence.REFERENCE: figures})
+    text, judgement = convergence.run_study(study, ["tt"], netlist_args(tmp_path), jobs=1)["tt"]
+    assert judgement.passed and text.rstrip().endswith("trip tt: PASS")
+    assert (output / "trip_tt.md").read_text() == text
+    assert "the halved step moving each figure by under 0.05 mV." in text
+    assert re.search(r"\| halved \| gear \| 1e-05 \| 1 \| \w+ \| [-.\d]+ \| \+0.0020 mV \| \+0.0020 mV \|", text)
+    bend = -5e-8 - 30e-6 / 525
+    assert (f"| bench | V_trip | 7 points | {0.245 + 1e-5:.6f} | {-3.8e-4:.4e} | {bend:.3e} "
+            f"| {30e-6 / math.sqrt(315000):.3e} | {30e-6 * math.sqrt(2 / 21) * 1e6:.1f} |") in text
+    assert (f"| bench | V_trip | 3 points | {0.245 + 30e-6:.6f} | {-3.8e-4:.4e} "
+            f"| {-5e-8 - 30e-6 / 225:.3e} |  |  |") in text
+    assert f"| reference | trip offset | 7 points | {-0.005 + 1e-5:.6f} | {-3.6e-4:.4e} | {bend + 5.5e-7:.3e} " in text
+
+
+def test_trip_study_with_a_missing_figure_fails(tmp_path, output):
+    bench = TRIP.numerics
+    figures = trip_figures(TRIP_CURVE, VREF_CURVE)
+    broken = {name: value for name, value in figures.items() if name != "vtrip_mv_35"}
+    study = fake_trip_study({bench: broken, bench.halved(): figures, convergence.REFERENCE: figures})
+    text, judgement = convergence.run_study(study, ["tt"], netlist_args(tmp_path), jobs=1)["tt"]
+    assert not judgement.passed
+    assert "| bench | V_trip | none | no usable value at 35 degC |" in text
+    assert "| bench | trip offset | 7 points |" in text
+    assert "trip tt: FAIL (bench: no usable vtrip_mv_35 (None))" in text
+
+
+def test_trip_run_reads_the_forced_deck(tmp_path, monkeypatch):
+    texts = []
+
+    def fake(text, folder, expect=(), may_fail=()):
+        texts.append((text, expect))
+        return {"vref_b": 0.2502, "ibias_b": 1.1e-7, "trip_b": 0.2451}
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    values = convergence.trip_run(setup(tmp_path, comparator.CELL), TRIAL, 45, tmp_path / "run", [])
+    assert values == {"trip_offset_mv_45": pytest.approx(-5.1), "vtrip_mv_45": pytest.approx(245.1)}
+    (text, expect), = texts
+    assert text.startswith("* tsense_comparator forced at 45 degC") and "vvc_b vc_b 0 pwl" in text
+    assert "method=trap reltol=1e-05" in text and "\ntran 2.5e-09 " in text
+    assert expect == ("vref_b", "ibias_b", "trip_b")
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({"vref_b": 0.2502, "ibias_b": 0.0, "trip_b": 0.2451}, "bias cell has not started"),
+    ({"vref_b": 0.2502, "ibias_b": 1.1e-7}, "no value for trip_b"),
+])
+def test_trip_run_without_a_trip_raises(tmp_path, monkeypatch, measured, message):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, expect=(), may_fail=(): measured)
+    with pytest.raises(RimtasError, match=message):
+        convergence.trip_run(setup(tmp_path, comparator.CELL), TRIAL, 20, tmp_path / "run", [])
+
+
+def test_every_trip_case_gives_its_figures():
+    names = {f"{kind}_{temp}" for temp in TRIP.cases for kind in ("trip_offset_mv", "vtrip_mv")}
+    assert TRIP.cases == (20, 25, 30, 35, 40, 45, 50)
+    assert set(TRIP.names) == names and len(TRIP.names) == 14
