@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import ROOT, RimtasError
 from . import ngspice
-from .curvature import BOW_TEMPERATURES, REFERENCE_C
+from .curvature import BOW_TEMPERATURES, CODES, REFERENCE_C
 from .benches import bias, comparator, pulse
 from .benches.common import Setup
 from .coupling import read_wiring
@@ -155,6 +155,41 @@ def run_devices(corner, header, bias_netlist, bias_figures, folder):
     return values
 
 
+# PULSE TRAINS
+
+def train_gaps(comparator_figures, latch_ns):
+    """{temp: s} the reset line is low in the core: V_C from 0 to V_REF, the comparator delay and the latch."""
+    gaps = {}
+    for temp in BOW_TEMPERATURES:
+        names = (f"charge_ns_{temp}", f"delay_ns_{temp}")
+        missing = [name for name in names if name not in comparator_figures]
+        if missing:
+            raise RimtasError(f"comparator bench: no value for {', '.join(missing)}")
+        gaps[temp] = 1e-9 * (comparator_figures[names[0]] + comparator_figures[names[1]] + latch_ns)
+        if not gaps[temp] > 0:
+            raise RimtasError(f"comparator bench: the core's reset line would be low for {gaps[temp]:.3g} s "
+                              f"at {temp} degC")
+    return gaps
+
+
+def core_trains(corner, header, netlists, folder, wiring, groups, jobs):
+    """W_p of trains spaced by the comparator bench's charge and delay, first spaced with the short-input W_p."""
+    pulse_figures = groups["pulse"]
+    if "latch_delay_ns" not in pulse_figures:
+        raise RimtasError("pulse bench: no value for latch_delay_ns")
+    gaps = train_gaps(groups["comparator"], pulse_figures["latch_delay_ns"])
+    estimates = {}
+    for temp in BOW_TEMPERATURES:
+        for code in CODES:
+            name = f"wp_short_ns_c{code}_{temp}"
+            if name not in pulse_figures:
+                raise RimtasError(f"pulse bench: no value for {name}")
+            estimates[temp, code] = 1e-9 * pulse_figures[name]
+    setup = Setup(corner, header, Path(netlists["tsense_pulse"]).resolve(), folder, "extracted", wiring)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    return pulse.core_widths(setup, jobs, gaps, estimates)
+
+
 # RESULTS
 
 def results_text(corner, digest, netlists, groups, seconds):
@@ -203,6 +238,11 @@ def characterise(corner, netlists, jobs=3, output=OUTPUT):
         say(f"{corner}: {name} bench on {setup.netlist}")
         groups[name] = module.run_decks(setup, jobs)
         say(f"{corner}: {name} bench done in {time.monotonic() - begun:.0f} s")
+
+    begun = time.monotonic()
+    say(f"{corner}: pulse trains spaced as in the core")
+    groups["pulse"].update(core_trains(corner, header, netlists, runs / "trains", loads.get("pulse", {}), groups, jobs))
+    say(f"{corner}: pulse trains done in {time.monotonic() - begun:.0f} s")
 
     begun = time.monotonic()
     groups["devices"] = run_devices(corner, header, Path(netlists["tsense_bias"]), groups["bias"], runs / "devices")

@@ -18,21 +18,26 @@ KELVIN = 273.15
 
 # KEYS OF ONE CORNER
 SCALARS = ("n", "k_p", "k_r", "k_c", "i_ptat0", "i_ctat0", "ibias0", "k_b1", "k_b2", "capacitance",
-           "vtrip0", "vtrip1", "vtrip2", "beta_w", "kappa", "t_logic")
+           "vtrip0", "vtrip1", "vtrip2", "kappa", "t_logic", "t_logic1")
+LISTS = ("wp0", "beta_w", "gamma_w")   # one entry per TRIM code
+ORDER = SCALARS[:SCALARS.index("kappa")] + LISTS + SCALARS[SCALARS.index("kappa"):]
 POSITIVE = ("n", "i_ptat0", "i_ctat0", "ibias0", "capacitance", "vtrip0", "kappa")
 COMMENTS = {
     "n": "slope factor from dVGS = n kT/q ln N",
     "k_p": "1/K, temperature coefficient of dVGS (eq. 2)",
     "k_r": "1/K, of the resistor, (1/R) dR/dT (eq. 2, 3)",
     "k_c": "1/K, of V_GS of M3, -(1/V) dV/dT (eq. 3)",
-    "i_ptat0": "A at T0", "i_ctat0": "A at T0", "ibias0": "A at T0",
+    "i_ptat0": "A at T0", "i_ctat0": "A at T0",
+    "ibias0": "A at T0, into C as the charge deck sees it",
     "k_b1": "1/K", "k_b2": "1/K^2",
     "capacitance": "F, cap_cmim of tsense_core and the extracted wiring on vc",
     "vtrip0": "V, comparator trip point at T0", "vtrip1": "V/K", "vtrip2": "V/K^2, from n kT/q ln(I_REF/I_BIAS)",
-    "wp0": "s, W_p of a 20 ns input at T0 for codes 0..7",
-    "beta_w": "1/K, relative slope of W_p over every code",
+    "wp0": "s, W_p at T0 for codes 0..7, of pulse trains spaced as in the core",
+    "beta_w": "1/K, relative slope of W_p for codes 0..7",
+    "gamma_w": "1/K^2, relative curvature of W_p for codes 0..7",
     "kappa": "A*s, comparator delay from the trip point times I_BIAS",
-    "t_logic": "s, constant rest of the comparator delay plus the latch delay",
+    "t_logic": "s, rest of the comparator delay plus the latch delay at T0",
+    "t_logic1": "s/K, slope of the rest of the comparator delay",
 }
 HEX = re.compile(r"[0-9a-f]{64}")
 
@@ -77,16 +82,18 @@ def relative_slope(values, where):
     return slope / middle
 
 
-def inverse_line(currents, delays, where):
-    """kappa and the constant of delay = kappa / I + constant, by least squares over the temperatures."""
-    points = [(1 / currents[temp], delays[temp]) for temp in BOW_TEMPERATURES]
-    mean_x = sum(x for x, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread == 0:
-        raise RimtasError(f"{where}: I_BIAS is the same at every temperature, so kappa cannot be fitted")
-    kappa = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return kappa, mean_y - kappa * mean_x
+def delay_terms(currents, delays, where):
+    """kappa, the constant and the slope of delay = kappa / I + constant + slope·(T − T0) through the three temperatures.
+
+    The constant and the slope are straight in temperature, so kappa alone
+    carries the bend, and it is the bend of the delay over the bend of 1/I.
+    """
+    inverse = quadratic({temp: 1 / currents[temp] for temp in BOW_TEMPERATURES}, where)
+    delay = quadratic(delays, where)
+    if abs(inverse[2]) * (BOW_TEMPERATURES[-1] - REFERENCE_C) ** 2 < 1e-6 * abs(inverse[0]):
+        raise RimtasError(f"{where}: 1/I_BIAS is straight in temperature, so kappa cannot be told from the slope")
+    kappa = delay[2] / inverse[2]
+    return kappa, delay[0] - kappa * inverse[0], delay[1] - kappa * inverse[1]
 
 
 def series(group, name, where, scale):
@@ -149,43 +156,50 @@ def fit_corner(results, pair_ratio, where="fit", units=(1, 2)):
         raise RimtasError(f"{where}: I_BIAS at {REFERENCE_C} degC is {ibias:.3g} A")
     table["ibias0"], table["k_b1"], table["k_b2"] = ibias, slope / ibias, bend / ibias
 
-    # CAPACITOR AND TRIP POINT
+    # CAPACITOR AND CHARGE CURRENT
+    # I_BIAS is the current that takes C from 0 to V_REF in the comparator's charge deck, because the
+    # bias cell's output sits near V_C in the core and not at the bias bench's 0.3 V.
     for key in ("cap_pf", "vc_wiring_pf"):
         if key not in devices:
             raise RimtasError(f"{where}: no value for {key}")
-    table["capacitance"] = 1e-12 * (devices["cap_pf"] + devices["vc_wiring_pf"])
-    vref = series(bias, "vref_mv", where, 1e-3)
+    table["capacitance"] = capacitance = 1e-12 * (devices["cap_pf"] + devices["vc_wiring_pf"])
+    vref = series(comparator, "vref_mv", where, 1e-3)
+    charges = series(comparator, "charge_ns", where, 1e-9)
+    if min(charges.values()) <= 0 or min(vref.values()) <= 0:
+        raise RimtasError(f"{where}: the charge deck gives no charge time or V_REF at every temperature")
+    currents = {temp: capacitance * vref[temp] / charges[temp] for temp in BOW_TEMPERATURES}
+    ibias, slope, bend = quadratic(currents, f"{where} I_BIAS")
+    table["ibias0"], table["k_b1"], table["k_b2"] = ibias, slope / ibias, bend / ibias
+
+    # TRIP POINT
     offset = trip_offsets(table["n"], series(bias, "ibias_na", where, 1e-9), series(bias, "iref_na", where, 1e-9),
                           series(comparator, "trip_offset_mv", where, 1e-3), units, where)
     table["vtrip0"], table["vtrip1"], table["vtrip2"] = quadratic(
         {temp: vref[temp] + offset[temp] for temp in BOW_TEMPERATURES}, f"{where} V_trip")
 
     # PULSE WIDTH
-    # The latch sees a 20 ns input in the core, so W_p is that of the short input.
-    widths, slopes = [], []
+    widths, slopes, bends = [], [], []
     for code in CODES:
-        width = series(pulse, f"wp_short_ns_c{code}", where, 1e-9)
+        width = series(pulse, f"wp_core_ns_c{code}", where, 1e-9)
         if min(width.values()) <= 0:
             raise RimtasError(f"{where}: W_p of code {code} is not positive")
-        widths.append(width[REFERENCE_C])
-        slopes.append(relative_slope(width, f"{where} W_p of code {code}"))
-    table["wp0"] = widths
-    table["beta_w"] = sum(slopes) / len(slopes)
+        middle, slope, bend = quadratic(width, f"{where} W_p of code {code}")
+        widths.append(middle)
+        slopes.append(slope / middle)
+        bends.append(bend / middle)
+    table["wp0"], table["beta_w"], table["gamma_w"] = widths, slopes, bends
 
     # COMPARATOR AND LOGIC DELAY
-    # The delay is counted from the model's trip point, because V_trip and not V_REF is in the charge term,
-    # so the charge time and the delay add up to the charge deck's own time to OUT at each temperature.
-    currents = series(comparator, "ibias_na", where, 1e-9)
-    if min(currents.values()) <= 0:
-        raise RimtasError(f"{where}: the comparator bench has no I_BIAS at every temperature")
+    # The delay is counted from the model's trip point, so that with the charge term it gives the charge
+    # deck's own time from release to OUT at each temperature.
     delays = series(comparator, "delay_ns", where, 1e-9)
-    charges = series(comparator, "cap_pf", where, 1e-12)
-    from_trip = {temp: delays[temp] - charges[temp] * offset[temp] / currents[temp] for temp in BOW_TEMPERATURES}
-    kappa, constant = inverse_line(currents, from_trip, f"{where} comparator")
+    from_trip = {temp: delays[temp] - capacitance * offset[temp] / currents[temp] for temp in BOW_TEMPERATURES}
+    kappa, constant, rising = delay_terms(currents, from_trip, f"{where} comparator")
     if "latch_delay_ns" not in pulse:
         raise RimtasError(f"{where}: no value for latch_delay_ns")
     table["kappa"] = kappa
     table["t_logic"] = constant + 1e-9 * pulse["latch_delay_ns"]
+    table["t_logic1"] = rising
     return table
 
 
@@ -196,7 +210,7 @@ def number_text(value):
 
 
 def fit_text(tables, digest):
-    width = max(len(key) for key in SCALARS + ("wp0",))
+    width = max(len(key) for key in ORDER)
     lines = [f"# Generated by `{COMMAND}` from ngspice runs of the extracted tsense_bias,",
              "# tsense_comparator and tsense_pulse. Do not edit it; run the command again.",
              "", "[fit]", f'command = "{COMMAND}"', f'design_digest = "{digest}"',
@@ -204,9 +218,9 @@ def fit_text(tables, digest):
              f"reference_c = {float(REFERENCE_C)!r}  # T0 in degC"]
     for corner, table in tables.items():
         lines += ["", f"[fit.{corner}]"]
-        for key in SCALARS[:SCALARS.index("beta_w")] + ("wp0",) + SCALARS[SCALARS.index("beta_w"):]:
+        for key in ORDER:
             value = table[key]
-            text = (f"[{', '.join(number_text(item) for item in value)}]" if key == "wp0" else number_text(value))
+            text = (f"[{', '.join(number_text(item) for item in value)}]" if key in LISTS else number_text(value))
             lines.append(f"{key.ljust(width)} = {text}  # {COMMENTS[key]}")
     return "\n".join(lines) + "\n"
 
@@ -229,7 +243,7 @@ def check_number(value, where):
 def check_corner(table, where):
     if not isinstance(table, dict):
         raise RimtasError(f"{where} must be a table")
-    expected = set(SCALARS) | {"wp0"}
+    expected = set(ORDER)
     missing = sorted(expected - set(table))
     if missing:
         raise RimtasError(f"{where}: {', '.join(missing)} missing")
@@ -240,12 +254,13 @@ def check_corner(table, where):
     for key in POSITIVE:
         if out[key] <= 0:
             raise RimtasError(f"{where} {key} must be positive, not {out[key]!r}")
-    widths = table["wp0"]
-    if not isinstance(widths, list) or len(widths) != len(CODES):
-        raise RimtasError(f"{where} wp0 must be a list of {len(CODES)} widths, not {widths!r}")
-    out["wp0"] = [check_number(width, f"{where} wp0[{code}]") for code, width in enumerate(widths)]
+    for key in LISTS:
+        values = table[key]
+        if not isinstance(values, list) or len(values) != len(CODES):
+            raise RimtasError(f"{where} {key} must be a list of {len(CODES)} values, one per code, not {values!r}")
+        out[key] = [check_number(value, f"{where} {key}[{code}]") for code, value in enumerate(values)]
     if min(out["wp0"]) <= 0:
-        raise RimtasError(f"{where} wp0 must be positive, not {widths!r}")
+        raise RimtasError(f"{where} wp0 must be positive, not {table['wp0']!r}")
     return out
 
 

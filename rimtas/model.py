@@ -76,6 +76,9 @@ def _number(table, key, where):
     return float(value)
 
 
+PER_CODE = ("wp0", "beta_w", "gamma_w")
+
+
 @dataclass(frozen=True)
 class Parameters:
     n: float
@@ -92,9 +95,11 @@ class Parameters:
     vtrip1: float         # V/K
     vtrip2: float         # V/K^2
     wp0: tuple            # s, codes 0 to 7
-    beta_w: float         # 1/K
+    beta_w: tuple         # 1/K, codes 0 to 7
+    gamma_w: tuple        # 1/K^2, codes 0 to 7
     kappa: float          # A*s
     t_logic: float        # s
+    t_logic1: float       # s/K
     reference_c: float = float(REFERENCE_C)
 
     @classmethod
@@ -105,13 +110,13 @@ class Parameters:
         for field in fields(cls):
             if field.name == "reference_c":
                 continue
-            if field.name == "wp0":
-                widths = table.get("wp0")
-                if widths is None:
-                    raise RimtasError(f"{where}: 'wp0' is missing")
-                if not isinstance(widths, (list, tuple)) or len(widths) != len(CODES):
-                    raise RimtasError(f"{where}: 'wp0' must list {len(CODES)} pulse widths, one per code")
-                values["wp0"] = tuple(_number({"wp0": width}, "wp0", where) for width in widths)
+            if field.name in PER_CODE:
+                entries = table.get(field.name)
+                if entries is None:
+                    raise RimtasError(f"{where}: '{field.name}' is missing")
+                if not isinstance(entries, (list, tuple)) or len(entries) != len(CODES):
+                    raise RimtasError(f"{where}: '{field.name}' must list {len(CODES)} values, one per code")
+                values[field.name] = tuple(_number({field.name: entry}, field.name, where) for entry in entries)
             else:
                 values[field.name] = _number(table, field.name, where)
         for key in ("capacitance", "ibias0", "vtrip0"):
@@ -129,12 +134,14 @@ def _check_code(code):
 
 @functools.cache
 def _expansion():
-    symbols = sympy.symbols("delta capacitance vtrip0 vtrip1 vtrip2 ibias0 k_b1 k_b2 width beta_w kappa t_logic")
-    delta, capacitance, vtrip0, vtrip1, vtrip2, ibias0, k_b1, k_b2, width, beta_w, kappa, t_logic = symbols
+    symbols = sympy.symbols("delta capacitance vtrip0 vtrip1 vtrip2 ibias0 k_b1 k_b2 width beta_w gamma_w kappa "
+                            "t_logic t_logic1")
+    (delta, capacitance, vtrip0, vtrip1, vtrip2, ibias0, k_b1, k_b2, width, beta_w, gamma_w, kappa, t_logic,
+     t_logic1) = symbols
 
     ibias = ibias0 * (1 + k_b1 * delta + k_b2 * delta ** 2)
     vtrip = vtrip0 + vtrip1 * delta + vtrip2 * delta ** 2
-    delay = width * (1 + beta_w * delta) + kappa / ibias + t_logic
+    delay = width * (1 + beta_w * delta + gamma_w * delta ** 2) + kappa / ibias + t_logic + t_logic1 * delta
     frequency = 1 / (capacitance * vtrip / ibias + delay)
 
     series = frequency.series(delta, 0, 3).removeO()
@@ -147,8 +154,8 @@ def _expansion():
 def _arguments(params, temp_c, code):
     _check_code(code)
     return (temp_c - params.reference_c, params.capacitance, params.vtrip0, params.vtrip1, params.vtrip2,
-            params.ibias0, params.k_b1, params.k_b2, params.wp0[code], params.beta_w, params.kappa,
-            params.t_logic)
+            params.ibias0, params.k_b1, params.k_b2, params.wp0[code], params.beta_w[code], params.gamma_w[code],
+            params.kappa, params.t_logic, params.t_logic1)
 
 
 def f_osc(params, temp_c, code):

@@ -3,7 +3,7 @@
 .include "{{ netlist }}"
 
 vdd vdd 0 pwl 0 0 {{ ramp }} {vdd}
-vin in 0 pwl 0 0{% for start in pulses %} {{ '%.6g'|format(start) }} 0 {{ '%.6g'|format(start + edge) }} {vdd} {{ '%.6g'|format(start + edge + width) }} {vdd} {{ '%.6g'|format(start + 2 * edge + width) }} 0{% endfor %} {{ '%.6g'|format(held) }} 0 {{ '%.6g'|format(held + edge) }} {vdd}
+vin in 0 pwl 0 0{% for start in pulses %} {{ '%.6g'|format(start) }} 0 {{ '%.6g'|format(start + edge) }} {vdd} {{ '%.6g'|format(start + edge + width) }} {vdd} {{ '%.6g'|format(start + 2 * edge + width) }} 0{% endfor %}{% if held %} {{ '%.6g'|format(held) }} 0 {{ '%.6g'|format(held + edge) }} {vdd}{% endif %}
 
 * STARVING CURRENT
 * A source at the ISTARVE that the bias cell gives this cell at this
@@ -24,9 +24,14 @@ vvc vc 0 0.1
 cwire_{{ node }} {{ node }} 0 {{ '%.6g'|format(farads) }}
 {%- endfor %}
 
+{%- if held %}
 * The run ends at this rise, the third of the held input, by autostop. It is
 * printed to six digits only, so the figures come from the measures below.
 .meas tran stop_rise when v(rst)={vdd/2} rise=3 from={{ '%.6g'|format(held) }}
+{%- else %}
+* The run ends by autostop once the last pulse has ended.
+.meas tran stop_fall when v(rst)={vdd/2} fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
+{%- endif %}
 
 .control
 set num_threads=1
@@ -36,11 +41,16 @@ let half = {vdd}/2
 meas tran rs when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran fs when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
 meas tran tin when v(in)=half rise=1 from={{ '%.6g'|format(pulses[-1] - edge) }}
-meas tran idd avg i(vdp) from={{ '%.6g'|format(pulses[1]) }} to={{ '%.6g'|format(held) }}
 meas tran istarve avg i(vis) from={{ '%.6g'|format(pulses[0] - 1e-6) }} to={{ '%.6g'|format(pulses[0]) }}
+{%- if held %}
+meas tran idd avg i(vdp) from={{ '%.6g'|format(pulses[1]) }} to={{ '%.6g'|format(held) }}
 meas tran rh1 when v(rst)=half rise=1 from={{ '%.6g'|format(held) }}
 meas tran fh1 when v(rst)=half fall=1 from={{ '%.6g'|format(held) }}
 meas tran rh2 when v(rst)=half rise=2 from={{ '%.6g'|format(held) }}
 meas tran rh3 when v(rst)=half rise=3 from={{ '%.6g'|format(held) }}
+{%- else %}
+meas tran rp when v(rst)=half rise=1 from={{ '%.6g'|format(pulses[-2] - edge) }}
+meas tran fp when v(rst)=half fall=1 from={{ '%.6g'|format(pulses[-2] - edge) }}
+{%- endif %}
 .endc
 .end

@@ -49,6 +49,14 @@ def test_figures_at_35_degc():
     assert values["idd_na_35"] == pytest.approx(15)
     assert values["idd_max_na"] == pytest.approx(15)
     assert values["ibias_na_35"] == pytest.approx(100)
+    # 0.75 pF from 0 to 250 mV at 100 nA
+    assert values["charge_ns_35"] == pytest.approx(1875)
+
+
+@pytest.mark.parametrize("tvref", [START, START - 1e-6])
+def test_charge_before_release_raises(tvref):
+    with pytest.raises(RimtasError, match="before its release"):
+        comparator.figures({temp: {**measures(), "tvref_a": tvref} for temp in BOW_TEMPERATURES})
 
 
 def test_delay_from_its_own_measure():

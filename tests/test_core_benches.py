@@ -343,7 +343,8 @@ def flat_model(**changes):
     """A corner with a flat I_BIAS of 100 nA, 0.5 pF at 0.25 V and 0.25 us of T_d at every code: 1.5 us, 666.67 kHz."""
     values = {"n": 1.3, "k_p": 1 / 308.15, "k_r": -2.3e-3, "k_c": 5.56e-3, "i_ptat0": 70e-9, "i_ctat0": 100e-9,
               "ibias0": 100e-9, "k_b1": 0.0, "k_b2": 0.0, "capacitance": 0.5e-12, "vtrip0": 0.25,
-              "vtrip1": 0.0, "vtrip2": 0.0, "wp0": [0.25e-6] * 8, "beta_w": 0.0, "kappa": 0.0, "t_logic": 0.0}
+              "vtrip1": 0.0, "vtrip2": 0.0, "wp0": [0.25e-6] * 8, "beta_w": [0.0] * 8, "gamma_w": [0.0] * 8,
+              "kappa": 0.0, "t_logic": 0.0, "t_logic1": 0.0}
     values.update(changes)
     return model.Parameters.from_fit(values)
 
@@ -413,9 +414,10 @@ def test_model_without_a_null_takes_the_nearer_end():
 
 def test_corner_model_rejects_a_missing_corner_and_a_garbled_table():
     good = {"tt": {key: getattr(flat_model(), key) for key in ("n", "k_p", "k_r", "k_c", "i_ptat0", "i_ctat0",
-                   "ibias0", "k_b1", "k_b2", "capacitance", "vtrip0", "vtrip1", "vtrip2", "beta_w", "kappa",
-                   "t_logic")}}
-    good["tt"]["wp0"] = [0.25e-6] * 8
+                   "ibias0", "k_b1", "k_b2", "capacitance", "vtrip0", "vtrip1", "vtrip2", "kappa",
+                   "t_logic", "t_logic1")}}
+    for key in ("wp0", "beta_w", "gamma_w"):
+        good["tt"][key] = list(getattr(flat_model(), key))
     assert core.corner_model("tt", good).ibias0 == 100e-9
     with pytest.raises(RimtasError, match="no fit for corner 'slow'"):
         core.corner_model("slow", good)

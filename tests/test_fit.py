@@ -22,16 +22,27 @@ def recorded():
 
 def flat_results():
     """Results of a made-up corner, with every series flat unless a test changes it."""
-    widths = {f"wp_short_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in CODES for temp in BOW_TEMPERATURES}
+    widths = {f"wp_core_ns_c{code}_{temp}": 800.0 * 4 / (4 + code) for code in CODES for temp in BOW_TEMPERATURES}
     results = {"bias": {}, "comparator": {}, "pulse": {**widths, "latch_delay_ns": 1.5}, "devices": {"cap_pf": 0.75, "vc_wiring_pf": 0.0}}
     for temp in BOW_TEMPERATURES:
         results["bias"].update({f"iptat_na_{temp}": 70.0, f"ictat_na_{temp}": 100.0, f"ibias_na_{temp}": 100.0,
                                 f"iref_na_{temp}": 200.0, f"vref_mv_{temp}": 250.0})
         current = {20: 80.0, 35: 100.0, 50: 125.0}[temp]
         results["comparator"].update({f"ibias_na_{temp}": current, f"trip_offset_mv_{temp}": 0.0,
-                                      f"delay_ns_{temp}": 1e4 / current + 10, f"cap_pf_{temp}": 0.75})
+                                      f"delay_ns_{temp}": 1e4 / current + 10, f"cap_pf_{temp}": 0.75,
+                                      f"vref_mv_{temp}": 250.0, f"charge_ns_{temp}": charge_ns(current)})
         results["devices"].update({f"dvgs_mv_{temp}": 70.0, f"vgs_m3_mv_{temp}": 175.0, f"r1_kohm_{temp}": 1000.0})
     return results
+
+
+def charge_ns(current_na):
+    """Time of 0.75 pF from 0 to 250 mV at a current in nA."""
+    return 0.75e-12 * 0.25 / (current_na * 1e-9) * 1e9
+
+
+def with_currents(results, currents):
+    """Charge times of the charge deck that give these currents in nA."""
+    return with_series(results, "comparator", "charge_ns", [charge_ns(current) for current in currents])
 
 
 def with_series(results, group, name, values):
@@ -91,7 +102,8 @@ def test_capacitance_against_kit_model():
 
 
 def test_bias_current_by_hand():
-    table = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0)), 8)
+    # 0.75 pF from 0 to 250 mV in 2343.75, 1875 and 1500 ns
+    table = fit.fit_corner(with_currents(flat_results(), (80.0, 100.0, 125.0)), 8)
     assert table["ibias0"] == pytest.approx(100e-9)
     # (125 - 80) / 30 K / 100 nA
     assert table["k_b1"] == pytest.approx(0.015)
@@ -157,18 +169,42 @@ def test_trip_without_reference_current_fails():
 
 def test_delay_by_hand():
     # kappa of 1e-14 A*s and 10 ns: 210, 110 and 60 ns at 50, 100 and 200 nA
-    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    results = with_currents(flat_results(), (50.0, 100.0, 200.0))
     results = with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0))
     table = fit.fit_corner(results, 8)
     assert table["kappa"] == pytest.approx(1e-14)
     # 10 ns plus the latch delay of 1.5 ns
     assert table["t_logic"] == pytest.approx(11.5e-9)
+    assert table["t_logic1"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_delay_slope_by_hand():
+    # 0.5 ns/K on top of the delay above: 202.5, 110 and 67.5 ns
+    results = with_currents(flat_results(), (50.0, 100.0, 200.0))
+    table = fit.fit_corner(with_series(results, "comparator", "delay_ns", (202.5, 110.0, 67.5)), 8)
+    assert table["kappa"] == pytest.approx(1e-14)
+    assert table["t_logic"] == pytest.approx(11.5e-9)
+    assert table["t_logic1"] == pytest.approx(0.5e-9)
+
+
+def test_delay_terms_against_a_solved_system():
+    # 1/I of 20, 10 and 5 (1/A scaled), delay 3, 2, 2: kappa bends by 2.5 against 0.5, so 5 of delay per 1/I
+    kappa, constant, slope = fit.delay_terms({20: 0.05, 35: 0.1, 50: 0.2}, {20: 3.0, 35: 2.0, 50: 2.0}, "test")
+    for temp, inverse, delay in ((20, 20, 3.0), (35, 10, 2.0), (50, 5, 2.0)):
+        assert kappa * inverse + constant + slope * (temp - 35) == pytest.approx(delay)
+    assert kappa == pytest.approx(0.2)
+
+
+def test_delay_terms_without_a_bend_in_current_fail():
+    # 1/I falling in a straight line cannot be told from the slope
+    with pytest.raises(RimtasError, match="straight in temperature"):
+        fit.delay_terms({20: 1 / 30.0, 35: 1 / 20.0, 50: 1 / 10.0}, {20: 1.0, 35: 2.0, 50: 3.0}, "test")
 
 
 def test_delay_counted_from_the_model_trip_point():
     # A trip point 5 mV under V_REF at every temperature adds 0.75 pF times 5 mV over
     # I_BIAS to the delay from V_REF: 75, 37.5 and 18.75 ns at 50, 100 and 200 nA.
-    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    results = with_currents(flat_results(), (50.0, 100.0, 200.0))
     results = with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0))
     results = with_series(results, "comparator", "trip_offset_mv", (-5.0, -5.0, -5.0))
     table = fit.fit_corner(results, 8)
@@ -183,18 +219,31 @@ def test_pulse_slope_by_hand():
         slope = 0.001 if code % 2 else 0.003
         base = 800.0 * 4 / (4 + code)
         for temp in BOW_TEMPERATURES:
-            results["pulse"][f"wp_short_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
+            results["pulse"][f"wp_core_ns_c{code}_{temp}"] = base * (1 + slope * (temp - 35))
     table = fit.fit_corner(results, 8)
-    assert table["beta_w"] == pytest.approx(0.002)
+    assert table["beta_w"] == pytest.approx([0.003, 0.001] * 4)
+    assert table["gamma_w"] == pytest.approx([0.0] * 8, abs=1e-15)
     assert table["wp0"][0] == pytest.approx(800e-9)
     assert table["wp0"][7] == pytest.approx(800e-9 * 4 / 11)
 
 
 def test_held_widths_are_not_fitted():
     results = flat_results()
-    held = {f"wp_ns_c{code}_{temp}": 1.0 for code in CODES for temp in BOW_TEMPERATURES}
+    held = {f"{kind}_c{code}_{temp}": 1.0 for kind in ("wp_ns", "wp_short_ns") for code in CODES
+            for temp in BOW_TEMPERATURES}
     results["pulse"].update(held)
     assert fit.fit_corner(results, 8)["wp0"][0] == pytest.approx(800e-9)
+
+
+def test_pulse_bend_by_hand():
+    results = flat_results()
+    # 800, 790 and 800 ns: 10 ns over 225 K^2 of 790 ns
+    for temp, width in zip(BOW_TEMPERATURES, (800.0, 790.0, 800.0)):
+        results["pulse"][f"wp_core_ns_c5_{temp}"] = width
+    table = fit.fit_corner(results, 8)
+    assert table["gamma_w"][5] == pytest.approx(10 / 225 / 790)
+    assert table["beta_w"][5] == pytest.approx(0.0, abs=1e-15)
+    assert table["gamma_w"][4] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_slopes_of_loops_by_hand():
@@ -210,28 +259,24 @@ def test_slopes_of_loops_by_hand():
 
 def test_period_against_charge_deck():
     table = fit.fit_corner(recorded(), 8)
-    # The charge deck's own time from V_C at 0 to OUT at 35 degC: 0.748938 pF times 250.45 mV
-    # over 107.94 nA, plus 121.81 ns of delay from V_REF, is 1859.5 ns, and the latch adds 1.3 ns.
-    results = recorded()["comparator"]
-    bench = (results["cap_pf_35"] * 1e-12 * results["vref_mv_35"] * 1e-3 / (results["ibias_na_35"] * 1e-9)
-             + results["delay_ns_35"] * 1e-9)
-    assert bench == pytest.approx(1859.5e-9, rel=1e-3)
-    latch = recorded()["pulse"]["latch_delay_ns"] * 1e-9
-    current = results["ibias_na_35"] * 1e-9
-    wiring = 1e-12 * recorded()["devices"]["vc_wiring_pf"]    # the charge deck of this case has no core wiring
-    # V_REF of the bias bench against that of the charge deck, 0.2 mV apart
-    vref = recorded()["bias"]["vref_mv_35"] * 1e-3 - results["vref_mv_35"] * 1e-3
-    model = ((table["capacitance"] - wiring) * (table["vtrip0"] - vref) / current + table["kappa"] / current
+    # The charge deck at 35 degC takes C from 0 to V_REF in 1829.79 ns, OUT follows 160.61 ns later and the
+    # latch 1.59 ns after that, 1991.98 ns in all. The charge and delay terms of the model give it back.
+    results = recorded()
+    bench = (results["comparator"]["charge_ns_35"] + results["comparator"]["delay_ns_35"]
+             + results["pulse"]["latch_delay_ns"]) * 1e-9
+    assert bench == pytest.approx(1991.98e-9, rel=1e-5)
+    model = (table["capacitance"] * table["vtrip0"] / table["ibias0"] + table["kappa"] / table["ibias0"]
              + table["t_logic"])
-    # the line of kappa misses the delay at 35 degC by under 1 ns
-    assert model == pytest.approx(bench + latch, abs=1.5e-9)
+    assert model == pytest.approx(bench, rel=1e-9)
+    # I_BIAS0: 0.78042 pF times 250.45 mV over 1829.79 ns
+    assert table["ibias0"] == pytest.approx(0.78042e-12 * 0.2504547 / 1829.79e-9, rel=1e-5)
 
 
 # ORDER OF THE TEMPERATURES
 
 def test_rising_and_falling_currents():
-    rising = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (80.0, 100.0, 125.0)), 8)
-    falling = fit.fit_corner(with_series(flat_results(), "bias", "ibias_na", (125.0, 100.0, 80.0)), 8)
+    rising = fit.fit_corner(with_currents(flat_results(), (80.0, 100.0, 125.0)), 8)
+    falling = fit.fit_corner(with_currents(flat_results(), (125.0, 100.0, 80.0)), 8)
     assert rising["k_b1"] == pytest.approx(-falling["k_b1"])
     assert rising["k_b1"] > 0
     assert rising["k_b2"] == pytest.approx(falling["k_b2"])
@@ -245,9 +290,10 @@ def test_order_of_entries_does_not_matter():
 
 
 def test_delay_falling_and_rising_with_current():
-    results = with_series(flat_results(), "comparator", "ibias_na", (50.0, 100.0, 200.0))
+    results = with_currents(flat_results(), (50.0, 100.0, 200.0))
     slowing = fit.fit_corner(with_series(results, "comparator", "delay_ns", (210.0, 110.0, 60.0)), 8)
-    speeding = fit.fit_corner(with_series(results, "comparator", "delay_ns", (60.0, 110.0, 210.0)), 8)
+    # -1e-14 A*s over 50, 100 and 200 nA plus 310 ns
+    speeding = fit.fit_corner(with_series(results, "comparator", "delay_ns", (110.0, 210.0, 260.0)), 8)
     assert slowing["kappa"] > 0 > speeding["kappa"]
 
 
@@ -267,9 +313,15 @@ def test_missing_temperature_fails():
         fit.fit_corner(results, 8)
 
 
-def test_flat_comparator_current_fails():
+def test_flat_charge_current_fails():
     with pytest.raises(RimtasError, match="kappa"):
-        fit.fit_corner(with_series(flat_results(), "comparator", "ibias_na", (100.0, 100.0, 100.0)), 8)
+        fit.fit_corner(with_currents(flat_results(), (100.0, 100.0, 100.0)), 8)
+
+
+@pytest.mark.parametrize("charge", [0.0, -5.0])
+def test_charge_deck_without_a_charge_time_fails(charge):
+    with pytest.raises(RimtasError, match="no charge time"):
+        fit.fit_corner(with_series(flat_results(), "comparator", "charge_ns", (1875.0, charge, 1875.0)), 8)
 
 
 def test_results_of_another_design_fail(tmp_path):
@@ -491,6 +543,30 @@ def test_port_wiring_of_a_missing_net_fails(tmp_path):
     core.write_text((PORT_WIRING / "tsense_core.spice").read_text().replace("Cw5 cmp VSS 12f\n", ""))
     with pytest.raises(RimtasError, match="net cmp not found"):
         characterise.core_wiring(core, port_cells())
+
+
+def test_train_gaps_by_hand():
+    figures = {f"{name}_{temp}": value for temp in BOW_TEMPERATURES
+               for name, value in (("charge_ns", 1875.0 + temp), ("delay_ns", 120.0))}
+    gaps = characterise.train_gaps(figures, 1.5)
+    # 1910 ns to V_REF, 120 ns to OUT and 1.5 ns of latch at 35 degC
+    assert gaps[35] == pytest.approx(2031.5e-9)
+    assert gaps[20] < gaps[35] < gaps[50]
+    del figures["delay_ns_50"]
+    with pytest.raises(RimtasError, match="no value for delay_ns_50"):
+        characterise.train_gaps(figures, 1.5)
+    with pytest.raises(RimtasError, match="low for"):
+        characterise.train_gaps({**figures, "delay_ns_50": -5000.0}, 1.5)
+
+
+def test_core_trains_need_the_latch_delay_and_short_widths(tmp_path):
+    groups = {"comparator": {}, "pulse": {}}
+    with pytest.raises(RimtasError, match="latch_delay_ns"):
+        characterise.core_trains("tt", tmp_path / "header.spice", {}, tmp_path, {}, groups, 1)
+    groups["comparator"] = {f"{name}_{temp}": 100.0 for temp in BOW_TEMPERATURES for name in ("charge_ns", "delay_ns")}
+    groups["pulse"] = {"latch_delay_ns": 1.5}
+    with pytest.raises(RimtasError, match="wp_short_ns_c0_20"):
+        characterise.core_trains("tt", tmp_path / "header.spice", {}, tmp_path, {}, groups, 1)
 
 
 def test_capacitance_adds_the_vc_wiring():

@@ -29,8 +29,12 @@ WIDTHS = tuple(1.1e-6 * (0.3 / 1.1) ** (code / 7) for code in CODES)   # geometr
 def table(**changes):
     values = {"n": 1.3, "k_p": 1 / 308.15, "k_r": RHIGH, "k_c": 5.56e-3, "i_ptat0": I_PTAT, "i_ctat0": I_CTAT,
               "ibias0": IBIAS, "k_b1": 0.0143, "k_b2": 43e-6, "capacitance": CAPACITANCE, "vtrip0": VTRIP,
-              "vtrip1": 0.0, "vtrip2": 0.0, "wp0": list(WIDTHS), "beta_w": 0.0, "kappa": 0.0, "t_logic": 0.0}
+              "vtrip1": 0.0, "vtrip2": 0.0, "wp0": list(WIDTHS), "beta_w": 0.0, "gamma_w": 0.0, "kappa": 0.0,
+              "t_logic": 0.0, "t_logic1": 0.0}
     values.update(changes)
+    for key in ("beta_w", "gamma_w"):
+        if isinstance(values[key], float):
+            values[key] = [values[key]] * len(CODES)
     return values
 
 
@@ -251,12 +255,16 @@ def test_bow_of_a_falling_model_is_none():
     ({"k_b2": "43e-6"}, "'k_b2' must be a finite number"),
     ({"vtrip1": True}, "'vtrip1' must be a finite number"),
     ({"t_logic": math.nan}, "'t_logic' must be a finite number"),
-    ({"wp0": list(WIDTHS[:7])}, "8 pulse widths"),
-    ({"wp0": list(WIDTHS) + [0.2e-6]}, "8 pulse widths"),
+    ({"wp0": list(WIDTHS[:7])}, "8 values, one per code"),
+    ({"wp0": list(WIDTHS) + [0.2e-6]}, "8 values, one per code"),
     ({"wp0": list(WIDTHS[:7]) + ["0.3u"]}, "'wp0' must be a finite number"),
     ({"capacitance": 0.0}, "'capacitance' is 0"),
     ({"ibias0": -112e-9}, "'ibias0' is -1.12e-07"),
     ({"vtrip0": 0}, "'vtrip0' is 0"),
+    ({"gamma_w": None}, "'gamma_w' is missing"),
+    ({"t_logic1": None}, "'t_logic1' is missing"),
+    ({"beta_w": [1e-3] * 7}, "'beta_w' must list 8 values"),
+    ({"gamma_w": [0.0] * 7 + ["big"]}, "'gamma_w' must be a finite number"),
 ])
 def test_garbled_fit(changes, message):
     values = table(**changes)
@@ -276,3 +284,30 @@ def test_fit_read():
     assert params.capacitance == 1e-12
     assert params.reference_c == 27.0
     assert params.wp0 == WIDTHS
+
+
+def test_width_bend_and_logic_slope_by_hand():
+    params = parameters(k_b1=0.0, k_b2=0.0, beta_w=[1e-3] + [0.0] * 7, gamma_w=[2e-5] + [0.0] * 7, t_logic1=0.2e-9)
+    # 50 degC: 0.75 pF times 250 mV over 112 nA is 1674.107 ns, W_p of code 0 is 1.1 us (1 + 0.015 + 0.0045),
+    # 1121.45 ns, and the logic slope adds 3 ns, so the period is 2798.557 ns
+    assert model.f_osc(params, 50, 0) == pytest.approx(357.327e3, rel=1e-5)
+    # code 1 takes neither the slope nor the bend of code 0
+    assert model.f_osc(params, 50, 1) == pytest.approx(1 / (1674.107e-9 + WIDTHS[1] + 3e-9), rel=1e-5)
+
+
+def test_fitted_tt_corner_by_hand():
+    # design/fit.toml at tt, 35 degC and code 5, the corner's code:
+    #   C V_trip0 / I_BIAS0  = 0.78042 pF x 240.317 mV / 106.821 nA = 187.548 fC / 106.821 nA = 1755.72 ns
+    #   W_p0 of code 5                                               =  482.34 ns
+    #   kappa / I_BIAS0      = 16.5663 fA s / 106.821 nA             =  155.08 ns
+    #   t_logic                                                      =   81.17 ns
+    #   period 2474.32 ns, so f_osc = 404.15 kHz
+    from rimtas.fit import load_fit
+    table = load_fit()["tt"]
+    hand = {"capacitance": 7.8042e-13, "vtrip0": 0.240317, "ibias0": 1.06821e-07, "kappa": 1.65663e-14,
+            "t_logic": 8.11718e-08}
+    assert {key: table[key] for key in hand} == hand, "design/fit.toml changed: work the period by hand again"
+    assert table["wp0"][5] == 4.8234e-07
+    params = model.Parameters.from_fit(table)
+    assert model.f_osc(params, 35, 5) == pytest.approx(404.15e3, rel=1e-3)
+    assert 1 / model.f_osc(params, 35, 5) == pytest.approx(1755.72e-9 + 482.34e-9 + 155.08e-9 + 81.17e-9, rel=1e-4)

@@ -629,9 +629,14 @@ def fit_tables(**changes):
 
 
 def test_expected_width_by_hand():
-    fit = fit_tables(wp0=[800e-9 - 50e-9 * code for code in CODES], beta_w=0.002)
+    fit = fit_tables(wp0=[800e-9 - 50e-9 * code for code in CODES], beta_w=[0.002] * 8, gamma_w=[0.0] * 8)
     assert pulse.expected_width("tt", 50, 3, fit) == pytest.approx(650e-9 * 1.03)
     assert pulse.expected_width("tt", 20, 3, fit) == pytest.approx(650e-9 * 0.97)
+    # 1e-5/K^2 of code 3 alone adds 225e-5 at 50 degC
+    bent = fit_tables(wp0=[800e-9 - 50e-9 * code for code in CODES], beta_w=[0.002] * 8,
+                      gamma_w=[0.0, 0.0, 0.0, 1e-5, 0.0, 0.0, 0.0, 0.0])
+    assert pulse.expected_width("tt", 50, 3, bent) == pytest.approx(650e-9 * (1.03 + 225e-5))
+    assert pulse.expected_width("tt", 50, 2, bent) == pytest.approx(700e-9 * 1.03)
     assert pulse.stop_time("tt", 50, 3, fit) == pytest.approx(pulse.HELD + 10 * 1.5 * 650e-9 * 1.03)
 
 
@@ -642,7 +647,7 @@ def test_expected_width_unknown_corner_raises():
 
 def test_expected_width_not_positive_raises():
     with pytest.raises(RimtasError, match="W_p of code 0 at 20 degC"):
-        pulse.expected_width("tt", 20, 0, fit_tables(beta_w=0.1))
+        pulse.expected_width("tt", 20, 0, fit_tables(beta_w=[0.1] * 8))
 
 
 @pytest.mark.parametrize("widths", [[1e-6] * 7, [1e-6] * 7 + ["long"]])
@@ -746,3 +751,72 @@ def test_width_deck_without_tran_line_raises(monkeypatch, tmp_path):
     fake_runs(monkeypatch, [held_measures(WIDTH, 1)])
     with pytest.raises(RimtasError, match="no tran line"):
         pulse.run_width_deck("* deck\n", tmp_path / "run")
+
+
+# TRAINS SPACED AS IN THE CORE
+
+def test_train_deck_spaces_its_pulses_and_holds_no_input(tmp_path):
+    spacing = 1.9e-6
+    text = pulse.train_deck(35, 4, local_setup(tmp_path), ISTARVE, spacing)
+    starts = [pulse.FIRST + index * spacing for index in range(pulse.TRAIN_PULSES)]
+    line = re.search(r"(?m)^vin in 0 pwl .*$", text).group(0)
+    for start in starts:
+        assert f" {start:.6g} 0 {start + pulse.EDGE:.6g} {{vdd}}" in line
+    assert line.endswith(" 0")
+    assert "rh1" not in text and "stop_rise" not in text
+    assert f".meas tran stop_fall when v(rst)={{vdd/2}} fall=1 from={starts[-1] - pulse.EDGE:.6g}" in text
+    assert f"meas tran rp when v(rst)=half rise=1 from={starts[-2] - pulse.EDGE:.6g}" in text
+    assert f"meas tran rs when v(rst)=half rise=1 from={starts[-1] - pulse.EDGE:.6g}" in text
+    bound = starts[-1] + pulse.TRAIN_BOUND * pulse.BOUND_SHARE * pulse.expected_width("tt", 35, 4)
+    assert float(re.search(r"(?m)^tran \S+ (\S+) 0 ", text).group(1)) == pytest.approx(bound, rel=1e-5)
+
+
+@pytest.mark.parametrize("spacing", [0, 20e-9, -1e-6, 2e-4, "2u", None])
+def test_train_deck_refuses_a_bad_spacing(tmp_path, spacing):
+    with pytest.raises(RimtasError, match="pulse spacing"):
+        pulse.train_deck(35, 4, local_setup(tmp_path), ISTARVE, spacing)
+
+
+def test_train_widths_by_hand():
+    # the last pulse 400 ns wide, the one before 402 ns
+    measured = {"rs": 10e-6, "fs": 10.4e-6, "rp": 8e-6, "fp": 8.402e-6}
+    assert pulse.train_widths(measured, "train") == pytest.approx((400e-9, 402e-9))
+    with pytest.raises(RimtasError, match="no value for fp"):
+        pulse.train_widths({key: value for key, value in measured.items() if key != "fp"}, "train")
+    with pytest.raises(RimtasError, match="no pulse on RST"):
+        pulse.train_widths({**measured, "fs": 9.9e-6}, "train")
+
+
+def test_core_widths_space_each_pass_by_the_last(monkeypatch, tmp_path):
+    gaps = {temp: 2e-6 for temp in TEMPERATURES}
+    estimates = {(temp, code): 500e-9 for temp in TEMPERATURES for code in CODES}
+    spacings = []
+
+    def fake_train(temp, code, setup, istarve, spacing, numerics=pulse.NUMERICS):
+        spacings.append((temp, code, spacing))
+        return f"{spacing!r}"
+
+    def fake_run(text, folder, changes=None, held=pulse.HELD):
+        assert held is None
+        # W_p grows by a tenth of the shortening of the gap below 3 us, settled to 1 ns
+        width = 500e-9 + 0.1 * (3e-6 - (float(text) - 2e-6))
+        return {"rs": 10e-6, "fs": 10e-6 + width, "rp": 8e-6, "fp": 8e-6 + width + 1e-9}
+
+    monkeypatch.setattr(pulse, "train_deck", fake_train)
+    monkeypatch.setattr(pulse, "run_width_deck", fake_run)
+    monkeypatch.setattr(pulse, "starving_current", lambda temp, setup, folder: ISTARVE)
+    values = pulse.core_widths(local_setup(tmp_path), 1, gaps, estimates)
+    # first pass spaced by 2.5 us: 750 ns; second by 2.75 us: 725 ns, 3.4 % from the first
+    assert [spacing for _, _, spacing in spacings] == pytest.approx([2.5e-6] * 24 + [2.75e-6] * 24)
+    assert values["wp_core_ns_c3_50"] == pytest.approx(725.0)
+    assert values["wp_core_pass_pct"] == pytest.approx(25 / 725 * 100)
+    assert values["wp_core_settle_pct"] == pytest.approx(1 / 725 * 100)
+
+
+def test_core_widths_without_a_gap_or_width_fail(tmp_path):
+    estimates = {(temp, code): 500e-9 for temp in TEMPERATURES for code in CODES}
+    with pytest.raises(RimtasError, match="no gap or first width for 50"):
+        pulse.core_widths(local_setup(tmp_path), 1, {20: 2e-6, 35: 2e-6}, estimates)
+    del estimates[35, 7]
+    with pytest.raises(RimtasError, match="35 degC code 7"):
+        pulse.core_widths(local_setup(tmp_path), 1, {temp: 2e-6 for temp in TEMPERATURES}, estimates)

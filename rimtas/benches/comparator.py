@@ -138,7 +138,7 @@ def figures(results):
     values, offsets, shifts, delays, currents = {}, {}, {}, {}, {}
     for temp in BOW_TEMPERATURES:
         measured = results[temp]
-        vref, ibias, _, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench, _ = \
+        vref, ibias, tvref, _, vcout, tlow, thigh, vref_forced, ibias_forced, trip, vref_bench, _ = \
             need(measured, EDGE_NAMES, f"comparator {temp} degC")
         (idd,) = need(measured, PERIOD_NAMES, f"comparator {temp} degC")
         for unit, current in (("charged", ibias), ("forced", ibias_forced)):
@@ -158,6 +158,9 @@ def figures(results):
         values[f"vref_bench_mv_{temp}"] = vref_bench * 1e3
         values[f"delay_ns_{temp}"] = delays[temp]
         values[f"cap_pf_{temp}"] = capacitance * 1e12
+        if tvref <= START:
+            raise RimtasError(f"comparator {temp} degC: V_C reached V_REF before its release")
+        values[f"charge_ns_{temp}"] = (tvref - START) * 1e9
         values[f"delay_trip_ns_{temp}"] = (delay + capacitance * (vref - trip) / ibias) * 1e9
         values[f"vc_at_edge_mv_{temp}"] = vcout * 1e3
         values[f"trip_offset_mv_{temp}"] = offsets[temp]

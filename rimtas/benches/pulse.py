@@ -35,6 +35,8 @@ PULSES = tuple(FIRST + index * SPACING for index in range(3))
 SHORT = 20e-9
 EDGE = 1e-9
 HELD = PULSES[-1] + SPACING  # the input is held high from here
+TRAIN_PULSES = 4         # short pulses of a train deck; the last two give W_p and its settling
+TRAIN_BOUND = 3          # a train deck ends by this many expected W_p after its last pulse
 STARVE_WINDOW = 1e-6     # ISTARVE is averaged over this span before FIRST
 LEVEL_SPAN = 10          # pulses are counted within this many W_p of the held input
 BOUND_SHARE = 1.5        # the bound allows LEVEL_SPAN widths of this many times the expected W_p
@@ -45,7 +47,7 @@ FAILED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 RETRIES = 3
 
 
-def run_width_deck(text, folder, changes=None):
+def run_width_deck(text, folder, changes=None, held=HELD):
     """Run a width deck again where ngspice gives up on a time step or ends too soon.
 
     ngspice now and then stops on one of the deck's fast edges with a time step
@@ -58,10 +60,12 @@ def run_width_deck(text, folder, changes=None):
     to a bound from that W_p. Each change made is appended to changes.
     """
     halved = cut = extended = False
+    expect, may_fail = (PULSE_NAMES, ("rh2", "rh3", "stop_rise")) if held else (TRAIN_NAMES, ("stop_fall",))
+    held = held or math.inf
     for attempt in range(RETRIES + 2):
         name = folder if attempt == 0 else folder.with_name(f"{folder.name}_retry{attempt}")
         try:
-            measured = ngspice.run(text, name, expect=PULSE_NAMES, may_fail=("rh2", "rh3", "stop_rise"))
+            measured = ngspice.run(text, name, expect=expect, may_fail=may_fail)
         except ngspice.NgspiceError as error:
             failed = FAILED_AT.search(str(error))
             if not failed or attempt >= RETRIES:
@@ -70,12 +74,12 @@ def run_width_deck(text, folder, changes=None):
             if "method=gear" in text and not halved:
                 text = text.replace("method=gear", "method=trap")
                 change = "run again with trap"
-            elif moment <= HELD and not halved:
+            elif moment <= held and not halved:
                 text = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", lambda match: f"tran {match.group(1)} {match.group(2)} 0 "
                               f"{float(match.group(3)) / 2:.6g}", text.replace("method=trap", "method=gear"), count=1)
                 halved = True
                 change = "run again with gear and half the largest step"
-            elif moment > HELD:
+            elif moment > held:
                 text = with_stop(text, moment - 50e-9)
                 cut = True
                 change = f"run again up to {(moment - 50e-9) * 1e6:.3f} us"
@@ -84,7 +88,7 @@ def run_width_deck(text, folder, changes=None):
             report(folder, changes, f"time step too small at {moment * 1e6:.3f} us, {change}")
             continue
 
-        if cut:
+        if cut or held == math.inf:
             return measured
         stop = level_stop(measured, stop_of(text))
         if stop is None:
@@ -134,7 +138,7 @@ def level_stop(measured, stop):
 
 
 def expected_width(corner, temp, code, fit=None):
-    """W_p of a code at temp from the fit of design/fit.toml, W_0·(1 + beta_w·(T − T0)).
+    """W_p of a code at temp from the fit of design/fit.toml, W_0·(1 + beta_w·(T − T0) + gamma_w·(T − T0)²).
 
     It only bounds simulated time, so the fit is read without holding it to the
     design digest, and a planted fault still runs to a bound.
@@ -148,7 +152,8 @@ def expected_width(corner, temp, code, fit=None):
     if corner not in fit:
         raise RimtasError(f"design/fit.toml has no fit for corner '{corner}' (known: {', '.join(fit)})")
     params = Parameters.from_fit(fit[corner], where=f"design/fit.toml [fit.{corner}]")
-    width = params.wp0[code] * (1 + params.beta_w * (temp - params.reference_c))
+    delta = temp - params.reference_c
+    width = params.wp0[code] * (1 + params.beta_w[code] * delta + params.gamma_w[code] * delta ** 2)
     if not width > 0:
         raise RimtasError(f"design/fit.toml [fit.{corner}]: W_p of code {code} at {temp} degC is {width:.4g} s")
     return width
@@ -166,6 +171,10 @@ def stop_time(corner, temp, code, fit=None):
 WIRED_NODES = {"rst": "rst", "istarve": "istarve_dut"}  # port of the cell, node of the width deck
 
 
+def deck_wiring(setup):
+    return {WIRED_NODES[port]: farads for port, farads in port_wiring(setup, tuple(WIRED_NODES), "pulse").items()}
+
+
 def deck(temp, code, setup, istarve, numerics=NUMERICS):
     if code not in CODES:
         raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
@@ -175,8 +184,38 @@ def deck(temp, code, setup, istarve, numerics=NUMERICS):
                           netlist=setup.netlist, istarve=istarve, ramp=RAMP,
                           stop=stop_time(setup.corner, temp, code),
                           pulses=PULSES, width=SHORT, edge=EDGE, held=HELD, switch=SWITCH, numerics=numerics,
-                          wiring={WIRED_NODES[port]: farads
-                                  for port, farads in port_wiring(setup, tuple(WIRED_NODES), "pulse").items()})
+                          wiring=deck_wiring(setup))
+
+
+def train_deck(temp, code, setup, istarve, spacing, numerics=NUMERICS):
+    """TRAIN_PULSES short input pulses spaced as the core spaces them, with no held input.
+
+    In the core the reset line is low for the charge time and the comparator
+    and latch delays, and the chain recovers over that time, so W_p of a train
+    follows the period that the core runs at.
+    """
+    if code not in CODES:
+        raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
+    if isinstance(istarve, bool) or not isinstance(istarve, (int, float)) or not istarve > 0:
+        raise RimtasError(f"ISTARVE of the train deck must be a current above 0 A, not {istarve!r}")
+    if isinstance(spacing, bool) or not isinstance(spacing, (int, float)) or not SHORT + 2 * EDGE < spacing < 1e-4:
+        raise RimtasError(f"the train deck's pulse spacing must lie between {(SHORT + 2 * EDGE) * 1e9:g} ns and "
+                          f"100 us, not {spacing!r}")
+    pulses = tuple(FIRST + index * spacing for index in range(TRAIN_PULSES))
+    stop = pulses[-1] + TRAIN_BOUND * BOUND_SHARE * expected_width(setup.corner, temp, code)
+    return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
+                          netlist=setup.netlist, istarve=istarve, ramp=RAMP, stop=stop,
+                          pulses=pulses, width=SHORT, edge=EDGE, held=None, switch=SWITCH, numerics=numerics,
+                          wiring=deck_wiring(setup))
+
+
+def train_widths(measured, where):
+    """W_p of the last pulse of a train and of the one before it, in s."""
+    rise, fall, earlier_rise, earlier_fall = need(measured, ("rs", "fs", "rp", "fp"), where)
+    width, earlier = fall - rise, earlier_fall - earlier_rise
+    if not width > 0 or not earlier > 0:
+        raise RimtasError(f"{where}: no pulse on RST")
+    return width, earlier
 
 
 def starve_deck(temp, setup, numerics=NUMERICS):
@@ -199,6 +238,7 @@ def starving_current(temp, setup, folder, numerics=NUMERICS):
 # FIGURES
 
 PULSE_NAMES = ("rs", "fs", "tin", "idd", "rh1", "fh1")
+TRAIN_NAMES = ("rs", "fs", "rp", "fp")
 
 
 def pulse_names(code):
@@ -315,6 +355,46 @@ def run_decks(setup, jobs):
             results[temp].update(measured)
         oscillators = dict(oscillators)
     return {**figures(results, oscillators), "cpu_s": cpu_seconds()}
+
+
+def core_widths(setup, jobs, gaps, estimates, passes=2):
+    """W_p of every code at each temperature from trains spaced as in the core.
+
+    gaps: {temp: s} the reset line stays low in the core between pulses, the
+    charge time and the comparator and latch delays. estimates: {(temp, code):
+    s} W_p to space the first pass with; each later pass is spaced with the
+    widths of the one before. Returns the figures of the last pass, how far
+    its last pulse lies from the one before, and how far the last pass moved.
+    """
+    missing = [temp for temp in BOW_TEMPERATURES if temp not in gaps]
+    missing += [f"{temp} degC code {code}" for temp in BOW_TEMPERATURES for code in CODES if (temp, code) not in estimates]
+    if missing:
+        raise RimtasError(f"pulse trains: no gap or first width for {', '.join(map(str, missing))}")
+    if passes < 1:
+        raise RimtasError(f"pulse trains need at least one pass, not {passes}")
+
+    def starve(temp):
+        return temp, starving_current(temp, setup, setup.folder / f"train_starve_t{temp}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        starving = dict(pool.map(starve, BOW_TEMPERATURES))
+        widths, moves, settling = dict(estimates), {}, {}
+        for number in range(1, passes + 1):
+            def train(key, number=number, before=dict(widths)):
+                temp, code = key
+                text = train_deck(temp, code, setup, starving[temp], gaps[temp] + before[key])
+                measured = run_width_deck(text, setup.folder / f"train{number}_t{temp}_c{code}", held=None)
+                return key, train_widths(measured, f"pulse train {number}, {temp} degC code {code}")
+            done = dict(pool.map(train, [(temp, code) for temp in BOW_TEMPERATURES for code in CODES]))
+            moves = {key: abs(width - widths[key]) / width for key, (width, _) in done.items()}
+            settling = {key: abs(width - earlier) / width for key, (width, earlier) in done.items()}
+            widths = {key: width for key, (width, _) in done.items()}
+            print(f"pulse: {setup.corner} train pass {number} done, W_p moved by up to {100 * max(moves.values()):.3f} %",
+                  file=sys.stderr)
+    values = {f"wp_core_ns_c{code}_{temp}": widths[temp, code] * 1e9 for temp in BOW_TEMPERATURES for code in CODES}
+    values["wp_core_pass_pct"] = 100 * max(moves.values())
+    values["wp_core_settle_pct"] = 100 * max(settling.values())
+    return values
 
 
 def main(argv):
