@@ -26,7 +26,7 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
      - high
      - The pulse generator gets a starving reference of its own, set so that W_p is flat within 0.05 %/K at every corner and code. The model carries T_d(T) with a fitted slope before the expansion.
-     - The pulse bench prints the slope of W_p at every corner and code (wp_tc_pct_k, 0.13 to 0.19 %/K on the extracted cell, pulse note, section Latch output) as a figure without a row. The model carries β_W per corner, so the slope moves the null that each corner's code is picked for, and its spread over samples counts in error_mc. The pulse_span row holds each code's bow with its own W_p(T), and the trim_null and model_trim rows are run by the trim bench on tsense_core. The starving reference is a copy of the bias cell's PTAT and CTAT loops, not one of its own, and stays in the pulse generator's pending row.
+     - The pulse bench prints the slope of W_p at every corner and code (wp_tc_pct_k, 0.13 to 0.19 %/K on the extracted cell, pulse note, section Latch output) as a figure without a row. The model carries β_W and γ_W per corner and code, from pulse trains spaced as the core spaces them, so the slope moves the null that each corner's code is picked for, and its spread over samples counts in error_mc. The pulse_span row holds each code's bow with its own W_p(T), and the trim_null and model_trim rows are run by the trim bench on tsense_core. The starving reference is a copy of the bias cell's PTAT and CTAT loops, not one of its own, and stays in the pulse generator's pending row.
    * - 4
      - An input-AND-delayed-input one-shot ends its pulse when the comparator falls, about W_p/30 after it starts, for every code, and C is left partly charged.
      - high

@@ -128,20 +128,21 @@ The cause is not found, and no change to the circuit or the source removed every
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit eab16b9 under `taskset -c 0,1`, on the extracted tsense_core (2026-12-24 between 05:59 and 06:50 UTC, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The run on a clean clone of commit aa42caf (09:30 to 10:09 UTC, see CPU time) gave every figure of the core benches again to the digits that signoff prints. The TRIM codes are the model's picks, and the benches ran at the settings above.
+The tables come from `signoff run signoff/tsense.toml --only spec` on the extracted tsense_core of commit ed5b245 (2026-12-24 from 18:14 UTC, on eight cores, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks of that commit's fit (the model note), and the benches ran at the settings above. The rows of the earlier codes (4, 5 and 5) are those of `.ci/run` on a clean clone of commit 0c42e44 under `taskset -c 0,1`.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| TRIM code | | 4 | 5 | 5 |
-| idd_ua at 27 °C | ≤ 4 µA | 1.27 | 0.94 | 1.89 |
-| power_uw at 27 °C | ≤ 2 µW, stretch | 1.52 | 1.13 | 2.27 |
-| error_c | ≤ 0.5 °C | 0.055 | 0.346 | 0.061 |
-| resolution_c | ≤ 0.1 °C/LSB | 0.028 | 0.036 | 0.021 |
+| TRIM code | | 5 | 1 | 5 |
+| idd_ua at 27 °C | ≤ 4 µA | 1.28 | 0.90 | 1.89 |
+| power_uw at 27 °C | ≤ 2 µW, stretch | 1.54 | 1.08 | 2.27 |
+| error_c | ≤ 0.5 °C | 0.022 | 0.020 | 0.061 |
+| error_c at the earlier codes | | 0.056 | 0.346 | 0.061 |
+| resolution_c | ≤ 0.1 °C/LSB | 0.027 | 0.040 | 0.021 |
 | rate_sps | ≥ 100 | 127.0 | 127.0 | 127.0 |
 | null_code of the sweep | 0 to 7 | 4.80 | 1.02 | 4.12 |
-| code_distance | ≤ 1 | 1 | 4 | 1 |
-| fosc_error_pct | ≤ 10 % | 6.9 | 6.7 | 7.3 |
-| startup_fosc_error_pct | ≤ 1 % | 0.031 | 0.011 | 0.105 |
+| code_distance | ≤ 1 | 0 | 0 | 1 |
+| fosc_error_pct | ≤ 10 % | 0.93 | 0.68 | 0.94 |
+| startup_fosc_error_pct | ≤ 1 % | 0.034 | 0.009 | 0.105 |
 
 ![f_osc](img/core_fosc.svg)
 
@@ -155,9 +156,9 @@ The bow of each code in the trim sweep, in °C:
 | slow | −0.178 | −0.003 | +0.128 | +0.220 | +0.302 | +0.347 | +0.405 | +0.441 |
 | fast | −0.929 | −0.583 | −0.327 | −0.191 | −0.006 | +0.042 | +0.162 | +0.213 |
 
-The bows now rise with the code at every corner. At slow the null lies at code 1.02, four codes from the model's pick, so the error at slow (0.346 °C) is that of code 5 and model_trim fails there.
+The bows rise with the code at every corner. The model's code is the sweep's nearest at tt and slow and one above it at fast, where the bows of codes 4 and 5 differ by 0.05 °C.
 
-Over the 30 mismatch samples at tt, error_c runs from 0 to 0.243 °C (sample 22), with a median of 0.101 °C, so error_mc is met. resolution_c stays under 0.038 °C/LSB on every sample. At 20 ns steps, before the study, samples 1 and 10 had read 0.81 and 0.52 °C, and they read 0.158 and 0.086 °C now.
+Over the 30 mismatch samples at tt (code 5), error_c runs from 0.012 to 0.271 °C (sample 8), with a median of 0.080 °C, so error_mc is met. resolution_c stays under 0.036 °C/LSB on every sample. At code 4 (the two-core `.ci/run` of 0c42e44) the largest was 0.243 °C (sample 22) and the median 0.101 °C.
 
 ## CPU time
 

@@ -16,7 +16,12 @@ The model predicts f_osc(T, code) of tsense_core, its slope and the TRIM code th
 
 k_r is the resistor's own signed coefficient, (1/R)·dR/dT, so it is negative for rhigh and the paper's K_R is −k_r. The series of equations 2 and 3 as printed in the paper are kept beside the product forms, and a test holds them to each other.
 
-T_d(T, code) = W_p0(code)·(1 + β_W·ΔT) + κ/I_BIAS(T) + t_logic, and V_trip(T) = V_trip0 + V_trip1·ΔT + V_trip2·ΔT². Both are put into equation 6 before the expansion. Equation 7 as printed holds K_d constant, and at the design's pulse widths it puts the null at code 7.46 against 4.86 from the full expansion (test_printed_equation7_holds_to_first_order_only, made-up sign case).
+The delay and the trip point are
+
+    T_d(T, code) = W_p0(code)·(1 + β_W(code)·ΔT + γ_W(code)·ΔT²) + κ/I_BIAS(T) + t_logic + t_logic1·ΔT
+    V_trip(T)    = V_trip0 + V_trip1·ΔT + V_trip2·ΔT²
+
+and both are put into equation 6 before the expansion. The pulse width has a slope and a bend of its own at each code, because the starved chain recovers between pulses and the time it has to recover shortens as f_osc rises (see Pulse width in the core below). Equation 7 as printed holds K_d constant, and at the design's pulse widths it puts the null at code 7.46 against 4.86 from the full expansion (test_printed_equation7_holds_to_first_order_only, made-up sign case).
 
 The null code is where the ΔT² coefficient crosses zero between neighbouring codes, linear in between. The model's pick is the nearest code. Where every code has a coefficient of one sign, the model raises an error naming the coefficients at codes 0 and 7, and returns no code. With rppd's +170 ppm/K in place of rhigh's −2300 ppm/K, I_BIAS from equations 2 to 4 bends the other way (K_B2 of −1.8 ppm/K² against +30 ppm/K²), and no code nulls it (finding 7, test_rppd_leaves_no_null).
 
@@ -26,18 +31,37 @@ The paper's own operating point is recomputed in test_paper_point_equation5: 1 p
 
 `python3 -m rimtas fit` runs rimtas/characterise.py at tt, slow and fast and writes design/fit.toml, which says that it is generated and carries a digest of the design point (without its TRIM codes) and the cell templates. A test fails when the design point has changed since the fit, and names the command to run again. The runs need the extracted netlists of `signoff run signoff/tsense.toml --only pex`.
 
+The cells are characterised as the core holds them. The comparator's charge, forced and period decks and the pulse generator's width decks carry, at each port, the extracted wiring that tsense_core hangs on that net beyond the cell's own. It is read from the extracted core and the extracted cells with the coupling check's reader (rimtas/coupling.py), and coupling to other nets is counted as if to ground. The bias bench's figures are DC values and take no wiring.
+
+| port of the bench | net of tsense_core | added wiring (fF) |
+|---|---|---|
+| comparator VC | vc | 30.5 |
+| comparator IBIAS | ibias | 7.6 |
+| comparator IREF | iref | 14.6 |
+| comparator VREF | vref | 16.5 |
+| comparator OUT | cmp | 11.0 |
+| pulse generator RST | rst | 38.4 |
+| pulse generator ISTARVE | istarve | 13.4 |
+
+The pulse generator's IN is driven by a source in its decks, so the wiring of cmp loads only the comparator.
+
 | parameter | source |
 |---|---|
 | n, k_p | the R1 string of the extracted bias cell fed with the bias bench's I_PTAT at 20, 35 and 50 °C; ΔV_GS is the voltage across it |
 | k_r | R1(T) from the same deck |
 | k_c | the R2 string fed with I_CTAT, whose top is V_GS of M3 |
-| I_PTAT0, I_CTAT0, I_BIAS0, K_B1, K_B2 | the bias bench on the extracted bias cell, a parabola through 20, 35 and 50 °C |
+| I_PTAT0, I_CTAT0 | the bias bench on the extracted bias cell |
 | C | an AC deck of the 22.3 µm cap_cmim at the corner, plus the extracted wiring capacitance on vc in tsense_core |
-| V_trip0 to V_trip2 | V_REF of the bias bench plus the trip offset of the comparator bench |
-| W_p0, β_W | the pulse bench on the extracted pulse cell, held input; β_W is the mean relative slope over every code |
-| κ, t_logic | the comparator delay from the trip point against 1/I_BIAS, a least-squares line over the three temperatures, plus the pulse bench's latch delay |
+| I_BIAS0, K_B1, K_B2 | C·V_REF over the time the comparator's charge deck takes from V_C = 0 to V_REF, a parabola through 20, 35 and 50 °C |
+| V_trip0 to V_trip2 | V_REF of the charge deck plus n·kT/q·ln((I_REF/2)/I_BIAS), with the bias bench's currents, and one constant offset, the mean of the comparator bench's three trip offsets less the formula |
+| W_p0, β_W, γ_W | per code, a parabola through the W_p of pulse trains spaced as the core spaces them |
+| κ, t_logic, t_logic1 | the comparator delay from the model's trip point, through the three temperatures as κ/I_BIAS plus a straight line, plus the pulse bench's latch delay |
 
-Fitted parameters (design/fit.toml, from `python3 -m rimtas fit --jobs 3` in a working clone of main on 2026-12-23 at about 19:50 UTC, with the core of commit 180d8e6, whose vc carries 38 fF of wiring):
+I_BIAS in equation 6 is the current that charges C, not the bias bench's. The bias bench holds IBIAS at 0.3 V, while in the core the node sits just above V_C, and there the bias cell gives 4.4 % (tt), 3.6 % (slow) and 5.4 % (fast) less at 35 °C. With I_BIAS, V_trip and the delay taken this way, the charge and delay terms give back the charge deck's own time from the release of V_C to OUT at each of the three temperatures. The test test_period_against_charge_deck checks it at tt and 35 °C: 1829.79 ns to V_REF, 160.61 ns to OUT and 1.59 ns of latch make 1991.98 ns, and the model's terms give the same to 1e-9.
+
+The comparator delay from the trip point does not follow κ/I_BIAS alone. A least-squares line in 1/I_BIAS missed the delay at 35 °C by 0.75 ns at tt, 3.2 ns at slow and 0.54 ns at fast, and at fast 0.8 ns of period moves the bow by about 0.07 °C, most of a code. The fit therefore adds a slope to t_logic and goes through the three delays, so κ carries the bend of the delay and t_logic and t_logic1 the rest. That is why t_logic is tens of nanoseconds.
+
+Fitted parameters (design/fit.toml, from `python3 -m rimtas fit --corner C --jobs 2` at each corner in the working tree of commit ed5b245 on 2026-12-24 between 18:03 and 18:09 UTC, on the netlists that `signoff run signoff/tsense.toml --only pex` extracted at 17:22 UTC):
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -47,62 +71,133 @@ Fitted parameters (design/fit.toml, from `python3 -m rimtas fit --jobs 3` in a w
 | k_c (1/K) | 5.552e-3 | 4.377e-3 | 7.336e-3 |
 | I_PTAT0 (nA) | 72.5 | 55.7 | 100.4 |
 | I_CTAT0 (nA) | 97.2 | 95.6 | 102.8 |
-| I_BIAS0 (nA) | 111.7 | 57.6 | 196.3 |
-| K_B1 (%/K) | 1.428 | 2.031 | 1.167 |
-| K_B2 (ppm/K²) | 42.7 | 62.0 | 37.7 |
-| C (pF) | 0.788 | 0.862 | 0.713 |
-| V_trip0 (mV) | 244.4 | 269.2 | 220.7 |
-| V_trip1 (mV/K) | −0.385 | −0.593 | −0.385 |
-| β_W (%/K) | 0.170 | 0.119 | 0.118 |
-| κ (A·s) | 1.72e-14 | 1.88e-14 | 1.57e-14 |
-| t_logic (ns) | 10.0 | 107.1 | 1.8 |
-| W_p0, code 0 to 7 (ns) | 1048 to 382 | 1112 to 402 | 871 to 318 |
+| I_BIAS0 (nA) | 106.8 | 55.5 | 185.7 |
+| K_B1 (%/K) | 1.414 | 2.025 | 1.139 |
+| K_B2 (ppm/K²) | 39.7 | 59.8 | 30.6 |
+| C (pF) | 0.7804 | 0.8550 | 0.7058 |
+| V_trip0 (mV) | 240.3 | 265.5 | 218.3 |
+| V_trip1 (mV/K) | −0.438 | −0.577 | −0.396 |
+| V_trip2 (V/K²) | 1.32e-7 | 2.65e-6 | −8.98e-7 |
+| W_p0, code 0 to 7 (ns) | 1076 to 390 | 1134 to 414 | 912 to 324 |
+| β_W over the codes (%/K) | 0.164 to 0.191 | 0.104 to 0.114 | 0.128 to 0.213 |
+| γ_W over the codes (ppm/K²) | 11.4 to 18.2 | 6.9 to 8.1 | −14.6 to −7.0 |
+| κ (A·s) | 1.66e-14 | 2.22e-14 | 1.15e-14 |
+| t_logic (ns) | 81.2 | 175.6 | 54.1 |
+| t_logic1 (ns/K) | −0.503 | −1.384 | −0.436 |
 
 The hand checks are in tests/test_fit.py and tests/test_model.py:
 
 - n from one point, 72.48 nA through 1019.8 kΩ over 26.555 mV·ln 8, is 1.3386.
 - R1 from the kit's rhigh card at 35 °C is 1019.6 kΩ against 1019.78 kΩ from the deck.
 - C from 1.5 fF/µm² and 40 aF/µm of the 22.3 µm square is 0.7495 pF, as the AC deck gives.
-- f_osc of a made-up corner at 50 °C and code 0, with every term of T_d and V_trip in use, is 381.48 kHz worked by hand, and the model gives it to 0.1 %. No fitted corner has been worked by hand.
-- The period of code 6 at tt and 35 °C from the fitted table is within 0.5 % of the pulse bench's own period formula.
+- f_osc of a made-up corner at 50 °C and code 0, with every term of T_d and V_trip in use, is 381.48 kHz worked by hand, and the model gives it to 0.1 %.
+- The fitted tt corner at 35 °C and its code 5 (test_fitted_tt_corner_by_hand), from the values of design/fit.toml:
 
-The slow corner's t_logic of 107 ns comes from a comparator delay that does not follow 1/I_BIAS there. The line misses the three delays by up to 3.7 ns at slow, against 0.15 ns at tt.
+| term | worked by hand |
+|---|---|
+| C·V_trip0/I_BIAS0 | 0.78042 pF × 240.317 mV / 106.821 nA = 1755.72 ns |
+| W_p0 of code 5 | 482.34 ns |
+| κ/I_BIAS0 | 16.5663 fA·s / 106.821 nA = 155.08 ns |
+| t_logic | 81.17 ns |
+| period | 2474.32 ns, f_osc = 404.15 kHz |
+
+The model gives 404.151 kHz, and the conversion bench printed the same model figure in the run below. The test fails when design/fit.toml changes, so that the sum is worked again.
+
+## Trip point
+
+The trip point is where V_C has risen so far that MCG can no longer carry I_BIAS. One MCG unit against two MD units in subthreshold puts it at V_REF + n·kT/q·ln((I_REF/2)/I_BIAS), and the fit takes its curvature from this form with the bias bench's I_BIAS and I_REF and the fitted n of the same 1 µm by 2 µm NMOS unit. A constant offset, the mean of the measured offsets less the formula, sets its level, so the formula decides only the slope and the bend.
+
+We compared it with the comparator bench's forced deck read at more temperatures. `python3 -m rimtas convergence trip --corner tt --corner slow --corner fast --jobs 3` runs the forced deck at 20 to 50 °C in steps of 5 at the bench's setting, at half its step and at the reference setting, holds every trip point to 50 µV, and fits V_trip by least squares over the seven points. It was run at commit 9ce6716 on 2026-12-24 between 17:30 and 17:37 UTC (build/convergence/trip_CORNER.md), on decks without the core's wiring. Every corner passed, with the largest move 6.2 µV at slow and 45 °C when the step was halved.
+
+| corner | V_trip2 from the formula (fit) | seven-point least squares | three offsets of the bench | three offsets with the core's wiring |
+|---|---|---|---|---|
+| tt | 1.32e-7 | −5.30e-8 ± 6.3e-8 | −5.42e-8 | 1.89e-8 |
+| slow | 2.65e-6 | 1.249e-5 ± 1.9e-6 | 1.204e-5 | 3.78e-6 |
+| fast | −8.98e-7 | −1.262e-6 ± 5.6e-8 | −1.223e-6 | −1.181e-6 |
+
+All in V/K². The last column is what `python3 -m rimtas fit` prints beside the fitted value, from the forced deck with the core's wiring on its ports (the fit run above).
+
+At tt and fast the seven points agree with the three, and they lie 1.9e-7 and 3.6e-7 V/K² from the formula, about 0.1 and 0.3 code. At slow the measured trip offset falls by 2.5 to 3 mV per 5 K up to 40 °C and by only 0.4 to 0.5 mV per 5 K above it. Runs of the slow deck at 35, 40 and 45 °C with the waveforms kept (a script outside the command, 17:37 UTC, not kept) showed the V_C source current sagging as V_C rises, by about 0.3 % at 240 mV and 45 °C, and the 99 % point landing on that sag and not on the knee at 45 and 50 °C. The measured curvature at slow is therefore a property of the 99 % rule, and it moves by a factor of three when the ports carry the core's wiring. The formula has none of that, so the fit uses it at every corner.
+
+## Pulse width in the core
+
+The pulse bench spaces its short input pulses 2.5 µs apart. In the core the reset line stays low between pulses for the time C takes to reach the trip point plus the comparator and latch delays, which is 1.6 to 2.5 µs at tt, 3.5 to 6.7 µs at slow and 0.8 to 1.2 µs at fast from 50 to 20 °C. The starved chain recovers over that time, and a chain that had less time gives a longer pulse.
+
+rimtas/characterise.py therefore runs pulse trains (pulse.train_deck, four short inputs and no held input) spaced by the charge deck's time to V_REF, its delay to OUT, the latch delay and W_p, and takes W_p from the last pulse. The first pass is spaced with the bench's short-input W_p, and the second with the widths of the first. In the fit run above the second pass moved W_p by at most 0.013 % at tt, 0.014 % at slow and 0.73 % at fast, where code 0 is two thirds of the period, and the last pulse of a train lay within 0.010, 0.019 and 0.058 % of the one before.
+
+| corner | W_p of code 0 in the core against the bench, 20 / 35 / 50 °C | code 4 | code 7 |
+|---|---|---|---|
+| tt | −0.6 / −0.7 / −0.6 % | 0.0 / 0.0 / 0.0 % | 0.0 / 0.0 / 0.0 % |
+| slow | −1.5 / −1.8 / −2.1 % | 0.0 / 0.0 / 0.0 % | 0.0 / 0.0 / 0.0 % |
+| fast | +0.7 / +2.0 / +4.4 % | +0.1 / +0.3 / +0.9 % | +0.1 / +0.2 / +0.6 % |
+
+These are from one pass of trains spaced with the bench's W_p, run with a script outside the command on 2026-12-24 at about 17:40 UTC on the decks of the fit run of commit 75d2492, not kept. At fast the width of code 0 grows by 4 % more at 50 °C than at 20 °C, and composing the period from the charge deck and those widths moved the bow of code 0 from −0.32 to −1.21 °C, against −0.93 °C in the sweep. That was the largest error of the model at fast.
 
 ## Against ngspice
 
-The conversion and trim benches print the model's figures beside their own, from design/fit.toml and the corner's TRIM code. The table comes from `.ci/run` on a clean clone of commit ff6626b (`signoff run signoff/tsense.toml` on the extracted tsense_core, 2026-12-23 between 20:50 and 21:20 UTC, bench logs build/signoff/tsense/spec/conversion/CORNER/command.log and trim/CORNER/command.log).
+The conversion and trim benches print the model's figures beside their own, from design/fit.toml and the corner's TRIM code. The tables come from `signoff run signoff/tsense.toml --only spec` on the extracted tsense_core of commit ed5b245 (2026-12-24 from 18:14 UTC, eight cores, bench logs build/signoff/tsense/spec/conversion/CORNER/command.log and trim/CORNER/command.log).
 
 | corner, code | f_osc 20 / 35 / 50 °C, ngspice (kHz) | model (kHz) | fosc_error_pct (row 10 %) | slope, ngspice / model (kHz/K) |
 |---|---|---|---|---|
-| tt, 4 | 322.8 / 391.4 / 459.8 | 345.2 / 419.5 / 493.6 | 7.4 | 4.57 / 4.94 |
-| slow, 5 | 137.5 / 191.6 / 248.2 | 145.8 / 204.7 / 263.6 | 6.9 | 3.69 / 3.93 |
-| fast, 5 | 639.9 / 733.0 / 825.3 | 685.4 / 787.6 / 889.5 | 7.8 | 6.18 / 6.80 |
+| tt, 5 | 328.5 / 400.6 / 472.8 | 331.3 / 404.2 / 477.2 | 0.93 | 4.81 / 4.86 |
+| slow, 1 | 130.5 / 178.2 / 225.9 | 131.2 / 179.3 / 227.4 | 0.68 | 3.18 / 3.21 |
+| fast, 5 | 641.1 / 734.7 / 828.8 | 646.8 / 741.5 / 836.4 | 0.94 | 6.26 / 6.32 |
 
 ![model f_osc against ngspice](img/model_fosc.svg)
 
 ![model error](img/model_error.svg)
 
-The model runs 6 to 8 % fast at every corner and temperature. Its C holds the MIM and the 31 fF of wiring on vc, but not the rest of what the drawn core adds. With every wiring capacitor taken out of the extracted core, f_osc at tt, 35 °C and code 6 rose from 340 to 494 kHz in the first floorplan, and the wiring of ISTARVE, vc, IBIAS and the pulse generator's own nets each took a share.
+The model runs 0.7 to 0.9 % fast. Before the cells were characterised in the core's context it ran 6 to 8 % fast (commit ff6626b).
 
 | corner | model null | model code | sweep null (row 0 to 7) | code_distance (row 1) |
 |---|---|---|---|---|
-| tt | 4.28 | 4 | 4.67 | 1 |
-| slow | 5.32 | 5 | 1.01 | 4 |
-| fast | 5.26 | 5 | 2.39 | 3 |
+| tt | 4.72 | 5 | 4.80 | 0 |
+| slow | 1.00 | 1 | 1.02 | 0 |
+| fast | 4.55 | 5 | 4.12 | 1 |
 
-The TRIM codes of design/tsense.toml are the model's picks, and a test holds them to design/fit.toml. The model_trim row is met at tt only. Two things stand in the way:
+The model's null lies within half a code of the sweep's at every corner, 0.08 at tt, 0.03 at slow and 0.43 at fast. Its bows follow the sweep's at every code:
 
-- The sweep's bows are not resolved at the benches' steps. At fast they do not fall monotonically with the code (−0.48 °C at code 4, +0.35 at code 6, −0.24 at code 7). At tt and code 4, 20 ns steps with reltol 1e-4 gave a bow of −0.32 °C, against −0.24 to −0.25 °C at 5 ns steps or at reltol 1e-5, and −0.04 °C with reltol 1e-3 at 20 ns. One code moves the bow by about 0.1 to 0.2 °C, so an error of 0.08 °C is most of a code.
-- At slow the fitted trip point's curvature comes from three trip offsets of the comparator bench. When the comparator's tracks were reordered, V_trip2 moved from 2.9e-6 to 1.2e-5 V/K² and the model's null from 1.3 to 5.3.
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, model (°C) | −0.817 | −0.548 | −0.326 | −0.183 | −0.048 | 0.017 | 0.115 | 0.171 |
+| tt, sweep | −0.798 | −0.543 | −0.325 | −0.180 | −0.049 | 0.012 | 0.114 | 0.171 |
+| slow, model | −0.176 | 0.002 | 0.133 | 0.227 | 0.307 | 0.356 | 0.415 | 0.451 |
+| slow, sweep | −0.178 | −0.003 | 0.128 | 0.220 | 0.302 | 0.347 | 0.405 | 0.441 |
+| fast, model | −0.888 | −0.619 | −0.363 | −0.216 | −0.027 | 0.026 | 0.144 | 0.192 |
+| fast, sweep | −0.929 | −0.583 | −0.327 | −0.191 | −0.006 | 0.042 | 0.162 | 0.213 |
 
-These are the attempts on the model_trim row so far:
+At fast the bows rise by only 0.05 °C from code 4 to code 5, so a model error of 0.03 °C there is half a code. The rest of the difference at fast is not traced. The train's second pass still moved code 0 by 0.7 %, and the reset switches' junctions on vc are in neither C nor the charge deck.
+
+The TRIM codes of design/tsense.toml are the model's picks, and a test holds them to design/fit.toml. They moved from 4 to 5 at tt and from 5 to 1 at slow, and error_c at the corner's code fell from 0.056 to 0.022 °C at tt and from 0.346 to 0.020 °C at slow (the run above against the two-core `.ci/run` of 0c42e44).
+
+These are the attempts on the model_trim row:
 
 | attempt | model null tt / slow / fast | sweep null tt / slow / fast |
 |---|---|---|
 | fit of the cells alone, against the core with the extracted cells and no core wiring | 4.47 / 1.51 / 5.05 | 5.67 / none / 5.47 |
 | W_p of a 20 ns input in place of a held input (tt only) | 4.65 | 5.67 |
 | vc wiring of the first floorplan (38 fF) in C, against that floorplan | 3.98 / 1.26 / 4.50 | 7.44 / 2.87 / none |
-| vc wiring of the present floorplan (31 fF) in C | 4.28 / 5.32 / 5.26 | 4.67 / 1.01 / 2.39 |
+| vc wiring of the present floorplan (31 fF) in C | 4.28 / 5.32 / 5.26 | 4.80 / 1.02 / 4.12 |
+| V_trip from the formula, W_p of the 20 ns input and the core's wiring on the cells' ports (commit 75d2492, fit run 17:26 to 17:32 UTC, not committed) | 4.78 / 1.44 / 5.61 | 4.80 / 1.02 / 4.12 |
+| and I_BIAS from the charge deck, W_p of trains spaced as in the core per code, the delay through three temperatures (commit ed5b245) | 4.72 / 1.00 / 4.55 | 4.80 / 1.02 / 4.12 |
+
+The sweep's nulls of the fourth row are those of the resolved benches (two-core `.ci/run` of 0c42e44); the row was first written against the unresolved ones (4.67 / 1.01 / 2.39).
+
+## The held-out sign case
+
+tests/test_model.py keeps test_signs_with_common_bias_current at slow as a strict expected failure. It is a made-up sign case with constant K_B1 and K_B2 from an earlier bias bench and a common I_BIAS0 of 112 nA, and it reads nothing of design/fit.toml, so the new fit cannot change it. It still fails as before: code 7 (0.3 µs) stays at −0.27 Hz/K², and the slow corner's null would need 0.297 µs. The miss stays listed.
+
+## starving_trim
+
+The fault starving_widened widens the starving devices of the three starved stages four times, so W_p shrinks to about a third at every code. Its trim sweep was run on the extracted patched core with `python3 -m rimtas bench trim --corner C --netlist build/signoff/tsense/netlists/tsense_core.spice --jobs 1` in a working clone of 27e43bc with the patch applied (2026-12-24, 17:26 to 17:31 UTC). The sweep does not read the fit or the TRIM codes, so the outcome holds for the present design.
+
+| corner | null code, patched | trim_null (0 to 7) | null code, clean | bows of codes 0 / 4 / 7, patched (°C) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.38 | passes | 4.80 | −0.063 / 0.381 / 0.515 | 243 |
+| slow | −7.96 | fails | 1.02 | 0.362 / 0.615 / 0.679 | 298 |
+| fast | −0.56 | fails | 4.12 | 0.042 / 0.452 / 0.568 | 300 |
+
+Every bow moves positive by 0.2 to 1.0 °C. At slow and fast every bow is positive, and the line through codes 0 and 7 crosses zero below code 0. At tt the bows still cross between codes 0 and 1, so trim_null passes there, by 0.38 code. The fault is caught by trim_null at slow and fast.
 
 ## Area
 
