@@ -820,3 +820,22 @@ def test_core_widths_without_a_gap_or_width_fail(tmp_path):
     del estimates[35, 7]
     with pytest.raises(RimtasError, match="35 degC code 7"):
         pulse.core_widths(local_setup(tmp_path), 1, {temp: 2e-6 for temp in TEMPERATURES}, estimates)
+
+
+def test_train_at_the_bench_spacing_against_the_short_input(stage_run, tmp_path):
+    """A train spaced as the width deck gives the width deck's short-input W_p, a second deck of the same cell."""
+    _, measured = stage_run
+    folder = tmp_path
+    spice = tmp_path / "spice"
+    render_all(spice)
+    vdd = corners()["tt"]["vdd"]
+    header = folder / "header.spice"
+    header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
+    setup = Setup("tt", header, spice / "tsense_pulse.spice", folder, "schematic")
+    train = pulse.run_width_deck(pulse.train_deck(35, CODE, setup, measured["istarve"], pulse.SPACING),
+                                 folder / "train", held=None)
+    width, earlier = pulse.train_widths(train, "train")
+    short = measured["fs"] - measured["rs"]
+    # the train's fourth pulse against the width deck's third, both 2.5 us after the one before
+    assert width == pytest.approx(short, rel=2e-3)
+    assert earlier == pytest.approx(width, rel=2e-3)

@@ -32,7 +32,7 @@ IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to
 
 The units share no node, so each has a deck of its own, which ends at that unit's last edge. The charge deck ends by autostop once OUT has risen and V_C has passed V_REF, which is after every one of its measures, and the forced deck once OUT of unit b has risen. A unit that never trips runs its deck to the bound at 44 µs. The pulse bench runs the charge deck.
 
-delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The model can take either V_REF with delay_ns, or V_trip with delay_trip_ns.
+delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The fit takes delay_ns and counts the delay from its own trip point, whose curvature comes from n·kT/q·ln(I_REF/I_BIAS) and not from these offsets (the model note).
 
 The delay is one trig-targ measure of the charge deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.14 % of the delay at fast and 50 °C.
 
@@ -123,7 +123,7 @@ The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_c
 
 The trip shift is −0.37 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 19 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
 
-The trip offset and the trip shift are printed figures without a row. The model carries V_trip(T) for each corner in the C·V term, so the offset only scales f_osc, which calibration removes, and the shift moves the null that each corner's code is picked for. Their spread over mismatch samples counts in error_mc.
+The trip offset and the trip shift are printed figures without a row. The model carries V_trip(T) for each corner in the C·V term, from the formula above with one fitted offset, so the offset only scales f_osc, which calibration removes, and the shift moves the null that each corner's code is picked for. Their spread over mismatch samples counts in error_mc.
 
 The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. That took the supply current at fast to 38.5 nA.
 

@@ -199,6 +199,10 @@ The fault starving_widened widens the starving devices of the three starved stag
 
 Every bow moves positive by 0.2 to 1.0 °C. At slow and fast every bow is positive, and the line through codes 0 and 7 crosses zero below code 0. At tt the bows still cross between codes 0 and 1, so trim_null passes there, by 0.38 code. The fault is caught by trim_null at slow and fast.
 
+With the entry in signoff/tsense.toml, the two-core `.ci/run` of commit 3154ea2 (a clean clone under `taskset -c 0,1`, CI=true and an empty HOME, 2026-12-24 19:01 to 20:01 UTC) gave "caught by spec:trim_null: -7.9635 code (at least 0, at most 7) at slow; 3 values from -7.9635 to 0.37881, 2 outside". Its fault run sweeps the trim bench at the three corners one after the other on one core, and it ran on for 12 minutes after the other faults had ended. The whole run took 60 min 18 s against the 45 minutes, so the entry is out of signoff/tsense.toml again and the fault stays listed in signoff/pending with these figures.
+
+The same run showed that starving_widened no longer fails the error row. At the TRIM codes of the present fit (5, 1 and 5) the patched core errs by 0.415 °C at tt, 0.460 at slow and 0.495 at fast, under the 0.5 °C limit. At the former codes it failed at slow (0.642 °C at code 5), where the sweep's null had lain four codes below the code. The bow that the reset pulse removes is about as large as the limit, so the fault stays in signoff/tsense.toml as a listed miss (tsense:faults:starving_widened).
+
 ## Area
 
 rimtas/area.py models the box of every cell from the kit's rules and the sizes in the design point. It computes each device's shape from the rule values, places the shapes with the writer's own floorplan planning and adds the channels, rings and leads, without Magic and without a drawn layout. The area bench compares it with the cell box that KLayout reads from the built GDS.

@@ -32,7 +32,7 @@ so a higher TRIM code shortens the pulse (finding 13), and W_p ∝ 1/(4 + code).
 - IN is held high from 10.5 µs. The first pulse gives W_p, and the rises of RST within 10 W_p are counted, up to three. The deck ends by autostop at the third rise.
 - The bench also runs the comparator's charge deck (unit a) at each temperature, on the comparator schematic, for I_BIAS, V_REF, C and the comparator delay of the corner. With them, each code's period is C·V_REF/I_BIAS + comparator delay + latch delay + W_p(T), and its bow is ((f(20) + f(50))/2 − f(35)) divided by (f(50) − f(20))/30, in °C. The null code is where the bow crosses zero, interpolated between neighbours, and extrapolated from codes 0 and 7 where no code crosses.
 
-A cell whose held input does not fire three pulses runs to the deck's bound, which gives 10 widths of 1.5 times the W_p that design/fit.toml expects for the code, corner and temperature (wp0 and beta_w). The fit only sets this bound, so it is read without holding it to the design digest. A deck that reaches its bound with fewer than three rises and less than 10 of its own measured W_p is run once more, up to 15 of them, and a second shortfall fails the bench.
+A cell whose held input does not fire three pulses runs to the deck's bound, which gives 10 widths of 1.5 times the W_p that design/fit.toml expects for the code, corner and temperature (wp0, beta_w and gamma_w). The fit only sets this bound, so it is read without holding it to the design digest. A deck that reaches its bound with fewer than three rises and less than 10 of its own measured W_p is run once more, up to 15 of them, and a second shortfall fails the bench.
 
 Each pulse that the held input fires is a burst of fast edges, and ngspice now and then stops on one with a time step too small. Such a deck is first run again with trapezoidal integration. A failure after that, while the input is held, cuts the run 50 ns before it, so the pulses before it still count. At most three such reruns are made, and the bench says so on its error output.
 
@@ -174,7 +174,7 @@ These ran on 2026-12-24 from 09:14 to 09:19 UTC, one deck at a time at each corn
 
 - Span: codes 1 to 6 must bracket the null of every corner, each code's bow computed with its own W_p(T). The null codes are kept at least one code from either end, so that mismatch can move them without leaving the range.
 - Step: after calibration at 20 and 50 °C the error of a quadratic is largest at 35 °C and equals the bow, so one code step changes the error by the difference of neighbouring bows. We give 0.15 °C of the 0.5 °C error row to the trim, half a step, so the step around the null is held to 0.3 °C. The count quantisation (the resolution row, 0.1 °C) and mismatch take the rest.
-- Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The slope is a printed figure without a row. The model fits it for each corner as β_W and carries it into the period, so it moves the null that each corner's code is picked for, and its spread over mismatch samples counts in error_mc.
+- Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The slope is a printed figure without a row. The model fits it for each corner and code as β_W, from pulse trains spaced as the core spaces them (the model note), and carries it into the period, so it moves the null that each corner's code is picked for, and its spread over mismatch samples counts in error_mc.
 - Short input: W_p after a 20 ns input within 2 % of W_p after a held input, every code at 20, 35 and 50 °C.
 - Current: 150 nA at one pulse per 2.5 µs, every code and temperature.
 
