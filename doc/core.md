@@ -182,3 +182,12 @@ Two changes cut the CPU, and neither drops a run that a row reads. The pulse ben
 The core benches did not change, yet the start-up bench took 1,520 s against 1,916 s, and the 1 ms ramps 117 to 392 s each against 142 to 476 s. The earlier run shared the machine with other simulations on the other six cores, which slowed each ngspice run by about a fifth; a clean run on all eight cores at commit 6097ac0 (06:52 UTC) had given 4,374 s for the benches. A CPU figure is therefore only comparable with one taken at the same load.
 
 The 1 ms ramps still cost most per run, because the sensor oscillates through most of the ramp, and at reltol 1e-4 the cost is set by the edges, not by the largest step. `python3 -m rimtas convergence ramp --step 40` (07:39 to 07:51 UTC, commit 6097ac0) showed that 40 ns steps do not serve: at tt and 20 °C the ramp finished only at 32 ns and its error moved by 0.308 % against the 20 ns run, over the 0.1 % limit, and at fast and 50 °C it stopped at 40 and 32 ns. At slow it passed and cut the ramps from 115 and 149 s to 77 and 113 s. The ramp at fast and 20 °C took 279 s at 40 ns against 290 s at 20 ns.
+
+With the TRIM codes of the present fit (5, 1 and 5) the slow corner runs at code 1. Its 1 ms ramp at 50 °C then stops on a time step too small at 20 ns in every run so far and finishes on its retry at 16 ns, which costs about 260 s more CPU than one pass.
+
+| run | commit | starving_trim in signoff | wall | bench CPU | spec | faults |
+|---|---|---|---|---|---|---|
+| two-core `.ci/run`, 19:01 UTC | 3154ea2 | yes | 60 min 18 s | 5,169 s | 2,638 s | 964 s |
+| two-core `.ci/run`, 20:04 UTC | 4d1cba5 | no | 49 min 24 s | 5,247 s | 2,677 s | 276 s |
+
+Both runs were on clean clones under `taskset -c 0,1`, with CI=true and an empty HOME. The trim bench at tt took 218 s and 268 s of CPU in them, against 201 s in the run of 0c42e44 at 14:35 UTC that took 40 min 19 s, so the host ran 10 to 30 % slower than then. starving_trim sweeps the trim bench at the three corners one after the other on one core, and its fault run ended 12 minutes after the other faults.
