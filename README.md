@@ -35,7 +35,7 @@ The Python packages are numpy, scipy, sympy, jinja2 and pytest, all served as na
 | `python -m rimtas bench bias --corner tt --schematic` | runs the bias bench on the schematic, as signoff runs it on the extracted cell |
 | `python -m rimtas bench comparator --corner tt --schematic` | runs the comparator bench (delay, trip point, V_REF loading, supply current) |
 | `python -m rimtas bench pulse --corner tt --schematic` | runs the pulse bench (W_p of every code at 20, 35 and 50 °C, the null code, supply current) |
-| `python -m rimtas convergence pulse --corner tt` | runs a bench's decks at its own time step, at half of it and at the reference step, writes build/convergence/STUDY_CORNER.md and ends with PASS or FAIL per corner (studies pulse, comparator, core and ramp) |
+| `python -m rimtas convergence pulse --corner tt` | runs a bench's decks at its own time step, at half of it and at the reference step, writes build/convergence/STUDY_CORNER.md and ends with PASS or FAIL per corner (studies pulse, comparator, core, ramp and trip) |
 | `python -m rimtas convergence trip --corner tt` | runs the comparator's forced deck at 20 to 50 °C in steps of 5, holds each trip point to 50 µV of the reference and at half the step, and adds the least-squares parabola of V_trip and the one through 20, 35 and 50 °C to build/convergence/trip_CORNER.md |
 | `python -m rimtas bench conversion --corner tt --sample 1` | runs a core bench on the extracted core, here on mismatch sample 1 with signoff's header for that seed |
 
