@@ -189,5 +189,6 @@ With the TRIM codes of the present fit (5, 1 and 5) the slow corner runs at code
 |---|---|---|---|---|---|---|
 | two-core `.ci/run`, 19:01 UTC | 3154ea2 | yes | 60 min 18 s | 5,169 s | 2,638 s | 964 s |
 | two-core `.ci/run`, 20:04 UTC | 4d1cba5 | no | 49 min 24 s | 5,247 s | 2,677 s | 276 s |
+| two-core `.ci/run`, 20:54 UTC | 2c94987 | no | 45 min 55 s | 4,776 s | 2,446 s | 295 s |
 
-Both runs were on clean clones under `taskset -c 0,1`, with CI=true and an empty HOME. The trim bench at tt took 218 s and 268 s of CPU in them, against 201 s in the run of 0c42e44 at 14:35 UTC that took 40 min 19 s, so the host ran 10 to 30 % slower than then. starving_trim sweeps the trim bench at the three corners one after the other on one core, and its fault run ended 12 minutes after the other faults.
+All three runs were on clean clones under `taskset -c 0,1`, with CI=true and an empty HOME. The trim bench at tt took 218 s, 268 s and 222 s of CPU in them, against 201 s in the run of 0c42e44 at 14:35 UTC that took 40 min 19 s, so the host ran 10 to 30 % slower than then. starving_trim sweeps the trim bench at the three corners one after the other on one core, and its fault run ended 12 minutes after the other faults.
