@@ -476,16 +476,22 @@ def gate_area(device, units=1):
     return device["w"] * device["l"] * 1e-12 * units
 
 
-@pytest.fixture(scope="module")
-def stage_run(tmp_path_factory):
-    """One pulse deck at tt, 35 degC and code 0, with the current of one reference and one base leg unit."""
-    folder = tmp_path_factory.mktemp("pulse")
+def schematic_setup(folder):
+    """The rendered schematic of tsense_pulse at tt, with its header, and VDD."""
     spice = folder / "spice"
     render_all(spice)
     vdd = corners()["tt"]["vdd"]
     header = folder / "header.spice"
     header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
-    setup = Setup("tt", header, spice / "tsense_pulse.spice", folder, "schematic")
+    return Setup("tt", header, spice / "tsense_pulse.spice", folder, "schematic"), vdd
+
+
+@pytest.fixture(scope="module")
+def stage_run(tmp_path_factory):
+    """One pulse deck at tt, 35 degC and code 0, with the current of one reference and one base leg unit."""
+    folder = tmp_path_factory.mktemp("pulse")
+    setup, vdd = schematic_setup(folder)
+    spice = folder / "spice"
 
     probes = {"refunit": "@n.xdut.xmr_0.nsg13_lv_nmos[ids]", "legunit": "@n.xdut.xmlb_0.nsg13_lv_nmos[ids]"}
     window = f"from={pulse.PULSES[0] - 1e-6:.6g} to={pulse.PULSES[0]:.6g}"
@@ -825,15 +831,9 @@ def test_core_widths_without_a_gap_or_width_fail(tmp_path):
 def test_train_at_the_bench_spacing_against_the_short_input(stage_run, tmp_path):
     """A train spaced as the width deck gives the width deck's short-input W_p, a second deck of the same cell."""
     _, measured = stage_run
-    folder = tmp_path
-    spice = tmp_path / "spice"
-    render_all(spice)
-    vdd = corners()["tt"]["vdd"]
-    header = folder / "header.spice"
-    header.write_text(ngspice.model_header("tt") + f".temp 27\n.param vdd={vdd}\n")
-    setup = Setup("tt", header, spice / "tsense_pulse.spice", folder, "schematic")
+    setup, _ = schematic_setup(tmp_path)
     train = pulse.run_width_deck(pulse.train_deck(35, CODE, setup, measured["istarve"], pulse.SPACING),
-                                 folder / "train", held=None)
+                                 tmp_path / "train", held=None)
     width, earlier = pulse.train_widths(train, "train")
     short = measured["fs"] - measured["rs"]
     # the train's fourth pulse against the width deck's third, both 2.5 us after the one before

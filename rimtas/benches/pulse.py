@@ -171,15 +171,19 @@ def stop_time(corner, temp, code, fit=None):
 WIRED_NODES = {"rst": "rst", "istarve": "istarve_dut"}  # port of the cell, node of the width deck
 
 
+def check_drive(code, istarve, deck_name):
+    if code not in CODES:
+        raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
+    if isinstance(istarve, bool) or not isinstance(istarve, (int, float)) or not istarve > 0:
+        raise RimtasError(f"ISTARVE of the {deck_name} must be a current above 0 A, not {istarve!r}")
+
+
 def deck_wiring(setup):
     return {WIRED_NODES[port]: farads for port, farads in port_wiring(setup, tuple(WIRED_NODES), "pulse").items()}
 
 
 def deck(temp, code, setup, istarve, numerics=NUMERICS):
-    if code not in CODES:
-        raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
-    if isinstance(istarve, bool) or not isinstance(istarve, (int, float)) or not istarve > 0:
-        raise RimtasError(f"ISTARVE of the width deck must be a current above 0 A, not {istarve!r}")
+    check_drive(code, istarve, "width deck")
     return ngspice.render("bench_pulse.sp.j2", temp=temp, code=code, corner=setup.corner, header=setup.header,
                           netlist=setup.netlist, istarve=istarve, ramp=RAMP,
                           stop=stop_time(setup.corner, temp, code),
@@ -194,10 +198,7 @@ def train_deck(temp, code, setup, istarve, spacing, numerics=NUMERICS):
     and latch delays, and the chain recovers over that time, so W_p of a train
     follows the period that the core runs at.
     """
-    if code not in CODES:
-        raise RimtasError(f"TRIM code {code} is outside {CODES[0]} to {CODES[-1]}")
-    if isinstance(istarve, bool) or not isinstance(istarve, (int, float)) or not istarve > 0:
-        raise RimtasError(f"ISTARVE of the train deck must be a current above 0 A, not {istarve!r}")
+    check_drive(code, istarve, "train deck")
     if isinstance(spacing, bool) or not isinstance(spacing, (int, float)) or not SHORT + 2 * EDGE < spacing < 1e-4:
         raise RimtasError(f"the train deck's pulse spacing must lie between {(SHORT + 2 * EDGE) * 1e9:g} ns and "
                           f"100 us, not {spacing!r}")
