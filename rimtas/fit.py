@@ -150,12 +150,6 @@ def fit_corner(results, pair_ratio, where="fit", units=(1, 2)):
     table["i_ptat0"] = series(bias, "iptat_na", where, 1e-9)[REFERENCE_C]
     table["i_ctat0"] = series(bias, "ictat_na", where, 1e-9)[REFERENCE_C]
 
-    # BIAS CURRENT
-    ibias, slope, bend = quadratic(series(bias, "ibias_na", where, 1e-9), f"{where} I_BIAS")
-    if ibias <= 0:
-        raise RimtasError(f"{where}: I_BIAS at {REFERENCE_C} degC is {ibias:.3g} A")
-    table["ibias0"], table["k_b1"], table["k_b2"] = ibias, slope / ibias, bend / ibias
-
     # CAPACITOR AND CHARGE CURRENT
     # I_BIAS is the current that takes C from 0 to V_REF in the comparator's charge deck, because the
     # bias cell's output sits near V_C in the core and not at the bias bench's 0.3 V.

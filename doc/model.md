@@ -183,7 +183,7 @@ These are the attempts on the model_trim row:
 
 The sweep's nulls of the fourth row are those of the resolved benches (two-core `.ci/run` of 0c42e44); the row was first written against the unresolved ones (4.67 / 1.01 / 2.39).
 
-## The held-out sign case
+## The sign case at slow
 
 tests/test_model.py keeps test_signs_with_common_bias_current at slow as a strict expected failure. It is a made-up sign case with constant K_B1 and K_B2 from an earlier bias bench and a common I_BIAS0 of 112 nA, and it reads nothing of design/fit.toml, so the new fit cannot change it. It still fails as before: code 7 (0.3 µs) stays at −0.27 Hz/K², and the slow corner's null would need 0.297 µs. The miss stays listed.
 
