@@ -10,7 +10,7 @@ from . import ROOT, RimtasError
 from . import ngspice
 from .curvature import BOW_TEMPERATURES, CODES, REFERENCE_C
 from .benches import bias, comparator, pulse
-from .benches.common import Setup
+from .benches.common import Setup, need
 from .coupling import read_wiring
 from .spec import DESIGN, corners, design_point
 
@@ -161,11 +161,8 @@ def train_gaps(comparator_figures, latch_ns):
     """{temp: s} the reset line is low in the core: V_C from 0 to V_REF, the comparator delay and the latch."""
     gaps = {}
     for temp in BOW_TEMPERATURES:
-        names = (f"charge_ns_{temp}", f"delay_ns_{temp}")
-        missing = [name for name in names if name not in comparator_figures]
-        if missing:
-            raise RimtasError(f"comparator bench: no value for {', '.join(missing)}")
-        gaps[temp] = 1e-9 * (comparator_figures[names[0]] + comparator_figures[names[1]] + latch_ns)
+        charge, delay = need(comparator_figures, (f"charge_ns_{temp}", f"delay_ns_{temp}"), "comparator bench")
+        gaps[temp] = 1e-9 * (charge + delay + latch_ns)
         if not gaps[temp] > 0:
             raise RimtasError(f"comparator bench: the core's reset line would be low for {gaps[temp]:.3g} s "
                               f"at {temp} degC")
@@ -175,16 +172,13 @@ def train_gaps(comparator_figures, latch_ns):
 def core_trains(corner, header, netlists, folder, wiring, groups, jobs):
     """W_p of trains spaced by the comparator bench's charge and delay, first spaced with the short-input W_p."""
     pulse_figures = groups["pulse"]
-    if "latch_delay_ns" not in pulse_figures:
-        raise RimtasError("pulse bench: no value for latch_delay_ns")
-    gaps = train_gaps(groups["comparator"], pulse_figures["latch_delay_ns"])
+    (latch,) = need(pulse_figures, ("latch_delay_ns",), "pulse bench")
+    gaps = train_gaps(groups["comparator"], latch)
     estimates = {}
     for temp in BOW_TEMPERATURES:
         for code in CODES:
-            name = f"wp_short_ns_c{code}_{temp}"
-            if name not in pulse_figures:
-                raise RimtasError(f"pulse bench: no value for {name}")
-            estimates[temp, code] = 1e-9 * pulse_figures[name]
+            (width,) = need(pulse_figures, (f"wp_short_ns_c{code}_{temp}",), "pulse bench")
+            estimates[temp, code] = 1e-9 * width
     setup = Setup(corner, header, Path(netlists["tsense_pulse"]).resolve(), folder, "extracted", wiring)
     setup.folder.mkdir(parents=True, exist_ok=True)
     return pulse.core_widths(setup, jobs, gaps, estimates)
