@@ -51,13 +51,35 @@ def test_oscillation_with_one_edge_is_stopped():
 
 
 def test_sample_at_twice_the_model_period_is_measured_within_the_bound():
-    # a model period of 2 us and a sample that runs at 4 us: the bound allows 3 k model periods
+    # a model period of 2 us and a sample that runs at 4 us: the bound allows 3 k times 5 model periods
     run = core.Run("t20", 20, 4)
     stop = core.bound(run, 2e-6)
-    assert stop == pytest.approx(run.start + core.BOUND_SPAN * core.PERIODS * 2e-6)
+    assert stop == pytest.approx(run.start + 3 * 2 * 5 * 2e-6)
     times, osc, _ = square(4e-6, 12)
     found = core.oscillation(times, osc, run.start, stop, 1.2)
     assert not found.short and found.fosc == pytest.approx(250e3, rel=1e-3)
+
+
+def test_sample_at_a_fifth_of_the_model_frequency_is_measured():
+    # sample 8 at slow and 20 degC ran at 22 % of the model's f_osc; a model period of 2 us and a sample at 10 us
+    run = core.Run("t20", 20, 1)
+    stop = core.bound(run, 2e-6)
+    times, osc, _ = square(10e-6, 8)
+    found = core.oscillation(times, osc, run.start, stop, 1.2)
+    assert found.count == core.PERIODS + 1 and found.fosc == pytest.approx(100e3, rel=1e-3)
+
+
+def test_sample_just_inside_and_just_past_the_bound():
+    # a model period of 2 us puts the bound at 65 us; a third edge at 64.5 us counts, one at 66 us does not
+    run = core.Run("t20", 20, 1)
+    stop = core.bound(run, 2e-6)
+    assert stop == pytest.approx(65e-6)
+    times, osc, _ = square(21.5e-6, 4)
+    inside = core.oscillation(times, osc, run.start, stop, 1.2)
+    assert not inside.short and inside.count == 3
+    times, osc, _ = square(22e-6, 4)
+    past = core.oscillation(times, osc, run.start, stop, 1.2)
+    assert past.short and past.count == 2 and past.fosc == pytest.approx(1 / 22e-6, rel=1e-3)
 
 
 def test_bound_needs_a_period():

@@ -17,6 +17,7 @@ LOAD = "10f"            # the counter's clock input and its wire
 # RUN LENGTH
 PERIODS = 2             # periods a run measures, k; the convergence study shows the periods agree
 BOUND_SPAN = 3          # the bound allows BOUND_SPAN * k of the longest model period
+SLOWEST = 5             # times the model period at which a run still counts as oscillating
 EDGE_NAME = "osc_edge"  # measures on the rising edges of OSC, which end the run
 
 # TIMING (s)
@@ -118,10 +119,13 @@ def longest_period(params, codes, temperatures):
 
 
 def bound(run, period, periods=PERIODS):
-    """End of simulated time: the settling time and BOUND_SPAN * k of the longest model period."""
+    """End of simulated time: the settling time and BOUND_SPAN * k of SLOWEST longest model periods.
+
+    A mismatch sample at slow and 20 degC ran at 22 % of the model's f_osc.
+    """
     if not period > 0:
         raise RimtasError(f"the longest model period is {period!r} s")
-    return run.start + BOUND_SPAN * periods * period
+    return run.start + BOUND_SPAN * periods * SLOWEST * period
 
 
 def bench_period(corner, codes, temperatures):
