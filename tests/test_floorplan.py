@@ -36,6 +36,7 @@ def test_via_and_wire_sizes_follow_the_rules():
     assert (rules.MIN_TRUNK + 2 * rules.END) * rules.WIRE >= rules.MN_D
     assert rules.NWELL_MARGIN >= rules.NW_E and rules.NTAP_GAP >= rules.PSD_D
     assert rules.DEVICE_GAP >= max(rules.ACT_B, rules.GAT_B, rules.M1_B)
+    assert rules.GATE_PATCH * rules.PATCH >= rules.M1_D and rules.GATE_PATCH >= 2 * rules.END
 
 
 # CHANNELS
@@ -148,6 +149,35 @@ def test_pmos_rows_must_be_on_top():
     bands = [FakeBand(fake_tier("pmos0", well=True)), FakeBand(fake_tier("nmos0"))]
     with pytest.raises(RimtasError, match="PMOS rows must be the top bands"):
         Floorplan(cell, bands).plan_rows({}, 2000)
+
+
+def tall_pmos(height):
+    cell = Cell("fake", ["VDD", "VSS"], [])
+    tier = fake_tier("pmos0", well=True)
+    tier.body = tier.well = tier.implant = Box(0, 0, 2000, height)
+    return Floorplan(cell, [FakeBand(fake_tier("nmos0")), FakeBand(tier)])
+
+
+def test_pmos_row_at_the_tie_reach_is_planned():
+    floorplan = tall_pmos(rules.TIE_REACH - rules.NTAP_GAP)
+    floorplan.plan({})
+    assert floorplan.tie_reach() == rules.TIE_REACH
+
+
+def test_pmos_row_past_the_tie_reach_is_refused():
+    with pytest.raises(RimtasError, match="below the n-tap"):
+        tall_pmos(rules.TIE_REACH - rules.NTAP_GAP + rules.GRID).plan({})
+
+
+def test_tie_reach_takes_the_lowest_of_two_pmos_rows_in_either_order():
+    cell = Cell("fake", ["VDD", "VSS"], [])
+    for heights in ((1000, 3000), (3000, 1000)):
+        tiers = [fake_tier(f"pmos{index}", well=True) for index in range(2)]
+        for tier, height in zip(tiers, heights):
+            tier.body = tier.well = tier.implant = Box(0, 0, 2000, height)
+        floorplan = Floorplan(cell, [FakeBand(fake_tier("nmos0")), *map(FakeBand, tiers)])
+        floorplan.plan_rows({}, 2000)
+        assert floorplan.tie_reach() == floorplan.ntap.y0 - tiers[0].implant.y0
 
 
 def test_bottom_row_with_pins_downwards():

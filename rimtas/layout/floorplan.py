@@ -7,7 +7,7 @@ from .probe import Variant
 from .rows import Band, blocks, facing, mos_row, row_width, split_rows
 from .rules import (CHANNEL_GAP, CLEAR, CONTACT, CONTACT_INSET, END, HALF_WIRE, LOW_CLEAR, NTAP_GAP,
                     NTAP_METAL_INSET, NWELL_MARGIN, PAD_DROP, PASS_CLEAR, RING_DIFF, RING_GAP, RING_METAL,
-                    SPINE_GAP, SPINE_PITCH, TRACK, VIA_HALF, WIRE)
+                    SPINE_GAP, SPINE_PITCH, TIE_REACH, TRACK, VIA_HALF, WIRE)
 
 ROW_WIDENINGS = (0, 1000, 2000, 3000, 4000)  # trial row limits beyond the widest band
 ROW_SPLITS = range(2, 9)                     # trial row limits of the summed row width over this many rows
@@ -129,12 +129,18 @@ class Floorplan:
         # floorplan is tried at a few row limits and the smallest ring is kept. Where one long
         # device sets the width, the other rows can lie flat at no cost in width, so each limit
         # is also tried with the transistors in their lower drawings.
-        areas = {}
+        # A trial whose lowest PMOS row lies too far below the n-tap breaks LU.a and is dropped.
+        areas, reaches = {}, []
         for flat in (False, True):
             self.flatten(flat)
             for limit in self.limits(shapes):
                 self.plan_rows(shapes, limit)
-                areas[flat, limit] = self.inner.width * self.inner.height
+                reaches.append(self.tie_reach())
+                if reaches[-1] <= TIE_REACH:
+                    areas[flat, limit] = self.inner.width * self.inner.height
+        if not areas:
+            raise RimtasError(f"{self.name}: at every row limit a PMOS row lies {min(reaches) / 1000:g} um or more "
+                              f"below the n-tap, beyond {TIE_REACH / 1000:g} um (LU.a)")
         flat, limit = min(areas, key=lambda trial: (areas[trial], trial))
         self.flatten(flat)
         self.plan_rows(shapes, limit)
@@ -211,6 +217,12 @@ class Floorplan:
             top = self.nwell.y1
         self.inner = Box(self.ring_x[0] + RING_DIFF // 2, self.tiers[0].body.y0 - RING_GAP,
                          self.ring_x[1] - RING_DIFF // 2, top + RING_GAP)
+
+    def tie_reach(self):
+        """Distance from the n-tap down to the foot of the lowest PMOS row, 0 without PMOS."""
+        if not self.ntap:
+            return 0
+        return max(self.ntap.y0 - tier.implant.y0 for tier in self.tiers if tier.well)
 
     def stack(self):
         """Heights from the bottom up: each tier is lifted clear of the channel below it."""

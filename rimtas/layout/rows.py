@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from .canvas import Box
 from .probe import Variant
-from .rules import COLUMN, DEVICE_GAP, END, PATCH, SD_PATCH
+from .rules import COLUMN, DEVICE_GAP, END, GATE_PATCH, PATCH, SD_PATCH
 
 
 @dataclass
@@ -100,10 +100,16 @@ def turned_pins(shape, side):
         fits = far <= high
     if not fits:
         return None
-    via = pad.y1 - END if side == "top" else pad.y0 + END
+    # The patch runs along the pad from its outer end, far enough for M1_D.
+    if side == "top":
+        via = pad.y1 - END
+        patch_y = (via + END - GATE_PATCH, via + END)
+    else:
+        via = pad.y0 + END
+        patch_y = (via - END, via - END + GATE_PATCH)
     return [("s", near, source.center[1], Box(near - END, source.y0, near + END, source.y1)),
             ("d", far, drain.center[1], Box(far - END, drain.y0, far + END, drain.y1)),
-            ("g", gate, via, Box(patch_x[0], via - END, patch_x[1], via + END))]
+            ("g", gate, via, Box(patch_x[0], patch_y[0], patch_x[1], patch_y[1]))]
 
 
 def solid(shape, pins):

@@ -44,6 +44,7 @@ COLUMN = 420                     # stub pitch: an Mn.a wire and an Mn.b space, r
 DEVICE_GAP = 220                 # Activ, poly and Metal1 of neighbouring transistors, above ACT_B
 PATCH = 210                      # width of a Metal1 patch under a via
 SD_PATCH = 370                   # Metal1 under a source or drain via, enough for M1_D
+GATE_PATCH = 430                 # length of a turned gate's patch, enough for M1_D at PATCH wide
 
 # CHANNELS
 WIRE = MN_A                      # stubs, trunks and spines
@@ -80,3 +81,4 @@ CONTACT_INSET = 100              # the n-tap's Activ edge to its contact row
 NTAP_METAL_INSET = 50            # the n-tap's Activ edge to its Metal1
 NTAP_GAP = 400                   # PMOS pSD to the n-tap Activ, above PSD_D
 NWELL_MARGIN = 300               # the n-tap Activ inside the n-well, above NW_E
+TIE_REACH = 19000                # farthest PMOS row edge below the n-tap, inside LU.a's 20 um
