@@ -197,12 +197,12 @@ def test_port_that_reaches_no_device():
         floorplan.port_point("OUT")
 
 
-def spined_floorplan(pinned=()):
+def spined_floorplan(pinned=(), quiet=(), noisy=()):
     cell = Cell("fake", ["VDD", "VSS"], [])
     bands = [FakeBand(fake_tier("low", up=[("a", 100, 900), ("z", 500, 900)])),
              FakeBand(fake_tier("mid", down=[("a", 150, 100), ("z", 550, 100)], up=[("a", 200, 900), ("z", 600, 900)])),
              FakeBand(fake_tier("high", down=[("a", 250, 100), ("z", 650, 100)]))]
-    floorplan = Floorplan(cell, bands, pinned=pinned)
+    floorplan = Floorplan(cell, bands, pinned=pinned, quiet=quiet, noisy=noisy)
     floorplan.plan_rows({}, 2000)
     return floorplan
 
@@ -214,6 +214,16 @@ def test_spines_in_name_order():
 
 def test_pinned_net_takes_the_spine_nearest_the_rows():
     spines = spined_floorplan(pinned={"z"}).spines
+    assert spines["z"] - spines["a"] == rules.SPINE_PITCH
+
+
+def test_quiet_net_takes_the_spine_nearest_the_rows():
+    spines = spined_floorplan(quiet={"z"}).spines
+    assert spines["z"] - spines["a"] == rules.SPINE_PITCH
+
+
+def test_noisy_net_takes_the_spine_farthest_from_the_rows():
+    spines = spined_floorplan(noisy={"a"}).spines
     assert spines["z"] - spines["a"] == rules.SPINE_PITCH
 
 

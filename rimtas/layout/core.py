@@ -22,7 +22,7 @@ NOISY = SWITCHING
 # node and V_REF still meet the capacitor and the reset switches in the channel below, and EN
 # joins its inverter there rather than run along the starving reference units.
 LEADS = {
-    BIAS: {"IBIAS": "top", "VREF": "bottom", "EN": "bottom"},
+    BIAS: {"IBIAS": "top", "ISTARVE": "top", "VREF": "bottom", "EN": "bottom"},
     COMPARATOR: {"IBIAS": "top", "IREF": "top", "OUT": "top", "VDD": "top", "VSS": "top",
                  "VC": "bottom", "VREF": "bottom"},
     PULSE: {"IN": "bottom"},

@@ -184,9 +184,11 @@ class Floorplan:
             self.ntap_span = (min(tier.body.x0 for tier in well_tiers), max(tier.body.x1 for tier in well_tiers))
         spined = sorted((net for net, pieces in spans.items()
                          if (len(pieces) > 1 or (net == self.supply and self.ntap_span)) and net != self.ground),
-                        key=lambda net: (net != self.supply, net not in self.pinned, net))
-        # Trunks of one channel all overlap where they meet their strip, so the spines are shared
-        # between a strip on each side to keep the channels shallow.
+                        key=lambda net: (net != self.supply, net not in self.pinned, net not in self.quiet,
+                                         net in self.noisy, net))
+        # Quiet spines run nearest the rows and noisy ones farthest, so that no quiet spine lies
+        # between two noisy ones. Trunks of one channel all overlap where they meet their strip,
+        # so the spines are shared between a strip on each side to keep the channels shallow.
         sides = nearer_sides(spans, *crossed)
         wells = [tier.well for tier in well_tiers]
         best = self.route(sides, spined, crossed, wells)
