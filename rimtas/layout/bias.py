@@ -5,6 +5,8 @@ from .netlist import Device
 
 CELL = "tsense_bias"
 GROUND = "VSS"
+QUIET = ("IBIAS", "IREF", "VREF", "ISTARVE")   # outputs that the core keeps off switching nets
+NOISY = ("EN",)
 
 
 def pair_row(cell):
@@ -23,8 +25,11 @@ def bias_floorplan(cell, dummies):
     """NMOS rows with the PTAT pair at the bottom, the resistor array, and the PMOS rows under the n-well."""
     pair = pair_row(cell)
     nmos = pair + [device for device in cell.devices if device.kind == "nmos" and device.group not in ("M1", "M2")]
-    pmos = [device for device in cell.devices if device.kind == "pmos"]
+    # The output device goes last, into the top PMOS row, so that the IBIAS lead that the core
+    # takes upwards does not pass the EN switches.
+    pmos = sorted((device for device in cell.devices if device.kind == "pmos"),
+                  key=lambda device: device.nets["d"] == "IBIAS")
     if not pmos:
         raise RimtasError(f"{CELL}: the netlist holds no PMOS")
     bands = [Rows(nmos, keep={device.name for device in pair}), ResistorArray(cell, dummies, GROUND), Rows(pmos)]
-    return Floorplan(cell, bands, ground=GROUND)
+    return Floorplan(cell, bands, ground=GROUND, quiet=QUIET, noisy=NOISY)
