@@ -9,9 +9,9 @@ LIMITS = ROOT / "signoff" / "tsense.limits.toml"
 KIT = "ihp-sg13g2"
 
 # DEVICES EACH CELL NEEDS
-BIAS_DEVICES = ("nunit", "punit", "m3", "m4", "ccomp", "starve_unit", "su_pullup", "su_sense",
+BIAS_DEVICES = ("nunit", "punit", "nsink", "m3", "m4", "ccomp", "starve_unit", "su_pullup", "su_sense",
                 "su_inject", "su_enable", "en_switch", "branch_switch")
-BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units",
+BIAS_INTEGERS = ("pair_ratio", "iref_ptat_units", "iref_ctat_units", "sink_feed_units", "sink_diode_units",
                  "subtract_ptat_units", "subtract_ctat_units", "starve_ctat_units", "starve_ptat_units")
 COMPARATOR_DEVICES = ("unit", "limit", "first_p", "first_n", "out_p", "out_n")
 COMPARATOR_INTEGERS = ("common_gate_units", "diode_units", "first_n_stack")

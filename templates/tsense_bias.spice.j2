@@ -29,8 +29,12 @@ X{{ name }}_{{ i }} {{ top if i == 0 else (name ~ "_n" ~ i)|lower }} {{ bottom i
 {{- units("MC", d.ccomp.units, "VSS", "d3", "VSS", "VSS", d.ccomp) }}
 {{- rstring("R2", bias.resistor.r2_segments, "g3", "VSS", bias.resistor) }}
 
+* PTAT SINK MIRROR
+{{- units("MNF", bias.sink_feed_units, "nd", "pp", "VDD", "VDD", d.punit) }}
+{{- units("MND", bias.sink_diode_units, "nd", "nd", "VSS", "VSS", d.nsink) }}
+
 * SUBTRACTION AND OUTPUT MIRROR
-{{- units("MNS", bias.subtract_ptat_units, "pds", "ng", "VSS", "VSS", d.nunit) }}
+{{- units("MNS", bias.subtract_ptat_units, "pds", "nd", "VSS", "VSS", d.nsink) }}
 {{- units("MPS", bias.subtract_ctat_units, "pb", "pc", "VDD", "VDD", d.punit) }}
 {{- units("MPB", 1, "pb", "pb", "VDD", "VDD", d.punit) }}
 {{- units("MPO", 1, "IBIAS", "pb", "VDD", "VDD", d.punit) }}

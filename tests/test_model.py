@@ -297,17 +297,17 @@ def test_width_bend_and_logic_slope_by_hand():
 
 def test_fitted_tt_corner_by_hand():
     # design/fit.toml at tt, 35 degC and code 5, the corner's code:
-    #   C V_trip0 / I_BIAS0  = 0.78042 pF x 240.317 mV / 106.821 nA = 187.548 fC / 106.821 nA = 1755.72 ns
-    #   W_p0 of code 5                                               =  482.34 ns
-    #   kappa / I_BIAS0      = 16.5663 fA s / 106.821 nA             =  155.08 ns
-    #   t_logic                                                      =   81.17 ns
-    #   period 2474.32 ns, so f_osc = 404.15 kHz
+    #   C V_trip0 / I_BIAS0  = 0.784082 pF x 234.196 mV / 122.179 nA = 183.629 fC / 122.179 nA = 1502.95 ns
+    #   W_p0 of code 5                                                =  484.67 ns
+    #   kappa / I_BIAS0      = 15.7142 fA s / 122.179 nA              =  128.62 ns
+    #   t_logic                                                       =   62.89 ns
+    #   period 2179.13 ns, so f_osc = 458.90 kHz
     from rimtas.fit import load_fit
     table = load_fit()["tt"]
-    hand = {"capacitance": 7.8042e-13, "vtrip0": 0.240317, "ibias0": 1.06821e-07, "kappa": 1.65663e-14,
-            "t_logic": 8.11718e-08}
+    hand = {"capacitance": 7.84082e-13, "vtrip0": 0.234196, "ibias0": 1.22179e-07, "kappa": 1.57142e-14,
+            "t_logic": 6.28929e-08}
     assert {key: table[key] for key in hand} == hand, "design/fit.toml changed: work the period by hand again"
-    assert table["wp0"][5] == 4.8234e-07
+    assert table["wp0"][5] == 4.84673e-07
     params = model.Parameters.from_fit(table)
-    assert model.f_osc(params, 35, 5) == pytest.approx(404.15e3, rel=1e-3)
-    assert 1 / model.f_osc(params, 35, 5) == pytest.approx(1755.72e-9 + 482.34e-9 + 155.08e-9 + 81.17e-9, rel=1e-4)
+    assert model.f_osc(params, 35, 5) == pytest.approx(458.90e3, rel=1e-3)
+    assert 1 / model.f_osc(params, 35, 5) == pytest.approx(1502.95e-9 + 484.67e-9 + 128.62e-9 + 62.89e-9, rel=1e-4)

@@ -11,7 +11,9 @@
 pair_ratio = 8          # M2 units to M1 units
 iref_ptat_units = 4     # PMOS units of the PTAT loop into the V_REF branch (was 1)
 iref_ctat_units = 2     # PMOS units of the CTAT loop into the V_REF branch (was 1)
-subtract_ptat_units = 2 # NMOS units of M1 that sink the PTAT copy
+sink_feed_units = 2     # PMOS units of the PTAT loop into the sink mirror's diode
+sink_diode_units = 3    # NMOS units of the sink mirror's diode
+subtract_ptat_units = 8 # NMOS units of the sink mirror that sink the PTAT copy
 subtract_ctat_units = 2 # PMOS units of the CTAT loop that source into the node
 starve_ctat_units = 2   # PMOS units of the CTAT loop into ISTARVE, the pulse generator's reference
 starve_ptat_units = 1   # PMOS units of the PTAT loop into ISTARVE
@@ -30,6 +32,11 @@ dummies = 1             # dummy segments at each end of the array
 type = "nmos"
 w = 1.0
 l = 2.0
+
+[tsense_bias.device.nsink]    # PTAT sink mirror unit
+type = "nmos"
+w = 0.5
+l = 10.0
 
 [tsense_bias.device.punit]    # mirror unit, 50 nA at the operating point
 type = "pmos"
