@@ -524,6 +524,53 @@ def test_run_that_ends_at_its_last_edge_is_measured(monkeypatch, tmp_path):
     assert found.fosc == pytest.approx(500e3, rel=1e-6) and not found.short
 
 
+def slow_runs(monkeypatch, tmp_path, period):
+    """ngspice writes a wave up to the deck's stop with a rising edge every period from 6 us."""
+    from rimtas import ngspice
+    from rimtas.benches.common import Setup
+    stops = []
+
+    def run(text, folder, expect=(), may_fail=()):
+        stop = float(text)
+        stops.append(stop)
+        folder.mkdir(parents=True, exist_ok=True)
+        rows, rising = [], 6e-6
+        while period and rising <= stop:
+            rows += [f"{rising - 1e-9} 0 {rising - 1e-9} 0", f"{rising} 1.2 {rising} 0"]
+            rising += period
+        rows.append(f"{stop} 0 {stop} 0")
+        (folder / "wave.txt").write_text("0 0 0 0\n" + "\n".join(rows) + "\n")
+        return {"points": 2}
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(core, "deck", lambda run, setup, stop, max_step, options, periods: f"{stop}")
+    return stops, Setup("tt", tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, "given")
+
+
+def test_stopped_oscillator_ends_at_the_first_bound(monkeypatch, tmp_path):
+    stops, setup = slow_runs(monkeypatch, tmp_path, 0)
+    run = core.Run("t20", 20, 0)
+    times, osc, _, stop = core.simulate(run, setup, 2e-6)
+    assert stops == [pytest.approx(run.start + 3 * 2 * 2e-6)]
+    assert core.oscillation(times, osc, run.start, stop, 1.2).fosc == 0
+
+
+def test_run_with_too_few_edges_goes_on_to_five_model_periods(monkeypatch, tmp_path):
+    # a sample at 4.5 times the model period of 2 us: two edges by 17 us, three by 65 us
+    stops, setup = slow_runs(monkeypatch, tmp_path, 9e-6)
+    run = core.Run("t20", 20, 0)
+    times, osc, _, stop = core.simulate(run, setup, 2e-6)
+    assert stops == [pytest.approx(17e-6), pytest.approx(65e-6)]
+    found = core.oscillation(times, osc, run.start, stop, 1.2)
+    assert not found.short and found.fosc == pytest.approx(1 / 9e-6, rel=1e-6)
+
+
+def test_run_at_the_model_period_ends_at_the_first_bound(monkeypatch, tmp_path):
+    stops, setup = slow_runs(monkeypatch, tmp_path, 2e-6)
+    core.simulate(core.Run("t20", 20, 0), setup, 2e-6)
+    assert stops == [pytest.approx(17e-6)]
+
+
 # 1 MS RAMP AT FAST AND 50 DEGC
 
 def test_ramp_deck_drives_en_and_trim_from_the_supply(tmp_path):

@@ -118,14 +118,11 @@ def longest_period(params, codes, temperatures):
     return max(periods)
 
 
-def bound(run, period, periods=PERIODS):
-    """End of simulated time: the settling time and BOUND_SPAN * k of SLOWEST longest model periods.
-
-    A mismatch sample at slow and 20 degC ran at 22 % of the model's f_osc.
-    """
+def bound(run, period, periods=PERIODS, slowest=SLOWEST):
+    """End of simulated time: the settling time and BOUND_SPAN * k of slowest times the longest model period."""
     if not period > 0:
         raise RimtasError(f"the longest model period is {period!r} s")
-    return run.start + BOUND_SPAN * periods * SLOWEST * period
+    return run.start + BOUND_SPAN * periods * slowest * period
 
 
 def bench_period(corner, codes, temperatures):
@@ -234,34 +231,42 @@ def vdd_of(setup):
 def simulate(run, setup, period, periods=None, options=OPTIONS):
     """Run one deck up to its bound, or until ngspice's autostop after the last measured edge.
 
-    A run that stops on a time step too small is run again with each of the
-    run's retry steps below its own, and a run that still fails raises with
-    its deck named.
+    The run first goes to the bound at the model period. A stopped oscillator
+    still takes the largest step throughout, so it ends there with no edge,
+    while a run with an edge but too few goes again to the bound at SLOWEST
+    times the model period: a sample at slow and 20 degC has run at 22 % of
+    the model's f_osc. A run that stops on a time step too small is run again with
+    each of the run's retry steps below its own, and a run that still fails
+    raises with its deck named.
     """
     started = time.monotonic()
     periods = run.periods if periods is None else periods
-    stop = bound(run, period, periods)
     folder = setup.folder / run.name
     first = run.max_step if run.max_step is not None else corner_step(setup.corner)
     retries = run.retry_steps if run.retry_steps is not None else tuple(share * first for share in RETRY_SHARES)
     steps = [first] + [step for step in retries if step < first]
     may_fail = tuple(f"{EDGE_NAME}{index}" for index in range(1, periods + 2))
-    for attempt, max_step in enumerate(steps):
-        try:
-            ngspice.run(deck(run, setup, stop, max_step, options, periods), folder, expect=("points",),
-                        may_fail=may_fail)
-            run.used_step = max_step
+    for stop in (bound(run, period, periods, 1), bound(run, period, periods)):
+        for attempt, max_step in enumerate(steps):
+            try:
+                ngspice.run(deck(run, setup, stop, max_step, options, periods), folder, expect=("points",),
+                            may_fail=may_fail)
+                run.used_step = max_step
+                break
+            except ngspice.NgspiceError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                    raise
+                print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
+                      f"of at most {steps[attempt + 1] * 1e9:.3g} ns", file=sys.stderr)
+        times, osc, current = read_wave(folder / "wave.txt")
+        found = oscillation(times, osc, run.start, stop, vdd_of(setup), periods)
+        if times[-1] < stop * 0.999 and found.short:
+            raise RimtasError(f"{folder / 'deck.sp'}: the run ended at {times[-1]:.4g} s, before its bound of "
+                              f"{stop:.4g} s, with {found.count} edges")
+        if not found.short or found.count == 0:
             break
-        except ngspice.NgspiceError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
-                raise
-            print(f"{CELL}: {setup.corner} {run.name}: time step too small, run again with steps "
-                  f"of at most {steps[attempt + 1] * 1e9:.3g} ns", file=sys.stderr)
-    times, osc, current = read_wave(folder / "wave.txt")
-    found = oscillation(times, osc, run.start, stop, vdd_of(setup), periods)
-    if times[-1] < stop * 0.999 and found.short:
-        raise RimtasError(f"{folder / 'deck.sp'}: the run ended at {times[-1]:.4g} s, before its bound of "
-                          f"{stop:.4g} s, with {found.count} edges")
+        print(f"{CELL}: {setup.corner} {run.name}: {found.count} edges by {stop * 1e6:.1f} us, run again to "
+              f"the bound of {SLOWEST} model periods", file=sys.stderr)
     if found.short:
         state = "stopped" if found.fosc == 0 else f"measured from {found.count} edges"
         print(f"{CELL}: {setup.corner} {run.name}: {found.count} edges by the bound of {stop * 1e6:.1f} us, "

@@ -60,7 +60,7 @@ Every core bench renders templates/bench_core.sp.j2 and starts the core from a V
 | trim | every code at 20, 35 and 50 °C | null_code, code_distance |
 | startup | at 20 and 50 °C, a 1 µs ramp, a 1 µs ramp with EN low for 5 µs once the sensor has settled, and a 1 ms ramp | startup_fosc_error_pct |
 
-A run ends by count. f_osc is taken from the first two whole periods after the settling time, which is 4 µs after the end of the ramp or after the rise of EN. Every run carries a measure on each of the three rising edges of OSC, and ngspice's autostop ends the run at the last of them. The simulated time is bounded by the settling time plus 3 × 2 of five times the longest model period over the bench's codes and temperatures (design/fit.toml), since a mismatch sample at slow and 20 °C has run at 22 % of the model's f_osc. A run that reaches the bound with two edges is measured from them, and the bench says so on its error output and counts it in short_runs. A run with fewer than two edges is a stopped oscillator (f_osc = 0).
+A run ends by count. f_osc is taken from the first two whole periods after the settling time, which is 4 µs after the end of the ramp or after the rise of EN. Every run carries a measure on each of the three rising edges of OSC, and ngspice's autostop ends the run at the last of them. A run first goes to the settling time plus 3 × 2 of the longest model period over the bench's codes and temperatures (design/fit.toml). A run with an edge there but fewer than three goes again, to the settling time plus 3 × 2 of five times that period, because a mismatch sample at slow and 20 °C has run at 22 % of the model's f_osc. A run with no edge by the first bound is a stopped oscillator, since one at a fifth of the model's f_osc would have shown an edge there. It ends at the first bound because a stopped core still takes steps of at most 5 ns (the ptat_ratio_one fault at slow took about 140 s of CPU for 164 µs). A run that reaches its bound with two edges is measured from them, and the bench says so on its error output and counts it in short_runs. A run with fewer than two edges is a stopped oscillator (f_osc = 0).
 
 The 1 ms ramps cost most per run, because the sensor oscillates through most of the ramp (from about 0.4 V at fast and 50 °C), so they take a largest step of 20 ns from their own study below. Each ramp is held to a 1 µs ramp run at the same step, so that the step's own error in f_osc cancels, and both take f_osc from eight periods, which averages the period jitter of the coarser step.
 
