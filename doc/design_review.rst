@@ -20,7 +20,7 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
    * - 2
      - With the PTAT pair ratio at 1 the PTAT loop carries only start-up current, I_BIAS clamps to zero and V_C never trips, so a period measure fails and the bench crashes, which signoff counts as no catch.
      - high
-     - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up. Note that with a ratio of 1 the loop still carries 11 to 22 nA of its own, because DIBL of M2 and channel-length modulation of MP1 act as an effective ratio above 1, but the 2-unit PTAT sink then stays below I_CTAT and I_BIAS clamps (0.095 nA at the fast corner, against a 1 nA row).
+     - The conversion bench counts V_C resets over a fixed interval, so a stopped oscillator is a measured count of zero and resolution_c reads 30 °C/LSB. The start-up of tsense_bias is built so that it cannot carry the PTAT loop alone. Its sense stack turns the injection off once a copy of M1's current exceeds the leakage pull-up. Note that with a ratio of 1 the loop still carries 10 to 21 nA of its own, because DIBL of M2 and channel-length modulation of MP1 act as an effective ratio above 1, but the PTAT sink then stays below I_CTAT and I_BIAS clamps (0.053 nA at the fast corner, against a 1 nA row).
      - The bias_ratio_one row of the bias bench (a rendered copy of tsense_bias with a ratio of 1, I_BIAS under 1 nA at every corner), and the ptat_ratio_one fault in signoff, which must fail the resolution row. In tests/test_core_benches.py, test_stopped_oscillator_fails_as_a_number gives the conversion figures a zero f_osc at every temperature and expects error_c of 30 °C and resolution_c of 5 °C/LSB, and test_oscillation_with_too_few_edges_is_stopped reads a waveform with too few rising edges in its window as f_osc = 0.
    * - 3
      - A starving reference copied from V_REF/R3 rises 0.23 %/K with rhigh, and the stage trip point adds about −0.4 %/K. Half the pulse then acts like a 1/I_BIAS delay, the null moves or vanishes at the fast corner, and equation 7 with a constant K_d misplaces it by about three codes.
@@ -115,10 +115,15 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
    * - 21
      - The model's period is 6 to 8 % short. A sample with I_BIAS 40 % low runs at about 1.7 times the model's period (1.95 times at 2.5 sigma), and starving_widened on the line device runs code 0 at 50 °C at 2.3 times. A time bound of a few nominal periods ends such runs before their k-th edge. A working sample then reads error_c = 30 °C, a fault is caught as a stopped oscillator instead of by its row, and the bow divides by a negative f(50) − f(20).
      - high
-     - The bound is the settling time plus 3·k times the longest model period over the run's codes. A run that reaches the bound with two or more edges is measured from them and says so, and only fewer than two edges is N = 0. The bow module gives no bow where f(50) ≤ f(20).
-     - test_oscillation_at_the_bound_with_two_edges_is_measured_and_short, test_oscillation_with_one_edge_is_stopped, test_sample_at_twice_the_model_period_is_measured_within_the_bound and test_run_that_ends_early_without_its_edges_fails in tests/test_core_benches.py, the bow of a falling f_osc in tests/test_curvature.py, and the faults on every landing.
+     - The bound is the settling time plus 3·k times the longest model period over the run's codes. A run with an edge there but fewer than k + 1 goes on to 3·k times five of those periods, and a run with no edge stops at the first bound. A run that reaches its bound with two or more edges is measured from them and says so, and only fewer than two edges is N = 0. The bow module gives no bow where f(50) ≤ f(20).
+     - test_oscillation_at_the_bound_with_two_edges_is_measured_and_short, test_oscillation_with_one_edge_is_stopped, test_sample_at_twice_the_model_period_is_measured_within_the_bound, test_run_with_too_few_edges_goes_on_to_five_model_periods, test_stopped_oscillator_ends_at_the_first_bound and test_run_that_ends_early_without_its_edges_fails in tests/test_core_benches.py, the bow of a falling f_osc in tests/test_curvature.py, and the faults on every landing.
    * - 22
      - At 5 ns steps (1.4 times the CPU) and runs of 5 to 15 µs of settling and periods, the 192 short runs and the six 1 ms ramps take 5,100 to 8,100 s of CPU, or 43 to 67 minutes on two cores before DRC, extraction and pytest.
      - medium
      - Converged runs need only 2 or 3 periods, and the ramps take their step from their own study against the 1 % row, which brings the estimate to about 4,400 s (37 minutes). Each bench prints its CPU time, and a table per bench comes before any further cut. No row, corner, sample or temperature that a row reads is dropped.
      - The cpu_s figure that every bench prints, the per-bench table in the core note, and the two-core CI time in each closing note.
+   * - 24
+     - At slow and 20 °C mismatch sample 8 ran at 22 % of the nominal f_osc and erred 0.56 °C.
+     - high
+     - Larger pair and PMOS units, and a mirror of long units for the PTAT copy.
+     - error_mc_slow.

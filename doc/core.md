@@ -35,19 +35,19 @@ The core is drawn whole by rimtas/layout/core.py on the shared writer. The three
 
 The comparator is raised to the top of its band, so IBIAS, IREF and its output leave it upward over Metal5. Every port is labelled on Metal2 in the top cell and vc on Metal3.
 
-Switching nets (RST, oscb, OSC, the comparator output, EN, enb and the logic nets inside the pulse generator and comparator) are kept off the high-impedance nets. In the channels a quiet net takes the tracks nearest its pins, a switching net the far side, and a quiet trunk keeps two tracks from a switching one. `python3 -m rimtas coupling NETLIST` prints the coupling of each high-impedance net from the extracted core and fails above 2 fF. The first floorplan, with ISTARVE on a 91 µm spine between the oscb and enb spines, coupled 23 fF of oscb onto ISTARVE. That alone slowed the oscillator from 379 to 340 kHz at tt, 35 °C and code 6, because every OSC edge kicked the starving reference of the pulse generator.
+Switching nets (RST, oscb, OSC, the comparator output, EN, enb and the logic nets inside the pulse generator and comparator) are kept off the high-impedance nets. In the channels a quiet net takes the tracks nearest its pins, a switching net the far side, and a quiet trunk keeps two tracks from a switching one. On the strips beside the rows, quiet spines run nearest the rows and switching ones farthest, so no quiet spine lies between two switching ones. The bias cell's ISTARVE leads upwards to the pulse generator and so needs no spine. `python3 -m rimtas coupling NETLIST` prints the coupling of each high-impedance net from the extracted core and fails above 2 fF. The first floorplan, with ISTARVE on a 91 µm spine between the oscb and enb spines, coupled 23 fF of oscb onto ISTARVE. That alone slowed the oscillator from 379 to 340 kHz at tt, 35 °C and code 6, because every OSC edge kicked the starving reference of the pulse generator.
 
 | net | wiring (fF), first floorplan | from switching nets | wiring (fF), now | from switching nets |
 |---|---|---|---|---|
-| istarve | 165.2 | 47.5 | 118.4 | 0.57 |
-| ibias | 13.5 | 2.73 | 11.9 | 1.97 |
-| iref | 123.4 | 53.0 | 19.8 | 0.18 |
-| vref | 22.8 | 0.04 | 19.7 | 0.07 |
-| vc | 38.2 | 10.7 | 30.9 | 0.29 |
+| istarve | 165.2 | 47.5 | 115.0 | 0.69 |
+| ibias | 13.5 | 2.73 | 10.9 | 1.66 |
+| iref | 123.4 | 53.0 | 25.8 | 0.31 |
+| vref | 22.8 | 0.04 | 23.6 | 0.06 |
+| vc | 38.2 | 10.7 | 34.6 | 0.29 |
 
-The figures come from signoff's extraction of each floorplan (`signoff run signoff/tsense.toml --only pex`, working clones on 2026-12-23 between 19:30 and 21:00 UTC). About 105 fF of the ISTARVE wiring is inside the pulse cell, where the reference-row gate net crosses the whole 177 µm row.
+The first floorplan's figures come from signoff's extraction in a working clone on 2026-12-23 between 19:30 and 21:00 UTC, and the present ones from the extraction of `signoff run signoff/tsense.toml` at commit 42e4a88 (2026-12-25, from 09:27 UTC). About 105 fF of the ISTARVE wiring is inside the pulse cell, where the reference-row gate net crosses the whole 177 µm row. Of the 1.66 fF on ibias, 1.36 fF lie inside the comparator, between its input node and the nodes of its first inverter.
 
-The cell box is 185 µm by 98.6 µm (18,240 µm²), of which the children and the MIM take about 5,500 µm². The pulse cell's single row sets the width and the bias cell the height, and about 95 µm by 70 µm right of the capacitor is empty. Turning the bias cell by 90° gave about 14,800 µm², but Magic's ext2spice did not finish on that layout, so it is not used.
+The cell box is 184.7 µm by 119.4 µm (22,040 µm²), of which the children and the MIM take about 6,700 µm². The pulse cell's single row sets the width and the bias cell the height, and most of the area right of the capacitor is empty. Turning the bias cell by 90° gave about 14,800 µm² on the first bias cell, but Magic's ext2spice did not finish on that layout, so it is not used.
 
 ## Testbenches
 
@@ -128,21 +128,20 @@ The cause is not found, and no change to the circuit or the source removed every
 
 ## Results
 
-The tables come from `signoff run signoff/tsense.toml --only spec` on the extracted tsense_core of commit ed5b245 (2026-12-24 from 18:14 UTC, on eight cores, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks of that commit's fit (the model note), and the benches ran at the settings above. The rows of the earlier codes (4, 5 and 5) are those of `.ci/run` on a clean clone of commit 0c42e44 under `taskset -c 0,1`.
+The tables come from `signoff run signoff/tsense.toml` on the extracted tsense_core of commit 42e4a88 (2026-12-25 from 09:27 UTC, on eight cores, bench logs build/signoff/tsense/spec/BENCH/CORNER/command.log). The TRIM codes are the model's picks of that commit's fit (the model note), and the benches ran at the settings above.
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| TRIM code | | 5 | 1 | 5 |
-| idd_ua at 27 °C | ≤ 4 µA | 1.28 | 0.90 | 1.89 |
-| power_uw at 27 °C | ≤ 2 µW, stretch | 1.54 | 1.08 | 2.27 |
-| error_c | ≤ 0.5 °C | 0.022 | 0.020 | 0.061 |
-| error_c at the earlier codes | | 0.056 | 0.346 | 0.061 |
-| resolution_c | ≤ 0.1 °C/LSB | 0.027 | 0.040 | 0.021 |
+| TRIM code | | 5 | 2 | 5 |
+| idd_ua at 27 °C | ≤ 4 µA | 1.42 | 1.04 | 2.05 |
+| power_uw at 27 °C | ≤ 2 µW, stretch | 1.71 | 1.24 | 2.46 |
+| error_c | ≤ 0.5 °C | 0.042 | 0.040 | 0.050 |
+| resolution_c | ≤ 0.1 °C/LSB | 0.028 | 0.040 | 0.022 |
 | rate_sps | ≥ 100 | 127.0 | 127.0 | 127.0 |
-| null_code of the sweep | 0 to 7 | 4.80 | 1.02 | 4.12 |
+| null_code of the sweep | 0 to 7 | 5.48 | 1.72 | 4.34 |
 | code_distance | ≤ 1 | 0 | 0 | 1 |
-| fosc_error_pct | ≤ 10 % | 0.93 | 0.68 | 0.94 |
-| startup_fosc_error_pct | ≤ 1 % | 0.034 | 0.009 | 0.105 |
+| fosc_error_pct | ≤ 10 % | 1.13 | 0.97 | 1.09 |
+| startup_fosc_error_pct | ≤ 1 % | 0.149 | 0.016 | 0.051 |
 
 ![f_osc](img/core_fosc.svg)
 
@@ -152,13 +151,13 @@ The bow of each code in the trim sweep, in °C:
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | −0.798 | −0.543 | −0.325 | −0.180 | −0.049 | +0.012 | +0.114 | +0.171 |
-| slow | −0.178 | −0.003 | +0.128 | +0.220 | +0.302 | +0.347 | +0.405 | +0.441 |
-| fast | −0.929 | −0.583 | −0.327 | −0.191 | −0.006 | +0.042 | +0.162 | +0.213 |
+| tt | −0.979 | −0.671 | −0.412 | −0.259 | −0.106 | −0.047 | +0.050 | +0.118 |
+| slow | −0.272 | −0.097 | +0.038 | +0.128 | +0.214 | +0.262 | +0.318 | +0.354 |
+| fast | −0.962 | −0.618 | −0.354 | −0.218 | −0.020 | +0.039 | +0.159 | +0.197 |
 
-The bows rise with the code at every corner. The model's code is the sweep's nearest at tt and slow and one above it at fast, where the bows of codes 4 and 5 differ by 0.05 °C.
+The bows rise with the code at every corner. The model's code is the sweep's nearest at tt and slow and one above it at fast, where the bows of codes 4 and 5 differ by 0.06 °C.
 
-Over the 30 mismatch samples at tt (code 5), error_c runs from 0.012 to 0.271 °C (sample 8), with a median of 0.080 °C, so error_mc is met. resolution_c stays under 0.036 °C/LSB on every sample. At code 4 (the two-core `.ci/run` of 0c42e44) the largest was 0.243 °C (sample 22) and the median 0.101 °C.
+Over the 30 mismatch samples at tt (code 5), error_c runs from 0.013 to 0.144 °C (sample 7), with a median of 0.062 °C, so error_mc is met. On the eight samples at slow (code 2) that CI runs for error_mc_slow, it runs from 0.021 to 0.124 °C (sample 7), and sample 8 errs 0.061 °C. resolution_c stays under 0.045 °C/LSB on every sample.
 
 ## CPU time
 
