@@ -8,7 +8,7 @@ I_BIAS enters at IBIAS, the drain of MCG, and flows through MCG into C while V_C
 
     V_trip = V_REF + n·kT/q·ln((I_REF/2)/I_BIAS)
 
-for one MCG unit against two MD units. At tt and 35 °C the mix is about 245 nA and I_BIAS about 110 nA, so one unit against two puts the trip near V_REF. Because I_BIAS rises faster with temperature than I_REF, the trip point falls against V_REF (finding 14).
+for one MCG unit against two MD units. At tt and 35 °C the mix is about 240 nA and I_BIAS about 125 nA (bias bench and charge deck of the signoff run of 42e4a88), so one unit against two puts the trip near V_REF. Because I_BIAS rises faster with temperature than I_REF, the trip point falls against V_REF (finding 14).
 
 IBIAS sits at V_C, up to about 270 mV, for most of the period, which is close to the threshold of a short lv NMOS. The first inverter therefore has two NMOS devices in series, and a 0.15 µm by 20 µm PMOS (ML) limits its shoot-through while IBIAS rises. The output inverter has a weak PMOS and a strong NMOS, because its input edge is slowed by ML.
 
@@ -34,11 +34,13 @@ The units share no node, so each has a deck of its own, which ends at that unit'
 
 delay_trip_ns is the delay counted from V_C crossing the trip point, delay + C·(V_REF − V_trip)/I_BIAS. The fit takes delay_ns and counts the delay from its own trip point, whose curvature comes from n·kT/q·ln(I_REF/I_BIAS) and not from these offsets (the model note).
 
-The delay is one trig-targ measure of the charge deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.14 % of the delay at fast and 50 °C.
+The delay is one trig-targ measure of the charge deck (delay_a). ngspice prints a measured time to seven digits, so the difference of the two crossing times at about 20 µs would be resolved to 10 ps only, 0.75 % of the delay at fast and 50 °C, which is −1.33 ns in the run of commit 42e4a88 because OUT rises before V_C reaches V_REF there.
 
 ## Time step
 
 Every deck runs at gear, reltol 1e-5 and a largest step of 2 ns. `python3 -m rimtas convergence comparator` runs the charge deck at 20, 35 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. At every corner the bench's delay_ns must lie within 1 % of the reference, and halving its step must move it by under a tenth of that, 0.1 %.
+
+Every run of this section and of Deck timing was made on 2026-12-24 with the former bias cell (before commit 42e4a88), whose copies feed every comparator deck, and none has been repeated on the present bias cell.
 
 At the former reltol of 1e-4 the delay at fast and 50 °C read 3.2 % short of the reference (6.717 against 6.936 ns). Reltol 1e-5 brings every delay within 0.04 % of the reference, for the same CPU time, so the bench now uses it. Its largest step stays at 2 ns.
 
@@ -68,7 +70,7 @@ Since commit cab466a the study runs the charge deck alone, because delay_ns is a
 
 The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The comparator decks have no retry path, and no deck failed in any of these runs.
 
-The halved row fails at fast and 50 °C, where the delay moves by 12 ps when the step is halved, against a limit of 7 ps. The delay there is small because the trip point lies 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spends 62.7 ns rising from the trip point to V_REF, and delay_ns is the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench can afford meets the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %.
+The halved row failed at fast and 50 °C, where the delay moved by 12 ps when the step was halved, against a limit of 7 ps. The delay there was small because the trip point lay 21 mV below V_REF. Of the 69.6 ns from the trip point to OUT, V_C spent 62.7 ns rising from the trip point to V_REF, and delay_ns was the 6.9 ns left. At 0.33 V/µs, 7 ps is 2.3 µV of V_C, about 1e-5 of its value, which is the order of the integration's own error. Single runs of the charging deck at fast and 50 °C, made on 2026-12-24 with a script outside the command and not kept, moved the delay by 0.17 to 0.31 % at each halving from 2 to 0.5 ns, at reltol 1e-5 and at 1e-6. No step that the bench could afford met the rule at that point, so the row is open. Against delay_trip_ns the same 12 ps is 0.02 %. On the present bias cell the trip point at fast and 50 °C lies 22.4 mV below V_REF and delay_ns is −1.33 ns (Results), and the study has not been run there.
 
 `python3 -m rimtas bench comparator` on the same extracted cell took 66 s and 179 s of CPU at tt with the new setting, against 56 s and 162 s at reltol 1e-4, and 54 s and 157 s at fast against 49 s and 143 s. The runs at reltol 1e-4 were made at commit 75704b9 (2026-12-24 03:02 and 03:03 UTC), those at 1e-5 at 24c95f3 (03:24 and 03:25 UTC). Other runs shared the machine's eight cores, so the wall times are only a guide.
 
@@ -107,30 +109,30 @@ Each cell gives the former value and then the present one. The largest moves are
 
 ## Results
 
-The table comes from `signoff run signoff/tsense.toml` on the extracted tsense_comparator of commit d7c43ea, whose design point and layout of the comparator are those of main (run in a working clone on 2026-12-23 at about 09:05 UTC, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.
+The table comes from `signoff run signoff/tsense.toml` on the extracted cells of commit 42e4a88 (2026-12-25 from 09:27 UTC, eight cores, bench logs build/signoff/tsense/spec/comparator/CORNER/command.log). The bias copy is the schematic of the same commit.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| I_BIAS at 20 / 35 / 50 °C (nA) | 85.9 / 107.9 / 132.1 | 39.6 / 55.8 / 73.6 | 157.2 / 188.4 / 222.9 |
-| V_REF at 35 °C (mV) | 250.45 | 266.25 | 236.94 |
-| C (pF) | 0.749 | 0.823 | 0.676 |
-| delay from V_REF at 20 / 35 / 50 °C (ns) | 206 / 127 / 75 | 837 / 491 / 304 | 54 / 27 / 5 |
-| delay from V_trip at 20 / 35 / 50 °C (ns) | 209 / 168 / 139 | 578 / 445 / 358 | 101 / 85 / 71 |
-| trip point − V_REF at 20 / 35 / 50 °C (mV) | −0.3 / −5.9 / −11.3 | +12.5 / +3.1 / −4.8 | −10.8 / −16.0 / −21.8 |
-| trip shift (mV/K) | −0.37 | −0.58 | −0.37 |
-| V_REF shift against the bias bench's load (mV) | 0.18 | 0.21 | 0.17 |
-| supply current at 20 / 35 / 50 °C (nA) | 15.3 / 17.8 / 20.4 | 5.9 / 7.6 / 9.3 | 31.5 / 34.9 / 38.5 |
+| I_BIAS at 20 / 35 / 50 °C (nA) | 101.2 / 123.4 / 147.7 | 56.5 / 73.2 / 91.4 | 170.9 / 202.3 / 236.4 |
+| V_REF at 35 °C (mV) | 246.46 | 263.87 | 231.45 |
+| C at 35 °C (pF) | 0.748 | 0.822 | 0.675 |
+| delay from V_REF at 20 / 35 / 50 °C (ns) | 134 / 81 / 44 | 431 / 274 / 175 | 37 / 16 / −1.3 |
+| delay from V_trip at 20 / 35 / 50 °C (ns) | 162 / 134 / 113 | 357 / 290 / 217 | 85 / 73 / 62 |
+| trip point − V_REF at 20 / 35 / 50 °C (mV) | −3.8 / −8.7 / −13.6 | +5.1 / −1.4 / −4.7 | −12.0 / −17.0 / −22.4 |
+| trip shift (mV/K) | −0.33 | −0.32 | −0.35 |
+| V_REF shift against the bias bench's load (mV) | 0.13 | 0.13 | 0.12 |
+| supply current at 20 / 35 / 50 °C (nA) | 14.7 / 16.9 / 19.2 | 6.3 / 7.7 / 9.3 | 28.9 / 31.9 / 35.1 |
 
-The trip shift is −0.37 to −0.58 mV/K, as finding 14 predicts. The offset at 35 °C is set by the ratio I_BIAS/I_REF, which is 0.44 at tt and 0.61 at fast against the 0.5 of one MCG unit to two MD units, so it moves by about 19 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
+At fast and 50 °C the trip point lies so far below V_REF that OUT rises before V_C reaches V_REF, so the delay from V_REF is negative there. The trip shift is −0.32 to −0.35 mV/K, as finding 14 predicts. The offset at 35 °C follows the ratio I_BIAS/I_REF (with the bias bench's I_REF), which is 0.35 at slow, 0.51 at tt and 0.67 at fast against the 0.5 of one MCG unit to two MD units, and it moves by about 16 mV over the corners. One fixed unit ratio cannot hold it within 5 mV at every corner. Weighting the V_REF mix so that the trip point is flat at 35 °C would change this too, and it changes tsense_bias.
 
 The trip offset and the trip shift are printed figures without a row. The model carries V_trip(T) for each corner in the C·V term, from the formula above with one fitted offset, so the offset only scales f_osc, which calibration removes, and the shift moves the null that each corner's code is picked for. Their spread over mismatch samples counts in error_mc.
 
-The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. That took the supply current at fast to 38.5 nA.
+The first output inverter (0.3/0.15 µm wide, 0.5 µm long) drew 83 nA at fast after extraction, with the former bias cell, because about 4.7 fF of wiring on x slows the edge that ML limits, and the inverter conducted through most of it. The output PMOS is now weak (0.15 µm by 4 µm) and the NMOS strong (0.3 µm by 0.13 µm). The inverter then switches near the NMOS threshold early on the slow rise of x, and the weak PMOS caps its shoot-through. The comparator draws at most 35.1 nA at fast (table above).
 
-The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the charge deck measured at tt and 35 °C on the schematic. Both decks release V_C at 5 µs to keep the test short. At commit 16a484d (pytest on 2026-12-24 at 08:10 UTC) it gave 82.1 ns against the charge deck's 80.8 ns. The same test with both decks released at 20 µs (08:01 UTC) gave both delays to 0.1 ns.
+The delay check against a second deck (tests/test_comparator_bench.py, test_delay_against_ideal_sources) replaces tsense_bias with ideal sources set to the values that the charge deck measured at tt and 35 °C on the schematic. Both decks release V_C at 5 µs to keep the test short. At commit 16a484d, with the former bias cell (pytest on 2026-12-24 at 08:10 UTC), it gave 82.1 ns against the charge deck's 80.8 ns. The same test with both decks released at 20 µs (08:01 UTC) gave both delays to 0.1 ns.
 
 ## Layout
 
 ![tsense_comparator](img/tsense_comparator.png)
 
-The cell is 259.2 µm² (signoff run above). The NMOS row holds the output inverter, the two series NMOS of the first inverter, and the matched group MD_0, MCG_0, MD_1, with the common-gate device between the two diode units. The PMOS row holds the output PMOS, the first inverter's PMOS and the 20 µm long limiter ML, which lies along the row. Every port is labelled on Metal2 at a stub that a lead from outside the cell can reach.
+The cell is 259.4 µm² (area bench of the signoff run of 42e4a88). The NMOS row holds the output inverter, the two series NMOS of the first inverter, and the matched group MD_0, MCG_0, MD_1, with the common-gate device between the two diode units. The PMOS row holds the output PMOS, the first inverter's PMOS and the 20 µm long limiter ML, which lies along the row. Every port is labelled on Metal2 at a stub that a lead from outside the cell can reach.

@@ -10,7 +10,7 @@ The chain has three starved stages and a restoring stage:
 - stage D (n4) is limited by four units on vp, so its edge is about four times faster, and the 4 µm long inverter MEP/MEN makes ready. Every gate that sees a starved edge is limited in this way, so no stage conducts more than a few times the starving current while its input crosses the middle.
 - MDN, 0.15 µm by 8 µm, pulls n4 down when the chain recovers. It makes the recovery about 10 ns long, so a held input gives a train of pulses instead of sub-nanosecond glitches on RST.
 
-The starving current comes in at ISTARVE from tsense_bias, which copies two half units of its CTAT loop and one half unit of its PTAT loop into it (about 67 nA at tt and 35 °C). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 14 diode units MR. The base leg (4 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.15 µm by 6 µm geometry. The units are long so that MR runs saturated like the legs: with 0.3 µm by 2 µm units, MR sat at V_GS near 0.1 V, a leg carried about 1.5 times a reference unit, and that gain moved with the corner and the temperature. A leg now carries about 1.12 times a reference unit at tt and 35 °C (tests/test_pulse_bench.py). Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
+The starving current comes in at ISTARVE from tsense_bias, which copies two half units of its CTAT loop and one half unit of its PTAT loop into it (73.2 nA at tt and 35 °C in the bias bench of the run below). It is not a copy of V_REF/R3, whose slope of +0.23 %/K would make about half the pulse act like a 1/I_BIAS delay (finding 3). A resistor reference of its own would need several megohms of rhigh, more area than all of tsense_bias, so the PTAT and CTAT loops that the bias cell already has were used. ISTARVE flows into 14 diode units MR. The base leg (4 units) and the trim legs (1, 2 and 4 units, each behind a switch on TRIM0 to TRIM2) are mirrors of MR with the same 0.15 µm by 6 µm geometry. The units are long so that MR runs saturated like the legs: with 0.3 µm by 2 µm units, MR sat at V_GS near 0.1 V, a leg carried about 1.5 times a reference unit, and that gain moved with the corner and the temperature. On the schematic with the former bias cell (commit 419d16e) a leg carried about 1.12 times a reference unit at tt and 35 °C (tests/test_pulse_bench.py). Their sum sets the PMOS line vp through MPL, and MPN and MNL copy it to the NMOS line vn. The starving current is
 
     I_s = I_STARVE · (4 + code) / 14
 
@@ -38,7 +38,9 @@ Each pulse that the held input fires is a burst of fast edges, and ngspice now a
 
 ## Time step
 
-The width decks run at gear, reltol 1e-6 and a largest step of 10 ns. `python3 -m rimtas convergence pulse` runs the decks of codes 0, 4 and 7 (both ends of the trim and the code nearest the null at tt) at 20 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. It compares W_p of the held input and of the 20 ns input. At every corner the bench's W_p must lie within 0.5 % of the reference, and halving its step must move W_p by under a tenth of that, 0.05 %.
+The width decks run at gear, reltol 1e-6 and a largest step of 10 ns. `python3 -m rimtas convergence pulse` runs the decks of codes 0, 4 and 7 (both ends of the trim and the code that lay nearest the null at tt when the study was set up) at 20 and 50 °C three times: at the bench's setting, at half its largest step, and at a reference of gear, reltol 1e-6 and 2 ns. It compares W_p of the held input and of the 20 ns input. At every corner the bench's W_p must lie within 0.5 % of the reference, and halving its step must move W_p by under a tenth of that, 0.05 %.
+
+Every run of this section and its two subsections was made on 2026-12-24 with the former bias cell (before commit 42e4a88), which set ISTARVE, and none has been repeated on the present bias cell.
 
 At the former setting of reltol 1e-4 and 10 ns, W_p read up to 1.3 % long, and halving the step still moved it by up to 0.9 %. The error came from the slow edges of the starved chain, which that tolerance let ngspice step over. Reltol 1e-5 was not enough. With reltol 1e-6 the largest step can stay at 10 ns, because the tolerance itself shortens the steps on those edges.
 
@@ -66,7 +68,7 @@ The rows come from `python3 -m rimtas convergence pulse` at commit 69336d6 (2026
 | fast | halved | 1e-06 | 5 | wp_ns_c4_20 | 419.37 | −0.005 % | −0.017 % | 43 |
 | fast | reference | 1e-06 | 2 | | | | | 66 |
 
-The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 is the worst case, and its W_p lies within 1.1 ns of the reference.
+The worst figure of a row is the one furthest from the reference, or for the halved row the one that moved most. The command writes the table of every figure to build/convergence/pulse_CORNER.md. Code 0 was the worst case, and its W_p lay within 1.1 ns of the reference.
 
 The retry path fired once in these runs, in the first one: at fast, 20 °C and code 0 with the halved step (reltol 1e-4, 5 ns) the deck stopped at 21.80 µs, ran again with trap, stopped at 6.88 µs and finished with gear at 2.5 ns. It did not fire in the other four runs, and no deck of the last two was run again for the level count.
 
@@ -116,7 +118,7 @@ Each cell gives the former value and then the present one. The span row's limit 
 
 Every W_p but one moved by under 0.02 %. The short-input width of code 4 at tt and 35 °C moved by +0.022 % (535.20 to 535.32 ns). The present deck runs as the former one up to 10.5 µs and takes its third pulse, and in the former deck the second to fourth pulses gave 535.21, 535.32 and 535.20 ns. That move is thus the scatter of the integration from pulse to pulse, of the size that halving the step makes (up to 0.035 %, see Time step), and not a pulse that has not settled. The held W_p moved by at most 0.018 % (code 0 at tt, 50 °C).
 
-The decks take 13 % fewer time points, and the median of the three runs took 61, 44 and 50 s less CPU at tt, slow and fast (21, 15 and 17 %). The first run of the present deck at slow took more CPU than the former one, at a load that the time points do not show. `python3 -m rimtas convergence pulse` still passes at every corner on the present deck (Time step). No deck was run again, either for a time step or for the level count.
+The decks take 13 % fewer time points, and the median of the three runs took 61, 44 and 50 s less CPU at tt, slow and fast (21, 15 and 17 %). The first run of the present deck at slow took more CPU than the former one, at a load that the time points do not show. `python3 -m rimtas convergence pulse` passed at every corner on the present deck (Time step). No deck was run again, either for a time step or for the level count.
 
 The first cut of the deck timing ended the width decks at the third rise of the held input, where they had run 9.2 µs · 4/(4 + code) past it, and cut the comparator decks to unit a alone.
 
@@ -138,7 +140,7 @@ Each cell gives the former value and then the cut one. No figure moved by as muc
 
 ### Starving current source
 
-The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 25 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA in the `.ci/run` of 2026-12-24 at 05:59 UTC), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
+The width decks first carried their own copy of tsense_bias, whose 32 rhigh segments and mirrors took about half of each deck's time while they only held ISTARVE steady. ISTARVE moves by under 25 ppm between codes at the same temperature (tt, 35 °C, codes 0 to 7: 73.678 to 73.680 nA in the `.ci/run` of 2026-12-24 at 05:59 UTC, former bias cell), so one starving deck per temperature serves the eight codes. The source drops the mirror's output resistance, and no figure showed it.
 
 `python3 -m rimtas bench pulse` with the source (commit d66758b) against the bench of main with its bias copies (commit 6097ac0, the clean `.ci/run` of 2026-12-24 at 06:52 UTC), both on the extracted cell of that run:
 
@@ -174,62 +176,46 @@ These ran on 2026-12-24 from 09:14 to 09:19 UTC, one deck at a time at each corn
 
 - Span: codes 1 to 6 must bracket the null of every corner, each code's bow computed with its own W_p(T). The null codes are kept at least one code from either end, so that mismatch can move them without leaving the range.
 - Step: after calibration at 20 and 50 °C the error of a quadratic is largest at 35 °C and equals the bow, so one code step changes the error by the difference of neighbouring bows. We give 0.15 °C of the 0.5 °C error row to the trim, half a step, so the step around the null is held to 0.3 °C. The count quantisation (the resolution row, 0.1 °C) and mismatch take the rest.
-- Slope: with the comparator and bias figures of tt at 35 °C and the W_p of the codes, a change of 0.05 %/K in the slope of W_p moves the null by about 1.1 codes, so half a code is about 0.023 %/K. The slope is a printed figure without a row. The model fits it for each corner and code as β_W, from pulse trains spaced as the core spaces them (the model note), and carries it into the period, so it moves the null that each corner's code is picked for, and its spread over mismatch samples counts in error_mc.
+- Slope: in the model of design/fit.toml (commit 42e4a88), a small change in the slope of W_p at every code moves the null by about 0.42 codes per 0.05 %/K at tt, 0.32 at slow and 1.0 at fast, where the bows of codes 4 and 5 lie close together. Half a code is therefore about 0.025 %/K at fast and 0.06 %/K at tt. The slope is a printed figure without a row. The model fits it for each corner and code as β_W, from pulse trains spaced as the core spaces them (the model note), and carries it into the period, so it moves the null that each corner's code is picked for, and its spread over mismatch samples counts in error_mc.
 - Short input: W_p after a 20 ns input within 2 % of W_p after a held input, every code at 20, 35 and 50 °C.
 - Current: 150 nA at one pulse per 2.5 µs, every code and temperature.
 
 ## Results
 
-W_p at 35 °C in ns on the extracted cell, from `signoff run signoff/tsense.toml` with the design point of main (run in a working clone on 2026-12-23 at about 09:00 UTC, bench logs build/signoff/tsense/spec/pulse/CORNER/command.log).
+W_p at 35 °C in ns on the extracted cell, from `signoff run signoff/tsense.toml` on the extracted cells of commit 42e4a88 (2026-12-25 from 09:27 UTC, eight cores, bench logs build/signoff/tsense/spec/pulse/CORNER/command.log).
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | null code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1153 | 922 | 765 | 657 | 571 | 514 | 457 | 418 | 5.29 |
-| slow | 1237 | 984 | 817 | 701 | 611 | 548 | 489 | 448 | 1.64 |
-| fast | 944 | 758 | 629 | 541 | 469 | 422 | 375 | 342 | 3.17 |
+| tt | 1050 | 839 | 695 | 597 | 517 | 470 | 414 | 380 | 5.23 |
+| slow | 1096 | 869 | 719 | 618 | 536 | 487 | 431 | 396 | 1.83 |
+| fast | 891 | 716 | 593 | 510 | 440 | 400 | 352 | 323 | 3.24 |
 
 | figure | row | tt | slow | fast |
 |---|---|---|---|---|
-| wp_step_min_pct | ≥ 1 % | 8.5 | 8.5 | 8.6 |
-| span_margin_codes | ≥ 0 | 0.71 | 0.64 | 2.17 |
-| step_error_c | ≤ 0.3 °C | 0.092 | 0.155 | 0.097 |
+| wp_step_min_pct | ≥ 1 % | 8.2 | 8.0 | 8.3 |
+| span_margin_codes | ≥ 0 | 0.77 | 0.83 | 2.24 |
+| step_error_c | ≤ 0.3 °C | 0.106 | 0.152 | 0.115 |
 | level_set_pulses | ≥ 2 | 3 | 3 | 3 |
-| wp_tc_pct_k | no row | 0.166 | 0.104 | 0.108 |
-| short_input_pct | ≤ 2 % | 3.9 | 4.4 | 3.5 |
-| idd_max_na | ≤ 150 nA | 235 | 200 | 303 |
-| latch_delay_ns | | 1.07 | 1.34 | 0.85 |
+| wp_tc_pct_k | no row | 0.200 | 0.142 | 0.123 |
+| short_input_pct | ≤ 2 % | 4.4 | 5.0 | 3.9 |
+| idd_max_na | ≤ 150 nA | 242 | 205 | 313 |
+| latch_delay_ns | | 1.31 | 1.65 | 1.04 |
 
-The codes bracket the null at every corner, with at least 0.6 codes to spare, and one code step moves the error by 0.09 to 0.16 °C, inside the 0.3 °C budget. The short-input and current rows fail and are pending, and the slope of W_p is printed without a row:
+The codes bracket the null at every corner, with at least 0.77 codes to spare, and one code step moves the error by 0.11 to 0.15 °C, inside the 0.3 °C budget. The null codes of the bench's own period estimate lie 0.25 code below the core's trim sweep at tt, 0.11 code above it at slow and 1.10 codes below it at fast (5.48, 1.72 and 4.34 in the same run, the model note, Against ngspice). The cause of the difference has not been traced, so the span row is only a first screen. The short-input and current rows fail and are pending, and the slope of W_p is printed without a row:
 
-- W_p rises by 0.10 to 0.17 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under about 0.025 %/K (half a code of null) at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below).
-- The short-input width differs from the held-input width by 3.5 to 4.4 %. The cause is not found yet. On the schematic at tt and code 0 the held input delays the rise of n2 by about 4 ns and that of n4 by about 7 ns (624 against 617 ns). Most of W_p is spent in stages C and D, whose loads are the gates of the 8 µm long MDN and of the 4 µm long ready inverter, so those devices set W_p more than the starved stages' own nodes do.
-- The two line branches carry twice the starving current, and the cell draws 200 to 303 nA at one pulse per 2.5 µs.
+- W_p rises by 0.12 to 0.20 %/K. The ISTARVE weight of two CTAT half units to one PTAT half unit was chosen for the span at the fast corner, where a flatter weight left W_p falling 0.14 %/K and no code nulled the curvature (finding 3). No fixed weight holds the slope under about 0.025 %/K (half a code of null at fast) at every corner, because the PTAT share of ISTARVE itself moves with the corner (see below, on the former bias cell).
+- The short-input width differs from the held-input width by 3.9 to 5.0 %. The cause is not found yet. On the schematic at tt and code 0, with the former bias cell (commit cc11734), the held input delayed the rise of n2 by about 4 ns and that of n4 by about 7 ns (624 against 617 ns). Most of W_p is spent in stages C and D, whose loads are the gates of the 8 µm long MDN and of the 4 µm long ready inverter, so those devices set W_p more than the starved stages' own nodes do.
+- The two line branches carry twice the starving current, and the cell draws 205 to 313 nA at one pulse per 2.5 µs.
 
-The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py. With the gate capacitance of the next stage and the measured I_STARVE it gives 595 ns against 622 ns simulated (schematic, tt, 35 °C, code 0).
+The W_p check against a hand calculation of the stage charge is test_width_against_stage_charge in tests/test_pulse_bench.py. With the gate capacitance of the next stage and the measured I_STARVE it gave 595 ns against 622 ns simulated (schematic, tt, 35 °C, code 0) with the former bias cell at commit 419d16e, before the latch change below.
 
 ## Latch output
 
-In the core at 20 ns steps, ngspice showed a runt set and a runt clear of the latch. RST discharges V_C within a few nanoseconds, so the comparator output falls again before the set is complete, and the chain started to recover from q at about 0.85 V. One run left the latch at its metastable point (q at 0.584 V). RST is therefore taken from qb through one inverter, and the chain starts from RST. A set that does not bring qb low starts no pulse, and the chain cannot clear the latch before RST has risen fully. The former buffer pair MFP and MFN is gone.
-
-The pulse bench on the extracted cell with this latch (`python3 -m rimtas bench pulse --netlist` of the cell extracted by `signoff run signoff/tsense.toml --only drc,lvs,pex`, in a working clone on 2026-12-23 at about 18:20 UTC) gave:
-
-| figure | row | tt | slow | fast |
-|---|---|---|---|---|
-| W_p at code 0, 35 °C (ns) | | 1048 | 1112 | 871 |
-| W_p at code 7, 35 °C (ns) | | 382 | 402 | 318 |
-| wp_step_min_pct | ≥ 1 % | 8.1 | 8.0 | 8.1 |
-| span_margin_codes | ≥ 0 | 1.23 | 0.16 | 0.94 |
-| step_error_c | ≤ 0.3 °C | 0.088 | 0.146 | 0.222 |
-| level_set_pulses | ≥ 2 | 3 | 3 | 3 |
-| wp_tc_pct_k | no row | 0.19 | 0.13 | 0.14 |
-| short_input_pct | ≤ 2 % | 4.3 | 4.9 | 3.8 |
-| idd_max_na | ≤ 150 nA | 243 | 204 | 317 |
-
-The null codes of this bench's own period estimate (4.77, 1.16 and 1.94) are far from those of the core (about 5.7 at tt and 5.5 at fast, none at slow, on the core with the extracted cells before this change). The cause of the difference has not been traced yet, so the span row here is only a first screen.
+In the core at 20 ns steps, ngspice showed a runt set and a runt clear of the latch. RST discharges V_C within a few nanoseconds, so the comparator output falls again before the set is complete, and the chain started to recover from q at about 0.85 V. One run left the latch at its metastable point (q at 0.584 V). RST is therefore taken from qb through one inverter, and the chain starts from RST. A set that does not bring qb low starts no pulse, and the chain cannot clear the latch before RST has risen fully. The former buffer pair MFP and MFN is gone. The figures of Results are those of this latch.
 
 ## Attempts on the open rows
 
-These runs were made in a working clone with `make` (render, draw and `signoff run` on the extracted cells) on 2026-12-23 between 07:50 and 09:00 UTC. The last row is the design of main. Their logs are not in the repository.
+These runs were made in a working clone with `make` (render, draw and `signoff run` on the extracted cells) on 2026-12-23 between 07:50 and 09:00 UTC, with the former bias cell. The row marked main was the design of main at the time, before the latch change (Latch output). Their logs are not in the repository.
 
 | change | tt null / slope | slow null / slope | fast null / slope | current tt / slow / fast (nA) | short input |
 |---|---|---|---|---|---|
@@ -247,4 +233,4 @@ Null codes are in codes and slopes in %/K. The first design of main (0.3 µm by 
 
 ![tsense_pulse](img/tsense_pulse.png)
 
-The cell is 2410.1 µm² (the run above). The 25 matched units (14 reference units, the base leg and the 1, 2 and 4 unit trim legs) share one row, with the legs in the middle of the reference units. That row is much longer than the others, so much of the cell is empty. Splitting the matched units over two rows in a common-centroid order is the way to a smaller cell.
+The cell is 2484.6 µm² (area bench of the signoff run of 42e4a88). The 25 matched units (14 reference units, the base leg and the 1, 2 and 4 unit trim legs) share one row, with the legs in the middle of the reference units. That row is much longer than the others, so much of the cell is empty. Splitting the matched units over two rows in a common-centroid order is the way to a smaller cell.
