@@ -15,8 +15,8 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
    * - 1
      - The starving_widened fault shortens every pulse about four times, which leaves about 0.33 °C of bow after calibration. That is under the 0.5 °C error limit, so the fault is not caught on the error row.
      - high
-     - The entry on the error row stays and is a listed miss with this analysis. A second entry, starving_trim, plants the same patch on the trim_null row, where W_p(0)/4 lies below the null at every corner. The curvature is never raised to make the error row catch it.
-     - starving_widened is in signoff/tsense.toml. At the TRIM codes of the present fit (5, 1 and 5) the patched core errs by 0.415, 0.460 and 0.495 °C, under the limit, so it is a listed miss (tsense:faults:starving_widened in signoff/pending). starving_trim fails trim_null at slow (null −7.96) and fast (−0.56) and passes at tt (0.38), both in a run of the trim bench and in the faults check of the two-core `.ci/run` of commit 3154ea2 (model note, section starving_trim). Its second trim sweep took that run to 60 minutes, so it is listed in signoff/pending with these figures and is not in signoff/tsense.toml.
+     - The entry on the error row stays, and where it is not caught it is listed with this analysis. A second entry, starving_trim, plants the same patch on the trim_null row, where W_p(0)/4 lies below the null at every corner. The curvature is never raised to make the error row catch it.
+     - starving_widened is in signoff/tsense.toml. At the TRIM codes of the present fit (5, 2 and 5) the patched core errs by 0.373, 0.441 and 0.506 °C, so the error row catches it at fast, by 0.006 °C (model note, section starving_trim). starving_trim fails trim_null at slow (null −5.45) and fast (−1.73) and passes at tt (0.80) in a run of the trim bench on the patched core. In the two-core `.ci/run` of commit 3154ea2 its second trim sweep took the run to 60 minutes, so it is listed in signoff/pending and is not in signoff/tsense.toml.
    * - 2
      - With the PTAT pair ratio at 1 the PTAT loop carries only start-up current, I_BIAS clamps to zero and V_C never trips, so a period measure fails and the bench crashes, which signoff counts as no catch.
      - high
@@ -101,7 +101,7 @@ The plan of the sensor was read for failures of ordinary operation, of limits an
      - With one bias line shared by every stage, widening the device that sets the line four times makes W_p four times longer, and widening the stage devices makes it four times shorter. The second leaves 0.35 to 0.69 °C of error and may be missed at the fast corner, and a computation on one variant says nothing about the other.
      - medium
      - The patch of starving_widened names the device it widens, and its predicted error per corner is recorded before it lands. In tsense_pulse the line devices are MPL and MNL, and the stage devices are MAS, MBS, MCS and MDS.
-     - tests/faults/starving_widened.patch widens the stage devices MAS, MBS and MCS. Its outcome per corner is recorded in the model note (section starving_trim): error 0.415, 0.460 and 0.495 °C at the present codes, and a trim sweep with no null in 0 to 7 at slow and fast. The variant on the line devices is not written.
+     - tests/faults/starving_widened.patch widens the stage devices MAS, MBS and MCS. Its outcome per corner is recorded in the model note (section starving_trim): error 0.373, 0.441 and 0.506 °C at the present codes, and a trim sweep with no null in 0 to 7 at slow and fast. The variant on the line devices is not written.
    * - 19
      - At gear, reltol 1e-4 and steps of at most 20 ns the slow edges of the starved chain are stepped over, and single reset pulses jump between two widths 23 ns apart. At the fast corner and code 5 the bow reads +0.13 °C against −0.04 °C at 5 ns steps or reltol 1e-5, and mismatch samples 1 and 10 read 0.81 and 0.52 °C against 0.16 and 0.09 °C. error_mc, the error at the fast corner, the nulls of the trim sweep and model_trim were judged on that noise.
      - high

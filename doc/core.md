@@ -72,26 +72,26 @@ A run that stops on a time step too small is run again with a shorter largest st
 
 | corner | case | code | setting | largest step (ns) | reltol | f_osc 20/35/50 (kHz) | bow (°C) | f_osc from reference (%) | bow from reference (°C) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | nominal | 4 | bench | 5 | 1e-4 | 323.321/392.747/461.718 | -0.0494 | 0.0100 | 0.0033 | 77 |
-| tt | nominal | 4 | halved | 2.5 | 1e-4 | 323.384/392.791/461.778 | -0.0455 | 0.0096 | 0.0006 | 162 |
-| tt | nominal | 4 | reference | 2 | 1e-6 | 323.353/392.769/461.759 | -0.0460 | 0.0000 | 0.0000 | 183 |
-| tt | sample 1 | 4 | bench | 5 | 1e-4 | 486.611/548.156/608.417 | -0.1581 | 0.0191 | 0.0061 | 81 |
-| tt | sample 1 | 4 | halved | 2.5 | 1e-4 | 486.750/548.315/608.517 | -0.1679 | 0.0163 | 0.0159 | 116 |
-| tt | sample 1 | 4 | reference | 2 | 1e-6 | 486.683/548.226/608.534 | -0.1520 | 0.0000 | 0.0000 | 143 |
-| slow | nominal | 5 | bench | 5 | 1e-4 | 137.565/191.831/248.669 | +0.3474 | 0.0076 | 0.0001 | 101 |
-| slow | nominal | 5 | halved | 2.5 | 1e-4 | 137.577/191.845/248.697 | +0.3489 | 0.0053 | 0.0016 | 206 |
-| slow | nominal | 5 | reference | 2 | 1e-6 | 137.576/191.844/248.684 | +0.3473 | 0.0000 | 0.0000 | 306 |
-| slow | sample 1 | 5 | bench | 5 | 1e-4 | 266.162/318.169/371.914 | +0.2466 | 0.0149 | 0.0033 | 74 |
-| slow | sample 1 | 5 | halved | 2.5 | 1e-4 | 266.210/318.204/371.961 | +0.2500 | 0.0028 | 0.0002 | 69 |
-| slow | sample 1 | 5 | reference | 2 | 1e-6 | 266.202/318.203/371.965 | +0.2498 | 0.0000 | 0.0000 | 99 |
-| fast | nominal | 5 | bench | 3 | 1e-4 | 641.105/734.708/828.840 | +0.0422 | 0.0100 | 0.0053 | 43 |
-| fast | nominal | 5 | halved | 1.5 | 1e-4 | 641.107/734.728/828.941 | +0.0474 | 0.0131 | 0.0002 | 54 |
-| fast | nominal | 5 | reference | 2 | 1e-6 | 641.041/734.639/828.833 | +0.0476 | 0.0000 | 0.0000 | 92 |
-| fast | sample 1 | 5 | bench | 3 | 1e-4 | 848.781/925.890/1004.306 | +0.1260 | 0.0075 | 0.0098 | 41 |
-| fast | sample 1 | 5 | halved | 1.5 | 1e-4 | 848.842/925.924/1004.329 | +0.1276 | 0.0112 | 0.0082 | 54 |
-| fast | sample 1 | 5 | reference | 2 | 1e-6 | 848.755/925.821/1004.296 | +0.1358 | 0.0000 | 0.0000 | 101 |
+| tt | nominal | 5 | bench | 5 | 1e-4 | 384.531/453.927/522.886 | -0.0472 | 0.0128 | 0.0007 | 83 |
+| tt | nominal | 5 | halved | 2.5 | 1e-4 | 384.595/454.015/522.952 | -0.0523 | 0.0083 | 0.0044 | 123 |
+| tt | nominal | 5 | reference | 2 | 1e-6 | 384.581/453.977/522.931 | -0.0479 | 0.0000 | 0.0000 | 268 |
+| tt | sample 1 | 5 | bench | 5 | 1e-4 | 428.599/494.130/559.231 | -0.0494 | 0.0197 | 0.0080 | 90 |
+| tt | sample 1 | 5 | halved | 2.5 | 1e-4 | 428.662/494.283/559.352 | -0.0634 | 0.0113 | 0.0059 | 128 |
+| tt | sample 1 | 5 | reference | 2 | 1e-6 | 428.643/494.227/559.312 | -0.0574 | 0.0000 | 0.0000 | 259 |
+| slow | nominal | 2 | bench | 5 | 1e-4 | 187.586/236.000/284.660 | +0.0378 | 0.0109 | 0.0025 | 104 |
+| slow | nominal | 2 | halved | 2.5 | 1e-4 | 187.622/236.052/284.718 | +0.0364 | 0.0148 | 0.0010 | 173 |
+| slow | nominal | 2 | reference | 2 | 1e-6 | 187.605/236.026/284.676 | +0.0354 | 0.0000 | 0.0000 | 323 |
+| slow | sample 1 | 2 | bench | 5 | 1e-4 | 222.071/267.854/313.733 | +0.0157 | 0.0099 | 0.0006 | 107 |
+| slow | sample 1 | 2 | halved | 2.5 | 1e-4 | 222.111/267.879/313.786 | +0.0226 | 0.0106 | 0.0063 | 160 |
+| slow | sample 1 | 2 | reference | 2 | 1e-6 | 222.093/267.873/313.753 | +0.0163 | 0.0000 | 0.0000 | 257 |
+| fast | nominal | 5 | bench | 3 | 1e-4 | 689.714/778.326/867.398 | +0.0388 | 0.0011 | 0.0006 | 96 |
+| fast | nominal | 5 | halved | 1.5 | 1e-4 | 689.784/778.354/867.427 | +0.0425 | 0.0091 | 0.0031 | 132 |
+| fast | nominal | 5 | reference | 2 | 1e-6 | 689.722/778.328/867.402 | +0.0394 | 0.0000 | 0.0000 | 244 |
+| fast | sample 1 | 5 | bench | 3 | 1e-4 | 735.141/816.976/899.649 | +0.0765 | 0.0012 | 0.0006 | 105 |
+| fast | sample 1 | 5 | halved | 1.5 | 1e-4 | 735.206/817.113/899.775 | +0.0689 | 0.0170 | 0.0083 | 214 |
+| fast | sample 1 | 5 | reference | 2 | 1e-6 | 735.135/816.974/899.660 | +0.0771 | 0.0000 | 0.0000 | 370 |
 
-The rows of tt and slow come from the run of 2026-12-24 04:04 UTC at commit 62d7119, and those of fast from the run of 04:11 UTC at commit 61dbf80, both on the extracted core of those commits (build/convergence/core_CORNER.md). At 5 ns the fast corner passed on the nominal netlist, but mismatch sample 1, whose I_BIAS is about 40 % high, read its bow 0.028 °C from the reference and 0.030 °C from the halved step (run of 04:04 UTC). The fast corner therefore runs at 3 ns, where both cases pass. In every case the study also held f_osc from two periods within 0.05 % of f_osc from four, so two periods suffice (working runs of the same decks before the commits above put the difference under 0.0001 %).
+The rows come from runs on 2026-12-25 at 10:30 UTC (tt) and 10:31 UTC (slow) at commit 1745955 and at 10:38 UTC (fast) at commit 5480794, on the extracted core of commit 42e4a88 with its TRIM codes (build/convergence/core_CORNER.md). Every corner and case passes. The fast corner runs at 3 ns, because on the first bias cell mismatch sample 1, whose I_BIAS was about 40 % high, read its bow 0.028 °C from the reference at 5 ns. In every case the study also held f_osc from two periods within 0.05 % of f_osc from four, so two periods suffice.
 
 The settling time was checked with runs of 35 µs at 5 ns at each corner, 20 and 50 °C (working decks, 2026-12-24 01:59 UTC). Every period that starts 3.5 µs or more after the end of the ramp lies within 0.01 % of the last one, except the first period at slow and 20 °C, which starts 3.5 µs after the ramp and is 0.058 % short. With 4 µs of settling the first counted edge there is the second one.
 
@@ -157,7 +157,7 @@ The bow of each code in the trim sweep, in °C:
 
 The bows rise with the code at every corner. The model's code is the sweep's nearest at tt and slow and one above it at fast, where the bows of codes 4 and 5 differ by 0.06 °C.
 
-Over the 30 mismatch samples at tt (code 5), error_c runs from 0.013 to 0.144 °C (sample 7), with a median of 0.062 °C, so error_mc is met. On the eight samples at slow (code 2) that CI runs for error_mc_slow, it runs from 0.021 to 0.124 °C (sample 7), and sample 8 errs 0.061 °C. resolution_c stays under 0.045 °C/LSB on every sample.
+Over the 30 mismatch samples at tt (code 5), error_c runs from 0.013 to 0.144 °C (sample 7), with a median of 0.062 °C, so error_mc is met. On the eight samples at slow (code 2) that CI runs for error_mc_slow, it runs from 0.021 to 0.124 °C (sample 7), and sample 8 errs 0.061 °C. The first 30 samples at slow run outside CI with `signoff sim signoff/tsense.toml conversion --corner slow --samples 30` (commit 85043d4, 2026-12-25 from 10:14 UTC, runs in build/study/slow30). There error_c runs from 0 to 0.143 °C (sample 21), with a median of 0.040 °C, and f_osc at 20 °C from 146 to 254 kHz against 188 kHz on the nominal netlist. resolution_c stays under 0.045 °C/LSB on every sample.
 
 ## CPU time
 

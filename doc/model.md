@@ -198,19 +198,19 @@ tests/test_model.py keeps test_signs_with_common_bias_current at slow as a stric
 
 ## starving_trim
 
-The fault starving_widened widens the starving devices of the three starved stages four times, so W_p shrinks to about a third at every code. Its trim sweep was run on the former bias cell, on the extracted patched core with `python3 -m rimtas bench trim --corner C --netlist build/signoff/tsense/netlists/tsense_core.spice --jobs 1` in a working clone of 27e43bc with the patch applied (2026-12-24, 17:26 to 17:31 UTC). The sweep reads neither the fit nor the TRIM codes, but it has not been run on the present bias cell.
+The fault starving_widened widens the starving devices of the three starved stages four times, so W_p shrinks to about a third at every code. Its trim sweep was run on the extracted patched core with `python3 -m rimtas bench trim --corner C --jobs 2` in a worktree of commit 5480794 with the patch applied (2026-12-25, from 10:36 UTC, while other runs shared the machine). The sweep reads neither the fit nor the TRIM codes.
 
 | corner | null code, patched | trim_null (0 to 7) | null code, clean | bows of codes 0 / 4 / 7, patched (°C) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0.38 | passes | 4.80 | −0.063 / 0.381 / 0.515 | 243 |
-| slow | −7.96 | fails | 1.02 | 0.362 / 0.615 / 0.679 | 298 |
-| fast | −0.56 | fails | 4.12 | 0.042 / 0.452 / 0.568 | 300 |
+| tt | 0.80 | passes | 5.48 | −0.143 / 0.332 / 0.473 | 564 |
+| slow | −5.45 | fails | 1.72 | 0.268 / 0.542 / 0.611 | 624 |
+| fast | −1.73 | fails | 4.34 | 0.114 / 0.441 / 0.574 | 733 |
 
-On that cell every bow moved positive by 0.2 to 1.0 °C. At slow and fast every bow was positive, and the line through codes 0 and 7 crossed zero below code 0. At tt the bows still crossed between codes 0 and 1, so trim_null passed there, by 0.38 code. The fault was caught by trim_null at slow and fast.
+Every bow moves positive. At slow and fast every bow is positive, and the line through codes 0 and 7 crosses zero below code 0. At tt the bows still cross between codes 0 and 1, so trim_null passes there, by 0.80 code. The fault is caught by trim_null at slow and fast.
 
-With the entry in signoff/tsense.toml, the two-core `.ci/run` of commit 3154ea2 (a clean clone under `taskset -c 0,1`, CI=true and an empty HOME, 2026-12-24 19:01 to 20:01 UTC) gave "caught by spec:trim_null: -7.9635 code (at least 0, at most 7) at slow; 3 values from -7.9635 to 0.37881, 2 outside". Its fault run sweeps the trim bench at the three corners one after the other on one core, and it ran on for 12 minutes after the other faults had ended. The whole run took 60 min 18 s against the 45 minutes, so the entry is not in signoff/tsense.toml and the fault is listed in signoff/pending with these figures.
+With the entry in signoff/tsense.toml, the two-core `.ci/run` of commit 3154ea2 on the former bias cell (2026-12-24 19:01 to 20:01 UTC) caught it the same way, but its fault run swept the trim bench at the three corners one after the other on one core and ran on for 12 minutes after the other faults had ended. That run took 60 min 18 s against the 45 minutes, so the entry is not in signoff/tsense.toml and the fault is listed in signoff/pending with these figures.
 
-The same run, on the former bias cell and at that fit's TRIM codes (5, 1 and 5), showed that starving_widened did not fail the error row. The patched core erred by 0.415 °C at tt, 0.460 at slow and 0.495 at fast, under the 0.5 °C limit. The fault part of the signoff run of 42e4a88 was stopped, so the fault has not been run on the present cell at its codes (5, 2 and 5). The bow that the reset pulse removes is about as large as the limit, so the fault stays in signoff/tsense.toml as a listed miss (tsense:faults:starving_widened).
+starving_widened itself is judged on the error row. In the fault part of the signoff run of 42e4a88 the patched core erred by 0.373 °C at tt, 0.441 at slow and 0.506 at fast at the codes 5, 2 and 5, so the error row catches it at fast, by 0.006 °C. The bow that the reset pulse removes is about as large as the limit, so this catch depends on the design point. The curvature was not raised for it.
 
 ## Area
 
