@@ -93,7 +93,7 @@ A run that stops on a time step too small is run again with a shorter largest st
 
 The rows come from runs on 2026-12-25 at 10:30 UTC (tt) and 10:31 UTC (slow) at commit 1745955 and at 10:38 UTC (fast) at commit 5480794, on the extracted core of commit 42e4a88 with its TRIM codes (build/convergence/core_CORNER.md). Every corner and case passes. The fast corner runs at 3 ns, because on the first bias cell mismatch sample 1, whose I_BIAS was about 40 % high, read its bow 0.028 °C from the reference at 5 ns. In every case the study also held f_osc from two periods within 0.05 % of f_osc from four, so two periods suffice.
 
-The settling time was checked with the conversion decks of the signoff run of 42e4a88 run on to 35 µs, at each corner and at 20 and 50 °C (working decks, 2026-12-25 11:00 UTC, not kept). Every period that starts 3.5 µs or more after the end of the ramp lies within 0.011 % of the last one, and the first counted edge comes at least 4 µs after it.
+The settling time was checked with the conversion decks of the signoff run of 42e4a88 run on to 35 µs, at each corner and at 20 and 50 °C (working decks, 2026-12-25 10:43 UTC, not kept). Every period that starts 3.5 µs or more after the end of the ramp lies within 0.011 % of the last one, and the first counted edge comes at least 4 µs after it.
 
 The 1 ms ramps have their own study, `python3 -m rimtas convergence ramp`, against the start-up row of 1 %. It runs each ramp and its 1 µs reference at the ramps' step of 20 ns and at 10 ns, and the error of f_osc after the ramp must move by under 0.1 % of f_osc when the step is halved.
 
