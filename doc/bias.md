@@ -77,20 +77,22 @@ With a ratio of 1 the PTAT loop still carries 10 to 21 nA while su stays near gr
 
 ## Mismatch
 
-No row of the bias bench is judged on mismatch samples. To see what the later sizing has to work with, we ran `signoff sim signoff/tsense.toml bias --samples 30` on the extracted cell at tt (commit a1e8918, 2026-12-23, finished at 05:57 UTC, runs in build/signoff/tsense.sim.bias). Every instance in a deck draws its own mismatch, so each start-up case is held to the settled value of its own instance.
+No row of the bias bench is judged on mismatch samples. The rows that see the spread are error_mc at tt and error_mc_slow at slow, on the core (core note, Results). To size the mirrors we ran one instance of the schematic cell, loaded as in the bias bench (IBIAS at 0.3 V, IREF through a 1 µm by 2 µm diode) and started from a 1 µs ramp, on 30 seeds (working decks on 2026-12-25 between 07:35 and 10:20 UTC, not kept). With the first cell this deck gave the same mean, sigma and least value of I_BIAS at 20 °C as `signoff sim signoff/tsense.toml bias --corner slow --schematic --samples 30`. The subsets switch the mismatch of the other instances off (mm_ok = 0).
 
-| figure | least | greatest | sigma |
-|---|---|---|---|
-| startup_worst_pct | 100 | 100 | 0 |
-| I_PTAT at 35 °C (nA) | 66.2 | 76.5 | 2.6 |
-| I_CTAT at 35 °C (nA) | 91.8 | 98.8 | 1.8 |
-| I_BIAS at 20 °C (nA) | 46.9 | 130.6 | 22.1 |
-| I_BIAS at 35 °C (nA) | 67.4 | 154.3 | 22.9 |
-| V_REF at 35 °C (mV) | 227.7 | 265.5 | 9.6 |
-| leak_max_na | 0.006 | 0.038 | 0.007 |
-| ratio_one_ibias_na | 0.006 | 7.8 | 1.4 |
+| cell | corner, T | mean of I_BIAS (nA) | sigma | least (nA) | greatest (nA) |
+|---|---|---|---|---|---|
+| first | slow, 20 °C | 38.1 | 51 % | 0.9 | 84.6 |
+| present | slow, 20 °C | 56.7 | 14.2 % | 40.7 | 70.9 |
+| present | tt, 20 °C | 102.7 | 9.7 % | 82.1 | 120.9 |
+| present | tt, 35 °C | 125.6 | 8.0 % | 104.4 | 144.6 |
 
-The spread of I_BIAS (sigma about 20 % of its value) is much larger than that of I_PTAT and I_CTAT (3.6 % and 1.8 %). The difference of about 2.9·I_PTAT and I_CTAT magnifies the mismatch of the subthreshold mirror units (1 µm by 2 µm), mainly between M1 and the MNS copies. Calibration removes the offset and gain of each sample, but I_BIAS also sets the compression of the reset delay, so the curvature null of a corner does not hold on every sample at this spread. The sizing must therefore weigh the area of the mirror units against the error_mc row. With a ratio of 1, some samples leave up to 7.8 nA of I_BIAS, so the ptat_ratio_one fault must be judged with that in mind.
+| draws switched on, slow and 20 °C | sigma, first cell | sigma, present cell |
+|---|---|---|
+| PTAT pair and the PTAT copy (M1, M2, MNS, and MNF and MND now) | 39.8 % | 10.8 % |
+| PMOS mirrors (MP1 to MP4, MPS, MPB, MPO) | 18.3 % | 7.5 % |
+| R1, R2, M3 and M4 | 2.9 % | 2.1 % |
+
+At slow and 20 °C the present cell keeps I_BIAS 2.5 sigma below its mean at 36.5 nA, above the 30 nA that the plan asks of a sample there. Calibration removes the offset and gain of each sample, but I_BIAS also sets the compression of the reset delay, so the curvature null of a corner holds less well on a sample whose current is far from the nominal one.
 
 ## Layout
 
