@@ -182,12 +182,13 @@ The core benches did not change, yet the start-up bench took 1,520 s against 1,9
 
 The 1 ms ramps still cost most per run, because the sensor oscillates through most of the ramp, and at reltol 1e-4 the cost is set by the edges, not by the largest step. `python3 -m rimtas convergence ramp --step 40` (07:39 to 07:51 UTC, commit 6097ac0) showed that 40 ns steps do not serve: at tt and 20 °C the ramp finished only at 32 ns and its error moved by 0.308 % against the 20 ns run, over the 0.1 % limit, and at fast and 50 °C it stopped at 40 and 32 ns. At slow it passed and cut the ramps from 115 and 149 s to 77 and 113 s. The ramp at fast and 20 °C took 279 s at 40 ns against 290 s at 20 ns.
 
-With the TRIM codes of the present fit (5, 1 and 5) the slow corner runs at code 1. Its 1 ms ramp at 50 °C then stops on a time step too small at 20 ns in every run so far and finishes on its retry at 16 ns, which costs about 260 s more CPU than one pass.
+At the former fit's code 1 the slow corner's 1 ms ramp at 50 °C stopped on a time step too small at 20 ns in every run and finished on its retry at 16 ns, which cost about 260 s more CPU than one pass. At the present codes (5, 2 and 5) every ramp finished at 20 ns in the run of 74bc2b1 below.
 
 | run | commit | starving_trim in signoff | wall | bench CPU | spec | faults |
 |---|---|---|---|---|---|---|
 | two-core `.ci/run`, 19:01 UTC | 3154ea2 | yes | 60 min 18 s | 5,169 s | 2,638 s | 964 s |
 | two-core `.ci/run`, 20:04 UTC | 4d1cba5 | no | 49 min 24 s | 5,247 s | 2,677 s | 276 s |
 | two-core `.ci/run`, 20:54 UTC | 2c94987 | no | 45 min 55 s | 4,776 s | 2,446 s | 295 s |
+| two-core `.ci/run`, 2026-12-25 10:49 UTC | 74bc2b1 | no | 87 min 30 s | 9,114 s | 4,721 s | 503 s |
 
-All three runs were on clean clones under `taskset -c 0,1`, with CI=true and an empty HOME. The trim bench at tt took 218 s, 268 s and 222 s of CPU in them, against 201 s in the run of 0c42e44 at 14:35 UTC that took 40 min 19 s, so the host ran 10 to 30 % slower than then. starving_trim sweeps the trim bench at the three corners one after the other on one core, and its fault run ended 12 minutes after the other faults.
+Every run was on a clean clone under `taskset -c 0,1`, with CI=true and an empty HOME. The run of 74bc2b1 is on the present bias cell and adds the eight samples at slow (247 s of CPU). Its benches took 1,802, 852 and 1,169 s for the start-up bench at tt, slow and fast, 535, 479 and 442 s for the trim bench, 1,429 s for the 30 samples at tt and 511 s for the comparator bench. The host ran much slower that day: the comparator bench of the former cell at tt, whose cell and decks did not change, took 138.6 s of CPU on two cores of it (former design point at commit cff1a85, 12:18 UTC), against 76 s in the run of aa42caf and 144 s in the run of 74bc2b1. On the same host a core deck of the present cell takes about 1.3 times the CPU of the former one (trim deck at fast, code 5 and 35 °C: 25.7 s against 19.9 s), because the extracted bias cell has more devices and the run more time points. The trim bench at tt took 218 s, 268 s and 222 s of CPU in them, against 201 s in the run of 0c42e44 at 14:35 UTC that took 40 min 19 s, so the host ran 10 to 30 % slower than then. starving_trim sweeps the trim bench at the three corners one after the other on one core, and its fault run ended 12 minutes after the other faults.
