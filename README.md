@@ -1,6 +1,6 @@
 # Rimtas
 
-Rimtas sizes, draws and signs off a relaxation-oscillator temperature sensor on IHP SG13G2 at 1.2 V, with the least drawn area as its objective. The sensor follows "A Low Power Low Inaccuracy Linearity-Compensated Temperature Sensor for Attachable Medical Devices" (Jung, Kim, Han and Lee): a PTAT-minus-CTAT bias current charges a capacitor in a current-controlled relaxation oscillator, and the width of the reset pulse is trimmed so that the curvature of the bias current and the compression caused by the reset delay cancel.
+Rimtas sizes, draws and signs off a relaxation-oscillator temperature sensor on IHP SG13G2 at 1.2 V, with the least drawn area as its objective. Every figure holds with VDD at its value during calibration. The reading moves with VDD, so the supply must be held at that value. The sensor follows "A Low Power Low Inaccuracy Linearity-Compensated Temperature Sensor for Attachable Medical Devices" (Jung, Kim, Han and Lee): a PTAT-minus-CTAT bias current charges a capacitor in a current-controlled relaxation oscillator, and the width of the reset pulse is trimmed so that the curvature of the bias current and the compression caused by the reset delay cancel.
 
 The cells are rendered as SPICE from jinja2 templates and the design point in design/tsense.toml, drawn by Python modules that write Magic Tcl and mend the GDS with klayout.db, and judged by `signoff`.
 

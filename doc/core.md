@@ -19,7 +19,7 @@ The reset switches are short on purpose, because a long lv NMOS leaks more into 
 
 | port | function |
 |---|---|
-| VDD, VSS | 1.2 V supply and ground |
+| VDD, VSS | 1.2 V supply and ground. Every figure holds with VDD at its value during calibration. The bias is not supply-compensated, so the reading moves with VDD, and the supply must be held at that value |
 | EN | high runs the sensor; low powers the bias down and holds vc discharged |
 | TRIM0 to TRIM2 | reset pulse code, a higher code gives a shorter pulse |
 | OSC | buffered RST, one rising edge per period |
@@ -59,6 +59,8 @@ Every core bench renders templates/bench_core.sp.j2 and starts the core from a V
 | conversion | 20 to 50 °C in 5 °C steps at the corner's TRIM code; mismatch samples at 20, 35 and 50 °C | error_c, resolution_c, rate_sps, fosc_error_pct |
 | trim | every code at 20, 35 and 50 °C | null_code, code_distance |
 | startup | at 20 and 50 °C, a 1 µs ramp, a 1 µs ramp with EN low for 5 µs once the sensor has settled, and a 1 ms ramp | startup_fosc_error_pct |
+
+The conversion bench's error and resolution come from transient runs, in which ngspice's devices make no noise. The sensor's own noise, mostly the 1/f noise of the subthreshold bias currents, is not averaged by one conversion and adds to every reading and to each calibration point. No figure here includes it, and the project has not measured it.
 
 A run ends by count. f_osc is taken from the first two whole periods after the settling time, which is 4 µs after the end of the ramp or after the rise of EN. Every run carries a measure on each of the three rising edges of OSC, and ngspice's autostop ends the run at the last of them. A run first goes to the settling time plus 3 × 2 of the longest model period over the bench's codes and temperatures (design/fit.toml). A run with an edge there but fewer than three goes again, to the settling time plus 3 × 2 of five times that period, because a mismatch sample at slow and 20 °C has run at 22 % of the model's f_osc. A run with no edge by the first bound is a stopped oscillator, since one at a fifth of the model's f_osc would have shown an edge there. It ends at the first bound because a stopped core still takes steps of at most 5 ns (the ptat_ratio_one fault at slow took about 140 s of CPU for 164 µs). A run that reaches its bound with two edges is measured from them, and the bench says so on its error output and counts it in short_runs. A run with fewer than two edges is a stopped oscillator (f_osc = 0).
 
